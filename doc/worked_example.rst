@@ -85,9 +85,10 @@ The two cards SELn and SELp are taken out of the notes by
 ``sed -n '/^\.model SEL/,/TPG=0)/p'``, which
 tests/fixtures/notes_models/extract.sh runs, into
 tests/fixtures/notes_models/sel_level2.lib. They are not retyped. The file is
-written by ``bash tests/fixtures/notes_models/extract.sh >
-tests/fixtures/notes_models/sel_level2.lib``. CI has no copy of the notes and
-uses the committed file.
+written by hand when the notes change, by ``bash
+tests/fixtures/notes_models/extract.sh PATH_TO_NOTES >
+tests/fixtures/notes_models/sel_level2.lib``. The notes are not in the
+repository, and neither the tests nor CI read them.
 
 ngspice-45 gives four warnings on the cards, the same in all three decks. It
 ignores N and TT in SELn and in SELp as unrecognized parameters. N is the
@@ -446,10 +447,11 @@ mode, one thread each, in one run folder, build/worked_example/. It prints
 the table of section 5 and the ngspice warnings, and takes about 3 s. A figure
 that no deck prints appears as missing and makes run.sh exit non-zero.
 
-tests/test_worked_example.sh runs run.sh, checks that a copy whose deck no
-longer prints BWP fails with BWP missing, and compares the committed model
-cards with extract.sh on the notes when the notes are present. Without them
-it prints that the check is skipped.
+tests/test_worked_example.sh checks that the committed file holds the cards
+SELn and SELp whole, each closed by its line holding ``TPG=0)``, and that a
+copy with either card cut short fails that check. It checks that extract.sh
+fails without the path to the notes. It runs run.sh, and checks that a copy
+whose deck no longer prints BWP fails with BWP missing.
 
 The study covers the one case above. It does not run corners, other
 temperatures or supplies, the notes' case of CL = 10 pF with Gv of 10 V/V or

@@ -7,7 +7,7 @@ set -eu
 cd "$(dirname "$0")/.."
 root=$PWD
 fixtures=tests/fixtures/notes_models
-notes=$root/../shared/references/op-amp-internal-architectures.md
+cards=$fixtures/sel_level2.lib
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 failures=0
@@ -21,16 +21,62 @@ fail() {
 # Model cards
 # ----------------------------------------------------------------------------
 
-if [ -f "$notes" ]; then
-    if ! bash "$fixtures/extract.sh" "$notes" >"$scratch/sel_level2.lib"; then
-        fail "extract.sh failed on $notes"
-    elif ! cmp -s "$scratch/sel_level2.lib" "$fixtures/sel_level2.lib"; then
-        fail "$fixtures/sel_level2.lib differs from extract.sh on the notes"
-    else
-        echo "ok    $fixtures/sel_level2.lib equals extract.sh on the notes"
-    fi
+# Check the committed cards for form, as the notes are not in the repository
+cards_whole() {
+    awk '
+        function flaw(text) { print FILENAME ": " text > "/dev/stderr"; bad = 1 }
+
+        /^\.model SEL/ {
+            if (open) flaw("card " name " ends before its TPG=0) line")
+            name = $2
+            seen[name]++
+            count++
+            open = 1
+        }
+        /^\+/ && !open        { flaw("line " FNR " continues no open card") }
+        !/^(\.model SEL|\+)/ { flaw("line " FNR " is not part of a .model SEL card") }
+        /TPG=0\)/             { open = 0 }
+
+        END {
+            if (open) flaw("card " name " ends before its TPG=0) line")
+            if (count != 2 || seen["SELn"] != 1 || seen["SELp"] != 1)
+                flaw("does not hold exactly the cards SELn and SELp")
+            exit bad
+        }
+    ' "$1"
+}
+
+if [ ! -r "$cards" ]; then
+    fail "$cards cannot be read"
 else
-    echo "skip  model card check: $notes is not present, so the committed sel_level2.lib is used as is"
+    if cards_whole "$cards"; then
+        echo "ok    $cards holds the cards SELn and SELp, whole"
+    else
+        fail "$cards does not hold the cards SELn and SELp, whole"
+    fi
+
+    # each card in turn cut short by its TPG=0) line
+    sed '0,/TPG=0)/{/TPG=0)/d}' "$cards" >"$scratch/seln_cut.lib"
+    tac "$cards" | sed '0,/TPG=0)/{/TPG=0)/d}' | tac >"$scratch/selp_cut.lib"
+    for garbled in "$scratch/seln_cut.lib" "$scratch/selp_cut.lib"; do
+        name=$(basename "$garbled")
+        if cmp -s "$cards" "$garbled"; then
+            fail "$name came out the same as $cards"
+        elif cards_whole "$garbled" 2>"$scratch/garbled.log"; then
+            fail "the card check passed on $name"
+        elif ! grep -q 'ends before its TPG=0) line' "$scratch/garbled.log"; then
+            cat "$scratch/garbled.log" >&2
+            fail "the card check failed on $name, but did not name the cut card"
+        else
+            echo "ok    the card check fails on $name"
+        fi
+    done
+fi
+
+if bash "$fixtures/extract.sh" >/dev/null 2>&1; then
+    fail "extract.sh ran without the path to the notes"
+else
+    echo "ok    extract.sh fails without the path to the notes"
 fi
 
 # ----------------------------------------------------------------------------
