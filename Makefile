@@ -5,12 +5,15 @@
 CARGO      ?= cargo
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT    ?= klayout
 KLVS_JOBS  ?= 2
 MULTA      := target/debug/multa
+BLOCKS     := multa_ota
+BLOCK_GDS  := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all tool layouts views test unit tech benches hand klvs klvs-test centroid centroid-test \
-        rings rings-test rules rules-test rules-kit-test fit-test study study-test signoff-prim signoff-afe afe-benches \
-        schematic-report pending clean
+.PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
+        centroid-test rings rings-test rules rules-test rules-kit-test regenerate fit-test study study-test \
+        signoff-prim signoff-afe afe-benches wiring-cap schematic-report ota-schematic ota-extraction pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -36,24 +39,36 @@ views: layouts
 # ---------------------------------------------------------------- checks ----
 
 klvs: layouts
-	$(PYTHON) scripts/klvs.py --all -j $(KLVS_JOBS)
+	$(PYTHON) scripts/klvs.py --all $(BLOCKS) -j $(KLVS_JOBS)
 
+# the pair's own subcell inside the block, since the bias mirror's gates are neither input
 centroid: layouts
 	$(PYTHON_EXE) checks/centroid.py build/gds/prim_pair.gds
+	$(PYTHON_EXE) checks/centroid.py build/gds/multa_ota.gds --cell multa_ota_pair
+
+centroid-ota: layouts
+	$(PYTHON_EXE) checks/centroid.py build/gds/multa_ota.gds --cell multa_ota_pair
+
+# pictures of every layout with the kit's layer colours, for looking at
+pictures: layouts
+	mkdir -p build/png
+	for gds in build/gds/*.gds; do \
+	    $(KLAYOUT) -zz -r scripts/render.py -rd gds=$$gds -rd png=build/png/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 # every cell is checked before the target fails, so all findings show
 rings: layouts
 	@set -- build/gds/prim_*.gds; [ -f "$$1" ] || { echo "rings: no build/gds/prim_*.gds" >&2; exit 1; }; \
-	status=0; for gds in "$$@"; do $(PYTHON_EXE) checks/rings.py "$$gds" || status=1; done; exit $$status
+	status=0; for gds in "$$@" $(BLOCK_GDS); do $(PYTHON_EXE) checks/rings.py "$$gds" || status=1; done; exit $$status
 
 rules: layouts
 	@set -- build/gds/prim_*.gds; [ -f "$$1" ] || { echo "rules: no build/gds/prim_*.gds" >&2; exit 1; }; \
-	status=0; for gds in "$$@"; do $(PYTHON_EXE) checks/rules.py "$$gds" || status=1; done; exit $$status
+	status=0; for gds in "$$@" $(BLOCK_GDS); do $(PYTHON_EXE) checks/rules.py "$$gds" || status=1; done; exit $$status
 
 # ---------------------------------------------------------------- test ------
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
-      rules-kit-test fit-test study study-test afe-benches signoff-prim signoff-afe pending
+      rules-kit-test regenerate fit-test study study-test afe-benches wiring-cap signoff-prim signoff-afe pending
 
 unit:
 	$(CARGO) test --locked
@@ -71,6 +86,9 @@ hand:
 afe-benches:
 	bash tests/test_afe_benches.sh
 
+wiring-cap:
+	bash tests/test_wiring_cap.sh
+
 klvs-test: layouts
 	bash tests/test_klvs.sh
 
@@ -85,6 +103,10 @@ rules-test: layouts
 
 rules-kit-test:
 	bash tests/test_rules_kit.sh
+
+# multa_ota rebuilt in a copy with another unit count, clean in both LVS decks
+regenerate: layouts
+	bash tests/test_regenerate.sh
 
 # the committed kit sweeps against a fresh run
 fit-test:
@@ -112,6 +134,35 @@ schematic-report: layouts
 	$(PYTHON) scripts/schematic_report.py build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec \
 	    > build/report/schematic.md
 	cp build/report/schematic.md report/schematic.md
+
+# multa_ota alone at two corners, outside make test; each record begins with its commands
+OTA_CORNERS   := tt,ss_hot_low
+OTA_SCHEMATIC := signoff sim signoff/afe.toml ota_loop --corner $(OTA_CORNERS) --schematic --out build/signoff/ota_schematic
+OTA_EXTRACTED := signoff sim signoff/afe.toml ota_loop --corner $(OTA_CORNERS) --out build/signoff/ota_extracted
+OTA_EXTRACT   := signoff extract signoff/afe.toml multa_ota --out build/signoff/ota_extract
+OTA_WIRING    := $(PYTHON) scripts/wiring_cap.py build/extracted/multa_ota.spice
+OTA_RECORDS   := build/report/ota
+
+ota-schematic: layouts
+	mkdir -p $(OTA_RECORDS)
+	echo '$$ $(OTA_SCHEMATIC)' > $(OTA_RECORDS)/schematic.txt
+	$(OTA_SCHEMATIC) >> $(OTA_RECORDS)/schematic.txt || { cat $(OTA_RECORDS)/schematic.txt; exit 1; }
+	cat $(OTA_RECORDS)/schematic.txt
+	$(PYTHON) scripts/ota_extraction_report.py --schematic $(OTA_RECORDS)/schematic.txt > build/report/ota_extraction.md
+	cp build/report/ota_extraction.md report/ota_extraction.md
+
+# signoff extract first, as it runs the LVS match and signoff sim does not
+ota-extraction: ota-schematic
+	$(OTA_EXTRACT)
+	echo '$$ $(OTA_EXTRACTED)' > $(OTA_RECORDS)/extracted.txt
+	$(OTA_EXTRACTED) >> $(OTA_RECORDS)/extracted.txt || { cat $(OTA_RECORDS)/extracted.txt; exit 1; }
+	cat $(OTA_RECORDS)/extracted.txt
+	printf '%s\n' '$$ $(OTA_EXTRACT)' '$$ $(OTA_WIRING)' > $(OTA_RECORDS)/wiring.txt
+	$(OTA_WIRING) >> $(OTA_RECORDS)/wiring.txt
+	cat $(OTA_RECORDS)/wiring.txt
+	$(PYTHON) scripts/ota_extraction_report.py --schematic $(OTA_RECORDS)/schematic.txt \
+	    --extracted $(OTA_RECORDS)/extracted.txt --wiring $(OTA_RECORDS)/wiring.txt > build/report/ota_extraction.md
+	cp build/report/ota_extraction.md report/ota_extraction.md
 
 pending:
 	@echo "---- signoff/pending: items not yet built or met ----"

@@ -6,7 +6,8 @@ MULTA findings of the plan's reviews
 ========
 
 This document is the project's table of the findings R1 to R9 of the design
-review of the MULTA plan and of two cases from a second review of the plan.
+review of the MULTA plan, of two cases from a second review of the plan and
+of the findings R11 and R13 of the review of its layout phase.
 Each row gives the failing case, its severity, the fix taken into the MULTA
 architecture and the test or run that covers it.
 
@@ -18,12 +19,13 @@ review came from reading the plan alone, and nothing was simulated for them.
 The project's own schematic runs of multa_afe are given in report/schematic.md,
 made by ``make schematic-report``.
 
-The project holds steps 1 to 4 of the order of work in section 8 of the
+The project holds steps 1 to 5 of the order of work in section 8 of the
 MULTA architecture. These are the library base and the PCell bridge, the seven
 primitive cells signed off by ``signoff run signoff/prim.toml`` with the kit's
 KLayout LVS and the own checks, the sizing code with the worked-example study,
-and the schematics of multa_ota, multa_bias and multa_afe with the benches of
-every binding row and their reference tests. The covering runs that exist are
+the schematics of multa_ota, multa_bias and multa_afe with the benches of
+every binding row and their reference tests, and the tiler and router with
+the layout of multa_ota. The covering runs that exist are
 named in their rows. Each other covering run is added by a later step of that
 order, named in the table by its number, and until then it stands in
 signoff/pending under the key given in the last column.
@@ -276,7 +278,59 @@ section 2, with what is done for each now.
      - Bench guard built, labels later
      - ``afe:spec:startup_held``, ``multa:cell:multa_afe``
 
-4. Upkeep of the table
+4. Findings of the layout-phase review
+======================================
+
+The table below lists the two findings of the review of the layout phase
+that bear on the tiler and multa_ota, in the columns of section 2. The
+findings R10 and R12 and the cases of section 3 come with the layouts of
+multa_bias and multa_afe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 25 21 7 11
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+     - Pending rows
+   * - R11
+     - A tile gap of Activ to Activ alone (0.21 um) breaks rules between like
+       tiles. Two p-tap rings 0.6 um wide then face each other at 0.21 um
+       over the whole tile height, under M1.e (0.22 um), which the kit's deck
+       misses, and their pSD borders stand 0.21 um apart, under pSD.b
+       (0.31 um). PMOS tiles break M1.e or NW.b the same way.
+     - High
+     - Like tiles abut with their facing ring edges laid over each other, so
+       their pSD or NWell merge. A gap between like tiles must reach the
+       largest of pSD.b or NW.b between their outer layers, M1.e and Act.b,
+       and the two rows stand apart by NW.b, NW.f1, pSD.b, Act.b and M1.e
+       across the channel. checks/rules.py runs on every block.
+     - ``make rules`` and the kit's deck in ``signoff run signoff/afe.toml``
+       on multa_ota, both clean. The unit tests of tile.rs and
+       gap_under_the_rule_is_refused in crates/multa/tests/tiler.rs hold a
+       gap 5 nm under the rule as an error that names pSD.b or NW.b.
+     - Covered
+     -
+   * - R13
+     - centroid.py fails on the clean multa_ota. It reports every NMOS whose
+       gate is neither INP, INN nor its bulk, and the 55 bias-mirror units
+       have their gates on IBIAS, so the clean block fails and
+       pair_off_centroid cannot be entered.
+     - High
+     - Every tile stays a subcell of the block with its pin labels, and the
+       check runs on the pair's subcell inside multa_ota.
+     - ``make centroid`` runs checks/centroid.py on the subcell
+       multa_ota_pair of build/gds/multa_ota.gds, where the centroids of A
+       and B coincide. The fault pair_off_centroid of signoff/afe.toml is
+       caught there, with the kit's KLayout LVS still matching.
+     - Covered
+     -
+
+5. Upkeep of the table
 ======================
 
 A row is updated in the change where its covering run lands, and it then names

@@ -29,9 +29,11 @@ view is never taken for a current one.
      - build/lef/CELL.lef
      - abstract with one PIN per port and OBS over every other metal
 
-The blocks multa_ota, multa_bias and multa_afe have no layout yet. Each is
-described as a schematic alone, so its build writes the SPICE and CDL views
-only. Their devices and sizes are given in doc/sizing.rst.
+multa_ota is laid out by the tiler and router of section 10, which make its
+netlist and its layout from one list of tiles. multa_bias and multa_afe have
+no layout yet. Each is described as a schematic alone, so its build writes
+the SPICE and CDL views only. The devices and sizes of the blocks are given
+in doc/sizing.rst.
 
 The SPICE, CDL and LEF views are small, so ``make views`` copies them into
 netlist/ and lef/ to be committed. Their first line names the command that
@@ -78,7 +80,9 @@ Each gate finger gets a contact head above its Activ, and the heads of a row
 are joined by a Metal1 gate line. Source and drain strips are joined row by
 row on horizontal Metal2 tracks over the Activ, one track for each net of the
 row. Each net then has one vertical Metal3 spine that joins its rows and
-leaves the array at the top, where its port lies. A spine of the bulk net
+leaves the array at the top, where its port lies. The spines stand at the
+Metal3 pitch, placed symmetrically about the array's centre line, so two
+arrays centred on one axis have their spines at the same places. A spine of the bulk net
 goes down into the ring through Via2 and Via1 instead. A row that needs more
 Metal2 tracks than the unit's width holds, or a net set that needs more
 spines than the array's width holds, stops the build with an error that
@@ -116,6 +120,20 @@ of every device lies on the row's centre line. At most one device may have an
 odd count, and its odd unit takes the centre. For a diode of 2 units and
 outputs of 2 and 4 units the row reads O2 D O1 O2 O2 O1 D O2.
 
+A RatioMirror of two rows takes half of each count into the lower row, in
+the same order of largest remaining count first, and the upper row is the
+lower one turned by 180 degrees about the array's centre. Every unit then has
+its point image in the same device, so every centroid lies at the centre. The
+rows have an odd length when a count is odd. Up to two devices may have odd
+counts, and their odd units take the centres of the two rows. Places left
+over are filled with filler units, whose gate is on the mirror's gate line
+and whose drain and source are on the source net, so they carry no current.
+For 5, 10 and 40 units the rows are 29 units long, with three fillers. The
+kit's LU.b rule bounds the height of such an array, because every part of an
+NMOS Activ must lie within 20 um of a p-tap and the ring is the only p-tap. Two
+rows of 10 um units with their dummy rows reach 21.9 um, so multa_ota draws
+its bias mirror in one row.
+
 6. CapArray
 ===========
 
@@ -138,6 +156,47 @@ corner, so the substrate under the array is tied to the dummy net in metal.
 The unit pitch is the larger of the Metal5 plate plus the wide-metal space
 and the TopMetal1 plate plus TM1.b.
 
+Without group B, CapArray places the n units of group A in a core of two rows
+of n / 2 columns, rounded up, inside the same dummy ring and p-tap ring. The
+upper row is full. An odd n leaves one site at the right end of the lower
+row, which holds a filler dummy whose plates join the dummy ring, so the
+centroid of the group moves least. The top plates of each row reach one
+TopMetal2 line through TopVia2, and a TopMetal2 spine 1.5 um left of the
+cell's centre joins both lines and leaves over the top side of the p-tap ring.
+Beyond the ring it drops through TopVia2, TopMetal1, TopVia1, Metal5, Via4,
+Metal4 and Via3 to a Metal3 pin, with every pad at its layer's minimum size.
+The common bottom plate reaches a Metal4 strap through a row of Via4 in the
+Metal5 rim above the upper row, and a Metal4 line 1.5 um right of the centre
+rises from the strap to a Via3 under a second Metal3 pin. The drops lie
+outside the dummy ring, so no metal of the top net comes near the dummy
+net's Metal5 or TopMetal1 there. The ports are the top net, the bottom net
+and the dummy net, in this order.
+
+A block router lands a Via2 and a Metal2 stub on each Metal3 pin from above,
+so both pins end at the top edge of the cell and no Metal2 of the cell lies
+within 0.5 um of them. The table below gives the pins, with x measured from
+the cell's vertical centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - x (um)
+     - y
+   * - top net
+     - Metal3
+     - -1.65 to -1.35
+     - 1.34 to 2.34 um above the p-tap ring's outer edge, ending at the cell's top edge
+   * - bottom net
+     - Metal3
+     - 1.35 to 1.65
+     - as the top net
+   * - dummy net
+     - TopMetal1
+     - the width of the dummy ring
+     - the dummy ring's lower band, 2 um tall
+
 7. ResArray
 ===========
 
@@ -148,6 +207,8 @@ bend is in metal, never in the resistor body. One pSD, one EXTBlock and one
 SalBlock rectangle cover the row. Both heads of each dummy are strapped to
 the ring, which ties the dummies and the substrate terminal of every unit to
 the bulk net. The two ends of the string leave across the ring on Metal2.
+The inner nodes of the string are named after the array, NAME_N1 onward, and
+an end that takes one of these names is refused.
 
 8. ShieldedRoute
 ================
@@ -177,7 +238,119 @@ and extraction. In UnitArray the bulk pin is drawn on the ring's own Metal1,
 and sources on the bulk net reach the ring through their spine. No check of
 the project holds this rule yet, which signoff/pending lists.
 
-10. Test cells
+10. Tiler and router
+====================
+
+A block is described as two rows of tiles about one horizontal channel
+(crates/multa/src/tile.rs). Each tile is a primitive with an instance name.
+The block's netlist is the union of its tiles' subcircuits, with each device
+named TILE_DEVICE and each inner net of a tile named TILE_NET, so the netlist
+and the layout come from the same list. A change of a unit count rebuilds
+both.
+
+Each tile's cell is kept whole as a subcell named BLOCK_TILE, with its pin
+labels, so the own checks can name one primitive inside a block. The tiler
+turns each tile so that its signal pins face the channel. The lower row
+holds the tiles in p-tap rings, with their pins facing up, and the upper row
+holds the tiles in n-tap rings, with their pins facing down. A tile whose
+ring is of the other row's kind, whose pins lie on both sides of its ring or
+inside it, or whose signal pin is on a metal other than Metal2 or Metal3,
+stops the build with an error that names the net or the tile.
+
+In each row one tile may stand on the block's axis, which is x = 0 before
+the cell is moved to the origin. The other tiles follow outwards from it in
+their order, and the ring edges that face the channel lie on one line. The
+rules below set where the tiles stand.
+
+* Two neighbours in a row abut with their facing ring edges laid over each
+  other, so the two rings share one edge and their pSD or NWell merge. Along
+  the left tile's ring the contacts of the shared edge are drawn by the left
+  tile alone, and the right tile's contacts within one contact pitch of that
+  edge are left out, because two contact rows on one edge would overlap or
+  stand closer than Cnt.b. Where the right tile's ring is the taller, its
+  edge keeps its own contacts beyond the left ring, so no part of the tap is
+  more than LU.d1 (6 um) from a contact.
+* A tile given a gap stands that far from its neighbour's ring. The gap must
+  be at least the largest rule between the outer layers of two like rings,
+  which is pSD.b (0.31 um) between their pSD, each 0.18 um beyond its ring,
+  for p-tap rings and NW.b (0.62 um) between their NWell, each 0.62 um beyond
+  its ring, for n-tap rings, besides M1.e for the two ring edges and Act.b. A
+  smaller gap stops the build with an error that names the rule.
+* Across the channel the two rows stand at least NW.b apart in NWell,
+  NW.f1 (0.62 um, the larger of the two rules between NWell and a substrate
+  tie) between NWell and p-tap Activ, pSD.b in pSD, Act.b in
+  Activ and M1.e in Metal1, wherever two tiles face each other. In multa_ota
+  the tracks set a larger distance.
+
+Each signal pin is reached by one vertical Metal2 stub, through a Via2 where
+the pin is on Metal3. Each net has one horizontal Metal3 track in the
+channel, on which its stubs land through Via2. Tracks lie at the Metal3
+pitch of 0.51 um, 0.21 um (Mn.b) clear of the pins of both rows. Where a stub
+from the lower row and a stub of another net from the upper row lie closer
+than the pitch, the lower stub's track must lie below the other's, and the
+tracks are ordered bottom up so that every such pair holds, in the order of
+the net names where nothing else decides. Two stubs of different nets from
+one row closer than the pitch meet on Metal2, and a set of pairs that no
+order satisfies leaves a net with no free track. Both stop the build with an
+error that names the net and the channel. A track shorter than the Metal3
+minimum area is lengthened outwards.
+
+The nets of a symmetric pair share one track. The first net lies left of the
+axis and the second right of it, and the inner ends of their tracks are
+mirror images, which the router checks. In multa_ota these are INN with INP,
+whose stubs lie at equal distances on either side of the pair's axis, and
+N1 with N2. A port's track is extended by 1 um away from the axis, or to
+the block's left or right edge where the block names that edge for it, and
+carries the port's pin on Metal3. The supplies run as Metal2 straps, 2 um
+wide, along the outer edge of each row, VSS below the lower row and VDD above
+the upper row, each as long as its row. Each ring's far side is covered by
+Metal2 joined to its Metal1 by a Via1 every 1 um. The Via1 stand on a grid of
+the block, so that the bars of two rings that share a corner put theirs on
+the same places, and any that would come within V1.b of a tile's own Via1 is
+left out. Two Metal2 drops 1 um wide join each bar to the strap, so every
+ring reaches its supply pin through metal. A net with a single pin that is no port stops the
+build, because nothing would join it.
+
+The table below lists the tiles of multa_ota.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Row
+     - Primitive
+     - Devices
+   * - PAIR
+     - lower, on the axis
+     - CentroidPair
+     - M1 (INN, N1) and M2 (INP, N2), 4 units of 10/2 um each
+   * - BIAS
+     - lower
+     - RatioMirror, one row
+     - MB, M0 and M4 of 5, 10 and 40 units of 10/1 um
+   * - RZ
+     - lower
+     - ResArray
+     - Rz, 3 rppd units of 1 by 5 um from N2 to CZ
+   * - CC
+     - lower
+     - CapArray, one group
+     - Cc, 11 cap_cmim units of 10 by 10 um from CZ to OUT
+   * - LOAD
+     - upper, on the axis
+     - RatioMirror, one row
+     - M1E (diode on N1) and M2E (N2), 2 units of 10/2 um each
+   * - M3
+     - upper
+     - UnitArray, one row
+     - M3, 36 units of 10/1 um from OUT to VDD
+
+The input pair and the load share the axis, so the pair's spines of N1 and
+N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
+its right edge. ``make pictures`` renders every layout with the kit's layer
+properties into build/png.
+
+11. Test cells
 ==============
 
 The test cells below are signed off by ``signoff run signoff/prim.toml``, and
@@ -211,6 +384,10 @@ each is compared with its CDL view by the kit's KLayout LVS deck through
      - CapArray
      - groups A and B of 4 cap_cmim units of 10 by 10 um, in 2 rows of 4 inside a ring of 16 dummies
      - TA, TB, BOT, VSS
+   * - prim_cap_one
+     - CapArray
+     - one group of 11 cap_cmim units of 10 by 10 um, in 2 rows of 6 with one filler inside a ring of 20 dummies
+     - CZ, OUT, VSS
    * - prim_res
      - ResArray
      - 8 rppd units of w 1 um and l 5 um in series, with a dummy at each end
@@ -225,7 +402,7 @@ the common source. In prim_mirror the gate line is the diode's drain D, and
 sources and bulk are on VDD. The column pitch of the unit arrays is 1.89 um
 and their row pitch 5.82 um.
 
-11. Benches and results
+12. Benches and results
 =======================
 
 benches/prim_pair.sp biases two copies of prim_pair with gates and drains at
@@ -317,6 +494,9 @@ run.
    * - prim_cap
      - 4594.20
      - 80.3
+   * - prim_cap_one
+     - 5583.10
+     - 76.5
    * - prim_res
      - 173.07
      - 12.5
@@ -324,7 +504,7 @@ run.
      - 1477.70
      - 22.5
 
-12. Hand calculations
+13. Hand calculations
 =====================
 
 tests/test_hand_cap_res.sh compares one kit device of each passive kind in
@@ -343,7 +523,7 @@ rzspec / w = 35 ohm. With a sheet resistance of 260 ohm at tt,
 R = 260 x 5 / 1.012 + 2 x 35 = 1284.58 + 70 = 1354.58 ohm. The .op run at
 10 uA gives 1354.59 ohm. Eight units give 10836.7 ohm, 4.20 % above Rspec
 times squares.
-13. Own checks
+14. Own checks
 ==============
 
 checks/centroid.py extracts the MOS devices of a layout with KLayout's
@@ -394,7 +574,7 @@ nmosHV and pmosHV PCells become sg13_hv_nmos and sg13_hv_pmos with W and L.
 A p-tap ring and an n-tap drawn from layers are plain wires, and the bulk of
 the transistor lies on the tap's net.
 
-14. Planted faults
+15. Planted faults
 ==================
 
 The table below lists the faults that ``signoff run signoff/prim.toml``
@@ -418,3 +598,22 @@ plants in a copy of the project. Each must be caught.
    * - unit_pitch_short
      - the column pitch of UnitArray is 40 nm short
      - checks/rules.py, M1.e
+
+The table below lists the faults that ``signoff run signoff/afe.toml``
+plants in a copy of the project for multa_ota. The figures are those that
+the run of ``make test`` printed for each faulty copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - pair_off_centroid
+     - the upper row of the pair in multa_ota reads BABA instead of ABBA,
+       with its routing drawn again
+     - the kit's KLayout LVS still matches, then checks/centroid.py on the
+       subcell multa_ota_pair fails with A and B 2890 nm apart
+   * - guard_ring_removed
+     - the tiler leaves out the Activ of the p-tap ring of every NMOS tile
+     - checks/rings.py, 0 of 195 NMOS in p-tap rings

@@ -169,7 +169,7 @@ at every corner.
      - ff_hot_high
    * - offset_sigma
      - at most 2 mV
-     - 1.30 mV, 30 samples
+     - 1.33 mV, 30 samples
      - ss_hot_low
    * - supply_current
      - at most 300 uA
@@ -230,6 +230,14 @@ The table below gives the loop figures at each corner from the same run.
      - 74.0
      - 163.0
 
-The rows hold on the schematic only. No layout of the blocks exists yet, so
-each binding row stands in signoff/pending until the extracted multa_afe
-meets it.
+The schematic of multa_ota is the netlist of its tiles, so it holds their
+dummy units as well, all with every terminal on a supply. The offset figure
+above comes from that netlist, whose mismatch samples fall on more devices
+than those of the earlier device list.
+
+The rows hold on the schematic only. multa_ota is laid out, and
+report/ota_extraction.md, made by ``make ota-extraction``, sets its loop
+figures alone after extraction beside those of its schematic, at tt and
+ss_hot_low with 10 uA fed into IBIAS by the bench. multa_bias and multa_afe
+have no layout yet, so each binding row stands in signoff/pending until the
+extracted multa_afe meets it.

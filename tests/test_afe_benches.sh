@@ -13,6 +13,7 @@ range=benches/range.sp
 offset=benches/offset.sp
 supply=benches/supply.sp
 startup=benches/startup.sp
+ota_loop=benches/ota_loop.sp
 
 # range.sp indents its print lines, inside an if block
 print_line='^[[:space:]]*print '
@@ -30,6 +31,14 @@ loop_three_pole.spice       66.00   0.01    12.549  0.013   -76.33  0.05
 # the gain at 10 Hz, not at DC
 loop_pole_10hz.spice        116.99  0.01    10.00   0.01    90.00   0.05
 loop_below_unity.spice      -6.02   0.01    0       0.001   0       0.001
+ROWS
+
+# the same figures on the bare OTA, whose gain in the first case follows
+# the current into IBIAS
+expect_rows "$ota_loop" dc_gain_db ugf_mhz pm_deg <<'ROWS'
+#                           dc_gain_db      ugf_mhz         pm_deg
+ota_loop_one_pole.spice     60.00   0.01    10.00   0.01    90.06   0.05
+ota_loop_two_pole.spice     66.00   0.01    7.848   0.008   51.91   0.05
 ROWS
 
 # ----------------------------------------------------------------------------
@@ -88,19 +97,21 @@ expect_line "$startup" startup_misnamed.spice '^startup: the reference carried .
 # Broken input
 # ----------------------------------------------------------------------------
 
-expect_no_figure "$loop"    "$cases/no_subcircuit.spice" dc_gain_db "ngspice"
-expect_no_figure "$range"   "$cases/no_subcircuit.spice" out_low_v  "ngspice"
-expect_no_figure "$offset"  "$cases/no_subcircuit.spice" vos_mv     "ngspice"
-expect_no_figure "$supply"  "$cases/no_subcircuit.spice" idd_ua     "ngspice"
-expect_no_figure "$startup" "$cases/no_subcircuit.spice" iref_fast_ua "ngspice"
-expect_no_figure "$startup" "$cases/startup_no_gate_lines.spice" iref_held_ua "ngspice"
+expect_no_figure "$loop"     "$cases/no_subcircuit.spice" dc_gain_db "ngspice"
+expect_no_figure "$ota_loop" "$cases/no_subcircuit.spice" dc_gain_db "ngspice"
+expect_no_figure "$range"    "$cases/no_subcircuit.spice" out_low_v  "ngspice"
+expect_no_figure "$offset"   "$cases/no_subcircuit.spice" vos_mv     "ngspice"
+expect_no_figure "$supply"   "$cases/no_subcircuit.spice" idd_ua     "ngspice"
+expect_no_figure "$startup"  "$cases/no_subcircuit.spice" iref_fast_ua "ngspice"
+expect_no_figure "$startup"  "$cases/startup_no_gate_lines.spice" iref_held_ua "ngspice"
 
 # benches with their print lines taken out
-expect_silent "$loop"    "$cases/loop_one_pole.spice"    pm_deg
-expect_silent "$range"   "$cases/range_0p30_3p00.spice"  out_high_v
-expect_silent "$offset"  "$cases/offset_plus_1p5m.spice" vos_mv
-expect_silent "$supply"  "$cases/supply_161u.spice"      idd_ua
-expect_silent "$startup" "$cases/startup_starts.spice"   iref_held_ua
+expect_silent "$loop"     "$cases/loop_one_pole.spice"    pm_deg
+expect_silent "$ota_loop" "$cases/ota_loop_one_pole.spice" pm_deg
+expect_silent "$range"    "$cases/range_0p30_3p00.spice"  out_high_v
+expect_silent "$offset"   "$cases/offset_plus_1p5m.spice" vos_mv
+expect_silent "$supply"   "$cases/supply_161u.spice"      idd_ua
+expect_silent "$startup"  "$cases/startup_starts.spice"   iref_held_ua
 
 # garbled figure lines, read without ngspice
 check_unread ugf_mhz 'ugf_mhz = nan\n'                         unreadable

@@ -15,8 +15,9 @@ use lef21::{
 };
 
 use crate::error::{Error, Result};
-use crate::geom::{Orientation, Placement, Rect};
+use crate::geom::{Orientation, Placement, Point, Rect};
 use crate::leaf::Leaf;
+use crate::prim::guard_ring::GuardRing;
 use crate::tech::{metal_of, Layer, Metal};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -40,12 +41,22 @@ pub struct Instance {
     pub placement: Placement,
 }
 
+/// A cell of the project placed whole inside another, with its own pins.
+#[derive(Clone, Debug)]
+pub struct Subcell {
+    pub cell: Cell,
+    pub placement: Placement,
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
     pub instances: Vec<Instance>,
     pub pins: Vec<Pin>,
+    pub subcells: Vec<Subcell>,
+    /// Tap rings drawn into this cell, for the tiler.
+    pub rings: Vec<GuardRing>,
 }
 
 impl Cell {
@@ -78,10 +89,15 @@ impl Cell {
         });
     }
 
-    /// Takes over the shapes and leaves of another cell, without its pins.
+    /// Takes over the shapes, leaves and subcells of another cell, without its pins.
     pub fn absorb(&mut self, other: Cell) {
         self.shapes.extend(other.shapes);
         self.instances.extend(other.instances);
+        self.subcells.extend(other.subcells);
+    }
+
+    pub fn place_cell(&mut self, cell: Cell, placement: Placement) {
+        self.subcells.push(Subcell { cell, placement });
     }
 
     pub fn bbox(&self, leaves: &BTreeMap<String, Leaf>) -> Result<Rect> {
@@ -89,7 +105,32 @@ impl Cell {
         for instance in &self.instances {
             rects.push(instance.placement.rect(&self.leaf(leaves, &instance.leaf)?.bbox()));
         }
+        for subcell in &self.subcells {
+            rects.push(subcell.placement.rect(&subcell.cell.bbox(leaves)?));
+        }
         Rect::bounding(rects).ok_or_else(|| Error::Description(format!("cell {} is empty", self.name)))
+    }
+
+    /// Bounding box of one layer over the cell's shapes, leaves and subcells.
+    pub fn layer_extent(&self, leaves: &BTreeMap<String, Leaf>, layer: &Layer) -> Result<Option<Rect>> {
+        let mut rects: Vec<Rect> = self
+            .shapes
+            .iter()
+            .filter(|(l, _)| l.layer == layer.layer && l.datatype == layer.datatype)
+            .map(|(_, r)| *r)
+            .collect();
+        for instance in &self.instances {
+            let leaf = self.leaf(leaves, &instance.leaf)?;
+            if let Ok(extent) = leaf.extent(layer) {
+                rects.push(instance.placement.rect(&extent));
+            }
+        }
+        for subcell in &self.subcells {
+            if let Some(extent) = subcell.cell.layer_extent(leaves, layer)? {
+                rects.push(subcell.placement.rect(&extent));
+            }
+        }
+        Ok(Rect::bounding(rects))
     }
 
     fn leaf<'a>(&self, leaves: &'a BTreeMap<String, Leaf>, name: &str) -> Result<&'a Leaf> {
@@ -111,6 +152,12 @@ impl Cell {
         }
         for instance in self.instances.iter_mut() {
             instance.placement.origin = instance.placement.origin.shifted(dx, dy);
+        }
+        for subcell in self.subcells.iter_mut() {
+            subcell.placement.origin = subcell.placement.origin.shifted(dx, dy);
+        }
+        for ring in self.rings.iter_mut() {
+            ring.inner = ring.inner.shifted(dx, dy);
         }
         Ok(())
     }
@@ -135,17 +182,65 @@ impl Cell {
         library.units = GdsUnits::new(1e-3, 1e-9);
         library.dates = dates.clone();
 
-        let used: BTreeSet<&String> = self.instances.iter().map(|i| &i.leaf).collect();
-        for name in used {
+        let mut used: BTreeSet<String> = BTreeSet::new();
+        self.used_leaves(&mut used);
+        for name in &used {
             let mut structure = self.leaf(leaves, name)?.structure.clone();
             structure.dates = dates.clone();
             library.structs.push(structure);
         }
 
+        let mut written: BTreeMap<String, &Cell> = BTreeMap::new();
+        self.write_structs(&mut library, &mut written, &dates)?;
+        Ok(library)
+    }
+
+    fn used_leaves(&self, used: &mut BTreeSet<String>) {
+        used.extend(self.instances.iter().map(|i| i.leaf.clone()));
+        for subcell in &self.subcells {
+            subcell.cell.used_leaves(used);
+        }
+    }
+
+    /// Subcells first, each once by name, then this cell.
+    fn write_structs<'a>(
+        &'a self,
+        library: &mut GdsLibrary,
+        written: &mut BTreeMap<String, &'a Cell>,
+        dates: &GdsDateTimes,
+    ) -> Result<()> {
+        for subcell in &self.subcells {
+            let cell = &subcell.cell;
+            match written.get(&cell.name) {
+                Some(earlier) if std::ptr::eq(*earlier, cell) => {}
+                Some(_) => {
+                    return Err(Error::Gds(format!(
+                        "two subcells of {} are named {}",
+                        self.name, cell.name
+                    )))
+                }
+                None => {
+                    cell.write_structs(library, written, dates)?;
+                }
+            }
+        }
+        if written.insert(self.name.clone(), self).is_some() {
+            return Err(Error::Gds(format!("cell {} is written twice", self.name)));
+        }
+
         let mut top = GdsStruct::new(&self.name);
-        top.dates = dates;
+        top.dates = dates.clone();
         for instance in &self.instances {
-            top.elems.push(GdsElement::GdsStructRef(struct_ref(instance)?));
+            top.elems.push(GdsElement::GdsStructRef(struct_ref(
+                &instance.leaf,
+                &instance.placement,
+            )?));
+        }
+        for subcell in &self.subcells {
+            top.elems.push(GdsElement::GdsStructRef(struct_ref(
+                &subcell.cell.name,
+                &subcell.placement,
+            )?));
         }
         let mut shapes = self.shapes.clone();
         for pin in &self.pins {
@@ -170,7 +265,7 @@ impl Cell {
             }));
         }
         library.structs.push(top);
-        Ok(library)
+        Ok(())
     }
 
     pub fn gds_bytes(&self, leaves: &BTreeMap<String, Leaf>) -> Result<Vec<u8>> {
@@ -183,15 +278,31 @@ impl Cell {
 
     // ------------------------------------------------------------ LEF ---
 
-    /// Every metal shape of the cell and its leaves, per LEF layer name.
+    /// Every metal shape of the cell, its leaves and its subcells, per LEF layer name.
     fn metal_shapes(&self, leaves: &BTreeMap<String, Leaf>) -> Result<BTreeMap<&'static str, Vec<Rect>>> {
         let mut shapes: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
+        self.collect_metal(leaves, &Placement::at(Point::new(0, 0)), &mut shapes)?;
+        Ok(shapes)
+    }
+
+    fn collect_metal(
+        &self,
+        leaves: &BTreeMap<String, Leaf>,
+        outer: &Placement,
+        shapes: &mut BTreeMap<&'static str, Vec<Rect>>,
+    ) -> Result<()> {
         for (layer, rect) in &self.shapes {
             if let Some(metal) = metal_of(layer).filter(|m| m.drawing == *layer) {
-                shapes.entry(metal.lef_name).or_default().push(*rect);
+                shapes.entry(metal.lef_name).or_default().push(outer.rect(rect));
             }
         }
+        for subcell in &self.subcells {
+            subcell
+                .cell
+                .collect_metal(leaves, &outer.then(&subcell.placement), shapes)?;
+        }
         for instance in &self.instances {
+            let placement = outer.then(&instance.placement);
             let leaf = self.leaf(leaves, &instance.leaf)?;
             for (layer, datatype, points) in &leaf.polygons {
                 let Some(metal) = crate::tech::METALS
@@ -201,13 +312,10 @@ impl Cell {
                     continue;
                 };
                 let bounds = Rect::bounding(points.iter().map(|p| Rect::new(p.x, p.y, p.x, p.y))).unwrap();
-                shapes
-                    .entry(metal.lef_name)
-                    .or_default()
-                    .push(instance.placement.rect(&bounds));
+                shapes.entry(metal.lef_name).or_default().push(placement.rect(&bounds));
             }
         }
-        Ok(shapes)
+        Ok(())
     }
 
     pub fn to_lef(&self, leaves: &BTreeMap<String, Leaf>) -> Result<LefLibrary> {
@@ -315,9 +423,9 @@ fn rect_points(rect: &Rect) -> Result<Vec<GdsPoint>> {
     Ok(GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]))
 }
 
-fn struct_ref(instance: &Instance) -> Result<GdsStructRef> {
-    let origin = instance.placement.origin;
-    let strans = match instance.placement.orientation {
+fn struct_ref(name: &str, placement: &Placement) -> Result<GdsStructRef> {
+    let origin = placement.origin;
+    let strans = match placement.orientation {
         Orientation::R0 => None,
         Orientation::R180 => Some(GdsStrans {
             angle: Some(180.0),
@@ -334,7 +442,7 @@ fn struct_ref(instance: &Instance) -> Result<GdsStructRef> {
         }),
     };
     Ok(GdsStructRef {
-        name: instance.leaf.clone(),
+        name: name.to_string(),
         xy: GdsPoint::new(to_i32(origin.x)?, to_i32(origin.y)?),
         strans,
         ..Default::default()

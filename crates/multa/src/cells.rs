@@ -7,6 +7,7 @@ use crate::error::{Error, Result};
 use crate::netlist::Circuit;
 use crate::netlist::Mos;
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, UnitArray};
+use crate::tile::Block;
 
 /// One description from which every view of a cell is made.
 #[derive(Clone, Debug)]
@@ -16,6 +17,8 @@ pub enum Description {
     CapArray(CapArray),
     ResArray(ResArray),
     ShieldedRoute(ShieldedRoute),
+    /// A block of tiles and channels.
+    Block(Block),
     /// A block whose schematic exists before its layout.
     Schematic(Circuit),
 }
@@ -28,6 +31,7 @@ impl Description {
             Description::CapArray(array) => &array.name,
             Description::ResArray(array) => &array.name,
             Description::ShieldedRoute(route) => &route.name,
+            Description::Block(block) => &block.name,
             Description::Schematic(circuit) => &circuit.name,
         }
     }
@@ -40,6 +44,7 @@ impl Description {
             Description::CapArray(array) => array,
             Description::ResArray(array) => array,
             Description::ShieldedRoute(route) => route,
+            Description::Block(block) => block,
             Description::Schematic(_) => return None,
         })
     }
@@ -51,6 +56,7 @@ pub const NAMES: &[&str] = &[
     "prim_pair",
     "prim_mirror",
     "prim_cap",
+    "prim_cap_one",
     "prim_res",
     "prim_route",
     "multa_ota",
@@ -65,9 +71,10 @@ pub fn description(name: &str) -> Result<Description> {
         "prim_pair" => Ok(Description::CentroidPair(prim_pair()?)),
         "prim_mirror" => Ok(Description::UnitArray(prim_mirror()?.array()?)),
         "prim_cap" => Ok(Description::CapArray(prim_cap())),
+        "prim_cap_one" => Ok(Description::CapArray(prim_cap_one())),
         "prim_res" => Ok(Description::ResArray(prim_res())),
         "prim_route" => Ok(Description::ShieldedRoute(prim_route()?)),
-        "multa_ota" => Ok(Description::Schematic(blocks::ota::circuit(&OtaSizes::sg13g2()?)?)),
+        "multa_ota" => Ok(Description::Block(blocks::ota::block(&OtaSizes::sg13g2()?)?)),
         "multa_bias" => Ok(Description::Schematic(blocks::bias::circuit(&BiasSizes::sg13g2()?)?)),
         "multa_afe" => Ok(Description::Schematic(blocks::afe::circuit())),
         _ => Err(Error::UnknownCell(name.to_string())),
@@ -116,6 +123,7 @@ fn prim_mirror() -> Result<RatioMirror> {
         outputs: vec![("O1".into(), 2), ("O2".into(), 4)],
         source: "VDD".into(),
         bulk: "VDD".into(),
+        rows: 1,
     })
 }
 
@@ -127,8 +135,22 @@ fn prim_cap() -> CapArray {
         l: 10_000,
         units: 4,
         top_a: "TA".into(),
-        top_b: "TB".into(),
+        top_b: Some("TB".into()),
         bottom: "BOT".into(),
+        dummy: "VSS".into(),
+    }
+}
+
+/// One group of eleven 10 by 10 um MIM units, as the OTA's Miller capacitor.
+fn prim_cap_one() -> CapArray {
+    CapArray {
+        name: "prim_cap_one".into(),
+        w: 10_000,
+        l: 10_000,
+        units: 11,
+        top_a: "CZ".into(),
+        top_b: None,
+        bottom: "OUT".into(),
         dummy: "VSS".into(),
     }
 }

@@ -157,6 +157,18 @@ impl Orientation {
             Orientation::MY => Point::new(-p.x, p.y),
         }
     }
+
+    /// The orientation that applies `inner` first and then `self`.
+    pub fn after(self, inner: Orientation) -> Orientation {
+        use Orientation::*;
+        match (self, inner) {
+            (R0, other) | (other, R0) => other,
+            (a, b) if a == b => R0,
+            (R180, MX) | (MX, R180) => MY,
+            (R180, MY) | (MY, R180) => MX,
+            _ => R180,
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -182,6 +194,14 @@ impl Placement {
         let a = self.point(Point::new(r.x0, r.y0));
         let b = self.point(Point::new(r.x1, r.y1));
         Rect::new(a.x, a.y, b.x, b.y)
+    }
+
+    /// The placement of something placed by `inner` inside a cell placed by `self`.
+    pub fn then(&self, inner: &Placement) -> Placement {
+        Placement {
+            origin: self.point(inner.origin),
+            orientation: self.orientation.after(inner.orientation),
+        }
     }
 }
 
@@ -211,5 +231,28 @@ mod tests {
             orientation: Orientation::MY,
         };
         assert_eq!(place.rect(&Rect::new(0, 0, 10, 20)), Rect::new(90, 0, 100, 20));
+    }
+
+    #[test]
+    fn composed_placement_equals_two_steps() {
+        use Orientation::*;
+        let point = Point::new(7, 3);
+        for outer in [R0, R180, MX, MY] {
+            for inner in [R0, R180, MX, MY] {
+                let a = Placement {
+                    origin: Point::new(100, -50),
+                    orientation: outer,
+                };
+                let b = Placement {
+                    origin: Point::new(-20, 40),
+                    orientation: inner,
+                };
+                assert_eq!(
+                    a.then(&b).point(point),
+                    a.point(b.point(point)),
+                    "{outer:?} after {inner:?}"
+                );
+            }
+        }
     }
 }

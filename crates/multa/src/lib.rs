@@ -13,5 +13,6 @@ pub mod netlist;
 pub mod prim;
 pub mod sizing;
 pub mod tech;
+pub mod tile;
 
 pub use error::{Error, Result};

@@ -14,7 +14,7 @@ fn bias_circuit() -> Circuit {
     bias::circuit(&bias::BiasSizes::sg13g2().unwrap()).unwrap()
 }
 
-/// Devices whose name is PREFIX_n.
+/// Devices of multa_bias whose name is PREFIX_n.
 fn units<'a>(circuit: &'a Circuit, prefix: &str) -> Vec<&'a Device> {
     circuit
         .devices
@@ -25,33 +25,69 @@ fn units<'a>(circuit: &'a Circuit, prefix: &str) -> Vec<&'a Device> {
 
 // ---------------------------------------------------------------- OTA -------
 
+/// Units of one tile of multa_ota, dummies and fillers left out.
+fn active<'a>(circuit: &'a Circuit, tile: &str) -> Vec<&'a Device> {
+    let prefix = format!("{tile}_M");
+    circuit
+        .devices
+        .iter()
+        .filter(|d| d.name.starts_with(&prefix) && d.drain != d.source)
+        .collect()
+}
+
+fn count(devices: &[&Device], drain: &str) -> usize {
+    devices.iter().filter(|d| d.drain == drain).count()
+}
+
 #[test]
 fn inp_is_the_non_inverting_input() {
     let circuit = ota_circuit();
-    let driver_gate = &units(&circuit, "M3")[0].gate;
-    let load_diode = &units(&circuit, "M1E")[0].drain;
+    let driver = active(&circuit, "M3");
+    let driver_gate = &driver[0].gate;
+    let load_diode = &active(&circuit, "LOAD")
+        .iter()
+        .find(|d| d.drain == d.gate)
+        .unwrap()
+        .drain;
 
-    let inp_side = units(&circuit, "M2");
-    let inn_side = units(&circuit, "M1");
-    assert!(inp_side.iter().all(|d| d.gate == "INP" && &d.drain == driver_gate));
-    assert!(inn_side.iter().all(|d| d.gate == "INN" && &d.drain == load_diode));
+    let pair = active(&circuit, "PAIR");
+    let inp_side: Vec<&&Device> = pair.iter().filter(|d| d.gate == "INP").collect();
+    let inn_side: Vec<&&Device> = pair.iter().filter(|d| d.gate == "INN").collect();
+    assert!(inp_side.iter().all(|d| &d.drain == driver_gate));
+    assert!(inn_side.iter().all(|d| &d.drain == load_diode));
+    assert!(driver.iter().all(|d| d.drain == "OUT" && d.source == "VDD"));
     assert_ne!(driver_gate, load_diode);
 }
 
 #[test]
 fn mirror_units_set_tail_and_sink_currents() {
     let circuit = ota_circuit();
-    let (bias, tail, sink) = (
-        units(&circuit, "MB").len(),
-        units(&circuit, "M0").len(),
-        units(&circuit, "M4").len(),
-    );
+    let mirror = active(&circuit, "BIAS");
+    let (bias, tail, sink) = (count(&mirror, "IBIAS"), count(&mirror, "TAIL"), count(&mirror, "OUT"));
 
     // 10 uA into MB gives 20 uA of tail and 80 uA of sink
     assert_eq!((tail * 10) / bias, 20);
     assert_eq!((sink * 10) / bias, 80);
-    assert_eq!(units(&circuit, "M1").len(), units(&circuit, "M2").len());
-    assert_eq!(units(&circuit, "M1E").len(), units(&circuit, "M2E").len());
+    assert!(mirror.iter().all(|d| d.gate == "IBIAS" && d.source == "VSS"));
+
+    let pair = active(&circuit, "PAIR");
+    assert_eq!(count(&pair, "N1"), count(&pair, "N2"));
+    let load = active(&circuit, "LOAD");
+    assert_eq!(count(&load, "N1"), count(&load, "N2"));
+}
+
+#[test]
+fn miller_path_runs_from_n2_through_rz_to_cc() {
+    let circuit = ota_circuit();
+    let units: Vec<_> = circuit.capacitors.iter().filter(|c| c.top == "CZ").collect();
+    assert_eq!(units.len(), 11);
+    assert!(units.iter().all(|c| c.bottom == "OUT"));
+
+    let string: Vec<_> = circuit.resistors.iter().filter(|r| r.ends[0] != r.ends[1]).collect();
+    assert_eq!(string.len(), 3);
+    assert_eq!(string[0].ends[0], "N2");
+    assert_eq!(string[2].ends[1], "CZ");
+    assert!(string.windows(2).all(|w| w[0].ends[1] == w[1].ends[0]));
 }
 
 #[test]

@@ -189,7 +189,7 @@ fn passive_primitives_refuse_bad_descriptions() {
         l: 10_000,
         units: 6,
         top_a: "TA".into(),
-        top_b: "TB".into(),
+        top_b: Some("TB".into()),
         bottom: "BOT".into(),
         dummy: "VSS".into(),
     };
@@ -248,9 +248,9 @@ fn resistor_string_nets_run_in_series() {
     };
     let circuit = res.circuit().unwrap();
     let ends: Vec<[String; 2]> = circuit.resistors.iter().map(|r| r.ends.clone()).collect();
-    assert_eq!(ends[0], ["A".to_string(), "N1".to_string()]);
-    assert_eq!(ends[1], ["N1".to_string(), "N2".to_string()]);
-    assert_eq!(ends[2], ["N2".to_string(), "B".to_string()]);
+    assert_eq!(ends[0], ["A".to_string(), "test_res_N1".to_string()]);
+    assert_eq!(ends[1], ["test_res_N1".to_string(), "test_res_N2".to_string()]);
+    assert_eq!(ends[2], ["test_res_N2".to_string(), "B".to_string()]);
     assert_eq!(ends[3], ["VSS".to_string(), "VSS".to_string()]);
     assert_eq!(circuit.resistors.len(), 5);
 }

@@ -2,9 +2,10 @@
 // ota.rs    two-stage Miller OTA of section 12.2
 // ----------------------------------------------------------------------------
 
-use crate::blocks::{place, series_resistors};
 use crate::error::Result;
-use crate::netlist::{Capacitor, Circuit, Mos};
+use crate::netlist::{Circuit, Mos};
+use crate::prim::{CapArray, CentroidPair, RatioMirror, ResArray, UnitArray};
+use crate::tile::{Block, Edge, Part, Tile};
 
 /// Unit devices and unit counts of multa_ota.
 #[derive(Clone, Debug)]
@@ -46,39 +47,112 @@ impl OtaSizes {
     }
 }
 
-/// multa_ota: INP drives the side whose drain is the first-stage output N2,
-/// so INP is the non-inverting input.
-pub fn circuit(sizes: &OtaSizes) -> Result<Circuit> {
-    let mut circuit = Circuit::new("multa_ota", &["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]);
+/// multa_ota as tiles about the pair's axis: the PMOS load over the input
+/// pair, M3 beside the load, the bias mirror, Rz and Cc beside the pair.
+/// INP drives the side whose drain is the first-stage output N2, so INP is
+/// the non-inverting input.
+pub fn block(sizes: &OtaSizes) -> Result<Block> {
     let s = sizes;
+    let tile = |name: &str, part: Part, on_axis: bool| Tile {
+        name: name.into(),
+        part,
+        on_axis,
+        gap: None,
+    };
 
-    #[rustfmt::skip]
-    place(&mut circuit, &[
-        // first stage
-        ("M1",  s.pair_units,   s.pair,   ["N1",    "INN",   "TAIL", "VSS"]),
-        ("M2",  s.pair_units,   s.pair,   ["N2",    "INP",   "TAIL", "VSS"]),
-        ("M1E", s.load_units,   s.load,   ["N1",    "N1",    "VDD",  "VDD"]),
-        ("M2E", s.load_units,   s.load,   ["N2",    "N1",    "VDD",  "VDD"]),
+    // first stage
+    let pair = CentroidPair {
+        name: "PAIR".into(),
+        unit: s.pair,
+        units: s.pair_units,
+        gate_a: "INN".into(),
+        gate_b: "INP".into(),
+        drain_a: "N1".into(),
+        drain_b: "N2".into(),
+        source: "TAIL".into(),
+        bulk: "VSS".into(),
+    };
+    let load = RatioMirror {
+        name: "LOAD".into(),
+        unit: s.load,
+        diode: ("N1".into(), s.load_units),
+        outputs: vec![("N2".into(), s.load_units)],
+        source: "VDD".into(),
+        bulk: "VDD".into(),
+        rows: 1,
+    };
 
-        // second stage and bias mirror
-        ("M3",  s.driver_units, s.driver, ["OUT",   "N2",    "VDD",  "VDD"]),
-        ("MB",  s.bias_units,   s.sink,   ["IBIAS", "IBIAS", "VSS",  "VSS"]),
-        ("M0",  s.tail_units,   s.sink,   ["TAIL",  "IBIAS", "VSS",  "VSS"]),
-        ("M4",  s.sink_units,   s.sink,   ["OUT",   "IBIAS", "VSS",  "VSS"]),
-    ]);
+    // second stage and bias mirror
+    let driver_rows = if s.driver_units > 40 && s.driver_units.is_multiple_of(2) {
+        2
+    } else {
+        1
+    };
+    let driver = UnitArray {
+        name: "M3".into(),
+        unit: s.driver,
+        rows: driver_rows,
+        columns: s.driver_units / driver_rows,
+        gate: "N2".into(),
+        source: "VDD".into(),
+        drains: vec!["OUT".into(); s.driver_units],
+        bulk: "VDD".into(),
+        ports: vec!["OUT".into(), "N2".into(), "VDD".into()],
+    };
+    let bias = RatioMirror {
+        name: "BIAS".into(),
+        unit: s.sink,
+        diode: ("IBIAS".into(), s.bias_units),
+        outputs: vec![("TAIL".into(), s.tail_units), ("OUT".into(), s.sink_units)],
+        source: "VSS".into(),
+        bulk: "VSS".into(),
+        rows: 1,
+    };
 
     // Miller capacitor, bottom plate on the low-impedance OUT, and its nulling resistor
-    for index in 1..=s.miller_units {
-        let cap = Capacitor {
-            name: format!("CC_{index}"),
-            w: s.miller.0,
-            l: s.miller.1,
-            top: "CZ".into(),
-            bottom: "OUT".into(),
-        };
-        cap.validate()?;
-        circuit.capacitors.push(cap);
-    }
-    circuit.resistors = series_resistors("RZ", s.nulling, s.nulling_units, ("N2", "CZ"))?;
-    Ok(circuit)
+    let miller = CapArray {
+        name: "CC".into(),
+        w: s.miller.0,
+        l: s.miller.1,
+        units: s.miller_units,
+        top_a: "CZ".into(),
+        top_b: None,
+        bottom: "OUT".into(),
+        dummy: "VSS".into(),
+    };
+    let nulling = ResArray {
+        name: "RZ".into(),
+        w: s.nulling.0,
+        l: s.nulling.1,
+        units: s.nulling_units,
+        ends: ["N2".into(), "CZ".into()],
+        bulk: "VSS".into(),
+    };
+
+    Ok(Block {
+        name: "multa_ota".into(),
+        ports: ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+            .iter()
+            .map(|p| p.to_string())
+            .collect(),
+        upper: vec![
+            tile("LOAD", Part::UnitArray(load.array()?), true),
+            tile("M3", Part::UnitArray(driver), false),
+        ],
+        lower: vec![
+            tile("PAIR", Part::CentroidPair(pair), true),
+            tile("BIAS", Part::UnitArray(bias.array()?), false),
+            tile("RZ", Part::ResArray(nulling), false),
+            tile("CC", Part::CapArray(miller), false),
+        ],
+        symmetric: vec![("INN".into(), "INP".into()), ("N1".into(), "N2".into())],
+        edge_ports: vec![("IBIAS".into(), Edge::Left), ("OUT".into(), Edge::Right)],
+        power: "VDD".into(),
+        ground: "VSS".into(),
+    })
+}
+
+/// The netlist of multa_ota, made from the same tiles as its layout.
+pub fn circuit(sizes: &OtaSizes) -> Result<Circuit> {
+    block(sizes)?.circuit()
 }

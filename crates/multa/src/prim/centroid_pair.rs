@@ -54,7 +54,7 @@ impl CentroidPair {
                 self.name
             )));
         }
-        if self.units == 0 || self.units % 4 != 0 {
+        if self.units == 0 || !self.units.is_multiple_of(4) {
             return Err(Error::Description(format!(
                 "CentroidPair {} needs a multiple of 4 units per device for ABBA over BAAB, not {}",
                 self.name, self.units

@@ -111,6 +111,7 @@ impl GuardRing {
             }
         }
 
+        cell.rings.push(self.clone());
         Ok(RingMetal {
             inner: self.inner,
             outer,

@@ -6,8 +6,11 @@ use crate::error::{Error, Result};
 use crate::netlist::Mos;
 use crate::prim::UnitArray;
 
-/// A diode-connected device and outputs of whole unit counts in one row,
-/// each spread symmetrically about the row's centre.
+/// A diode-connected device and outputs of whole unit counts in one row or
+/// two, each spread so that its centroid lies on the array's centre line.
+/// In two rows the upper row is the lower one turned about the array's
+/// centre, and filler units (gate on the mirror's gate, drain and source on
+/// the source net) pad the rows.
 #[derive(Clone, Debug)]
 pub struct RatioMirror {
     pub name: String,
@@ -16,6 +19,7 @@ pub struct RatioMirror {
     pub outputs: Vec<(String, usize)>,
     pub source: String,
     pub bulk: String,
+    pub rows: usize,
 }
 
 impl RatioMirror {
@@ -25,7 +29,7 @@ impl RatioMirror {
             .collect()
     }
 
-    /// Net of each unit from left to right, mirror symmetric about the centre.
+    /// Net of each unit, row by row from the bottom and left to right.
     pub fn pattern(&self) -> Result<Vec<String>> {
         let devices = self.devices();
         if devices.iter().any(|(_, count)| *count == 0) {
@@ -35,31 +39,58 @@ impl RatioMirror {
             )));
         }
         let odd: Vec<&(String, usize)> = devices.iter().filter(|(_, count)| count % 2 == 1).collect();
-        if odd.len() > 1 {
-            return Err(Error::Description(format!(
-                "RatioMirror {}: {} and {} both have odd unit counts, so no row is symmetric for both",
-                self.name, odd[0].0, odd[1].0
-            )));
-        }
+        match self.rows {
+            1 => {
+                if odd.len() > 1 {
+                    return Err(Error::Description(format!(
+                        "RatioMirror {}: {} and {} both have odd unit counts, so no row is symmetric for both",
+                        self.name, odd[0].0, odd[1].0
+                    )));
+                }
+                let halves: Vec<(String, usize)> =
+                    devices.iter().map(|(net, count)| (net.clone(), count / 2)).collect();
+                let left = interleave(halves);
+                let mut row = left.clone();
+                if let Some((net, _)) = odd.first() {
+                    row.push(net.clone());
+                }
+                row.extend(left.into_iter().rev());
+                Ok(row)
+            }
+            2 => {
+                if odd.len() > 2 {
+                    return Err(Error::Description(format!(
+                        "RatioMirror {}: {}, {} and {} have odd unit counts, and two rows centre two at most",
+                        self.name, odd[0].0, odd[1].0, odd[2].0
+                    )));
+                }
 
-        // left half, largest remaining count first, ties in the given order
-        let mut remaining: Vec<(String, usize)> = devices.iter().map(|(net, count)| (net.clone(), count / 2)).collect();
-        let mut left = Vec::new();
-        while remaining.iter().any(|(_, count)| *count > 0) {
-            let most = remaining.iter().map(|(_, count)| *count).max().unwrap();
-            let index = remaining.iter().position(|(_, count)| *count == most).unwrap();
-            left.push(remaining[index].0.clone());
-            remaining[index].1 -= 1;
-            let taken = remaining.remove(index);
-            remaining.push(taken);
-        }
+                // unit pairs, one unit of each pair in each row at point-image places
+                let pairs: usize = devices.iter().map(|(_, count)| count / 2).sum();
+                let columns = if odd.is_empty() { pairs } else { (pairs + 1) | 1 };
+                let mut halves: Vec<(String, usize)> =
+                    vec![(self.source.clone(), columns - pairs - usize::from(!odd.is_empty()))];
+                halves.extend(devices.iter().map(|(net, count)| (net.clone(), count / 2)));
+                let sequence = interleave(halves);
 
-        let mut row = left.clone();
-        if let Some((net, _)) = odd.first() {
-            row.push(net.clone());
+                // odd units, or fillers, at the centres of the two rows
+                let centre = |k: usize| odd.get(k).map(|(net, _)| net.clone()).unwrap_or(self.source.clone());
+                let mut lower = sequence.clone();
+                if !odd.is_empty() {
+                    lower.insert(columns / 2, centre(0));
+                }
+                let mut upper: Vec<String> = lower.iter().rev().cloned().collect();
+                if !odd.is_empty() {
+                    upper[columns / 2] = centre(1);
+                }
+                lower.extend(upper);
+                Ok(lower)
+            }
+            rows => Err(Error::Description(format!(
+                "RatioMirror {} is drawn in one row or two, not {rows}",
+                self.name
+            ))),
         }
-        row.extend(left.into_iter().rev());
-        Ok(row)
     }
 
     /// The row as a UnitArray, with ports diode, outputs, source and bulk.
@@ -74,8 +105,8 @@ impl RatioMirror {
         Ok(UnitArray {
             name: self.name.clone(),
             unit: self.unit,
-            rows: 1,
-            columns: drains.len(),
+            rows: self.rows,
+            columns: drains.len() / self.rows,
             gate: self.diode.0.clone(),
             source: self.source.clone(),
             drains,
@@ -83,6 +114,20 @@ impl RatioMirror {
             ports,
         })
     }
+}
+
+/// Units of each net in turn, largest remaining count first, ties in the given order.
+fn interleave(mut remaining: Vec<(String, usize)>) -> Vec<String> {
+    let mut sequence = Vec::new();
+    while remaining.iter().any(|(_, count)| *count > 0) {
+        let most = remaining.iter().map(|(_, count)| *count).max().unwrap();
+        let index = remaining.iter().position(|(_, count)| *count == most).unwrap();
+        sequence.push(remaining[index].0.clone());
+        remaining[index].1 -= 1;
+        let taken = remaining.remove(index);
+        remaining.push(taken);
+    }
+    sequence
 }
 
 #[cfg(test)]
@@ -97,7 +142,32 @@ mod tests {
             outputs: counts[1..].iter().map(|(n, c)| (n.to_string(), *c)).collect(),
             source: "VDD".into(),
             bulk: "VDD".into(),
+            rows: 1,
         }
+    }
+
+    fn two_rows(counts: &[(&str, usize)]) -> RatioMirror {
+        RatioMirror {
+            rows: 2,
+            source: "VSS".into(),
+            bulk: "VSS".into(),
+            ..mirror(counts)
+        }
+    }
+
+    /// Centroid of a net over both rows, in column and row units.
+    fn centroid2(slots: &[String], columns: usize, net: &str) -> (f64, f64) {
+        let places: Vec<(f64, f64)> = slots
+            .iter()
+            .enumerate()
+            .filter(|(_, n)| *n == net)
+            .map(|(i, _)| ((i % columns) as f64, (i / columns) as f64))
+            .collect();
+        let count = places.len() as f64;
+        (
+            places.iter().map(|p| p.0).sum::<f64>() / count,
+            places.iter().map(|p| p.1).sum::<f64>() / count,
+        )
     }
 
     fn centroid(row: &[String], net: &str) -> f64 {
@@ -130,6 +200,62 @@ mod tests {
     fn prim_mirror_pattern() {
         let row = mirror(&[("D", 2), ("O1", 2), ("O2", 4)]).pattern().unwrap();
         assert_eq!(row, ["O2", "D", "O1", "O2", "O2", "O1", "D", "O2"]);
+    }
+
+    #[test]
+    fn ota_bias_mirror_in_two_rows() {
+        let slots = two_rows(&[("IBIAS", 5), ("TAIL", 10), ("OUT", 40)]).pattern().unwrap();
+        assert_eq!(slots.len(), 58);
+        let columns = 29;
+        for (net, count) in [("IBIAS", 5), ("TAIL", 10), ("OUT", 40), ("VSS", 3)] {
+            assert_eq!(slots.iter().filter(|n| *n == net).count(), count, "{net}");
+            let (x, _) = centroid2(&slots, columns, net);
+            assert!((x - 14.0).abs() < 1e-9, "{net} centroid at column {x}");
+        }
+        assert_eq!(slots[14], "IBIAS");
+        assert_eq!(slots[columns + 14], "VSS");
+
+        // every unit off the centre column has its point image in the same device
+        for (index, net) in slots.iter().enumerate() {
+            let image = slots.len() - 1 - index;
+            if index % columns != 14 {
+                assert_eq!(*net, slots[image], "slot {index}");
+            }
+        }
+    }
+
+    #[test]
+    fn even_counts_in_two_rows_need_no_filler() {
+        let slots = two_rows(&[("D", 2), ("O1", 4)]).pattern().unwrap();
+        assert_eq!(slots.len(), 6);
+        assert!(!slots.contains(&"VSS".to_string()), "{slots:?}");
+        for net in ["D", "O1"] {
+            let (x, y) = centroid2(&slots, 3, net);
+            assert!((x - 1.0).abs() < 1e-9 && (y - 0.5).abs() < 1e-9, "{net} at {x}, {y}");
+        }
+    }
+
+    #[test]
+    fn three_odd_counts_are_refused_in_two_rows() {
+        let error = two_rows(&[("ND", 3), ("IBN1", 3), ("IBN2", 3)]).pattern().unwrap_err();
+        assert!(
+            error.to_string().contains("ND, IBN1 and IBN2 have odd unit counts"),
+            "{error}"
+        );
+        let slots = two_rows(&[("D", 3), ("O1", 3)]).pattern().unwrap();
+        assert_eq!(slots.len(), 6);
+        assert_eq!((slots[1].as_str(), slots[4].as_str()), ("D", "O1"));
+    }
+
+    #[test]
+    fn three_rows_are_refused() {
+        let error = RatioMirror {
+            rows: 3,
+            ..mirror(&[("D", 2)])
+        }
+        .pattern()
+        .unwrap_err();
+        assert!(error.to_string().contains("one row or two, not 3"), "{error}");
     }
 
     #[test]

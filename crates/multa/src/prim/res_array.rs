@@ -54,6 +54,16 @@ impl ResArray {
                 self.name
             )));
         }
+        if let Some(end) = self
+            .ends
+            .iter()
+            .find(|end| (1..self.units).any(|k| self.node(k) == **end))
+        {
+            return Err(Error::Description(format!(
+                "ResArray {} has an end named {end}, which is the name of one of its inner nodes",
+                self.name
+            )));
+        }
         Ok(())
     }
 
@@ -64,7 +74,7 @@ impl ResArray {
         } else if k == self.units {
             self.ends[1].clone()
         } else {
-            format!("N{k}")
+            format!("{}_N{k}", self.name)
         }
     }
 }
@@ -179,5 +189,39 @@ impl Primitive for ResArray {
         cell.normalise(leaves)?;
         cell.check_grid()?;
         Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn string(ends: [&str; 2]) -> ResArray {
+        ResArray {
+            name: "RZ".into(),
+            w: 1_000,
+            l: 5_000,
+            units: 3,
+            ends: [ends[0].into(), ends[1].into()],
+            bulk: "VSS".into(),
+        }
+    }
+
+    #[test]
+    fn inner_nodes_keep_apart_from_block_nets() {
+        let circuit = string(["N2", "CZ"]).circuit().unwrap();
+        let nodes: Vec<(&str, &str)> = circuit
+            .resistors
+            .iter()
+            .take(3)
+            .map(|r| (r.ends[0].as_str(), r.ends[1].as_str()))
+            .collect();
+        assert_eq!(nodes, [("N2", "RZ_N1"), ("RZ_N1", "RZ_N2"), ("RZ_N2", "CZ")]);
+    }
+
+    #[test]
+    fn end_named_as_an_inner_node_is_refused() {
+        let error = string(["RZ_N2", "CZ"]).validate().unwrap_err();
+        assert!(error.to_string().contains("end named RZ_N2"), "{error}");
     }
 }

@@ -332,32 +332,28 @@ impl UnitArray {
             }
         }
 
-        // spines on Metal3, one for each net
+        // spines on Metal3, one for each net, symmetric about the array's centre line
         let nets = self.spine_nets();
         let band_left = origin(1, 1).x + unit.band.x0 + VIA_PAD / 2;
         let band_right = origin(1, self.columns).x + unit.band.x1 - VIA_PAD / 2;
-        let candidates: Vec<i64> = if band_right >= band_left {
-            (0..=((band_right - band_left) / LINE_PITCH))
-                .map(|k| band_left + k * LINE_PITCH)
-                .collect()
-        } else {
-            Vec::new()
-        };
-        if nets.len() > candidates.len() {
+        let centre = snap_down((band_left + band_right) / 2);
+        let first = centre - (nets.len() as i64 - 1) * LINE_PITCH / 2;
+        let last = first + (nets.len() as i64 - 1) * LINE_PITCH;
+        if first < band_left || last > band_right {
+            let room = ((band_right - band_left).max(0) / LINE_PITCH + 1) as usize;
             return Err(Error::Route {
-                net: nets[candidates.len()].clone(),
+                net: nets[room.min(nets.len() - 1)].clone(),
                 cause: format!(
                     "{} nets need Metal3 spines but the array has room for {}",
                     nets.len(),
-                    candidates.len()
+                    room
                 ),
             });
         }
-        let spare = candidates.len() - nets.len();
         let spine_x: BTreeMap<String, i64> = nets
             .iter()
             .enumerate()
-            .map(|(k, net)| (net.clone(), candidates[spare / 2 + k]))
+            .map(|(k, net)| (net.clone(), first + k as i64 * LINE_PITCH))
             .collect();
         let mut spine_low: BTreeMap<String, i64> = BTreeMap::new();
 

@@ -1,0 +1,155 @@
+// ----------------------------------------------------------------------------
+// tiler.rs    blocks that cannot be tiled or routed leave no view
+// ----------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use multa::build::{build, Options};
+use multa::cells::Description;
+use multa::netlist::Mos;
+use multa::prim::UnitArray;
+use multa::tile::{Block, Part, Tile};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("../..")
+        .canonicalize()
+        .unwrap()
+}
+
+/// Options with a build folder of the test's own, emptied first.
+fn options(test: &str) -> Options {
+    let mut options = Options::from_env(&root());
+    options.build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(test);
+    let _ = std::fs::remove_dir_all(&options.build);
+    options
+}
+
+/// Two 5/1 um units with the gate on `gate` and both drains on `drain`.
+fn tile(name: &str, model: &str, gate: &str, drain: &str, bulk: &str) -> Tile {
+    let source = if model == "sg13_hv_nmos" { "VSS" } else { "VDD" };
+    let mut ports = vec![drain.to_string()];
+    for net in [gate, source] {
+        if !ports.iter().any(|p| p == net) {
+            ports.push(net.to_string());
+        }
+    }
+    if bulk != source {
+        ports.push(bulk.to_string());
+    }
+    Tile {
+        name: name.into(),
+        part: Part::UnitArray(UnitArray {
+            name: name.into(),
+            unit: Mos::new(model, 5_000, 1_000).unwrap(),
+            rows: 1,
+            columns: 2,
+            gate: gate.into(),
+            source: source.into(),
+            drains: vec![drain.into(); 2],
+            bulk: bulk.into(),
+            ports,
+        }),
+        on_axis: false,
+        gap: None,
+    }
+}
+
+fn block(upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
+    Block {
+        name: "test_block".into(),
+        ports: ["A", "B", "VDD", "VSS"].iter().map(|p| p.to_string()).collect(),
+        upper,
+        lower,
+        symmetric: vec![],
+        edge_ports: vec![],
+        power: "VDD".into(),
+        ground: "VSS".into(),
+    }
+}
+
+fn assert_no_views(options: &Options) {
+    for path in options.view_paths("test_block") {
+        assert!(!path.exists(), "{} was left behind", path.display());
+        assert!(
+            !path.with_extension("part").exists(),
+            "partial {} was left behind",
+            path.display()
+        );
+    }
+}
+
+// ---------------------------------------------------------------- cases -----
+
+#[test]
+fn clean_block_writes_every_view() {
+    let options = options("tiler_clean");
+    let mut upper = tile("UP", "sg13_hv_pmos", "A", "B", "VDD");
+    upper.on_axis = true;
+    let written = build(
+        &Description::Block(block(vec![upper], vec![tile("LOW", "sg13_hv_nmos", "B", "A", "VSS")])),
+        &options,
+    )
+    .unwrap();
+    assert_eq!(written.len(), 4);
+}
+
+#[test]
+fn crossed_nets_find_no_track() {
+    // A lies under B on the left and B under A on the right, so neither track can go first
+    let options = options("tiler_crossed");
+    let mut upper = tile("UP", "sg13_hv_pmos", "B", "A", "VDD");
+    let mut lower = tile("LOW", "sg13_hv_nmos", "A", "B", "VSS");
+    upper.on_axis = true;
+    lower.on_axis = true;
+    let error = build(&Description::Block(block(vec![upper], vec![lower])), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(
+        text.contains("cannot be connected: no free track in channel test_block_channel"),
+        "{text}"
+    );
+    assert!(text.starts_with("net A ") || text.starts_with("net B "), "{text}");
+    assert_no_views(&options);
+}
+
+#[test]
+fn gap_under_the_rule_is_refused() {
+    let options = options("tiler_gap");
+    let mut second = tile("LOW2", "sg13_hv_nmos", "B", "B", "VSS");
+    second.gap = Some(300);
+    let lower = vec![tile("LOW1", "sg13_hv_nmos", "A", "A", "VSS"), second];
+    let error = build(&Description::Block(block(vec![], lower)), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(text.contains("tiles LOW1 and LOW2 stand 300 nm apart"), "{text}");
+    assert!(text.contains("pSD.b"), "{text}");
+    assert_no_views(&options);
+}
+
+#[test]
+fn pin_that_no_channel_reaches_is_named() {
+    // a bulk that is no supply stays on the ring's Metal1, which the channel does not reach
+    let options = options("tiler_unreachable");
+    let lower = vec![tile("LOW", "sg13_hv_nmos", "A", "B", "SUB")];
+    let mut block = block(vec![], lower);
+    block.ports.push("SUB".into());
+    let error = build(&Description::Block(block), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(
+        text.contains("net SUB cannot be connected: its pin on Metal1 of tile LOW is on no layer that channel test_block_channel reaches"),
+        "{text}"
+    );
+    assert_no_views(&options);
+}
+
+#[test]
+fn tile_in_the_wrong_row_is_refused() {
+    let options = options("tiler_wrong_row");
+    let upper = vec![tile("LOW", "sg13_hv_nmos", "A", "B", "VSS")];
+    let error = build(&Description::Block(block(upper, vec![])), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(
+        text.contains("tile LOW of test_block has a p-tap ring but stands in the n-tap row"),
+        "{text}"
+    );
+    assert_no_views(&options);
+}

@@ -11,7 +11,9 @@ The project has two commands.
 | `make` | builds every layout, netlist and LEF under build/ from source |
 | `make test` | runs every test, the own checks and the sign-off runs, then prints signoff/pending |
 
-`make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make schematic-report` runs every binding row of signoff/afe.toml on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
+`make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
+
+`make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
 `.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and takes the toolchain from RUSTUP_HOME (default /root/.rustup).
 
@@ -22,7 +24,7 @@ The tools below must be on PATH. None of them is installed by the project, and n
 | tool | used for |
 |---|---|
 | cargo, rustc | the library and the `multa` command |
-| klayout | the kit's PCells, through scripts/leaf.py |
+| klayout | the kit's PCells, through scripts/leaf.py, and the pictures of scripts/render.py |
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults |
 | magic, netgen, ngspice | run by signoff |
 | python3 | the tech generator, scripts/klvs.py and the tests |
@@ -38,13 +40,13 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| crates/multa | the library: tech, geom, leaf, cell, netlist, prim, blocks, sizing, cells, build |
+| crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), blocks, sizing, cells, build |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all`, `multa list`, `multa size notes-example\|ota\|bias`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator), klvs.py (the kit's KLayout LVS on every cell) and schematic_report.py (the corner tables of report/schematic.md) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS) and rules.py (LU.b and the wide-line spacing rules), which share layout_common.py |
 | benches/ | ngspice decks that signoff runs on the extracted cells or, for the blocks, on their schematics, and the Level 1 fit deck in benches/fit |
 | signoff/ | prim.toml, afe.toml, the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, and report/schematic.md, made by `make schematic-report` |
+| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, and report/ota_extraction.md, made by `make ota-extraction` |
 | studies/ | the worked example of the notes' sizing method |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases and the planted faults in tests/faults |

@@ -25,7 +25,7 @@ The tables below are those that signoff wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.3027 | mV | ss_hot_low, sigma of 30 samples | 1.279 | 1.3027 | met on the schematic |
+| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.3337 | mV | ss_hot_low, sigma of 30 samples | 1.3202 | 1.3337 | met on the schematic |
 
 ## 2. Figures at each corner
 
@@ -49,4 +49,4 @@ deviation of 30 mismatch samples.
 
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| offset_sigma | mV | 1.288 | 1.303 | 1.297 | 1.291 | 1.294 | 1.297 | 1.279 |
+| offset_sigma | mV | 1.326 | 1.334 | 1.334 | 1.329 | 1.329 | 1.332 | 1.32 |
