@@ -310,9 +310,11 @@ multa_bias and multa_afe.
        and the two rows stand apart by NW.b, NW.f1, pSD.b, Act.b and M1.e
        across the channel. checks/rules.py runs on every block.
      - ``make rules`` and the kit's deck in ``signoff run signoff/afe.toml``
-       on multa_ota, both clean. The unit tests of tile.rs and
-       gap_under_the_rule_is_refused in crates/multa/tests/tiler.rs hold a
-       gap 5 nm under the rule as an error that names pSD.b or NW.b.
+       on multa_ota, both clean. The unit test
+       gap_just_under_the_rule_names_it in tile.rs holds a gap 5 nm under
+       the rule as an error that names pSD.b or NW.b, and
+       gap_under_the_rule_is_refused in crates/multa/tests/tiler.rs shows
+       that such a build writes no view.
      - Covered
      -
    * - R13
@@ -326,7 +328,8 @@ multa_bias and multa_afe.
      - ``make centroid`` runs checks/centroid.py on the subcell
        multa_ota_pair of build/gds/multa_ota.gds, where the centroids of A
        and B coincide. The fault pair_off_centroid of signoff/afe.toml is
-       caught there, with the kit's KLayout LVS still matching.
+       caught there at 2890 nm, with the kit's KLayout LVS still matching,
+       in the run of ``make test``.
      - Covered
      -
 

@@ -55,15 +55,18 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone on 2026-12-25, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 5 min 5 s in all. The table below gives the time of each step from a second pinned clean clone, in which each make target was run alone in the order of `make test`, against the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
+The CI run was measured on a clean clone of the commit that added the layout of multa_ota, on 2026-12-25, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 9 min 58 s in all, of which `make test` took 598 s. The table below gives the time of each step from a second clean clone, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. The budget is the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
 | crate fetch with an empty HOME | 1.1 | 4 |
-| cargo build and tests | 37.2 | 6 |
-| layout build with leaf generation | 13.7 | 1 |
-| bench reference tests and tech generator test | 3.6 | |
-| own checks and their tests, KLayout LVS on every primitive | 97.5 | 5 |
-| fit test and worked-example study with its test | 4.7 | 2 |
-| signoff prim, with faults | 34.1 | 6 |
-| signoff afe, schematics only and no faults yet | 137.2 | 21 |
+| cargo build and tests | 35.9 | 6 |
+| layout build with leaf generation | 14.3 | 1 |
+| bench reference tests, wiring capacitance test and tech generator test | 6.0 | |
+| own checks and their tests, KLayout LVS on every primitive and on multa_ota | 93.0 | 5 |
+| multa_ota rebuilt with 32 units of M3, both LVS decks | 29.5 | |
+| fit test and worked-example study with its test | 5.3 | 2 |
+| signoff prim, with faults | 40.5 | 6 |
+| signoff afe, multa_ota laid out with its two faults, the rows on the schematics | 376.3 | 21 |
+
+The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, took 6.05 s cold, with an empty leaf cache, and 0.21 s warm, with its leaves cached.
