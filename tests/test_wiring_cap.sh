@@ -67,7 +67,7 @@ expect_sums() {
             'BEGIN { difference = value - want; if (difference < 0) difference = -difference; exit !(difference <= tolerance) }'; then
             echo "ok    $case    $line"
         else
-            fail "$case: $line, expected $want fF within ${tolerances[index]}"
+            fail "$case: $line, expected ${wants[index]} fF within ${tolerances[index]}"
         fi
     done
 }

@@ -2,29 +2,18 @@
 // build_errors.rs    failed builds name their cause and leave no view
 // ----------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+mod common;
 
-use multa::build::{build, build_named, Options};
+use std::path::PathBuf;
+
+use multa::build::{build, build_named};
 use multa::cells::{description, Description};
 use multa::netlist::Mos;
 use multa::prim::UnitArray;
 use multa::tech::MosKind;
 use multa::Error;
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("../..")
-        .canonicalize()
-        .unwrap()
-}
-
-/// Options with a build folder of the test's own, emptied first.
-fn options(test: &str) -> Options {
-    let mut options = Options::from_env(&root());
-    options.build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(test);
-    let _ = std::fs::remove_dir_all(&options.build);
-    options
-}
+use common::{assert_no_views, options};
 
 fn array(w: i64, l: i64, drains: &[&str]) -> UnitArray {
     UnitArray {
@@ -53,17 +42,6 @@ fn ports(drains: &[&str]) -> Vec<String> {
         }
     }
     list
-}
-
-fn assert_no_views(options: &Options, cell: &str) {
-    for path in options.view_paths(cell) {
-        assert!(!path.exists(), "{} was left behind", path.display());
-        assert!(
-            !path.with_extension("part").exists(),
-            "partial {} was left behind",
-            path.display()
-        );
-    }
 }
 
 // ---------------------------------------------------------------- cases -----

@@ -2,28 +2,15 @@
 // tiler.rs    blocks that cannot be tiled or routed leave no view
 // ----------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+mod common;
 
-use multa::build::{build, Options};
+use multa::build::build;
 use multa::cells::Description;
 use multa::netlist::Mos;
 use multa::prim::UnitArray;
 use multa::tile::{Block, Part, Tile};
 
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("../..")
-        .canonicalize()
-        .unwrap()
-}
-
-/// Options with a build folder of the test's own, emptied first.
-fn options(test: &str) -> Options {
-    let mut options = Options::from_env(&root());
-    options.build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(test);
-    let _ = std::fs::remove_dir_all(&options.build);
-    options
-}
+use common::options;
 
 /// Two 5/1 um units with the gate on `gate` and both drains on `drain`.
 fn tile(name: &str, model: &str, gate: &str, drain: &str, bulk: &str) -> Tile {
@@ -68,17 +55,6 @@ fn block(upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
     }
 }
 
-fn assert_no_views(options: &Options) {
-    for path in options.view_paths("test_block") {
-        assert!(!path.exists(), "{} was left behind", path.display());
-        assert!(
-            !path.with_extension("part").exists(),
-            "partial {} was left behind",
-            path.display()
-        );
-    }
-}
-
 // ---------------------------------------------------------------- cases -----
 
 #[test]
@@ -109,7 +85,7 @@ fn crossed_nets_find_no_track() {
         "{text}"
     );
     assert!(text.starts_with("net A ") || text.starts_with("net B "), "{text}");
-    assert_no_views(&options);
+    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
@@ -122,7 +98,7 @@ fn gap_under_the_rule_is_refused() {
     let text = error.to_string();
     assert!(text.contains("tiles LOW1 and LOW2 stand 300 nm apart"), "{text}");
     assert!(text.contains("pSD.b"), "{text}");
-    assert_no_views(&options);
+    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
@@ -138,7 +114,7 @@ fn pin_that_no_channel_reaches_is_named() {
         text.contains("net SUB cannot be connected: its pin on Metal1 of tile LOW is on no layer that channel test_block_channel reaches"),
         "{text}"
     );
-    assert_no_views(&options);
+    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
@@ -151,5 +127,5 @@ fn tile_in_the_wrong_row_is_refused() {
         text.contains("tile LOW of test_block has a p-tap ring but stands in the n-tap row"),
         "{text}"
     );
-    assert_no_views(&options);
+    common::assert_no_views(&options, "test_block");
 }
