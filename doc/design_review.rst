@@ -20,7 +20,7 @@ The project's own schematic runs of multa_afe are given in report/schematic.md,
 made by ``make schematic-report``.
 
 The project holds steps 1 to 5 of the order of work in section 8 of the
-MULTA architecture. These are the library base and the PCell bridge, the seven
+MULTA architecture. These are the library base and the PCell bridge, the eight
 primitive cells signed off by ``signoff run signoff/prim.toml`` with the kit's
 KLayout LVS and the own checks, the sizing code with the worked-example study,
 the schematics of multa_ota, multa_bias and multa_afe with the benches of
@@ -32,8 +32,8 @@ signoff/pending under the key given in the last column.
 
 Severity is high where a binding row of the specification or a sign-off catch
 of a fault would fail on the clean or the faulty design, medium where a budget
-or the reach of a check is at stake, and low otherwise. No finding in either
-table is low.
+or the reach of a check is at stake, and low otherwise. No finding in these
+tables is low.
 
 2. Findings of the design review
 ================================
@@ -67,8 +67,8 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        bench on the schematic gave 0.294 V and 3.007 V at ff_hot_high, the
        worst of the seven corners, and 0.283 V and 3.016 V at ss_hot_low
        (report/schematic.md). The units were chosen by schematic runs, not by
-       the sizing code. Step 5 adds out_low and out_high on the extracted
-       layout, after which second_stage_missized can be entered.
+       the sizing code. Step 6 adds out_low and out_high on the extracted
+       multa_afe, after which second_stage_missized can be entered.
      - Met on the schematic
      - ``multa:sizing:ota``, ``afe:spec:out_low``, ``afe:spec:out_high``,
        ``multa:fault:second_stage_missized``
@@ -87,8 +87,11 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        reference of multa_afe feeding IBIAS. The loop bench on the schematic
        gave 9.77 MHz at ss_hot_low, 22 % above 8 MHz, and 12.49 MHz at tt.
        The phase margin was 68.0 degrees at ff_hot_high, its worst corner
-       (report/schematic.md). Step 5 adds ugf and phase_margin on the
-       extracted layout.
+       (report/schematic.md). multa_ota alone, with 10 uA fed into IBIAS by
+       the bench, gave 9.68 MHz at ss_hot_low after extraction against
+       9.55 MHz on its schematic (report/ota_extraction.md, made by ``make
+       ota-extraction``). Step 6 adds ugf and phase_margin on the extracted
+       multa_afe.
      - Met on the schematic
      - ``multa:sizing:ota``, ``afe:spec:ugf``, ``afe:spec:phase_margin``
    * - R3
@@ -109,9 +112,10 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        cell and matches all four, and tests/test_klvs.sh shows that one wrong
        W in a copy of a CDL fails. Its leaf cases record that nmosHV and
        pmosHV become sg13_hv_nmos and sg13_hv_pmos with W and L, and that
-       both taps drawn from layers are plain wires. KLayout LVS on the blocks
-       comes with steps 5 and 6.
-     - Covered for the primitives
+       both taps drawn from layers are plain wires. ``make klvs`` runs it on
+       multa_ota as well, which matches. multa_bias and multa_afe follow with
+       step 6.
+     - Covered for the primitives and multa_ota
      - ``multa:klvs:blocks``
    * - R4
      - The build overwrites the committed views in place, so [[rebuilt]]
@@ -124,8 +128,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        CDL and LEF views into netlist/ and lef/, and [[rebuilt]] in
        signoff/prim.toml compares each copy with its build/ twin. The fault
        stale_netlist_view, a committed netlist with one wrong W, is caught by
-       rebuilt in ``signoff run signoff/prim.toml``. The symbol view comes
-       with step 8.
+       rebuilt in ``signoff run signoff/prim.toml``, and signoff/afe.toml
+       compares the views of the blocks the same way. The symbol view comes
+       with step 10.
      - Covered for the primitives
      - None
    * - R5
@@ -162,11 +167,13 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
      - checks/centroid.py extracts the devices of prim_pair and prints a
        distance of 0.00 nm between the centroids of A and B. The fault
        pair_unit_swapped in signoff/prim.toml turns the upper row of the
-       primitive into BABA and is caught at 2890 nm. The pair_off_centroid
-       fault on multa_ota, with KLayout LVS on the faulty copy, comes with
-       step 5.
-     - Partly now
-     - ``multa:fault:pair_off_centroid``
+       primitive into BABA and is caught at 2890 nm. The fault
+       pair_off_centroid of signoff/afe.toml does the same to the pair of
+       multa_ota. The kit's KLayout LVS still matches the faulty copy, and
+       the check on the subcell multa_ota_pair fails at 2890 nm, in the run
+       of ``make test``.
+     - Covered
+     -
    * - R7
      - miller_halved is missed if Rz is recomputed from the halved Cc, since
        phase margin then stays at 58 degrees or more at every corner. With Rz
@@ -177,8 +184,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        the other sizes stay as sized. With Cc near 1.9 pF the review's run
        gave 41.5 to 53.8 degrees with the plant at every corner. A miss after
        extraction stays listed.
-     - Step 5, the miller_halved fault against phase_margin on the extracted
-       layout, once phase_margin passes on the clean design.
+     - Step 6, the miller_halved fault against phase_margin on the extracted
+       multa_afe, once phase_margin passes there on the clean design. The
+       one-group CapArray that holds Cc in multa_ota is built.
      - Later step
      - ``afe:spec:phase_margin``, ``multa:fault:miller_halved``
    * - R8
@@ -213,7 +221,8 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        fault builds that reuse target/ and build/leaf.
      - The CI run pinned to two CPUs with taskset. Each step replaces its line
        of the budget by its measurement as it lands, and the total is measured
-       once step 8 lands.
+       once step 8 lands. With steps 1 to 5 the pinned run of ``.ci/run`` on a
+       clean clone took 9 min 58 s (README section 4).
      - Later step
      - ``multa:ci:two_core_budget``
 
@@ -252,7 +261,9 @@ section 2, with what is done for each now.
        a missing via. The rule is written into section 9 of the MULTA library
        document.
      - In prim_nmos_array the ring is the VSS pin's own Metal1, so the rule
-       holds there by construction. No check exists yet, and the order of work
+       holds there by construction. In multa_ota the tiler covers the far side
+       of every ring with Metal2 and joins it to the supply strap, so the
+       rule holds there by construction as well. No check exists yet, and the order of work
        does not yet name its step. The part of multa_afe comes with step 6.
      - Rule only
      - ``multa:check:vss_metal``, ``multa:cell:multa_afe``

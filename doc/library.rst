@@ -18,7 +18,7 @@ view is never taken for a current one.
      - Use
    * - GDS
      - build/gds/CELL.gds
-     - layout, with each leaf as a cell of its own
+     - layout, with each leaf and each tile of a block as a cell of its own
    * - SPICE
      - build/spice/CELL.spice
      - schematic for ngspice and signoff, kit devices as X calls
@@ -82,8 +82,8 @@ row on horizontal Metal2 tracks over the Activ, one track for each net of the
 row. Each net then has one vertical Metal3 spine that joins its rows and
 leaves the array at the top, where its port lies. The spines stand at the
 Metal3 pitch, placed symmetrically about the array's centre line, so two
-arrays centred on one axis have their spines at the same places. A spine of the bulk net
-goes down into the ring through Via2 and Via1 instead. A row that needs more
+arrays centred on one axis have their spines at the same places. A spine of
+the bulk net goes down into the ring through Via2 and Via1 instead. A row that needs more
 Metal2 tracks than the unit's width holds, or a net set that needs more
 spines than the array's width holds, stops the build with an error that
 names the first net left without a track.
@@ -112,7 +112,8 @@ at the top edge break the symmetry.
 5. RatioMirror
 ==============
 
-RatioMirror is a UnitArray of one row whose gate net is the diode's drain.
+RatioMirror is a UnitArray of one row or two whose gate net is the diode's
+drain.
 The diode and each output have whole unit counts, and the row is filled so
 that it reads the same from both ends. The left half is filled from the
 largest remaining count first, and the right half mirrors it, so the centroid
@@ -122,10 +123,12 @@ outputs of 2 and 4 units the row reads O2 D O1 O2 O2 O1 D O2.
 
 A RatioMirror of two rows takes half of each count into the lower row, in
 the same order of largest remaining count first, and the upper row is the
-lower one turned by 180 degrees about the array's centre. Every unit then has
-its point image in the same device, so every centroid lies at the centre. The
-rows have an odd length when a count is odd. Up to two devices may have odd
-counts, and their odd units take the centres of the two rows. Places left
+lower one turned by 180 degrees about the array's centre. Every unit off the
+centre column then has its point image in the same device, so every centroid
+lies on the array's centre line. The rows have an odd length when a count is
+odd. Up to two devices may have odd counts, and their odd units take the
+centres of the two rows, so the centroid of such a device lies a little above
+or below the array's centre. Places left
 over are filled with filler units, whose gate is on the mirror's gate line
 and whose drain and source are on the source net, so they carry no current.
 For 5, 10 and 40 units the rows are 29 units long, with three fillers. The
@@ -308,8 +311,8 @@ Metal2 joined to its Metal1 by a Via1 every 1 um. The Via1 stand on a grid of
 the block, so that the bars of two rings that share a corner put theirs on
 the same places, and any that would come within V1.b of a tile's own Via1 is
 left out. Two Metal2 drops 1 um wide join each bar to the strap, so every
-ring reaches its supply pin through metal. A net with a single pin that is no port stops the
-build, because nothing would join it.
+ring reaches its supply pin through metal. A net with a single pin that is no
+port stops the build, because nothing would join it.
 
 The table below lists the tiles of multa_ota.
 
@@ -350,8 +353,9 @@ N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
 column beside M3. Here they stand at the right end of the lower row instead,
 because the tiler holds p-tap tiles in the lower row only. That row sets the
-block's width of 239.88 um, and the upper row leaves the part above Cc empty. ``make pictures`` renders every layout with the kit's layer
-properties into build/png.
+block's width of 239.88 um, and the upper row leaves the part above Cc empty.
+``make pictures`` renders every layout with the kit's layer properties into
+build/png.
 
 11. Test cells
 ==============
@@ -504,7 +508,7 @@ run.
      - 173.07
      - 12.5
    * - prim_route
-     - 1477.70
+     - 1475.50
      - 22.5
 
 13. Hand calculations
@@ -526,6 +530,7 @@ rzspec / w = 35 ohm. With a sheet resistance of 260 ohm at tt,
 R = 260 x 5 / 1.012 + 2 x 35 = 1284.58 + 70 = 1354.58 ohm. The .op run at
 10 uA gives 1354.59 ohm. Eight units give 10836.7 ohm, 4.20 % above Rspec
 times squares.
+
 14. Own checks
 ==============
 
@@ -534,7 +539,8 @@ device extraction, groups them by the gate nets named by the port labels
 INP and INN, and prints the distance between the area-weighted centroids of
 the two groups. It fails above 5 nm, on unequal device counts, on a device
 whose gate is on neither port nor the bulk, and on a missing or unreadable
-file. On prim_pair it prints a distance of 0.00 nm. Its test moves one unit
+file. On prim_pair, and on the subcell multa_ota_pair of multa_ota, it
+prints a distance of 0.00 nm. Its test moves one unit
 of a copy by 25 nm, which puts the centroids 6.25 nm apart and fails, and by
 15 nm, which gives 3.75 nm and passes.
 
@@ -543,9 +549,10 @@ NMOS gate to lie within a hole of one merged p-tap polygon with contacts, and
 every PMOS gate within a hole of an n-tap polygon. A ring cut by one 5 nm
 grid step has no hole, so its devices fail, and so do taps that touch only at
 a corner. A cell without MOS passes with a line that says so. It runs on
-every prim_* cell through ``make rings``.
+every prim_* cell and on multa_ota through ``make rings``.
 
-checks/rules.py measures two kinds of the kit's rules on a flattened layout.
+checks/rules.py measures two kinds of the kit's rules on a flattened layout,
+on every prim_* cell and on multa_ota through ``make rules``.
 LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a
 p-tap with contacts. The wide-line rules ask 0.22 um on Metal1 beside a line
 wider than 0.3 um over a run above 1 um, 0.24 um on Metal2 to Metal5 beside a
@@ -567,7 +574,8 @@ in build/rules_cases/kit_differs.gds, written by tests/cases/rules_cases.py,
 and they stand in signoff/pending as a tool row.
 
 scripts/klvs.py runs the kit's run_lvs.py in deep mode with build/cdl/CELL.cdl
-and reads the verdict from the report, not from the exit code. A report that
+on every prim_* cell and on multa_ota, and reads the verdict from the report,
+not from the exit code. A report that
 is missing or cannot be parsed fails, and so does a port of the CDL that is
 no pin of the compared netlist. Flat mode is not used, because it drops the
 shorted dummies of the unit arrays from the extracted netlist.

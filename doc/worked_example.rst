@@ -85,7 +85,7 @@ The two cards SELn and SELp are taken out of the notes by
 ``sed -n '/^\.model SEL/,/TPG=0)/p'``, which
 tests/fixtures/notes_models/extract.sh runs, into
 tests/fixtures/notes_models/sel_level2.lib. They are not retyped. The file is
-written by hand when the notes change, by ``bash
+remade when the notes change, by running ``bash
 tests/fixtures/notes_models/extract.sh PATH_TO_NOTES >
 tests/fixtures/notes_models/sel_level2.lib``. The notes are not in the
 repository, and neither the tests nor CI read them.

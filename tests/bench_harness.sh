@@ -3,6 +3,8 @@
 # bench_harness.sh    runs and checks shared by the bench tests
 # ----------------------------------------------------------------------------
 
+[ -f tests/tolerance.sh ] || { echo "FAIL: tests/tolerance.sh is missing" >&2; exit 1; }
+source tests/tolerance.sh
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 failures=0
@@ -98,8 +100,7 @@ expect() {
     done
     if ! value=$(measure "$bench" "$cases/$reference" "$name"); then
         fail "$reference: $value"
-    elif awk -v value="$value" -v want="$want" -v tolerance="$tolerance" \
-        'BEGIN { difference = value - want; if (difference < 0) difference = -difference; exit !(difference <= tolerance) }'; then
+    elif within "$value" "$want" "$tolerance"; then
         echo "ok    $reference    $name = $value"
     else
         fail "$reference: $name = $value, expected $want within $tolerance"

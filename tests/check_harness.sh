@@ -3,6 +3,8 @@
 # check_harness.sh    runs and input errors shared by the check tests
 # ----------------------------------------------------------------------------
 
+[ -f tests/tolerance.sh ] || { echo "FAIL: tests/tolerance.sh is missing" >&2; exit 1; }
+source tests/tolerance.sh
 python=${PYTHON_EXE:-/opt/eda/bin/python3}
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT

@@ -22,8 +22,7 @@ expect_distance() {
     run_check "$log" "$python" checks/centroid.py "$gds"
     got=$(printed_distance "$log")
     if [ "$status" -ne "$expected_status" ] || [ -z "$got" ] \
-        || ! awk -v got="$got" -v want="$distance" -v tolerance="$tolerance" \
-            'BEGIN { difference = got - want; if (difference < 0) difference = -difference; exit !(difference <= tolerance) }'; then
+        || ! within "$got" "$distance" "$tolerance"; then
         echo "FAIL: $gds gave exit $status and distance '${got}', expected exit $expected_status and $distance nm within $tolerance" >&2
         cat "$log" >&2
         exit 1

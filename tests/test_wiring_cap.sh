@@ -5,6 +5,8 @@
 set -eu
 
 cd "$(dirname "$0")/.."
+[ -f tests/tolerance.sh ] || { echo "FAIL: tests/tolerance.sh is missing" >&2; exit 1; }
+source tests/tolerance.sh
 script=scripts/wiring_cap.py
 cases=tests/cases/wiring_cap
 scratch=$(mktemp -d)
@@ -63,8 +65,7 @@ expect_sums() {
         local name="wiring_${nets[index],,}_ff" line=${lines[index]}
         if ! [[ $line =~ ^$name\ =\ ([-+]?[0-9]+\.[0-9]+)$ ]]; then
             fail "$case: line $((index + 1)) is '$line', not '$name = number'"
-        elif awk -v value="${BASH_REMATCH[1]}" -v want="${wants[index]}" -v tolerance="${tolerances[index]}" \
-            'BEGIN { difference = value - want; if (difference < 0) difference = -difference; exit !(difference <= tolerance) }'; then
+        elif within "${BASH_REMATCH[1]}" "${wants[index]}" "${tolerances[index]}"; then
             echo "ok    $case    $line"
         else
             fail "$case: $line, expected ${wants[index]} fF within ${tolerances[index]}"

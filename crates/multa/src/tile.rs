@@ -78,7 +78,7 @@ const VIA_PITCH: i64 = 1_000;
 /// Stub and track pads: the via with its end-of-line enclosure.
 const PAD: i64 = rule::VN_A + 2 * rule::VN_C1;
 
-// ---------------------------------------------------------------- netlist ---
+// ---------------------------------------------------------------- block -----
 
 impl Block {
     fn tiles(&self) -> impl Iterator<Item = &Tile> {
@@ -87,57 +87,6 @@ impl Block {
 
     fn channel(&self) -> String {
         format!("{}_channel", self.name)
-    }
-
-    /// The block's circuit: every tile's circuit, with device names and inner
-    /// nets prefixed by the tile's name.
-    pub fn circuit(&self) -> Result<Circuit> {
-        let ports: Vec<&str> = self.ports.iter().map(String::as_str).collect();
-        let mut circuit = Circuit::new(&self.name, &ports);
-        let mut names = BTreeSet::new();
-        for tile in self.tiles() {
-            if !names.insert(tile.name.clone()) {
-                return Err(Error::Description(format!(
-                    "block {} has two tiles named {}",
-                    self.name, tile.name
-                )));
-            }
-            let inner = tile.part.primitive().circuit()?;
-            let net = |name: &String| {
-                if inner.ports.contains(name) {
-                    name.clone()
-                } else {
-                    format!("{}_{name}", tile.name)
-                }
-            };
-            for device in inner.devices {
-                circuit.devices.push(crate::netlist::Device {
-                    name: format!("{}_{}", tile.name, device.name),
-                    drain: net(&device.drain),
-                    gate: net(&device.gate),
-                    source: net(&device.source),
-                    bulk: net(&device.bulk),
-                    ..device
-                });
-            }
-            for capacitor in inner.capacitors {
-                circuit.capacitors.push(crate::netlist::Capacitor {
-                    name: format!("{}_{}", tile.name, capacitor.name),
-                    top: net(&capacitor.top),
-                    bottom: net(&capacitor.bottom),
-                    ..capacitor
-                });
-            }
-            for resistor in inner.resistors {
-                circuit.resistors.push(crate::netlist::Resistor {
-                    name: format!("{}_{}", tile.name, resistor.name),
-                    ends: [net(&resistor.ends[0]), net(&resistor.ends[1])],
-                    bulk: net(&resistor.bulk),
-                    ..resistor
-                });
-            }
-        }
-        Ok(circuit)
     }
 }
 
@@ -589,8 +538,55 @@ fn order_tracks(block: &Block, stubs: &[Stub], nets: &[String]) -> Result<BTreeM
 // ---------------------------------------------------------------- layout ----
 
 impl Primitive for Block {
+    /// The block's circuit: every tile's circuit, with device names and inner
+    /// nets prefixed by the tile's name.
     fn circuit(&self) -> Result<Circuit> {
-        Block::circuit(self)
+        let ports: Vec<&str> = self.ports.iter().map(String::as_str).collect();
+        let mut circuit = Circuit::new(&self.name, &ports);
+        let mut names = BTreeSet::new();
+        for tile in self.tiles() {
+            if !names.insert(tile.name.clone()) {
+                return Err(Error::Description(format!(
+                    "block {} has two tiles named {}",
+                    self.name, tile.name
+                )));
+            }
+            let inner = tile.part.primitive().circuit()?;
+            let net = |name: &String| {
+                if inner.ports.contains(name) {
+                    name.clone()
+                } else {
+                    format!("{}_{name}", tile.name)
+                }
+            };
+            for device in inner.devices {
+                circuit.devices.push(crate::netlist::Device {
+                    name: format!("{}_{}", tile.name, device.name),
+                    drain: net(&device.drain),
+                    gate: net(&device.gate),
+                    source: net(&device.source),
+                    bulk: net(&device.bulk),
+                    ..device
+                });
+            }
+            for capacitor in inner.capacitors {
+                circuit.capacitors.push(crate::netlist::Capacitor {
+                    name: format!("{}_{}", tile.name, capacitor.name),
+                    top: net(&capacitor.top),
+                    bottom: net(&capacitor.bottom),
+                    ..capacitor
+                });
+            }
+            for resistor in inner.resistors {
+                circuit.resistors.push(crate::netlist::Resistor {
+                    name: format!("{}_{}", tile.name, resistor.name),
+                    ends: [net(&resistor.ends[0]), net(&resistor.ends[1])],
+                    bulk: net(&resistor.bulk),
+                    ..resistor
+                });
+            }
+        }
+        Ok(circuit)
     }
 
     fn leaf_requests(&self) -> Vec<LeafRequest> {

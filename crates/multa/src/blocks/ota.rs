@@ -4,7 +4,7 @@
 
 use crate::error::Result;
 use crate::netlist::{Circuit, Mos};
-use crate::prim::{CapArray, CentroidPair, RatioMirror, ResArray, UnitArray};
+use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, UnitArray};
 use crate::tile::{Block, Edge, Part, Tile};
 
 /// Unit devices and unit counts of multa_ota.

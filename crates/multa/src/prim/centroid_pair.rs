@@ -11,9 +11,9 @@ use crate::leaf::{Leaf, LeafRequest};
 use crate::netlist::{Circuit, Device, Mos};
 use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::unit_array::{
-    via_stack, UnitShape, BAR_WIDTH, LINE_PITCH, LINE_WIDTH, PIN_LENGTH, RING_CLEARANCE, VIA_PAD,
+    unit_leaf, via_stack, BAR_WIDTH, LINE_PITCH, LINE_WIDTH, PIN_LENGTH, RING_CLEARANCE, VIA_PAD,
 };
-use crate::prim::{add_dummies, made};
+use crate::prim::{add_dummies, Primitive};
 use crate::tech::{rule, MosKind, CONT, GATPOLY, M1, M3, METAL1, METAL2, METAL3, THICKGATEOX, VIA1, VIA2};
 
 /// Devices A and B of `units` equal hv NMOS units each, in two rows
@@ -91,8 +91,10 @@ impl CentroidPair {
         }
         net.to_string()
     }
+}
 
-    pub fn circuit(&self) -> Result<Circuit> {
+impl Primitive for CentroidPair {
+    fn circuit(&self) -> Result<Circuit> {
         self.validate()?;
         let ports: Vec<&str> = vec![
             &self.drain_a,
@@ -122,14 +124,13 @@ impl CentroidPair {
         Ok(circuit)
     }
 
-    pub fn leaf_requests(&self) -> Vec<LeafRequest> {
+    fn leaf_requests(&self) -> Vec<LeafRequest> {
         vec![LeafRequest::mos(&self.unit)]
     }
 
-    pub fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_name: &str) -> Result<Cell> {
+    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
         self.validate()?;
-        let leaf = made(leaves, leaf_name)?;
-        let unit = UnitShape::of(leaf)?;
+        let (leaf, unit) = unit_leaf(leaves, leaf_names)?;
         let pattern = self.upper();
         let columns = self.units + 2;
         let px = snap_up(unit.column_pitch() + crate::tech::GRID) / 10 * 10;

@@ -53,31 +53,3 @@ pub trait Primitive {
     fn leaf_requests(&self) -> Vec<LeafRequest>;
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell>;
 }
-
-impl Primitive for UnitArray {
-    fn circuit(&self) -> Result<Circuit> {
-        UnitArray::circuit(self)
-    }
-
-    fn leaf_requests(&self) -> Vec<LeafRequest> {
-        UnitArray::leaf_requests(self)
-    }
-
-    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
-        UnitArray::layout(self, leaves, &leaf_names[0])
-    }
-}
-
-impl Primitive for CentroidPair {
-    fn circuit(&self) -> Result<Circuit> {
-        CentroidPair::circuit(self)
-    }
-
-    fn leaf_requests(&self) -> Vec<LeafRequest> {
-        CentroidPair::leaf_requests(self)
-    }
-
-    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
-        CentroidPair::layout(self, leaves, &leaf_names[0])
-    }
-}

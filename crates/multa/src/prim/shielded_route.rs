@@ -112,7 +112,7 @@ impl Primitive for ShieldedRoute {
         // load, with the wire ending on its signal spine above its ring
         let (right, centre, ring) = match &self.load {
             Some(load) => {
-                let inner = load.layout(leaves, &leaf_names[0])?;
+                let inner = load.layout(leaves, leaf_names)?;
                 let spine = inner
                     .pins
                     .iter()

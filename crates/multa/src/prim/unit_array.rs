@@ -10,7 +10,7 @@ use crate::geom::{snap_down, snap_up, Placement, Point, Rect};
 use crate::leaf::{Leaf, LeafRequest};
 use crate::netlist::{Circuit, Device, Mos};
 use crate::prim::guard_ring::{GuardRing, TapKind};
-use crate::prim::{add_dummies, made};
+use crate::prim::{add_dummies, made, Primitive};
 use crate::tech::{rule, MosKind, ACTIV, CONT, GATPOLY, M1, M3, METAL1, METAL2, METAL3, PSD, THICKGATEOX, VIA1, VIA2};
 
 /// Equal hv NMOS or PMOS units in `rows` by `columns`, a dummy at each row end, a dummy row above
@@ -194,8 +194,10 @@ impl UnitArray {
         nets.extend(self.drains.iter().cloned());
         self.distinct(nets)
     }
+}
 
-    pub fn circuit(&self) -> Result<Circuit> {
+impl Primitive for UnitArray {
+    fn circuit(&self) -> Result<Circuit> {
         self.validate()?;
         let mut circuit = Circuit {
             name: self.name.clone(),
@@ -222,14 +224,13 @@ impl UnitArray {
         Ok(circuit)
     }
 
-    pub fn leaf_requests(&self) -> Vec<LeafRequest> {
+    fn leaf_requests(&self) -> Vec<LeafRequest> {
         vec![LeafRequest::mos(&self.unit)]
     }
 
-    pub fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_name: &str) -> Result<Cell> {
+    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
         self.validate()?;
-        let leaf = made(leaves, leaf_name)?;
-        let unit = UnitShape::of(leaf)?;
+        let (leaf, unit) = unit_leaf(leaves, leaf_names)?;
         let (px, py) = (unit.column_pitch(), unit.row_pitch());
         let (all_rows, all_columns) = (self.rows + 2, self.columns + 2);
         let active = |r: usize, c: usize| r >= 1 && r <= self.rows && c >= 1 && c <= self.columns;
@@ -460,6 +461,18 @@ impl UnitArray {
         cell.check_grid()?;
         Ok(cell)
     }
+}
+
+/// The one MOS leaf of a primitive and the shape of its unit.
+pub(crate) fn unit_leaf<'a>(
+    leaves: &'a BTreeMap<String, Leaf>,
+    leaf_names: &[String],
+) -> Result<(&'a Leaf, UnitShape)> {
+    let name = leaf_names
+        .first()
+        .ok_or_else(|| Error::Description("no MOS leaf was requested".into()))?;
+    let leaf = made(leaves, name)?;
+    Ok((leaf, UnitShape::of(leaf)?))
 }
 
 /// Extent of one leaf layer relative to the lower left corner of its Activ.

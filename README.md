@@ -1,6 +1,6 @@
 # MULTA
 
-MULTA is a Rust library of analog layout primitives for the IHP SG13G2 process, using its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). One description of a primitive yields a SPICE subcircuit, a CDL netlist for the kit's KLayout LVS deck, a GDS layout written with gds21 and a LEF abstract written with lef21. Leaf devices are the kit's SG13_dev PCells, run in `klayout -zz`.
+MULTA is a Rust library of analog layout primitives for the IHP SG13G2 process, using its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). One description of a primitive yields a SPICE subcircuit, a CDL netlist for the kit's KLayout LVS deck, a GDS layout written with gds21 and a LEF abstract written with lef21. Leaf devices are the kit's SG13_dev PCells, run in `klayout -zz`. A block such as the two-stage OTA multa_ota is laid out from a list of primitives by the tiler and router, and its netlist is made from the same list.
 
 ## 1. Commands
 

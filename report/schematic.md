@@ -4,7 +4,7 @@
 
 The runs were made by `signoff sim signoff/afe.toml loop range supply startup --schematic`
 and by `signoff sim signoff/afe.toml offset --schematic --samples 30` over the seven corners.
-No layout exists yet, so no figure below is a sign-off.
+multa_afe has no layout yet, so no figure below is a sign-off.
 
 ## 1. Worst figure of each row
 
