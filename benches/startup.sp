@@ -57,23 +57,24 @@ let iref_mid_ua = currents_ua[1]
 let iref_slow_ua = currents_ua[2]
 
 * held start, released at t = 0 and read 20 us later
-let held_start_ua = 0
-let iref_held_ua = 0
 alterparam held = 1
 reset
 tran 5n 20u 0 5n
 let reference_ua = 1e6 * i(eibp1)
-let held_start_ua[0] = reference_ua[0]
-let iref_held_ua[0] = reference_ua[length(reference_ua) - 1]
-setplot const
+let held_start_ua = reference_ua[0]
+
+* A reference that runs at the release was not held, so its waveform is
+* dropped and the held figures fail in ngspice, which voids the run.
 if abs(held_start_ua) > 0.1
-  echo "startup: the reference carried $&held_start_ua uA at release, so the gate lines were not held and iref_held_ua is given as 0"
-  let iref_held_ua = 0
+  echo "startup: the reference carried $&held_start_ua uA at release, so the gate lines were not held and the held start is void"
+  unlet reference_ua held_start_ua
 end
+let iref_held_ua = reference_ua[length(reference_ua) - 1]
 
 print iref_fast_ua
 print iref_mid_ua
 print iref_slow_ua
+print held_start_ua
 print iref_held_ua
 .endc
 

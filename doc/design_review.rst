@@ -144,8 +144,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        without uic, and released. Its current 20 us later must be at least
        5 uA. Without start-up the core stayed below 1 nA for 2 ms at tt and
        ss_cold in the review's run.
-     - benches/startup.sp holds both gate lines by .ic and releases them, and
-       its reference tests in tests/test_afe_benches.sh include a reference
+     - benches/startup.sp holds both gate lines by .ic and releases them,
+       voids a run whose hold was lost (case 2 of section 3), and its
+       reference tests in tests/test_afe_benches.sh include a reference
        that never starts and ramps that start it by their edge alone. On the
        schematic the held case gave 6.61 uA at ss_cold, its worst corner, and
        the ramps 6.97 uA there (report/schematic.md). Step 6 adds the
@@ -279,13 +280,18 @@ section 2, with what is done for each now.
        operating point may settle at zero by itself.
      - High
      - Both gate lines of the reference are labelled in multa_afe, so their
-       names survive extraction. The startup bench gives iref_held_ua as 0
-       unless the reference current at t = 0 of the held case is under
-       0.1 uA, and says why.
-     - The bench guard is built. Its test, startup_misnamed.spice in
-       tests/test_afe_benches.sh, is a running reference whose real gate
-       lines have other names, and the bench gives 0 for it. The labels come
-       with the layout of multa_afe in step 6.
+       names survive extraction. The startup bench prints the reference
+       current at the release of the held case as held_start_ua. Where it
+       exceeds 0.1 uA in magnitude the hold was lost, and the bench says why
+       and drops the held waveform. iref_held_ua then fails in ngspice and is not printed, so
+       signoff voids the run and no fault is counted as caught by it.
+     - The bench guard is built. Its tests in tests/test_afe_benches.sh are
+       startup_misnamed.spice, a running reference whose real gate lines have
+       other names, and two references that carry 0.09 uA and 0.11 uA at the
+       release. The first and the last end in an ngspice error with the
+       reason before it and print no held figure, and the second prints
+       every figure. At tt on the schematic held_start_ua is -1.6 pA. The
+       labels come with the layout of multa_afe in step 6.
      - Bench guard built, labels later
      - ``afe:spec:startup_held``, ``multa:cell:multa_afe``
 

@@ -12,10 +12,12 @@ failures=0
 # print lines of a bench, set again where a bench indents them
 print_line='^print '
 
-if ! command -v ngspice >/dev/null; then
-    echo "FAIL: ngspice is not on PATH" >&2
-    exit 1
-fi
+for tool in ngspice stdbuf; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "FAIL: $tool is not on PATH" >&2
+        exit 1
+    fi
+done
 printf 'set num_threads=1\nset numdgt=10\n' >"$scratch/.spiceinit"
 
 # ----------------------------------------------------------------------------
@@ -47,10 +49,11 @@ figure() {
 }
 
 # Run the deck RUN.sp in ngspice into RUN.log, and print the reason if the
-# log is no good.
+# log is no good. Its output is line-buffered, as signoff runs it, so an echo
+# stays ahead of the error that follows it.
 run_deck() {
     local run=$1
-    if ! (cd "$scratch" && SPICE_USERINIT_DIR=$scratch ngspice -b "$run.sp") >"$run.log" 2>&1; then
+    if ! (cd "$scratch" && SPICE_USERINIT_DIR=$scratch stdbuf -oL ngspice -b "$run.sp") >"$run.log" 2>&1; then
         echo "ngspice failed: $(grep -m 1 -iE 'error' "$run.log" || tail -n 1 "$run.log")"
         return 1
     fi
@@ -60,11 +63,16 @@ run_deck() {
     fi
 }
 
+# The path of the run of BENCH on REFERENCE, without its suffix
+run_of() {
+    echo "$scratch/$(basename "$1" .sp)_$(basename "$2" .spice)"
+}
+
 # Run BENCH on REFERENCE in plain ngspice, once for every figure asked of the
 # pair, and print the log's path, or the reason there is no good log.
 simulate() {
     local bench=$1 reference=$2 run
-    run=$scratch/$(basename "$bench" .sp)_$(basename "$reference" .spice)
+    run=$(run_of "$bench" "$reference")
     if [ ! -f "$run.verdict" ]; then
         {
             head -n 1 "$bench"
@@ -154,15 +162,38 @@ expect_silent() {
     expect_no_figure "$silent" "$reference" "$name" "no line"
 }
 
-# The log of BENCH on REFERENCE must hold a line that matches TEXT.
-expect_line() {
-    local bench=$1 reference=$2 text=$3 log
-    if ! log=$(simulate "$bench" "$cases/$reference"); then
-        fail "$reference: $log"
-    elif grep -qE "$text" "$log"; then
-        echo "ok    $reference    says: $(grep -m 1 -E "$text" "$log")"
+# The run of BENCH on REFERENCE must end in an ngspice error, print none of
+# the figures NAMES, and say first, in a line that matches REASON, why.
+expect_void() {
+    local bench=$1 reference=$2 reason=$3 names=("${@:4}") verdict log name said error
+    for file in "$bench" "$cases/$reference"; do
+        [ -f "$file" ] || { fail "$file is missing"; return 0; }
+    done
+    if verdict=$(simulate "$bench" "$cases/$reference"); then
+        fail "$reference on $(basename "$bench") ran without an ngspice error"
+        return 0
+    fi
+    if ! [[ $verdict =~ ^ngspice ]]; then
+        fail "$reference on $(basename "$bench") failed for another reason: $verdict"
+        return 0
+    fi
+    log=$(run_of "$bench" "$cases/$reference").log
+
+    for name in "${names[@]}"; do
+        if grep -qE "^[[:space:]]*$name[[:space:]]*=" "$log"; then
+            fail "$reference on $(basename "$bench") printed $name in a void run"
+            return 0
+        fi
+    done
+
+    said=$(grep -n -m 1 -E "$reason" "$log" | cut -d : -f 1)
+    error=$(grep -n -m 1 -E '^(Error|ERROR|Fatal|FATAL)\b' "$log" | cut -d : -f 1)
+    if [ -z "$said" ]; then
+        fail "$reference on $(basename "$bench") printed no line '$reason'"
+    elif [ -z "$error" ] || [ "$said" -gt "$error" ]; then
+        fail "$reference on $(basename "$bench") printed no error after the line '$reason'"
     else
-        fail "$reference on $(basename "$bench") printed no line '$text'"
+        echo "ok    $reference    void: $(sed -n "${said}p" "$log")"
     fi
 }
 

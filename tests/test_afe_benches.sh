@@ -71,27 +71,31 @@ ROWS
 # Start-up
 # ----------------------------------------------------------------------------
 
-expect_rows "$startup" iref_fast_ua iref_mid_ua iref_slow_ua iref_held_ua <<'ROWS'
-#                           iref_fast_ua    iref_mid_ua     iref_slow_ua    iref_held_ua
-startup_starts.spice        10      0.01    10      0.01    10      0.01    10      0.01
-startup_no_start.spice      0       0.01    0       0.01    0       0.01    0       0.01
+expect_rows "$startup" iref_fast_ua iref_mid_ua iref_slow_ua held_start_ua iref_held_ua <<'ROWS'
+#                           iref_fast_ua    iref_mid_ua     iref_slow_ua    held_start_ua   iref_held_ua
+startup_starts.spice        10      0.01    10      0.01    10      0.01    0       0.01    10      0.01
+startup_no_start.spice      0       0.01    0       0.01    0       0.01    0       0.01    0       0.01
 
 # ramps started by their edge alone, each case a factor of 1.41 from the edge
-startup_kick_0p71us.spice   0       0.01    0       0.01    0       0.01    0       0.01
-startup_kick_1p41us.spice   10      0.01    0       0.01    0       0.01    0       0.01
-startup_kick_71us.spice     10      0.01    0       0.01    0       0.01    0       0.01
-startup_kick_141us.spice    10      0.01    10      0.01    0       0.01    0       0.01
-startup_kick_7ms.spice      10      0.01    10      0.01    0       0.01    0       0.01
-startup_kick_14ms.spice     10      0.01    10      0.01    10      0.01    0       0.01
+startup_kick_0p71us.spice   0       0.01    0       0.01    0       0.01    0       0.01    0       0.01
+startup_kick_1p41us.spice   10      0.01    0       0.01    0       0.01    0       0.01    0       0.01
+startup_kick_71us.spice     10      0.01    0       0.01    0       0.01    0       0.01    0       0.01
+startup_kick_141us.spice    10      0.01    10      0.01    0       0.01    0       0.01    0       0.01
+startup_kick_7ms.spice      10      0.01    10      0.01    0       0.01    0       0.01    0       0.01
+startup_kick_14ms.spice     10      0.01    10      0.01    10      0.01    0       0.01    0       0.01
 
-# each gate line must be held, and a reference that runs at the release
-# must be given as 0, with the reason
-startup_leak_ngate.spice    0       0.01    0       0.01    0       0.01    0       0.01
-startup_leak_pgate.spice    10      0.01    10      0.01    10      0.01    10      0.01
-startup_misnamed.spice      10      0.01    10      0.01    10      0.01    0       0.01
+# each gate line must be held
+startup_leak_ngate.spice    0       0.01    0       0.01    0       0.01    0       0.01    0       0.01
+startup_leak_pgate.spice    10      0.01    10      0.01    10      0.01    0       0.01    10      0.01
+
+# 0.09 uA at the release is under the 0.1 uA limit, so the start is held
+startup_release_0p09u.spice 10.09   0.01    10.09   0.01    10.09   0.01    0.09    0.001   10.09   0.01
 ROWS
 
-expect_line "$startup" startup_misnamed.spice '^startup: the reference carried .* at release'
+# a reference that runs at the release voids the held start, with the reason
+reason='^startup: the reference carried .* at release'
+expect_void "$startup" startup_misnamed.spice      "$reason" held_start_ua iref_held_ua
+expect_void "$startup" startup_release_0p11u.spice "$reason" held_start_ua iref_held_ua
 
 # ----------------------------------------------------------------------------
 # Broken input

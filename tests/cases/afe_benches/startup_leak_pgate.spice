@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 
 * startup_starts.spice with 10 uA out of PGATE in the operating point only,
-* where time is 0. Held at VDD, PGATE keeps IBP1 off at the release and every
-* figure is 10. Left free, PGATE sits 1 V under VDD and IBP1 carries 10 uA at
-* the release, so a bench that holds NGATE alone gives the held figure as 0.
+* where time is 0. Held at VDD, PGATE keeps IBP1 off at the release, so the
+* held start reads 0 and every other figure is 10. Left free, PGATE sits 1 V
+* under VDD and IBP1 carries 10 uA at the release, so a bench that holds
+* NGATE alone voids the held start.
 
 .subckt multa_afe INP INN OUT IBP1 IBP2 IBN1 IBN2 VDD VSS
 eamp    OUT    VSS    INP    INN  1e4

@@ -4,8 +4,8 @@
 
 * startup_starts.spice with its gate lines named PG and NG, and two stale nets
 * named PGATE and NGATE that hold nothing. The .ic then holds the stale nets,
-* the reference runs at 10 uA from the operating point on, and the held figure
-* must be given as 0.
+* the reference runs at 10 uA from the operating point on, and the held start
+* must be void.
 
 .subckt multa_afe INP INN OUT IBP1 IBP2 IBN1 IBN2 VDD VSS
 eamp     OUT    VSS    INP    INN  1e4
