@@ -79,7 +79,8 @@ the unit, the gate poly end below it and Gat.b.
 Each gate finger gets a contact head above its Activ, and the heads of a row
 are joined by a Metal1 gate line. Source and drain strips are joined row by
 row on horizontal Metal2 tracks over the Activ, one track for each net of the
-row. Each net then has one vertical Metal3 spine that joins its rows and
+row. A track shorter than the Metal2 minimum area, as for a net of one unit
+beside its spine, is lengthened equally at both ends. Each net then has one vertical Metal3 spine that joins its rows and
 leaves the array at the top, where its port lies. The spines stand at the
 Metal3 pitch, placed symmetrically about the array's centre line, so two
 arrays centred on one axis have their spines at the same places. A spine of
@@ -131,6 +132,14 @@ centres of the two rows, so the centroid of such a device lies a little above
 or below the array's centre. Places left
 over are filled with filler units, whose gate is on the mirror's gate line
 and whose drain and source are on the source net, so they carry no current.
+
+A device may have a source net of its own, given in the list ``sources`` as
+a pair of the device's drain net and its source net, and the UnitArray then
+takes one source net per unit. Each such net gets its own Metal2 line in
+every row that holds its units and its own Metal3 spine to a port, as a drain
+net does, while the fillers keep drain and source on the mirror's source net.
+A pair that names no device of the mirror, or a device named twice, is
+refused.
 For 5, 10 and 40 units the rows are 29 units long, with three fillers. The
 kit's LU.b rule bounds the height of such an array, because every part of an
 NMOS Activ must lie within 20 um of a p-tap and the ring is the only p-tap. Two
@@ -212,6 +221,11 @@ the ring, which ties the dummies and the substrate terminal of every unit to
 the bulk net. The two ends of the string leave across the ring on Metal2.
 The inner nodes of the string are named after the array, NAME_N1 onward, and
 an end that takes one of these names is refused.
+
+One end of the string may be the bulk net. The head of that end is then
+joined to the nearest side of the ring by Metal1 as wide as the head, and it
+has no pin of its own, so the bulk port on the ring serves it. The other end
+keeps its Metal2 pin, and a string with both ends on the bulk net is refused.
 
 8. ShieldedRoute
 ================
@@ -403,11 +417,20 @@ each is compared with its CDL view by the kit's KLayout LVS deck through
      - ShieldedRoute
      - a 60 um Metal3 route shielded by VSS into one diode-connected sg13_hv_nmos of W/L 5/1 um
      - SIG, VSS
+   * - prim_mirror_sources
+     - RatioMirror
+     - sg13_hv_nmos diode D of 2 units and O2 of 1 unit on VSS, O1 of 4 units on its own source S1, W/L 10/1 um, one row
+     - D, O1, O2, S1, VSS
+   * - prim_res_bulk
+     - ResArray
+     - 4 rppd units of w 1 um and l 5 um in series from A to VSS, with a dummy at each end
+     - A, VSS
 
 In prim_pair, INP and DA belong to device A, INN and DB to device B, and S is
 the common source. In prim_mirror the gate line is the diode's drain D, and
 sources and bulk are on VDD. The column pitch of the unit arrays is 1.89 um
-and their row pitch 5.82 um.
+and their row pitch 5.82 um. prim_mirror_sources is the core row of the
+beta-multiplier reference scaled down, and its row reads O1 D O1 O2 O1 D O1.
 
 12. Benches and results
 =======================
@@ -510,6 +533,12 @@ run.
    * - prim_route
      - 1475.50
      - 22.5
+   * - prim_mirror_sources
+     - 728.83
+     - 44.2
+   * - prim_res_bulk
+     - 114.27
+     - 7.1
 
 13. Hand calculations
 =====================

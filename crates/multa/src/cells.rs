@@ -59,6 +59,8 @@ pub const NAMES: &[&str] = &[
     "prim_cap_one",
     "prim_res",
     "prim_route",
+    "prim_mirror_sources",
+    "prim_res_bulk",
     "multa_ota",
     "multa_bias",
     "multa_afe",
@@ -74,6 +76,8 @@ pub fn description(name: &str) -> Result<Description> {
         "prim_cap_one" => Ok(Description::CapArray(prim_cap_one())),
         "prim_res" => Ok(Description::ResArray(prim_res())),
         "prim_route" => Ok(Description::ShieldedRoute(prim_route()?)),
+        "prim_mirror_sources" => Ok(Description::UnitArray(prim_mirror_sources()?.array()?)),
+        "prim_res_bulk" => Ok(Description::ResArray(prim_res_bulk())),
         "multa_ota" => Ok(Description::Block(blocks::ota::block(&OtaSizes::sg13g2()?)?)),
         "multa_bias" => Ok(Description::Schematic(blocks::bias::circuit(&BiasSizes::sg13g2()?)?)),
         "multa_afe" => Ok(Description::Schematic(blocks::afe::circuit())),
@@ -94,6 +98,7 @@ fn unit_array(name: &str, model: &str, bulk: &str) -> Result<UnitArray> {
         gate: "G".into(),
         source: "S".into(),
         drains: vec!["D".into(); rows * columns],
+        sources: Vec::new(),
         bulk: bulk.into(),
         ports: ["D", "G", "S", bulk].iter().map(|p| p.to_string()).collect(),
     })
@@ -122,6 +127,7 @@ fn prim_mirror() -> Result<RatioMirror> {
         diode: ("D".into(), 2),
         outputs: vec![("O1".into(), 2), ("O2".into(), 4)],
         source: "VDD".into(),
+        sources: Vec::new(),
         bulk: "VDD".into(),
         rows: 1,
     })
@@ -167,6 +173,33 @@ fn prim_res() -> ResArray {
     }
 }
 
+/// NMOS mirror in one row: a diode of 2 units on VSS, O1 of 4 units on its
+/// own source S1 and O2 of 1 unit on VSS, 10/1 um each.
+fn prim_mirror_sources() -> Result<RatioMirror> {
+    Ok(RatioMirror {
+        name: "prim_mirror_sources".into(),
+        unit: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
+        diode: ("D".into(), 2),
+        outputs: vec![("O1".into(), 4), ("O2".into(), 1)],
+        source: "VSS".into(),
+        sources: vec![("O1".into(), "S1".into())],
+        bulk: "VSS".into(),
+        rows: 1,
+    })
+}
+
+/// Four 1 by 5 um rppd units in series from A to the bulk net.
+fn prim_res_bulk() -> ResArray {
+    ResArray {
+        name: "prim_res_bulk".into(),
+        w: 1_000,
+        l: 5_000,
+        units: 4,
+        ends: ["A".into(), "VSS".into()],
+        bulk: "VSS".into(),
+    }
+}
+
 /// A 60 um signal wire on Metal3 shielded by VSS, into a diode-connected NMOS.
 fn prim_route() -> Result<ShieldedRoute> {
     let load = UnitArray {
@@ -177,6 +210,7 @@ fn prim_route() -> Result<ShieldedRoute> {
         gate: "SIG".into(),
         source: "VSS".into(),
         drains: vec!["SIG".into()],
+        sources: Vec::new(),
         bulk: "VSS".into(),
         ports: vec!["SIG".into(), "VSS".into()],
     };

@@ -29,6 +29,7 @@ fn array(w: i64, l: i64, drains: &[&str]) -> UnitArray {
         gate: "G".into(),
         source: "S".into(),
         drains: drains.iter().map(|d| d.to_string()).collect(),
+        sources: Vec::new(),
         bulk: "VSS".into(),
         ports: ports(drains),
     }

@@ -34,6 +34,7 @@ fn tile(name: &str, model: &str, gate: &str, drain: &str, bulk: &str) -> Tile {
             gate: gate.into(),
             source: source.into(),
             drains: vec![drain.into(); 2],
+            sources: Vec::new(),
             bulk: bulk.into(),
             ports,
         }),

@@ -78,6 +78,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         diode: ("N1".into(), s.load_units),
         outputs: vec![("N2".into(), s.load_units)],
         source: "VDD".into(),
+        sources: Vec::new(),
         bulk: "VDD".into(),
         rows: 1,
     };
@@ -96,6 +97,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         gate: "N2".into(),
         source: "VDD".into(),
         drains: vec!["OUT".into(); s.driver_units],
+        sources: Vec::new(),
         bulk: "VDD".into(),
         ports: vec!["OUT".into(), "N2".into(), "VDD".into()],
     };
@@ -105,6 +107,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         diode: ("IBIAS".into(), s.bias_units),
         outputs: vec![("TAIL".into(), s.tail_units), ("OUT".into(), s.sink_units)],
         source: "VSS".into(),
+        sources: Vec::new(),
         bulk: "VSS".into(),
         rows: 1,
     };

@@ -10,7 +10,8 @@ use crate::prim::UnitArray;
 /// two, each spread so that its centroid lies on the array's centre line.
 /// In two rows the upper row is the lower one turned about the array's
 /// centre, and filler units (gate on the mirror's gate, drain and source on
-/// the source net) pad the rows.
+/// the source net) pad the rows. `sources` pairs a device's drain net with
+/// its own source net, for devices whose source is not on `source`.
 #[derive(Clone, Debug)]
 pub struct RatioMirror {
     pub name: String,
@@ -18,6 +19,7 @@ pub struct RatioMirror {
     pub diode: (String, usize),
     pub outputs: Vec<(String, usize)>,
     pub source: String,
+    pub sources: Vec<(String, String)>,
     pub bulk: String,
     pub rows: usize,
 }
@@ -93,11 +95,50 @@ impl RatioMirror {
         }
     }
 
-    /// The row as a UnitArray, with ports diode, outputs, source and bulk.
+    /// Source net of each unit in the order of `pattern`, or nothing when
+    /// every unit's source is on `source`. Fillers keep theirs on `source`.
+    pub fn unit_sources(&self) -> Result<Vec<String>> {
+        let devices = self.devices();
+        for (k, (drain, _)) in self.sources.iter().enumerate() {
+            if !devices.iter().any(|(net, _)| net == drain) {
+                return Err(Error::Description(format!(
+                    "RatioMirror {} gives a source net to {drain}, which is no device of it",
+                    self.name
+                )));
+            }
+            if self.sources[..k].iter().any(|(net, _)| net == drain) {
+                return Err(Error::Description(format!(
+                    "RatioMirror {} gives {drain} two source nets",
+                    self.name
+                )));
+            }
+        }
+        let pattern = self.pattern()?;
+        if self.sources.is_empty() {
+            return Ok(Vec::new());
+        }
+        Ok(pattern
+            .iter()
+            .map(|drain| {
+                self.sources
+                    .iter()
+                    .find(|(net, _)| net == drain)
+                    .map_or(self.source.clone(), |(_, source)| source.clone())
+            })
+            .collect())
+    }
+
+    /// The row as a UnitArray, with ports diode, outputs, their own sources, source and bulk.
     pub fn array(&self) -> Result<UnitArray> {
+        let sources = self.unit_sources()?;
         let drains = self.pattern()?;
         let mut ports: Vec<String> = self.devices().into_iter().map(|(net, _)| net).collect();
-        for net in [&self.source, &self.bulk] {
+        for net in self
+            .sources
+            .iter()
+            .map(|(_, source)| source)
+            .chain([&self.source, &self.bulk])
+        {
             if !ports.contains(net) {
                 ports.push(net.clone());
             }
@@ -110,6 +151,7 @@ impl RatioMirror {
             gate: self.diode.0.clone(),
             source: self.source.clone(),
             drains,
+            sources,
             bulk: self.bulk.clone(),
             ports,
         })
@@ -133,6 +175,7 @@ fn interleave(mut remaining: Vec<(String, usize)>) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::prim::Primitive;
 
     fn mirror(counts: &[(&str, usize)]) -> RatioMirror {
         RatioMirror {
@@ -141,6 +184,7 @@ mod tests {
             diode: (counts[0].0.into(), counts[0].1),
             outputs: counts[1..].iter().map(|(n, c)| (n.to_string(), *c)).collect(),
             source: "VDD".into(),
+            sources: Vec::new(),
             bulk: "VDD".into(),
             rows: 1,
         }
@@ -256,6 +300,84 @@ mod tests {
         .pattern()
         .unwrap_err();
         assert!(error.to_string().contains("one row or two, not 3"), "{error}");
+    }
+
+    /// The reference's core row scaled down, O1 on its own source S1.
+    fn core_row() -> RatioMirror {
+        RatioMirror {
+            unit: Mos::new("sg13_hv_nmos", 10_000, 1_000).unwrap(),
+            source: "VSS".into(),
+            sources: vec![("O1".into(), "S1".into())],
+            bulk: "VSS".into(),
+            ..mirror(&[("D", 2), ("O1", 4), ("O2", 1)])
+        }
+    }
+
+    #[test]
+    fn sources_follow_their_devices() {
+        let core = core_row();
+        let row = core.pattern().unwrap();
+        assert_eq!(row, ["O1", "D", "O1", "O2", "O1", "D", "O1"]);
+        assert_eq!(
+            core.unit_sources().unwrap(),
+            ["S1", "VSS", "S1", "VSS", "S1", "VSS", "S1"]
+        );
+        for (net, count) in [("D", 2), ("O1", 4), ("O2", 1)] {
+            assert_eq!(row.iter().filter(|n| *n == net).count(), count);
+            assert!((centroid(&row, net) - 3.0).abs() < 1e-9, "{net} in {row:?}");
+        }
+
+        let array = core.array().unwrap();
+        assert_eq!(array.ports, ["D", "O1", "O2", "S1", "VSS"]);
+        let circuit = array.circuit().unwrap();
+        let units: Vec<(&str, &str, &str)> = circuit.devices[..7]
+            .iter()
+            .map(|d| (d.drain.as_str(), d.gate.as_str(), d.source.as_str()))
+            .collect();
+        for (unit, drain) in units.iter().zip(&row) {
+            let source = if drain == "O1" { "S1" } else { "VSS" };
+            assert_eq!(*unit, (drain.as_str(), "D", source));
+        }
+        assert!(circuit.devices[7..]
+            .iter()
+            .all(|d| d.source == "VSS" && d.drain == "VSS"));
+    }
+
+    #[test]
+    fn fillers_keep_the_source_net() {
+        let mirror = RatioMirror {
+            sources: vec![("TAIL".into(), "ST".into())],
+            ..two_rows(&[("IBIAS", 5), ("TAIL", 10), ("OUT", 40)])
+        };
+        let drains = mirror.pattern().unwrap();
+        let sources = mirror.unit_sources().unwrap();
+        assert_eq!(sources.len(), drains.len());
+        for (drain, source) in drains.iter().zip(&sources) {
+            let wanted = if drain == "TAIL" { "ST" } else { "VSS" };
+            assert_eq!(source, wanted, "unit of {drain}");
+        }
+        assert_eq!(drains.iter().filter(|n| *n == "VSS").count(), 3);
+    }
+
+    #[test]
+    fn source_of_no_device_is_refused() {
+        let mirror = RatioMirror {
+            sources: vec![("O1".into(), "S1".into()), ("O3".into(), "S3".into())],
+            ..core_row()
+        };
+        let error = mirror.array().unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("gives a source net to O3, which is no device of it"),
+            "{error}"
+        );
+        let twice = RatioMirror {
+            sources: vec![("O1".into(), "S1".into()), ("O1".into(), "S2".into())],
+            ..core_row()
+        };
+        let error = twice.array().unwrap_err();
+        assert!(error.to_string().contains("gives O1 two source nets"), "{error}");
     }
 
     #[test]

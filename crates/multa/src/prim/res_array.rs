@@ -15,7 +15,8 @@ use crate::prim::{made, Primitive};
 use crate::tech::{rule, EXTBLOCK, M1, M2, METAL1, METAL2, POLYRES, PSD, SALBLOCK, VIA1};
 
 /// `units` equal rppd units side by side, joined in series by Metal1 straps
-/// at alternate ends, with a dummy at each end and a p-tap ring.
+/// at alternate ends, with a dummy at each end and a p-tap ring. One end may
+/// be the bulk net, and is then joined to the ring in Metal1.
 #[derive(Clone, Debug)]
 pub struct ResArray {
     pub name: String,
@@ -48,9 +49,15 @@ impl ResArray {
                 self.name
             )));
         }
-        if self.ends[0] == self.ends[1] || self.ends.contains(&self.bulk) {
+        if self.ends[0] == self.ends[1] && self.ends[0] == self.bulk {
             return Err(Error::Description(format!(
-                "ResArray {} needs two distinct ends besides the bulk",
+                "ResArray {} has both ends on the bulk net {}, and one at most may be",
+                self.name, self.bulk
+            )));
+        }
+        if self.ends[0] == self.ends[1] {
+            return Err(Error::Description(format!(
+                "ResArray {} needs two distinct ends",
                 self.name
             )));
         }
@@ -82,7 +89,14 @@ impl ResArray {
 impl Primitive for ResArray {
     fn circuit(&self) -> Result<Circuit> {
         self.validate()?;
-        let mut circuit = Circuit::new(&self.name, &[&self.ends[0], &self.ends[1], &self.bulk]);
+        let mut ports: Vec<&str> = self
+            .ends
+            .iter()
+            .map(String::as_str)
+            .filter(|end| *end != self.bulk)
+            .collect();
+        ports.push(&self.bulk);
+        let mut circuit = Circuit::new(&self.name, &ports);
         for k in 0..self.units {
             circuit
                 .resistors
@@ -161,13 +175,22 @@ impl Primitive for ResArray {
             cell.rect(METAL1, Rect::new(right.x0, right.y0, ring_metal.inner.x1, right.y1));
         }
 
-        // ends out on Metal2 across the lower side of the ring
+        // ends out on Metal2 across the lower side of the ring, or on the bulk straight into it
         // the last unit's free end is its upper head when the count is odd
         for (end, k, high) in [
             (&self.ends[0], 1, false),
             (&self.ends[1], self.units, self.units % 2 == 1),
         ] {
             let pad = head(k, high);
+            if *end == self.bulk {
+                let drop = if high {
+                    Rect::new(pad.x0, pad.y0, pad.x1, ring_metal.inner.y1)
+                } else {
+                    Rect::new(pad.x0, ring_metal.inner.y0, pad.x1, pad.y1)
+                };
+                cell.rect(METAL1, drop);
+                continue;
+            }
             let centre = pad.centre();
             cell.rect(VIA1, Rect::centred(centre, rule::V1_A, rule::V1_A));
             cell.rect(METAL2, Rect::centred(centre, VIA_PAD, VIA_PAD));
@@ -217,6 +240,44 @@ mod tests {
             .map(|r| (r.ends[0].as_str(), r.ends[1].as_str()))
             .collect();
         assert_eq!(nodes, [("N2", "RZ_N1"), ("RZ_N1", "RZ_N2"), ("RZ_N2", "CZ")]);
+    }
+
+    #[test]
+    fn one_end_on_the_bulk() {
+        let circuit = ResArray {
+            units: 4,
+            ..string(["A", "VSS"])
+        }
+        .circuit()
+        .unwrap();
+        assert_eq!(circuit.ports, ["A", "VSS"]);
+        let resistors: Vec<(&str, &str, &str)> = circuit
+            .resistors
+            .iter()
+            .map(|r| (r.ends[0].as_str(), r.ends[1].as_str(), r.bulk.as_str()))
+            .collect();
+        assert_eq!(
+            resistors,
+            [
+                ("A", "RZ_N1", "VSS"),
+                ("RZ_N1", "RZ_N2", "VSS"),
+                ("RZ_N2", "RZ_N3", "VSS"),
+                ("RZ_N3", "VSS", "VSS"),
+                ("VSS", "VSS", "VSS"),
+                ("VSS", "VSS", "VSS"),
+            ]
+        );
+        let first = string(["VSS", "B"]).circuit().unwrap();
+        assert_eq!(first.ports, ["B", "VSS"]);
+        assert_eq!(first.resistors[0].ends, ["VSS".to_string(), "RZ_N1".to_string()]);
+    }
+
+    #[test]
+    fn both_ends_on_the_bulk_are_refused() {
+        let error = string(["VSS", "VSS"]).validate().unwrap_err();
+        assert!(error.to_string().contains("both ends on the bulk net VSS"), "{error}");
+        let error = string(["A", "A"]).validate().unwrap_err();
+        assert!(error.to_string().contains("two distinct ends"), "{error}");
     }
 
     #[test]

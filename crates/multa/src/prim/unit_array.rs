@@ -15,7 +15,8 @@ use crate::tech::{rule, MosKind, ACTIV, CONT, GATPOLY, M1, M3, METAL1, METAL2, M
 
 /// Equal hv NMOS or PMOS units in `rows` by `columns`, a dummy at each row end, a dummy row above
 /// and below, all inside one tap ring. `drains` holds one net per active unit,
-/// row by row from the bottom, and `ports` every net once in the subcircuit's order.
+/// row by row from the bottom, and `sources` likewise, or nothing when every
+/// unit's source is on `source`. `ports` lists every net once in the subcircuit's order.
 #[derive(Clone, Debug)]
 pub struct UnitArray {
     pub name: String,
@@ -25,6 +26,7 @@ pub struct UnitArray {
     pub gate: String,
     pub source: String,
     pub drains: Vec<String>,
+    pub sources: Vec<String>,
     pub bulk: String,
     pub ports: Vec<String>,
 }
@@ -151,7 +153,21 @@ impl UnitArray {
                 self.name
             )));
         }
-        let nets = self.distinct(self.drains.iter().cloned().chain([
+        if !self.sources.is_empty() && self.sources.len() != self.drains.len() {
+            return Err(Error::Description(format!(
+                "UnitArray {} has {} source nets for {} drain nets",
+                self.name,
+                self.sources.len(),
+                self.drains.len()
+            )));
+        }
+        if !self.sources.is_empty() && !self.sources.contains(&self.source) {
+            return Err(Error::Description(format!(
+                "UnitArray {} has its source net {} on no unit",
+                self.name, self.source
+            )));
+        }
+        let nets = self.distinct(self.drains.iter().chain(&self.sources).cloned().chain([
             self.gate.clone(),
             self.source.clone(),
             self.bulk.clone(),
@@ -188,10 +204,16 @@ impl UnitArray {
         list
     }
 
-    /// Nets that get a Metal3 spine: gate, source and the drains.
+    /// Source net of unit `index`, counted like `drains`.
+    fn source_of(&self, index: usize) -> &String {
+        self.sources.get(index).unwrap_or(&self.source)
+    }
+
+    /// Nets that get a Metal3 spine: gate, source, the drains and the other sources.
     fn spine_nets(&self) -> Vec<String> {
         let mut nets = vec![self.gate.clone(), self.source.clone()];
         nets.extend(self.drains.iter().cloned());
+        nets.extend(self.sources.iter().cloned());
         self.distinct(nets)
     }
 }
@@ -211,7 +233,7 @@ impl Primitive for UnitArray {
                 mos: self.unit,
                 drain: drain.clone(),
                 gate: self.gate.clone(),
-                source: self.source.clone(),
+                source: self.source_of(index).clone(),
                 bulk: self.bulk.clone(),
             });
         }
@@ -380,8 +402,8 @@ impl Primitive for UnitArray {
         let tracks = unit.tracks();
         for r in 1..=self.rows {
             let row_nets = self.distinct(
-                std::iter::once(self.source.clone())
-                    .chain((1..=self.columns).map(|c| self.drains[(r - 1) * self.columns + c - 1].clone())),
+                ((r - 1) * self.columns..r * self.columns)
+                    .flat_map(|index| [self.source_of(index).clone(), self.drains[index].clone()]),
             );
             if row_nets.len() > tracks.len() {
                 return Err(Error::Route {
@@ -404,9 +426,13 @@ impl Primitive for UnitArray {
                 let mut xs = vec![spine_x[net]];
                 for c in 1..=self.columns {
                     let o = origin(r, c);
-                    let drain = &self.drains[(r - 1) * self.columns + c - 1];
+                    let index = (r - 1) * self.columns + c - 1;
                     for (s, strip) in unit.strips.iter().enumerate() {
-                        let terminal = if s % 2 == 0 { &self.source } else { drain };
+                        let terminal = if s % 2 == 0 {
+                            self.source_of(index)
+                        } else {
+                            &self.drains[index]
+                        };
                         if terminal == net {
                             let x = o.x + strip.centre().x;
                             cell.rect(METAL1, Rect::centred(Point::new(x, y), VIA_PAD, VIA_PAD));
@@ -415,8 +441,15 @@ impl Primitive for UnitArray {
                         }
                     }
                 }
-                let x0 = xs.iter().min().unwrap() - VIA_PAD / 2;
-                let x1 = xs.iter().max().unwrap() + VIA_PAD / 2;
+                let mut x0 = xs.iter().min().unwrap() - VIA_PAD / 2;
+                let mut x1 = xs.iter().max().unwrap() + VIA_PAD / 2;
+
+                // a net of one unit beside its spine, lengthened both ways to the Metal2 minimum area
+                let short = snap_up((rule::area::MN_D + LINE_WIDTH - 1) / LINE_WIDTH) - (x1 - x0);
+                if short > 0 {
+                    x0 -= snap_up(short / 2);
+                    x1 += snap_up(short - snap_up(short / 2));
+                }
                 cell.rect(METAL2, Rect::new(x0, y - LINE_WIDTH / 2, x1, y + LINE_WIDTH / 2));
                 cell.rect(VIA2, Rect::centred(Point::new(spine_x[net], y), rule::VN_A, rule::VN_A));
                 let low = spine_low.entry(net.clone()).or_insert(i64::MAX);
@@ -488,4 +521,45 @@ pub(crate) fn via_stack(cell: &mut Cell, at: Point) {
     cell.rect(VIA1, Rect::centred(at, rule::V1_A, rule::V1_A));
     cell.rect(METAL2, Rect::centred(at, width, VIA_PAD));
     cell.rect(VIA2, Rect::centred(at, rule::VN_A, rule::VN_A));
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn array(sources: &[&str]) -> UnitArray {
+        UnitArray {
+            name: "a".into(),
+            unit: Mos::new("sg13_hv_nmos", 5_000, 1_000).unwrap(),
+            rows: 1,
+            columns: 2,
+            gate: "G".into(),
+            source: "VSS".into(),
+            drains: vec!["D1".into(), "D2".into()],
+            sources: sources.iter().map(|s| s.to_string()).collect(),
+            bulk: "VSS".into(),
+            ports: ["D1", "D2", "S2", "G", "VSS"].iter().map(|p| p.to_string()).collect(),
+        }
+    }
+
+    #[test]
+    fn unit_sources_reach_the_circuit() {
+        let circuit = array(&["VSS", "S2"]).circuit().unwrap();
+        let sources: Vec<&str> = circuit.devices[..2].iter().map(|d| d.source.as_str()).collect();
+        assert_eq!(sources, ["VSS", "S2"]);
+    }
+
+    #[test]
+    fn source_counts_and_unused_source_are_refused() {
+        let error = array(&["S2"]).validate().unwrap_err();
+        assert!(
+            error.to_string().contains("has 1 source nets for 2 drain nets"),
+            "{error}"
+        );
+        let error = array(&["S2", "S2"]).validate().unwrap_err();
+        assert!(
+            error.to_string().contains("has its source net VSS on no unit"),
+            "{error}"
+        );
+    }
 }
