@@ -12,8 +12,9 @@ BLOCKS     := multa_ota
 BLOCK_GDS  := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
-        centroid-test rings rings-test rules rules-test rules-kit-test regenerate fit-test study study-test \
-        signoff-prim signoff-afe afe-benches wiring-cap schematic-report ota-schematic ota-extraction pending clean
+        centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
+        fit-test study study-test signoff-prim signoff-afe afe-benches wiring-cap schematic-report ota-schematic \
+        ota-extraction pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -65,10 +66,15 @@ rules: layouts
 	@set -- build/gds/prim_*.gds; [ -f "$$1" ] || { echo "rules: no build/gds/prim_*.gds" >&2; exit 1; }; \
 	status=0; for gds in "$$@" $(BLOCK_GDS); do $(PYTHON_EXE) checks/rules.py "$$gds" || status=1; done; exit $$status
 
+# both LVS decks join taps through the substrate, so a missing VSS strap shows only here
+vss-metal: layouts
+	@status=0; for gds in $(BLOCK_GDS); do $(PYTHON_EXE) checks/vss_metal.py "$$gds" || status=1; done; exit $$status
+
 # ---------------------------------------------------------------- test ------
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
-      rules-kit-test regenerate fit-test study study-test afe-benches wiring-cap signoff-prim signoff-afe pending
+      rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches wiring-cap \
+      signoff-prim signoff-afe pending
 
 unit:
 	$(CARGO) test --locked
@@ -103,6 +109,9 @@ rules-test: layouts
 
 rules-kit-test:
 	bash tests/test_rules_kit.sh
+
+vss-metal-test: layouts
+	bash tests/test_vss_metal.sh
 
 # multa_ota rebuilt in a copy with another unit count, clean in both LVS decks
 regenerate: layouts

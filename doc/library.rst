@@ -614,7 +614,51 @@ nmosHV and pmosHV PCells become sg13_hv_nmos and sg13_hv_pmos with W and L.
 A p-tap ring and an n-tap drawn from layers are plain wires, and the bulk of
 the transistor lies on the tap's net.
 
-15. Planted faults
+15. VSS metal check
+===================
+
+Both LVS decks, Magic and Netgen through ``signoff`` and the kit's KLayout
+deck through scripts/klvs.py, join every p-tap to the substrate. A p-tap ring
+without its strap or via to the VSS pin, and an NMOS source on that ring,
+therefore stay on VSS in LVS, in the extraction and in every bench.
+checks/vss_metal.py finds such a ring from the connectivity of metal alone.
+
+The check flattens a layout and joins Metal1 to TopMetal2 through Via1 to
+TopVia2. A via joins a metal only where the two overlap, so a via that
+touches a metal edge joins nothing. Cont joins a tap or a diffusion to the
+Metal1 above it and nothing more. Activ, GatPoly and the substrate join
+nothing. The pin is every label VSS on the pin or text datatype of a metal in
+the top cell, and ``--net`` names another label. A p-tap is merged Activ inside
+pSD and outside NWell. An NMOS source or drain is Activ outside NWell and pSD
+that a gate cuts, and it is held to the rule when its metal touches a p-tap
+contact, since the decks then call it VSS.
+
+The table below lists what the check requires of each region.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Requirement
+     - Named by
+   * - p-tap
+     - one Cont or more whose Metal1 reaches the pin
+     - lower left corner
+   * - NMOS source or drain whose metal touches a p-tap contact
+     - one Cont or more whose Metal1 reaches the pin
+     - centre
+
+Each failing region gets one line. When two or more metal islands on p-tap
+contacts are cut off from the pin, a last line names the one on the largest
+p-tap area as worst. A missing or unreadable GDS, a missing cell, a missing
+label and a label on no metal fail. tests/test_vss_metal.sh shows that a
+Via1 overlapping the ring's Metal1 by 5 nm passes and one touching its edge
+fails, and that of two cut-off rings of 16.8 and 29.6 um2 the larger is named
+worst in either order. On multa_ota, whose p-tap rings of the lower row form
+one region, the check passes with 1 p-tap region and 319 NMOS sources and
+drains on VSS. It runs on every block through ``make vss-metal``.
+
+16. Planted faults
 ==================
 
 The table below lists the faults that ``signoff run signoff/prim.toml``
