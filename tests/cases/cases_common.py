@@ -10,6 +10,11 @@ sys.path.insert(0, os.path.join(REPOSITORY, "checks"))
 
 from layout_common import CheckError, db
 
+# contact size, space and tap enclosure, as drawn by the case writers
+CNT_A = 160
+CNT_B = 180
+CNT_C = 70
+
 GARBLED = b"\x7fMULTA\x00\x13\x37\xfe\xed\x00\x01"
 
 
@@ -36,3 +41,37 @@ def write(layout, path, timestamps=True):
 def write_garbled(out):
     with open(os.path.join(out, "garbled.gds"), "wb") as stream:
         stream.write(GARBLED)
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def spread(low, high, pitch):
+    count = (high - low) // pitch + 1
+    start = low + ((high - low) - (count - 1) * pitch) // 2
+    return [start + k * pitch for k in range(count)]
+
+
+def contact_row(box):
+    """Contacts along the centre of a tap bar, in the long direction."""
+    pitch = CNT_A + CNT_B
+    contacts = db.Region()
+    if box.width() >= box.height():
+        y = box.center().y - CNT_A // 2
+        for x in spread(box.left + CNT_C, box.right - CNT_C - CNT_A, pitch):
+            contacts.insert(db.Box(x, y, x + CNT_A, y + CNT_A))
+    else:
+        x = box.center().x - CNT_A // 2
+        for y in spread(box.bottom + CNT_C, box.top - CNT_C - CNT_A, pitch):
+            contacts.insert(db.Box(x, y, x + CNT_A, y + CNT_A))
+    return contacts
+
+
+def ring_sides(inner, outer):
+    return [
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]

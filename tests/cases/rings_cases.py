@@ -11,16 +11,14 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # cases_common first, for it puts checks/ on sys.path
-from cases_common import CheckError, db, fail, output_option, write, write_garbled
+from cases_common import (CNT_C, CheckError, contact_row, db, fail, output_option, ring_sides, spread, write,
+                          write_garbled)
 import rings
 
 # ----------------------------------------------------------------------------
 # Sizes in nm
 # ----------------------------------------------------------------------------
 
-CNT_A          = 160
-CNT_B          = 180
-CNT_C          = 70
 PSD_C          = 180
 NW_E1          = 620
 
@@ -47,36 +45,6 @@ BESIDE         = RING_OUTER.width() + 2000
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
-
-def spread(low, high, pitch):
-    count = (high - low) // pitch + 1
-    start = low + ((high - low) - (count - 1) * pitch) // 2
-    return [start + k * pitch for k in range(count)]
-
-
-def contact_row(box):
-    """Contacts along the centre of a tap bar, in the long direction."""
-    pitch = CNT_A + CNT_B
-    contacts = db.Region()
-    if box.width() >= box.height():
-        y = box.center().y - CNT_A // 2
-        for x in spread(box.left + CNT_C, box.right - CNT_C - CNT_A, pitch):
-            contacts.insert(db.Box(x, y, x + CNT_A, y + CNT_A))
-    else:
-        x = box.center().x - CNT_A // 2
-        for y in spread(box.bottom + CNT_C, box.top - CNT_C - CNT_A, pitch):
-            contacts.insert(db.Box(x, y, x + CNT_A, y + CNT_A))
-    return contacts
-
-
-def ring_sides(inner, outer):
-    return [
-        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        db.Box(outer.left, inner.top, outer.right, outer.top),
-        db.Box(outer.left, inner.bottom, inner.left, inner.top),
-        db.Box(inner.right, inner.bottom, outer.right, inner.top),
-    ]
-
 
 def corner_sides(inner, outer):
     """Two L shapes of a ring that touch only at two inner corners."""
