@@ -259,7 +259,7 @@ section 2, with what is done for each now.
        metal and vias alone, with taps taken as not conducting. A check of the
        project in KLayout Python, which traces connectivity over Metal1 to
        TopMetal2 and their vias only, is to hold the rule, and its test plants
-       a missing via. The rule is written into section 9 of the MULTA library
+       a missing via. The rule is written into section 10 of the MULTA library
        document.
      - In prim_nmos_array the ring is the VSS pin's own Metal1, so the rule
        holds there by construction. In multa_ota the tiler covers the far side

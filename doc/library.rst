@@ -29,7 +29,7 @@ view is never taken for a current one.
      - build/lef/CELL.lef
      - abstract with one PIN per port and OBS over every other metal
 
-multa_ota is laid out by the tiler and router of section 10, which make its
+multa_ota is laid out by the tiler and router of section 11, which make its
 netlist and its layout from one list of tiles. multa_bias and multa_afe have
 no layout yet. Each is described as a schematic alone, so its build writes
 the SPICE and CDL views only. The devices and sizes of the blocks are given
@@ -227,7 +227,43 @@ joined to the nearest side of the ring by Metal1 as wide as the head, and it
 has no pin of its own, so the bulk port on the ring serves it. The other end
 keeps its Metal2 pin, and a string with both ends on the bulk net is refused.
 
-8. ShieldedRoute
+8. Stack
+========
+
+Stack places n equal hv NMOS or hv PMOS units of one gate finger in series,
+one unit to a row, inside one tap ring. It is meant for long narrow units,
+such as the 0.3/10 um PMOS of a start-up charger, whose Activ leaves no room
+for the Metal2 tracks of UnitArray. The units carry no ratio to another
+device and their long gates make edge effects small, so the stack has no
+dummies. Rows stand at the larger of
+the unit's W plus Gat.b1 (0.25 um between hv gates) and its Metal1 strip
+plus M1.b. One GatPoly plate covers every row and runs on above the top row
+to a contact head, so all gates are one piece of poly, and a Metal1 line
+over the head carries the gate's via. One ThickGateOx rectangle covers the
+rows, and in a PMOS stack one pSD rectangle covers the rows and the head.
+
+The chain runs from the first end in the lowest row to the second end in the
+top row. Each row's drain and source strips take turns at the left and the
+right end, so every inner node has both its strips on one side and a Metal1
+jog joins them. The inner nodes are named after the stack, NAME_N1 onward,
+and an end that takes one of these names is refused. The first end is meant
+to be at the higher potential. PMOS units have their sources toward it and
+NMOS units their drains, so a PMOS stack from VDD has the source of its first
+unit on VDD. The ports are the first end, the gate, the second end and the
+bulk, each once.
+
+An end on the bulk net is joined to the ring by a Metal1 bar and has no pin
+of its own, because the bulk's pin is the ring's lower side on Metal1, as in
+UnitArray. The gate and every other end rise on Metal3 spines to pins 1 um
+long above the ring's top edge. The Metal2 pad of each spine's via runs along
+the spine, so spines at the Metal3 pitch of 0.51 um keep their pads apart. An
+end spine that would come within one pitch of the gate spine or of the other
+end's spine moves outwards, and the ring widens to keep it inside. The
+ring's lower side lies low enough that the tiler's 2 um supply strap over it
+meets no Metal2 of the stack. The gate must be a net of its own, apart from
+both ends and the bulk.
+
+9. ShieldedRoute
 ================
 
 ShieldedRoute draws a straight signal wire on Metal3 with a shield wire on
@@ -238,8 +274,8 @@ the wire ends on the load's spine for the signal, and Via1 lands the lower
 plate on the load's ring where the route passes over it, so the shield is
 joined to the load's bulk in metal and not through the substrate.
 
-9. GuardRing
-============
+10. GuardRing
+=============
 
 GuardRing draws a closed ring from layers. Around NMOS devices it is a p-tap
 (Activ, pSD, Cont and Metal1) tied to VSS. Around PMOS devices it is an n-tap
@@ -252,10 +288,11 @@ The ring and every source on the bulk net must reach the bulk pin through
 metal and vias alone. Both LVS decks treat an unlabelled tap as a wire, so a
 ring joined to the rest of the net only through the substrate would pass LVS
 and extraction. In UnitArray the bulk pin is drawn on the ring's own Metal1,
-and sources on the bulk net reach the ring through their spine. No check of
-the project holds this rule yet, which signoff/pending lists.
+and sources on the bulk net reach the ring through their spine. In Stack an
+end on the bulk reaches the ring through a Metal1 bar. No check of the
+project holds this rule yet, which signoff/pending lists.
 
-10. Tiler and router
+11. Tiler and router
 ====================
 
 A block is described as two rows of tiles about one horizontal channel
@@ -371,7 +408,7 @@ block's width of 239.88 um, and the upper row leaves the part above Cc empty.
 ``make pictures`` renders every layout with the kit's layer properties into
 build/png.
 
-11. Test cells
+12. Test cells
 ==============
 
 The test cells below are signed off by ``signoff run signoff/prim.toml``, and
@@ -425,14 +462,24 @@ each is compared with its CDL view by the kit's KLayout LVS deck through
      - ResArray
      - 4 rppd units of w 1 um and l 5 um in series from A to VSS, with a dummy at each end
      - A, VSS
+   * - prim_stack
+     - Stack
+     - 6 sg13_hv_pmos units of W/L 0.3/10 um in series from VDD to OUT, bulk on VDD
+     - VDD, G, OUT
+   * - prim_kick
+     - Stack
+     - one sg13_hv_nmos unit of W/L 1/1 um from D to VSS, bulk on VSS
+     - D, G, VSS
 
 In prim_pair, INP and DA belong to device A, INN and DB to device B, and S is
 the common source. In prim_mirror the gate line is the diode's drain D, and
 sources and bulk are on VDD. The column pitch of the unit arrays is 1.89 um
 and their row pitch 5.82 um. prim_mirror_sources is the core row of the
 beta-multiplier reference scaled down, and its row reads O1 D O1 O2 O1 D O1.
+The rows of prim_stack stand 0.55 um apart. prim_stack measures 15.56 by
+8.31 um and prim_kick 4.98 by 5.66 um.
 
-12. Benches and results
+13. Benches and results
 =======================
 
 benches/prim_pair.sp biases two copies of prim_pair with gates and drains at
@@ -539,8 +586,14 @@ run.
    * - prim_res_bulk
      - 114.27
      - 7.1
+   * - prim_stack
+     - 129.30
+     - 7.3
+   * - prim_kick
+     - 28.19
+     - 1.2
 
-13. Hand calculations
+14. Hand calculations
 =====================
 
 tests/test_hand_cap_res.sh compares one kit device of each passive kind in
@@ -560,7 +613,7 @@ R = 260 x 5 / 1.012 + 2 x 35 = 1284.58 + 70 = 1354.58 ohm. The .op run at
 10 uA gives 1354.59 ohm. Eight units give 10836.7 ohm, 4.20 % above Rspec
 times squares.
 
-14. Own checks
+15. Own checks
 ==============
 
 checks/centroid.py extracts the MOS devices of a layout with KLayout's
@@ -614,9 +667,8 @@ nmosHV and pmosHV PCells become sg13_hv_nmos and sg13_hv_pmos with W and L.
 A p-tap ring and an n-tap drawn from layers are plain wires, and the bulk of
 the transistor lies on the tap's net.
 
-15. VSS metal check
+16. VSS metal check
 ===================
-
 Both LVS decks, Magic and Netgen through ``signoff`` and the kit's KLayout
 deck through scripts/klvs.py, join every p-tap to the substrate. A p-tap ring
 without its strap or via to the VSS pin, and an NMOS source on that ring,
@@ -658,7 +710,8 @@ worst in either order. On multa_ota, whose p-tap rings of the lower row form
 one region, the check passes with 1 p-tap region and 319 NMOS sources and
 drains on VSS. It runs on every block through ``make vss-metal``.
 
-16. Planted faults
+=======
+17. Planted faults
 ==================
 
 The table below lists the faults that ``signoff run signoff/prim.toml``

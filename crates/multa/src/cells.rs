@@ -6,7 +6,7 @@ use crate::blocks::{self, bias::BiasSizes, ota::OtaSizes};
 use crate::error::{Error, Result};
 use crate::netlist::Circuit;
 use crate::netlist::Mos;
-use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, UnitArray};
+use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, Stack, UnitArray};
 use crate::tile::Block;
 
 /// One description from which every view of a cell is made.
@@ -17,6 +17,7 @@ pub enum Description {
     CapArray(CapArray),
     ResArray(ResArray),
     ShieldedRoute(ShieldedRoute),
+    Stack(Stack),
     /// A block of tiles and channels.
     Block(Block),
     /// A block whose schematic exists before its layout.
@@ -31,6 +32,7 @@ impl Description {
             Description::CapArray(array) => &array.name,
             Description::ResArray(array) => &array.name,
             Description::ShieldedRoute(route) => &route.name,
+            Description::Stack(stack) => &stack.name,
             Description::Block(block) => &block.name,
             Description::Schematic(circuit) => &circuit.name,
         }
@@ -44,6 +46,7 @@ impl Description {
             Description::CapArray(array) => array,
             Description::ResArray(array) => array,
             Description::ShieldedRoute(route) => route,
+            Description::Stack(stack) => stack,
             Description::Block(block) => block,
             Description::Schematic(_) => return None,
         })
@@ -61,6 +64,8 @@ pub const NAMES: &[&str] = &[
     "prim_route",
     "prim_mirror_sources",
     "prim_res_bulk",
+    "prim_stack",
+    "prim_kick",
     "multa_ota",
     "multa_bias",
     "multa_afe",
@@ -78,6 +83,8 @@ pub fn description(name: &str) -> Result<Description> {
         "prim_route" => Ok(Description::ShieldedRoute(prim_route()?)),
         "prim_mirror_sources" => Ok(Description::UnitArray(prim_mirror_sources()?.array()?)),
         "prim_res_bulk" => Ok(Description::ResArray(prim_res_bulk())),
+        "prim_stack" => Ok(Description::Stack(prim_stack()?)),
+        "prim_kick" => Ok(Description::Stack(prim_kick()?)),
         "multa_ota" => Ok(Description::Block(blocks::ota::block(&OtaSizes::sg13g2()?)?)),
         "multa_bias" => Ok(Description::Schematic(blocks::bias::circuit(&BiasSizes::sg13g2()?)?)),
         "multa_afe" => Ok(Description::Schematic(blocks::afe::circuit())),
@@ -222,5 +229,29 @@ fn prim_route() -> Result<ShieldedRoute> {
         width: 500,
         space: 500,
         load: Some(load),
+    })
+}
+
+/// Six 0.3/10 um PMOS units in series from VDD to OUT, as a start-up charger.
+fn prim_stack() -> Result<Stack> {
+    Ok(Stack {
+        name: "prim_stack".into(),
+        unit: Mos::new("sg13_hv_pmos", 300, 10_000)?,
+        units: 6,
+        gate: "G".into(),
+        ends: ["VDD".into(), "OUT".into()],
+        bulk: "VDD".into(),
+    })
+}
+
+/// One 1/1 um NMOS unit from D to VSS, as a start-up kick.
+fn prim_kick() -> Result<Stack> {
+    Ok(Stack {
+        name: "prim_kick".into(),
+        unit: Mos::new("sg13_hv_nmos", 1_000, 1_000)?,
+        units: 1,
+        gate: "G".into(),
+        ends: ["D".into(), "VSS".into()],
+        bulk: "VSS".into(),
     })
 }

@@ -102,7 +102,7 @@ impl Rect {
 
 // ---------------------------------------------------------------- grid ------
 
-pub fn snap_up(value: i64) -> i64 {
+pub const fn snap_up(value: i64) -> i64 {
     (value + GRID - 1).div_euclid(GRID) * GRID
 }
 

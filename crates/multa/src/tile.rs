@@ -11,7 +11,7 @@ use crate::leaf::{Leaf, LeafRequest};
 use crate::netlist::Circuit;
 use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::unit_array::{LINE_PITCH, LINE_WIDTH};
-use crate::prim::{CapArray, CentroidPair, Primitive, ResArray, UnitArray};
+use crate::prim::{CapArray, CentroidPair, Primitive, ResArray, Stack, UnitArray};
 use crate::tech::{rule, Layer, ACTIV, CONT, M2, M3, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2};
 
 /// A primitive that the tiler can place.
@@ -21,6 +21,7 @@ pub enum Part {
     CentroidPair(CentroidPair),
     CapArray(CapArray),
     ResArray(ResArray),
+    Stack(Stack),
 }
 
 impl Part {
@@ -30,6 +31,7 @@ impl Part {
             Part::CentroidPair(part) => part,
             Part::CapArray(part) => part,
             Part::ResArray(part) => part,
+            Part::Stack(part) => part,
         }
     }
 }
@@ -71,7 +73,8 @@ pub enum Edge {
 
 // ---------------------------------------------------------------- drawing rules
 
-const STRAP_WIDTH: i64 = 2_000;
+/// Supply strap, laid over each ring's far side and reaching this far in from its outer edge.
+pub(crate) const STRAP_WIDTH: i64 = 2_000;
 const DROP_WIDTH: i64 = 1_000;
 const PORT_LENGTH: i64 = 1_000;
 const VIA_PITCH: i64 = 1_000;

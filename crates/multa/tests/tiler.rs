@@ -7,7 +7,7 @@ mod common;
 use multa::build::build;
 use multa::cells::Description;
 use multa::netlist::Mos;
-use multa::prim::UnitArray;
+use multa::prim::{Stack, UnitArray};
 use multa::tile::{Block, Part, Tile};
 
 use common::options;
@@ -65,6 +65,40 @@ fn clean_block_writes_every_view() {
     upper.on_axis = true;
     let written = build(
         &Description::Block(block(vec![upper], vec![tile("LOW", "sg13_hv_nmos", "B", "A", "VSS")])),
+        &options,
+    )
+    .unwrap();
+    assert_eq!(written.len(), 4);
+}
+
+#[test]
+fn stacks_tile_in_both_rows() {
+    // the charger's far end is the kick's gate, so the channel joins them
+    let options = options("tiler_stacks");
+    let tile = |stack: Stack| Tile {
+        name: stack.name.clone(),
+        part: Part::Stack(stack),
+        on_axis: true,
+        gap: None,
+    };
+    let charger = Stack {
+        name: "CHARGE".into(),
+        unit: Mos::new("sg13_hv_pmos", 300, 10_000).unwrap(),
+        units: 6,
+        gate: "B".into(),
+        ends: ["VDD".into(), "X".into()],
+        bulk: "VDD".into(),
+    };
+    let kick = Stack {
+        name: "KICK".into(),
+        unit: Mos::new("sg13_hv_nmos", 1_000, 1_000).unwrap(),
+        units: 1,
+        gate: "X".into(),
+        ends: ["A".into(), "VSS".into()],
+        bulk: "VSS".into(),
+    };
+    let written = build(
+        &Description::Block(block(vec![tile(charger)], vec![tile(kick)])),
         &options,
     )
     .unwrap();

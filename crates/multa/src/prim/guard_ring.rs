@@ -120,7 +120,7 @@ impl GuardRing {
 }
 
 /// Contact centres from `from` to `to` inclusive at no less than `pitch`, on the grid.
-fn spread(from: i64, to: i64, pitch: i64) -> Vec<i64> {
+pub(crate) fn spread(from: i64, to: i64, pitch: i64) -> Vec<i64> {
     if to < from {
         return Vec::new();
     }

@@ -8,6 +8,7 @@ pub mod guard_ring;
 pub mod ratio_mirror;
 pub mod res_array;
 pub mod shielded_route;
+pub mod stack;
 pub mod unit_array;
 
 pub use cap_array::CapArray;
@@ -16,6 +17,7 @@ pub use guard_ring::{GuardRing, TapKind};
 pub use ratio_mirror::RatioMirror;
 pub use res_array::ResArray;
 pub use shielded_route::ShieldedRoute;
+pub use stack::Stack;
 pub use unit_array::UnitArray;
 
 use std::collections::BTreeMap;
