@@ -8,8 +8,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT    ?= klayout
 KLVS_JOBS  ?= 2
 MULTA      := target/debug/multa
-BLOCKS     := multa_ota
+BLOCKS     := multa_ota multa_bias multa_afe
 BLOCK_GDS  := $(BLOCKS:%=build/gds/%.gds)
+# nets labelled in multa_afe for the start-up bench, which are no ports
+LABELS     := PGATE NGATE
 
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
@@ -40,7 +42,7 @@ views: layouts
 # ---------------------------------------------------------------- checks ----
 
 klvs: layouts
-	$(PYTHON) scripts/klvs.py --all $(BLOCKS) -j $(KLVS_JOBS)
+	$(PYTHON) scripts/klvs.py --all $(BLOCKS) $(LABELS:%=--label %) -j $(KLVS_JOBS)
 
 # the pair's own subcell inside the block, since the bias mirror's gates are neither input
 centroid: layouts

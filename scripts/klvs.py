@@ -278,8 +278,10 @@ class Differences:
         return lines + self.other
 
 
-def verdict(report, cell, ports):
-    """Differences that the report records between layout and netlist."""
+def verdict(report, cell, ports, labels=()):
+    """Differences that the report records between layout and netlist. A pin
+    only in the layout is accepted where it is one of labels, nets named in
+    the top cell without being ports, which the deck takes for pins."""
     root = read_report(report)
     layout = circuits(one_section(root, ("J", "layout"), "layout"))
     reference = circuits(one_section(root, ("H", "reference"), "reference"))
@@ -342,6 +344,8 @@ def verdict(report, cell, ports):
             if values[0] is None:
                 differences.netlist_only[kind].append(reference_text)
             elif values[1] is None:
+                if kind == "pin" and layout_name == cell and layout_text in labels:
+                    continue
                 differences.layout_only[kind].append(layout_text)
             else:
                 differences.pairs[kind].append("%s <> %s (%s)" % (layout_text, reference_text, status))
@@ -362,27 +366,64 @@ def verdict(report, cell, ports):
 # One cell
 # ----------------------------------------------------------------------------
 
-def subckt_ports(netlist, cell):
-    """Ports of the .SUBCKT named cell, joining + continuation lines."""
+def statements(netlist):
+    """Lines of a netlist with + continuation lines joined."""
     try:
         with open(netlist) as handle:
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise CellFailure("cannot read netlist %s: %s" % (netlist, error))
-    statements = []
+    joined = []
     for line in lines:
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
         else:
-            statements.append(line)
-    for statement in statements:
+            joined.append(line)
+    return joined
+
+
+def subckt_ports(netlist, cell):
+    """Ports of the .SUBCKT named cell."""
+    for statement in statements(netlist):
         fields = statement.split()
         if len(fields) >= 2 and fields[0].upper() == ".SUBCKT" and fields[1].upper() == cell.upper():
             return [field for field in fields[2:] if "=" not in field]
     raise CellFailure("netlist %s has no .SUBCKT %s" % (netlist, cell))
 
 
-def run_cell(cell, layout, netlist, out, run_lvs, timeout):
+def whole_netlist(netlist, path):
+    """The netlist followed by the netlists of the project cells that it
+    calls, each from CELL.cdl beside it, written to path."""
+    texts, defined, called = [], set(), []
+    pending = [netlist]
+    while pending:
+        current = pending.pop(0)
+        with open(current) as handle:
+            texts.append(handle.read())
+        for statement in statements(current):
+            fields = statement.split()
+            if not fields:
+                continue
+            if fields[0].upper() == ".SUBCKT" and len(fields) >= 2:
+                defined.add(fields[1])
+            elif fields[0][0] in "Xx":
+                names = [field for field in fields[1:] if "=" not in field]
+                if names:
+                    called.append(names[-1])
+        for name in called:
+            if name in defined:
+                continue
+            below = os.path.join(os.path.dirname(netlist), name + ".cdl")
+            if not os.path.isfile(below):
+                raise CellFailure("netlist %s calls %s, which has no netlist %s" % (current, name, below))
+            pending.append(below)
+            defined.add(name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(texts))
+    return path
+
+
+def run_cell(cell, layout, netlist, out, run_lvs, timeout, labels=()):
     if not os.path.isfile(layout):
         raise CellFailure("no layout %s" % layout)
     if not os.path.isfile(netlist):
@@ -396,6 +437,7 @@ def run_cell(cell, layout, netlist, out, run_lvs, timeout):
     shutil.rmtree(run_dir, ignore_errors=True)
     scratch = os.path.join(run_dir, "tmp")
     os.makedirs(scratch)
+    netlist = whole_netlist(netlist, os.path.join(run_dir, cell + ".whole.cdl"))
 
     python = os.environ.get("PYTHON_EXE") or "python3"
     command = [
@@ -437,7 +479,7 @@ def run_cell(cell, layout, netlist, out, run_lvs, timeout):
     log = os.path.join(run_dir, base + ".log")
     if not os.path.isfile(report):
         raise CellFailure("run_lvs.py wrote no report %s%s" % (report, tail(console)))
-    differences = judge(report, cell, ports)
+    differences = judge(report, cell, ports, labels)
 
     # deck log as a second witness of a match
     try:
@@ -450,9 +492,9 @@ def run_cell(cell, layout, netlist, out, run_lvs, timeout):
     return differences
 
 
-def judge(report, cell, ports):
+def judge(report, cell, ports, labels=()):
     try:
-        return verdict(report, cell, ports)
+        return verdict(report, cell, ports, labels)
     except ReportError as error:
         raise CellFailure("report %s cannot be read: %s" % (report, error))
 
@@ -482,9 +524,10 @@ def check(cell, arguments, run_lvs):
     netlist = arguments.netlist or os.path.join(CDL_DIR, cell + ".cdl")
     try:
         if arguments.report_only:
-            differences = judge(arguments.report_only, cell, subckt_ports(netlist, cell))
+            differences = judge(arguments.report_only, cell, subckt_ports(netlist, cell), arguments.label)
         else:
-            differences = run_cell(cell, layout, netlist, arguments.out, run_lvs, arguments.timeout)
+            differences = run_cell(cell, layout, netlist, arguments.out, run_lvs, arguments.timeout,
+                                   arguments.label)
     except CellFailure as failure:
         return False, "klvs %s: failed, %s" % (cell, failure)
     except Exception as error:
@@ -505,6 +548,8 @@ def main():
     parser.add_argument("--out", default=DEFAULT_OUT, help="folder of the run folders")
     parser.add_argument("--report-only", metavar="PATH", help="judge this lvsdb for the one cell, without a run")
     parser.add_argument("--timeout", type=int, default=DEFAULT_TIMEOUT, help="seconds for one run")
+    parser.add_argument("--label", action="append", default=[], metavar="NET",
+                        help="a net named in the top cell without being a port, which the deck takes for a pin")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cells run side by side")
     arguments = parser.parse_args()
 

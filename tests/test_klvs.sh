@@ -56,6 +56,25 @@ expect_failure prim_nmos_array "device only in the netlist" \
 echo "ok: one changed W fails"
 
 # ----------------------------------------------------------------------------
+# Top cell of blocks
+# ----------------------------------------------------------------------------
+
+# the deck takes the labels of the reference's gate lines for pins
+expect_failure multa_afe "pin only in the layout: NGATE, PGATE" \
+    python3 scripts/klvs.py --out "$runs" multa_afe
+expect_failure multa_afe "pin only in the layout: NGATE$" \
+    python3 scripts/klvs.py --label PGATE --out "$runs" multa_afe
+expect_match multa_afe python3 scripts/klvs.py --label PGATE --label NGATE --out "$runs" multa_afe
+echo "ok: multa_afe matches with both gate-line labels named, and fails with one left out"
+
+# a called block without a netlist of its own
+sed 's/ multa_bias$/ multa_nobias/' build/cdl/multa_afe.cdl >"$scratch/multa_afe.cdl"
+grep -q ' multa_nobias$' "$scratch/multa_afe.cdl" || { echo "FAIL: sed renamed no call" >&2; exit 1; }
+expect_failure multa_afe "calls multa_nobias, which has no netlist" \
+    python3 scripts/klvs.py --netlist "$scratch/multa_afe.cdl" --label PGATE --label NGATE --out "$runs" multa_afe
+echo "ok: a call of a block without a netlist fails"
+
+# ----------------------------------------------------------------------------
 # Missing inputs and broken runs
 # ----------------------------------------------------------------------------
 

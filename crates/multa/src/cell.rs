@@ -57,6 +57,8 @@ pub struct Cell {
     pub subcells: Vec<Subcell>,
     /// Tap rings drawn into this cell, for the tiler.
     pub rings: Vec<GuardRing>,
+    /// Net names on a metal's text datatype alone, for nets that are no port.
+    pub labels: Vec<(String, Metal, Point)>,
 }
 
 impl Cell {
@@ -94,6 +96,12 @@ impl Cell {
         self.shapes.extend(other.shapes);
         self.instances.extend(other.instances);
         self.subcells.extend(other.subcells);
+    }
+
+    /// A net name on the text datatype of `metal`, over metal drawn here.
+    pub fn label(&mut self, net: &str, metal: Metal, rect: Rect) {
+        self.rect(metal.drawing, rect);
+        self.labels.push((net.to_string(), metal, rect.centre()));
     }
 
     pub fn place_cell(&mut self, cell: Cell, placement: Placement) {
@@ -158,6 +166,9 @@ impl Cell {
         }
         for ring in self.rings.iter_mut() {
             ring.inner = ring.inner.shifted(dx, dy);
+        }
+        for (_, _, at) in self.labels.iter_mut() {
+            *at = at.shifted(dx, dy);
         }
         Ok(())
     }
@@ -261,6 +272,15 @@ impl Cell {
                 layer: pin.metal.text.layer,
                 texttype: pin.metal.text.datatype,
                 xy: GdsPoint::new(to_i32(centre.x)?, to_i32(centre.y)?),
+                ..Default::default()
+            }));
+        }
+        for (net, metal, at) in &self.labels {
+            top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: net.clone(),
+                layer: metal.text.layer,
+                texttype: metal.text.datatype,
+                xy: GdsPoint::new(to_i32(at.x)?, to_i32(at.y)?),
                 ..Default::default()
             }));
         }

@@ -6,6 +6,7 @@ use crate::blocks::{self, bias::BiasSizes, ota::OtaSizes};
 use crate::error::{Error, Result};
 use crate::netlist::Circuit;
 use crate::netlist::Mos;
+use crate::floor::Floor;
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, Stack, UnitArray};
 use crate::tile::Block;
 
@@ -20,6 +21,8 @@ pub enum Description {
     Stack(Stack),
     /// A block of tiles and channels.
     Block(Block),
+    /// Blocks side by side on shared straps.
+    Floor(Floor),
     /// A block whose schematic exists before its layout.
     Schematic(Circuit),
 }
@@ -34,6 +37,7 @@ impl Description {
             Description::ShieldedRoute(route) => &route.name,
             Description::Stack(stack) => &stack.name,
             Description::Block(block) => &block.name,
+            Description::Floor(floor) => &floor.name,
             Description::Schematic(circuit) => &circuit.name,
         }
     }
@@ -48,6 +52,7 @@ impl Description {
             Description::ShieldedRoute(route) => route,
             Description::Stack(stack) => stack,
             Description::Block(block) => block,
+            Description::Floor(floor) => floor,
             Description::Schematic(_) => return None,
         })
     }
@@ -85,9 +90,9 @@ pub fn description(name: &str) -> Result<Description> {
         "prim_res_bulk" => Ok(Description::ResArray(prim_res_bulk())),
         "prim_stack" => Ok(Description::Stack(prim_stack()?)),
         "prim_kick" => Ok(Description::Stack(prim_kick()?)),
-        "multa_ota" => Ok(Description::Block(blocks::ota::block(&OtaSizes::sg13g2()?)?)),
-        "multa_bias" => Ok(Description::Schematic(blocks::bias::circuit(&BiasSizes::sg13g2()?)?)),
-        "multa_afe" => Ok(Description::Schematic(blocks::afe::circuit())),
+        "multa_ota" => Ok(Description::Block(blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.1)),
+        "multa_bias" => Ok(Description::Block(blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.0)),
+        "multa_afe" => Ok(Description::Floor(blocks::afe::floor(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?)),
         _ => Err(Error::UnknownCell(name.to_string())),
     }
 }

@@ -7,6 +7,7 @@ pub mod build;
 pub mod cell;
 pub mod cells;
 pub mod error;
+pub mod floor;
 pub mod geom;
 pub mod leaf;
 pub mod netlist;

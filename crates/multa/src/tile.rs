@@ -63,6 +63,9 @@ pub struct Block {
     pub edge_ports: Vec<(String, Edge)>,
     pub power: String,
     pub ground: String,
+    /// Blocks that stand beside this one with their straps on one line; the
+    /// tallest sets the height of each, its channel made taller.
+    pub peers: Vec<Block>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -164,13 +167,7 @@ fn prepare(
     let mut above = 0;
     let mut below = 0;
     for pin in &cell.pins {
-        if pin.net == block.power || pin.net == block.ground {
-            if pin.net != *supply {
-                return Err(Error::Route {
-                    net: pin.net.clone(),
-                    cause: format!("tile {} has a pin of the other row's supply", tile.name),
-                });
-            }
+        if pin.net == *supply {
             continue;
         }
         if !matches!(pin.metal.level, 2 | 3) {
@@ -458,6 +455,87 @@ fn stubs(row: &[Placed], upper: bool) -> Vec<Stub> {
     found
 }
 
+/// A stub from the channel side of a ring in `row`, for a supply net whose
+/// pin stands in the other row. It lands on the ring's Metal1 with a Via1,
+/// as near the pin as the tile's own Via1, Metal2 and the row's stubs allow.
+fn ring_stub(block: &Block, row: &[Placed], upper: bool, stubs: &[Stub], wanted: &Stub) -> Result<Stub> {
+    const STEP: i64 = 50;
+    let mut best: Option<Stub> = None;
+    for tile in row {
+        let outer = tile.ring_outer();
+        let width = tile.ring.width;
+        let y = if upper {
+            outer.y0 + width / 2
+        } else {
+            outer.y1 - width / 2
+        };
+
+        // the stub's Metal2 runs from its pad into the channel
+        let reach = |x: i64| {
+            if upper {
+                Rect::new(x - LINE_WIDTH / 2, i64::MIN / 4, x + LINE_WIDTH / 2, y + PAD / 2)
+            } else {
+                Rect::new(x - LINE_WIDTH / 2, y - PAD / 2, x + LINE_WIDTH / 2, i64::MAX / 4)
+            }
+        };
+        let shapes: Vec<(Layer, Rect)> = tile
+            .cell
+            .shapes
+            .iter()
+            .filter(|(layer, _)| *layer == VIA1 || *layer == METAL2)
+            .map(|(layer, rect)| (*layer, tile.rect(rect)))
+            .collect();
+        let free = |x: i64| {
+            let via = Rect::centred(Point::new(x, y), rule::V1_A, rule::V1_A);
+            let metal = reach(x);
+            stubs.iter().filter(|s| s.upper == upper).all(|s| (s.x - x).abs() >= LINE_PITCH)
+                && shapes.iter().all(|(layer, rect)| {
+                    if *layer == VIA1 {
+                        !rect.grown(rule::V1_B).overlaps(&via)
+                    } else {
+                        !rect.grown(rule::MN_E).overlaps(&metal)
+                    }
+                })
+        };
+
+        // off the corners, where a neighbour's ring edge may lie over this one
+        let low = outer.x0 + width + LINE_PITCH;
+        let high = outer.x1 - width - LINE_PITCH;
+        if low > high {
+            continue;
+        }
+        let start = crate::geom::snap_down(wanted.x.clamp(low, high));
+        let mut offset = 0;
+        while start - offset >= low || start + offset <= high {
+            let found = [start - offset, start + offset]
+                .into_iter()
+                .find(|x| (low..=high).contains(x) && free(*x));
+            if let Some(x) = found {
+                if best.as_ref().is_none_or(|b| (x - wanted.x).abs() < (b.x - wanted.x).abs()) {
+                    best = Some(Stub {
+                        net: wanted.net.clone(),
+                        x,
+                        from: y,
+                        level: 1,
+                        upper,
+                        tile: tile.name.clone(),
+                    });
+                }
+                break;
+            }
+            offset += STEP;
+        }
+    }
+    best.ok_or_else(|| Error::Route {
+        net: wanted.net.clone(),
+        cause: format!(
+            "its pin on tile {} needs a ring of the other row, and no ring edge along channel {} has room for a stub",
+            wanted.tile,
+            block.channel()
+        ),
+    })
+}
+
 /// Track of each net, bottom first; the nets of a symmetric pair share one.
 fn order_tracks(block: &Block, stubs: &[Stub], nets: &[String]) -> Result<BTreeMap<String, usize>> {
     let mut group: BTreeMap<String, String> = nets.iter().map(|n| (n.clone(), n.clone())).collect();
@@ -592,11 +670,61 @@ impl Primitive for Block {
         Ok(circuit)
     }
 
+    /// The block's own leaves, then those of each peer in turn.
     fn leaf_requests(&self) -> Vec<LeafRequest> {
-        self.tiles().flat_map(|t| t.part.primitive().leaf_requests()).collect()
+        let mut requests = self.own_leaf_requests();
+        for peer in &self.peers {
+            requests.extend(peer.own_leaf_requests());
+        }
+        requests
     }
 
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
+        fn split<'a>(block: &Block, names: &'a [String]) -> Result<(&'a [String], &'a [String])> {
+            let count = block.own_leaf_requests().len();
+            if names.len() < count {
+                return Err(Error::Description(format!("no leaves for block {}", block.name)));
+            }
+            Ok(names.split_at(count))
+        }
+        let (own, mut rest) = split(self, leaf_names)?;
+        let cell = self.draw(leaves, own, 0)?;
+        if self.peers.is_empty() {
+            return Ok(cell);
+        }
+
+        // heights of the peers as drawn alone
+        let height = |cell: &Cell| cell.bbox(leaves).map(|b| b.height());
+        let natural = height(&cell)?;
+        let mut tallest = natural;
+        for peer in &self.peers {
+            let (names, next) = split(peer, rest)?;
+            rest = next;
+            tallest = tallest.max(height(&peer.draw(leaves, names, 0)?)?);
+        }
+        if tallest == natural {
+            return Ok(cell);
+        }
+        let cell = self.draw(leaves, own, tallest - natural)?;
+        if height(&cell)? != tallest {
+            return Err(Error::Description(format!(
+                "block {} came out {} nm high, not the {} nm of its tallest peer",
+                self.name,
+                height(&cell)?,
+                tallest
+            )));
+        }
+        Ok(cell)
+    }
+}
+
+impl Block {
+    fn own_leaf_requests(&self) -> Vec<LeafRequest> {
+        self.tiles().flat_map(|t| t.part.primitive().leaf_requests()).collect()
+    }
+
+    /// The block with its channel `extra` taller than the tiles and tracks need.
+    fn draw(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String], extra: i64) -> Result<Cell> {
         self.circuit()?;
 
         // tiles, turned to face the channel
@@ -621,6 +749,20 @@ impl Primitive for Block {
         let mut all_stubs = stubs(&lower, false);
         place_row(self, &mut upper, (&axis(&self.upper), &gaps(&self.upper)), true, 0)?;
         all_stubs.extend(stubs(&upper, true));
+
+        // a supply pin in the other row's tiles reaches that supply through a ring edge across the channel
+        let mut crossing: BTreeMap<String, Stub> = BTreeMap::new();
+        for stub in &all_stubs {
+            let other = if stub.upper { &self.ground } else { &self.power };
+            if stub.net == *other {
+                crossing.entry(stub.net.clone()).or_insert_with(|| stub.clone());
+            }
+        }
+        for stub in crossing.values() {
+            let row = if stub.upper { &lower } else { &upper };
+            let tap = ring_stub(self, row, !stub.upper, &all_stubs, stub)?;
+            all_stubs.push(tap);
+        }
         let mut pin_count: BTreeMap<String, usize> = BTreeMap::new();
         for stub in &all_stubs {
             *pin_count.entry(stub.net.clone()).or_default() += 1;
@@ -661,7 +803,7 @@ impl Primitive for Block {
         for (_, value, low, high) in row_gap(&lower, &upper, leaves)? {
             lift = lift.max(low + value - high);
         }
-        let lift = crate::geom::snap_up(lift);
+        let lift = crate::geom::snap_up(lift) + extra;
         for tile in upper.iter_mut() {
             tile.origin = tile.origin.shifted(0, lift);
         }
@@ -687,11 +829,16 @@ impl Primitive for Block {
                     stub.from.max(y) + PAD / 2,
                 ),
             );
-            if stub.level == 3 {
-                cell.rect(
+            match stub.level {
+                1 => cell.rect(
+                    VIA1,
+                    Rect::centred(Point::new(stub.x, stub.from), rule::V1_A, rule::V1_A),
+                ),
+                3 => cell.rect(
                     VIA2,
                     Rect::centred(Point::new(stub.x, stub.from), rule::VN_A, rule::VN_A),
-                );
+                ),
+                _ => {}
             }
             cell.rect(VIA2, Rect::centred(Point::new(stub.x, y), rule::VN_A, rule::VN_A));
             let span = spans.entry(stub.net.clone()).or_insert((i64::MAX, i64::MIN));
@@ -712,7 +859,7 @@ impl Primitive for Block {
         for (net, (x0, x1)) in &spans {
             let y = track_y(net);
             let mut rect = Rect::new(*x0, y - LINE_WIDTH / 2, *x1, y + LINE_WIDTH / 2);
-            if self.ports.contains(net) {
+            if self.ports.contains(net) && *net != self.power && *net != self.ground {
                 let edge = self.edge_ports.iter().find(|(n, _)| n == net).map(|(_, e)| *e);
                 let pin = match edge {
                     Some(Edge::Left) => {
@@ -805,8 +952,10 @@ impl Primitive for Block {
                 Rect::new(x0, line, x1, line + STRAP_WIDTH)
             };
             cell.rect(METAL2, strap);
-            let pin = Rect::new(strap.x0, strap.y0, strap.x0 + PORT_LENGTH.max(STRAP_WIDTH), strap.y1);
-            cell.pin(supply, M2, pin, usage);
+            // a pin at each end, where a block beside this one joins the strap
+            let length = PORT_LENGTH.max(STRAP_WIDTH);
+            cell.pin(supply, M2, Rect::new(strap.x0, strap.y0, strap.x0 + length, strap.y1), usage);
+            cell.pin(supply, M2, Rect::new(strap.x1 - length, strap.y0, strap.x1, strap.y1), usage);
             for tile in row.iter() {
                 let side = far(tile);
                 cell.rect(METAL2, side);
@@ -867,6 +1016,7 @@ mod tests {
             lower: vec![],
             symmetric: symmetric.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
             edge_ports: vec![],
+            peers: vec![],
             power: "VDD".into(),
             ground: "VSS".into(),
         }

@@ -14,15 +14,6 @@ fn bias_circuit() -> Circuit {
     bias::circuit(&bias::BiasSizes::sg13g2().unwrap()).unwrap()
 }
 
-/// Devices of multa_bias whose name is PREFIX_n.
-fn units<'a>(circuit: &'a Circuit, prefix: &str) -> Vec<&'a Device> {
-    circuit
-        .devices
-        .iter()
-        .filter(|d| d.name.rsplit_once('_').map(|(head, _)| head) == Some(prefix))
-        .collect()
-}
-
 // ---------------------------------------------------------------- OTA -------
 
 /// Units of one tile of multa_ota, dummies and fillers left out.
@@ -108,25 +99,57 @@ fn bulks_are_on_their_supply() {
 #[test]
 fn reference_pair_is_one_to_k_with_the_resistor_on_k() {
     let circuit = bias_circuit();
-    let one = units(&circuit, "MN1");
-    let many = units(&circuit, "MN2");
+    let core = active(&circuit, "CORE");
+    let one: Vec<&&Device> = core.iter().filter(|d| d.drain == "NG").collect();
+    let many: Vec<&&Device> = core.iter().filter(|d| d.drain == "PG").collect();
 
     assert_eq!(many.len(), 4 * one.len());
-    assert!(one
-        .iter()
-        .all(|d| d.drain == "NG" && d.gate == "NG" && d.source == "VSS"));
-    assert!(many
-        .iter()
-        .all(|d| d.drain == "PG" && d.gate == "NG" && d.source == "NS"));
-    assert_eq!(circuit.resistors.first().unwrap().ends[0], "NS");
-    assert_eq!(circuit.resistors.last().unwrap().ends[1], "VSS");
+    assert!(one.iter().all(|d| d.gate == "NG" && d.source == "VSS"));
+    assert!(many.iter().all(|d| d.gate == "NG" && d.source == "NS"));
+    let string: Vec<_> = circuit.resistors.iter().filter(|r| r.ends[0] != r.ends[1]).collect();
+    assert_eq!(string.first().unwrap().ends[0], "NS");
+    assert_eq!(string.last().unwrap().ends[1], "VSS");
+}
+
+#[test]
+fn start_up_charges_x_and_kicks_pg() {
+    let circuit = bias_circuit();
+
+    // a chain of six from VDD to X, every gate on VSS
+    let stack = active(&circuit, "STACK");
+    assert_eq!(stack.len(), 6);
+    assert!(stack.iter().all(|d| d.gate == "VSS"));
+    assert_eq!(stack.first().unwrap().source, "VDD");
+    assert_eq!(stack.last().unwrap().drain, "X");
+    assert!(stack.windows(2).all(|w| w[0].drain == w[1].source));
+
+    // the kick pulls PG while X is high, and one core unit pulls X low
+    let kick = active(&circuit, "KICK");
+    assert_eq!(kick.len(), 1);
+    assert_eq!((kick[0].drain.as_str(), kick[0].gate.as_str(), kick[0].source.as_str()), ("PG", "X", "VSS"));
+    let sense = count(&active(&circuit, "CORE"), "X");
+    assert_eq!(sense, 1);
+}
+
+#[test]
+fn mirror_tree_copies_the_core_one_to_one() {
+    let circuit = bias_circuit();
+    let tree = active(&circuit, "MIRROR");
+    let diode = count(&tree, "PG");
+    for output in ["NG", "IBIAS", "IBP1", "IBP2", "ND"] {
+        assert_eq!(count(&tree, output), diode, "{output}");
+    }
+    let sink = active(&circuit, "IBN");
+    let diode = count(&sink, "ND");
+    assert_eq!(count(&sink, "IBN1"), diode);
+    assert_eq!(count(&sink, "IBN2"), diode);
 }
 
 // ---------------------------------------------------------------- top -------
 
 #[test]
 fn top_calls_match_the_block_ports() {
-    let top = afe::circuit();
+    let top = afe::circuit(&ota::OtaSizes::sg13g2().unwrap(), &bias::BiasSizes::sg13g2().unwrap()).unwrap();
     let blocks = [ota_circuit(), bias_circuit()];
     assert_eq!(top.calls.len(), 2);
 

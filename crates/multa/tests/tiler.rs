@@ -51,6 +51,7 @@ fn block(upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
         lower,
         symmetric: vec![],
         edge_ports: vec![],
+        peers: vec![],
         power: "VDD".into(),
         ground: "VSS".into(),
     }

@@ -2,24 +2,54 @@
 // afe.rs    top cell of reference and OTA
 // ----------------------------------------------------------------------------
 
-use crate::netlist::{Call, Circuit};
+use crate::blocks::bias::{self, BiasSizes};
+use crate::blocks::ota::{self, OtaSizes};
+use crate::error::Result;
+use crate::floor::{Floor, Member};
+use crate::netlist::Circuit;
+use crate::prim::Primitive;
+use crate::tile::Block;
 
-/// multa_afe: the reference's gate lines are the nets PGATE and NGATE, which
-/// the held start-up bench reaches by name.
-pub fn circuit() -> Circuit {
-    let ports = ["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"];
-    let mut circuit = Circuit::new("multa_afe", &ports);
-    let bias = ["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PGATE", "NGATE", "VDD", "VSS"];
-    circuit.calls.push(Call {
-        name: "BIAS".into(),
-        cell: "multa_bias".into(),
-        nets: bias.iter().map(|n| n.to_string()).collect(),
-    });
-    let ota = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"];
-    circuit.calls.push(Call {
-        name: "OTA".into(),
-        cell: "multa_ota".into(),
-        nets: ota.iter().map(|n| n.to_string()).collect(),
-    });
-    circuit
+/// multa_bias and multa_ota, each drawn to the height of the other so that
+/// their straps run on one line.
+pub fn blocks(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<(Block, Block)> {
+    let bias = bias::block(bias_sizes)?;
+    let ota = ota::block(ota_sizes)?;
+    let with = |block: &Block, peer: &Block| Block {
+        peers: vec![peer.clone()],
+        ..block.clone()
+    };
+    Ok((with(&bias, &ota), with(&ota, &bias)))
+}
+
+/// multa_afe: the reference left of the OTA, IBIAS shielded across the gap,
+/// and the reference's gate lines PGATE and NGATE labelled for the held
+/// start-up bench without being ports.
+pub fn floor(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<Floor> {
+    let (bias, ota) = blocks(ota_sizes, bias_sizes)?;
+    let nets = |list: &[&str]| list.iter().map(|n| n.to_string()).collect::<Vec<String>>();
+    Ok(Floor {
+        name: "multa_afe".into(),
+        ports: nets(&["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"]),
+        members: vec![
+            Member {
+                instance: "BIAS".into(),
+                block: bias,
+                nets: nets(&["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PGATE", "NGATE", "VDD", "VSS"]),
+            },
+            Member {
+                instance: "OTA".into(),
+                block: ota,
+                nets: nets(&["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]),
+            },
+        ],
+        labels: nets(&["PGATE", "NGATE"]),
+        power: "VDD".into(),
+        ground: "VSS".into(),
+    })
+}
+
+/// The netlist of multa_afe, made from the same floor as its layout.
+pub fn circuit(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<Circuit> {
+    floor(ota_sizes, bias_sizes)?.circuit()
 }

@@ -2,9 +2,10 @@
 // bias.rs    beta-multiplier reference and mirror tree
 // ----------------------------------------------------------------------------
 
-use crate::blocks::{chain, place, series_resistors};
 use crate::error::Result;
 use crate::netlist::{Circuit, Mos};
+use crate::prim::{Primitive, RatioMirror, ResArray, Stack};
+use crate::tile::{Block, Edge, Part, Tile};
 
 /// Unit devices and unit counts of multa_bias.
 #[derive(Clone, Debug)]
@@ -21,7 +22,7 @@ pub struct BiasSizes {
     pub charge: Mos,
     pub charge_stack: usize,
     pub kick: Mos,
-    pub sense: Mos,
+    pub sense_units: usize,
 }
 
 impl BiasSizes {
@@ -35,57 +36,118 @@ impl BiasSizes {
             mirror: Mos::new("sg13_hv_pmos", 10_000, 2_000)?,
             mirror_units: 2,
             sink: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
-            sink_units: 3,
+            sink_units: 2,
             charge: Mos::new("sg13_hv_pmos", 300, 10_000)?,
             charge_stack: 6,
             kick: Mos::new("sg13_hv_nmos", 1_000, 1_000)?,
-            sense: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
+            sense_units: 1,
         })
     }
 }
 
-/// multa_bias: PG and NG are the two gate lines of the core, ports so that the
-/// level above can label them.
-pub fn circuit(sizes: &BiasSizes) -> Result<Circuit> {
-    let ports = ["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PG", "NG", "VDD", "VSS"];
-    let mut circuit = Circuit::new("multa_bias", &ports);
+/// multa_bias as two rows of tiles: the PMOS mirror tree on the axis over the
+/// core pair, the start-up stack beside the mirror, and RS, the kick and the
+/// IBN mirror beside the core. PG and NG are the core's gate lines, ports so
+/// that the level above can label them.
+pub fn block(sizes: &BiasSizes) -> Result<Block> {
     let s = sizes;
+    let tile = |name: &str, part: Part, on_axis: bool| Tile {
+        name: name.into(),
+        part,
+        on_axis,
+        gap: None,
+    };
 
-    // core: 1 to K pair with the source resistor on the K side, 1:1 PMOS mirror
-    #[rustfmt::skip]
-    place(&mut circuit, &[
-        ("MN1", s.core_units,           s.core,   ["NG", "NG", "VSS", "VSS"]),
-        ("MN2", s.core_units * s.ratio, s.core,   ["PG", "NG", "NS",  "VSS"]),
-        ("MP1", s.mirror_units,         s.mirror, ["NG", "PG", "VDD", "VDD"]),
-        ("MP2", s.mirror_units,         s.mirror, ["PG", "PG", "VDD", "VDD"]),
-    ]);
-    circuit.resistors = series_resistors("RS", s.source, s.source_units, ("NS", "VSS"))?;
+    // core: 1 to K pair with RS in the K side's source, and MS2 copying the core current
+    let core = RatioMirror {
+        name: "CORE".into(),
+        unit: s.core,
+        diode: ("NG".into(), s.core_units),
+        outputs: vec![("PG".into(), s.core_units * s.ratio), ("X".into(), s.sense_units)],
+        source: "VSS".into(),
+        sources: vec![("PG".into(), "NS".into())],
+        bulk: "VSS".into(),
+        rows: 1,
+    };
+    let resistor = ResArray {
+        name: "RS".into(),
+        w: s.source.0,
+        l: s.source.1,
+        units: s.source_units,
+        ends: ["NS".into(), "VSS".into()],
+        bulk: "VSS".into(),
+    };
 
-    // mirror tree: sourced outputs, and a PMOS copy into the NMOS diode of the sunk ones
-    #[rustfmt::skip]
-    place(&mut circuit, &[
-        ("MPIBIAS", s.mirror_units, s.mirror, ["IBIAS", "PG", "VDD", "VDD"]),
-        ("MPIBP1",  s.mirror_units, s.mirror, ["IBP1",  "PG", "VDD", "VDD"]),
-        ("MPIBP2",  s.mirror_units, s.mirror, ["IBP2",  "PG", "VDD", "VDD"]),
-        ("MPND",    s.mirror_units, s.mirror, ["ND",    "PG", "VDD", "VDD"]),
-        ("MND",     s.sink_units,   s.sink,   ["ND",    "ND", "VSS", "VSS"]),
-        ("MNIBN1",  s.sink_units,   s.sink,   ["IBN1",  "ND", "VSS", "VSS"]),
-        ("MNIBN2",  s.sink_units,   s.sink,   ["IBN2",  "ND", "VSS", "VSS"]),
-    ]);
+    // mirror tree: the core's PMOS diode, its copy into NG, and the sourced outputs
+    let mirror = RatioMirror {
+        name: "MIRROR".into(),
+        unit: s.mirror,
+        diode: ("PG".into(), s.mirror_units),
+        outputs: ["NG", "IBIAS", "IBP1", "IBP2", "ND"]
+            .iter()
+            .map(|net| (net.to_string(), s.mirror_units))
+            .collect(),
+        source: "VDD".into(),
+        sources: vec![],
+        bulk: "VDD".into(),
+        rows: 1,
+    };
+    let sink = RatioMirror {
+        name: "IBN".into(),
+        unit: s.sink,
+        diode: ("ND".into(), s.sink_units),
+        outputs: vec![("IBN1".into(), s.sink_units), ("IBN2".into(), s.sink_units)],
+        source: "VSS".into(),
+        sources: vec![],
+        bulk: "VSS".into(),
+        rows: 1,
+    };
 
-    // start-up: a weak stack charges X, the kick pulls PG while X is high,
-    // and a copy of the core current pulls X low once the core runs
-    for (index, (upper, lower)) in chain("VDD", "X", "SP", s.charge_stack).iter().enumerate() {
-        let name = format!("MSP{}", index + 1);
-        place(
-            &mut circuit,
-            &[(name.as_str(), 1, s.charge, [lower, "VSS", upper, "VDD"])],
-        );
-    }
-    #[rustfmt::skip]
-    place(&mut circuit, &[
-        ("MS1", 1, s.kick,  ["PG", "X",  "VSS", "VSS"]),
-        ("MS2", 1, s.sense, ["X",  "NG", "VSS", "VSS"]),
-    ]);
-    Ok(circuit)
+    // start-up: a weak stack charges X, and the kick pulls PG while X is high
+    let charge = Stack {
+        name: "STACK".into(),
+        unit: s.charge,
+        units: s.charge_stack,
+        gate: "VSS".into(),
+        ends: ["VDD".into(), "X".into()],
+        bulk: "VDD".into(),
+    };
+    let kick = Stack {
+        name: "KICK".into(),
+        unit: s.kick,
+        units: 1,
+        gate: "X".into(),
+        ends: ["PG".into(), "VSS".into()],
+        bulk: "VSS".into(),
+    };
+
+    let ports = ["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PG", "NG", "VDD", "VSS"];
+    Ok(Block {
+        name: "multa_bias".into(),
+        ports: ports.iter().map(|p| p.to_string()).collect(),
+        upper: vec![
+            tile("STACK", Part::Stack(charge), false),
+            tile("MIRROR", Part::UnitArray(mirror.array()?), true),
+        ],
+        lower: vec![
+            tile("RS", Part::ResArray(resistor), false),
+            tile("CORE", Part::UnitArray(core.array()?), true),
+            tile("KICK", Part::Stack(kick), false),
+            tile("IBN", Part::UnitArray(sink.array()?), false),
+        ],
+        symmetric: vec![],
+        edge_ports: ["IBP1", "IBP2", "IBN1", "IBN2"]
+            .iter()
+            .map(|p| (p.to_string(), Edge::Left))
+            .chain(std::iter::once(("IBIAS".to_string(), Edge::Right)))
+            .collect(),
+        power: "VDD".into(),
+        ground: "VSS".into(),
+        peers: vec![],
+    })
+}
+
+/// The netlist of multa_bias, made from the same tiles as its layout.
+pub fn circuit(sizes: &BiasSizes) -> Result<Circuit> {
+    block(sizes)?.circuit()
 }

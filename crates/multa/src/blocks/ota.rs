@@ -150,6 +150,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         ],
         symmetric: vec![("INN".into(), "INP".into()), ("N1".into(), "N2".into())],
         edge_ports: vec![("IBIAS".into(), Edge::Left), ("OUT".into(), Edge::Right)],
+        peers: vec![],
         power: "VDD".into(),
         ground: "VSS".into(),
     })

@@ -1,0 +1,332 @@
+// ----------------------------------------------------------------------------
+// floor.rs    blocks side by side on shared supply straps
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use crate::cell::{Cell, PortUse};
+use crate::error::{Error, Result};
+use crate::geom::{snap_down, Placement, Point, Rect};
+use crate::leaf::{Leaf, LeafRequest};
+use crate::netlist::{Call, Circuit};
+use crate::prim::unit_array::LINE_WIDTH;
+use crate::prim::{Primitive, ShieldedRoute};
+use crate::tech::{rule, Metal, M2, METAL2, METAL3};
+use crate::tile::Block;
+
+/// A block in a floor, its ports on the floor's nets in the order of the block's ports.
+#[derive(Clone, Debug)]
+pub struct Member {
+    pub instance: String,
+    pub block: Block,
+    pub nets: Vec<String>,
+}
+
+/// Blocks in one row from left to right, equal in height, with their supply
+/// straps on one line and joined across each gap. A net between two
+/// neighbours crosses their gap on a shielded route; each of `labels` is
+/// named on its metal's text datatype and stays no port.
+#[derive(Clone, Debug)]
+pub struct Floor {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub members: Vec<Member>,
+    pub labels: Vec<String>,
+    pub power: String,
+    pub ground: String,
+}
+
+// ---------------------------------------------------------------- drawing rules
+
+/// Gap between neighbours: the shielded route and a Metal2 space on each side.
+const GAP: i64 = 5_000;
+const ROUTE_WIDTH: i64 = 500;
+const ROUTE_SPACE: i64 = 500;
+/// Bare signal end of a ShieldedRoute beyond its shields.
+const ROUTE_END: i64 = 1_000;
+/// Shortest shielded length between the two ends of a route.
+const ROUTE_LEAST: i64 = 2_000;
+
+impl Floor {
+    fn validate(&self) -> Result<()> {
+        if self.members.is_empty() {
+            return Err(Error::Description(format!("floor {} has no block", self.name)));
+        }
+        for member in &self.members {
+            if member.nets.len() != member.block.ports.len() {
+                return Err(Error::Description(format!(
+                    "block {} of floor {} has {} ports and {} nets",
+                    member.instance,
+                    self.name,
+                    member.block.ports.len(),
+                    member.nets.len()
+                )));
+            }
+        }
+        Ok(())
+    }
+
+    /// The floor's net on each port of a member.
+    fn net_of(member: &Member, port: &str) -> Option<String> {
+        let index = member.block.ports.iter().position(|p| p == port)?;
+        Some(member.nets[index].clone())
+    }
+}
+
+impl Primitive for Floor {
+    fn circuit(&self) -> Result<Circuit> {
+        self.validate()?;
+        let ports: Vec<&str> = self.ports.iter().map(String::as_str).collect();
+        let mut circuit = Circuit::new(&self.name, &ports);
+        for member in &self.members {
+            circuit.calls.push(Call {
+                name: member.instance.clone(),
+                cell: member.block.name.clone(),
+                nets: member.nets.clone(),
+            });
+        }
+        Ok(circuit)
+    }
+
+    fn leaf_requests(&self) -> Vec<LeafRequest> {
+        self.members.iter().flat_map(|m| m.block.leaf_requests()).collect()
+    }
+
+    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
+        self.validate()?;
+
+        // blocks side by side, each drawn with its peers' height
+        let mut names = leaf_names;
+        let mut cells = Vec::new();
+        for member in &self.members {
+            let count = member.block.leaf_requests().len();
+            if names.len() < count {
+                return Err(Error::Description(format!("no leaves for block {}", member.instance)));
+            }
+            cells.push(member.block.layout(leaves, &names[..count])?);
+            names = &names[count..];
+        }
+        let mut origins = Vec::new();
+        let mut x = 0;
+        let mut height = None;
+        for (member, cell) in self.members.iter().zip(&cells) {
+            let bbox = cell.bbox(leaves)?;
+            if *height.get_or_insert(bbox.height()) != bbox.height() {
+                return Err(Error::Description(format!(
+                    "block {} of floor {} is {} nm high and its left neighbour {} nm, so their straps miss each other",
+                    member.instance,
+                    self.name,
+                    bbox.height(),
+                    height.unwrap()
+                )));
+            }
+            origins.push(Point::new(x - bbox.x0, -bbox.y0));
+            x += bbox.width() + GAP;
+        }
+
+        // every member's pins on the floor's nets
+        let mut pins: BTreeMap<String, Vec<(usize, Metal, Rect)>> = BTreeMap::new();
+        for (index, (member, cell)) in self.members.iter().zip(&cells).enumerate() {
+            for pin in &cell.pins {
+                let net = Floor::net_of(member, &pin.net).ok_or_else(|| Error::Route {
+                    net: pin.net.clone(),
+                    cause: format!("block {} has a pin that is no port of it", member.instance),
+                })?;
+                let rect = pin.rect.shifted(origins[index].x, origins[index].y);
+                pins.entry(net).or_default().push((index, pin.metal, rect));
+            }
+        }
+
+        let mut floor = Cell::new(&self.name);
+        let mut bridges: BTreeMap<usize, Rect> = BTreeMap::new();
+        // supply straps joined across every gap, with the floor's pins on the outer ends
+        for (supply, usage) in [(&self.ground, PortUse::Ground), (&self.power, PortUse::Power)] {
+            let ends = pins.get(supply).cloned().unwrap_or_default();
+            let of = |index: usize| -> Vec<Rect> {
+                ends.iter()
+                    .filter(|(k, metal, _)| *k == index && metal.level == 2)
+                    .map(|(_, _, r)| *r)
+                    .collect()
+            };
+            for index in 0..self.members.len() {
+                let here = of(index);
+                if here.len() < 2 {
+                    return Err(Error::Route {
+                        net: supply.clone(),
+                        cause: format!("block {} has no strap pin at each end", self.members[index].instance),
+                    });
+                }
+                let left = *here.iter().min_by_key(|r| r.x0).unwrap();
+                let right = *here.iter().max_by_key(|r| r.x1).unwrap();
+                if index == 0 {
+                    floor.pin(supply, M2, left, usage);
+                }
+                if index + 1 == self.members.len() {
+                    floor.pin(supply, M2, right, usage);
+                    continue;
+                }
+                let next = of(index + 1);
+                let Some(across) = next.iter().min_by_key(|r| r.x0) else {
+                    continue;
+                };
+                if (across.y0, across.y1) != (right.y0, right.y1) {
+                    return Err(Error::Route {
+                        net: supply.clone(),
+                        cause: format!(
+                            "the straps of blocks {} and {} stand at different heights",
+                            self.members[index].instance,
+                            self.members[index + 1].instance
+                        ),
+                    });
+                }
+                let bridge = Rect::new(right.x1, right.y0, across.x0, right.y1);
+                floor.rect(METAL2, bridge);
+                if supply == &self.ground {
+                    bridges.insert(index, bridge);
+                }
+            }
+        }
+
+
+        for (net, found) in &pins {
+            if *net == self.power || *net == self.ground {
+                continue;
+            }
+            let members: Vec<usize> = {
+                let mut list: Vec<usize> = found.iter().map(|(index, _, _)| *index).collect();
+                list.dedup();
+                list
+            };
+            if members.len() == 2 {
+                self.route(&mut floor, net, found, &bridges, leaves)?;
+                continue;
+            }
+            if members.len() > 2 {
+                return Err(Error::Route {
+                    net: net.clone(),
+                    cause: format!("floor {} joins neighbours only, and it has pins on {} blocks", self.name, members.len()),
+                });
+            }
+            for (_, metal, rect) in found {
+                if self.ports.contains(net) {
+                    floor.pin(net, *metal, *rect, PortUse::Signal);
+                } else if self.labels.contains(net) {
+                    floor.label(net, *metal, *rect);
+                } else {
+                    return Err(Error::Route {
+                        net: net.clone(),
+                        cause: format!(
+                            "it leaves block {} but is neither a port nor a label of floor {}",
+                            self.members[members[0]].instance,
+                            self.name
+                        ),
+                    });
+                }
+            }
+        }
+
+        for (cell, origin) in cells.into_iter().zip(origins) {
+            floor.place_cell(cell, Placement::at(origin));
+        }
+        floor.normalise(leaves)?;
+        floor.check_grid()?;
+        Ok(floor)
+    }
+}
+
+impl Floor {
+    /// A vertical shielded route in the gap between two neighbours, from the
+    /// left one's pin on its right edge to the right one's pin on its left
+    /// edge, its lower shield plate dropped to the ground strap.
+    fn route(
+        &self,
+        floor: &mut Cell,
+        net: &str,
+        found: &[(usize, Metal, Rect)],
+        bridges: &BTreeMap<usize, Rect>,
+        leaves: &BTreeMap<String, Leaf>,
+    ) -> Result<()> {
+        let failed = |cause: String| Error::Route {
+            net: net.to_string(),
+            cause,
+        };
+        let first = found.iter().map(|(index, _, _)| *index).min().unwrap();
+        let left: Vec<&Rect> = found.iter().filter(|(k, _, _)| *k == first).map(|(_, _, r)| r).collect();
+        let right: Vec<&Rect> = found.iter().filter(|(k, _, _)| *k != first).map(|(_, _, r)| r).collect();
+        let second = found.iter().map(|(index, _, _)| *index).max().unwrap();
+        if second != first + 1 || left.len() != 1 || right.len() != 1 || found.iter().any(|(_, m, _)| m.level != 3) {
+            return Err(failed(format!(
+                "floor {} routes a net between two neighbours from one Metal3 pin on each",
+                self.name
+            )));
+        }
+        let (left, right) = (*left[0], *right[0]);
+        if right.x0 - left.x1 != GAP {
+            return Err(failed(format!(
+                "its pins stand {} nm apart, not on the facing edges of the gap",
+                right.x0 - left.x1
+            )));
+        }
+
+        // the route drawn along x, then turned onto the gap's centre line
+        let (low, high) = (left.centre().y.min(right.centre().y), left.centre().y.max(right.centre().y));
+        let length = high - low - ROUTE_END;
+        if length < ROUTE_LEAST {
+            return Err(failed(format!(
+                "its pins stand {} nm apart in height, under the {} nm that a shielded route across the gap needs",
+                high - low,
+                ROUTE_LEAST + ROUTE_END
+            )));
+        }
+        let route = ShieldedRoute {
+            name: format!("{}_{}", self.name, net.to_lowercase()),
+            signal: net.to_string(),
+            shield: self.ground.clone(),
+            length,
+            width: ROUTE_WIDTH,
+            space: ROUTE_SPACE,
+            load: None,
+        };
+        let cell = transposed(route.layout(leaves, &[])?);
+        let bbox = cell.bbox(leaves)?;
+        let centre = snap_down((left.x1 + right.x0) / 2);
+        let origin = Point::new(centre - bbox.width() / 2, low - ROUTE_END / 2);
+        let signal_x = origin.x + bbox.width() / 2;
+
+        // pins to the route's bare ends
+        for pin in [left, right] {
+            let y = pin.centre().y;
+            let (x0, x1) = if pin.x1 <= signal_x {
+                (pin.x1 - LINE_WIDTH, signal_x + ROUTE_WIDTH / 2)
+            } else {
+                (signal_x - ROUTE_WIDTH / 2, pin.x0 + LINE_WIDTH)
+            };
+            floor.rect(METAL3, Rect::new(x0, y - pin.height() / 2, x1, y + pin.height() - pin.height() / 2));
+        }
+
+        // the lower plate down to the ground strap
+        let bridge = bridges
+            .get(&first)
+            .ok_or_else(|| failed(format!("no {} strap crosses its gap", self.ground)))?;
+        let plate = Rect::new(origin.x, origin.y + ROUTE_END, origin.x + bbox.width(), origin.y + ROUTE_END + length);
+        if bridge.y1 >= plate.y0 {
+            return Err(failed(format!("its route would meet the {} strap across the gap", self.ground)));
+        }
+        floor.rect(METAL2, Rect::new(plate.x0, bridge.y0, plate.x1, plate.y0 + rule::MN_A));
+        floor.place_cell(cell, Placement::at(origin));
+        Ok(())
+    }
+}
+
+/// The cell mirrored about the line x = y, which turns a straight route
+/// drawn along x into one along y.
+fn transposed(mut cell: Cell) -> Cell {
+    let flip = |r: &Rect| Rect::new(r.y0, r.x0, r.y1, r.x1);
+    for (_, rect) in cell.shapes.iter_mut() {
+        *rect = flip(rect);
+    }
+    for pin in cell.pins.iter_mut() {
+        pin.rect = flip(&pin.rect);
+    }
+    cell
+}
