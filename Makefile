@@ -16,7 +16,7 @@ LABELS     := PGATE NGATE
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
         fit-test study study-test signoff-prim signoff-afe afe-benches wiring-cap schematic-report ota-schematic \
-        ota-extraction pending clean
+        ota-extraction extraction-report extraction-report-test pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -76,6 +76,7 @@ vss-metal: layouts
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
       rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches wiring-cap \
+      extraction-report-test \
       signoff-prim signoff-afe pending
 
 unit:
@@ -96,6 +97,9 @@ afe-benches:
 
 wiring-cap:
 	bash tests/test_wiring_cap.sh
+
+extraction-report-test:
+	bash tests/test_extraction_report.sh
 
 klvs-test: layouts
 	bash tests/test_klvs.sh
@@ -145,6 +149,13 @@ schematic-report: layouts
 	$(PYTHON) scripts/schematic_report.py build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec \
 	    > build/report/schematic.md
 	cp build/report/schematic.md report/schematic.md
+
+# worst figures of the last signoff run of afe.toml beside those of make schematic-report
+extraction-report:
+	mkdir -p build/report
+	$(PYTHON) scripts/extraction_report.py signoff/afe.limits.toml build/signoff/afe/spec \
+	    build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec > build/report/extraction.md
+	cp build/report/extraction.md report/extraction.md
 
 # multa_ota alone at two corners, outside make test; each record begins with its commands
 OTA_CORNERS   := tt,ss_hot_low

@@ -6,26 +6,28 @@ MULTA findings of the plan's reviews
 ========
 
 This document is the project's table of the findings R1 to R9 of the design
-review of the MULTA plan, of two cases from a second review of the plan and
-of the findings R11 and R13 of the review of its layout phase.
+review of the MULTA plan, of the findings S1 and S2 of a second review of the
+plan and of the findings R10 to R13 of the review of its layout phase.
 Each row gives the failing case, its severity, the fix taken into the MULTA
 architecture and the test or run that covers it.
 
 The figures of R1 to R9 are those of the design review of the MULTA plan. Its
 cases were worked by hand, with short schematic-level ngspice runs on the kit's
 hv models and, for LVS, with the kit's run_lvs.py on small PCell layouts. No
-layout, extraction or signoff run was part of it. The two cases of the second
-review came from reading the plan alone, and nothing was simulated for them.
+layout, extraction or signoff run was part of it. The two findings of the
+second review came from reading the plan alone, and nothing was simulated for
+them.
 The project's own schematic runs of multa_afe are given in report/schematic.md,
 made by ``make schematic-report``.
 
-The project holds steps 1 to 5 of the order of work in section 8 of the
-MULTA architecture. These are the library base and the PCell bridge, the eight
+The project holds steps 1 to 6 of the order of work in section 8 of the
+MULTA architecture. These are the library base and the PCell bridge, the
 primitive cells signed off by ``signoff run signoff/prim.toml`` with the kit's
 KLayout LVS and the own checks, the sizing code with the worked-example study,
-the schematics of multa_ota, multa_bias and multa_afe with the benches of
-every binding row and their reference tests, and the tiler and router with
-the layout of multa_ota. The covering runs that exist are
+the benches of every binding row and their reference tests, the tiler and
+router, and the layouts of multa_ota, multa_bias and multa_afe, whose
+extracted netlist ``signoff run signoff/afe.toml`` holds to every binding row
+at the seven corners (report/extraction.md). The covering runs that exist are
 named in their rows. Each other covering run is added by a later step of that
 order, named in the table by its number, and until then it stands in
 signoff/pending under the key given in the last column.
@@ -145,7 +147,7 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        5 uA. Without start-up the core stayed below 1 nA for 2 ms at tt and
        ss_cold in the review's run.
      - benches/startup.sp holds both gate lines by .ic and releases them,
-       voids a run whose hold was lost (case 2 of section 3), and its
+       voids a run whose hold was lost (S2 in section 3), and its
        reference tests in tests/test_afe_benches.sh include a reference
        that never starts and ramps that start it by their edge alone. On the
        schematic the held case gave 6.61 uA at ss_cold, its worst corner, and
@@ -227,11 +229,11 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
      - Later step
      - ``multa:ci:two_core_budget``
 
-3. Cases of the second review
-=============================
+3. Findings of the second review
+================================
 
-The table below lists the two cases of the second review in the columns of
-section 2, with what is done for each now.
+The table below lists the two findings of the second review in the columns
+of section 2, with what is done for each now.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +246,7 @@ section 2, with what is done for each now.
      - Covering test or run
      - State
      - Pending rows
-   * - Case 1
+   * - S1
      - A missing VSS metal connection passes LVS, extraction and all rows.
        Unlabelled taps are wires in both LVS decks, so all VSS metal that
        touches a p-tap is one net through the substrate. Without the strap or
@@ -259,16 +261,19 @@ section 2, with what is done for each now.
        metal and vias alone, with taps taken as not conducting. A check of the
        project in KLayout Python, which traces connectivity over Metal1 to
        TopMetal2 and their vias only, is to hold the rule, and its test plants
-       a missing via. The rule is written into section 10 of the MULTA library
-       document.
-     - In prim_nmos_array the ring is the VSS pin's own Metal1, so the rule
-       holds there by construction. In multa_ota the tiler covers the far side
-       of every ring with Metal2 and joins it to the supply strap, so the
-       rule holds there by construction as well. No check exists yet, and the order of work
-       does not yet name its step. The part of multa_afe comes with step 6.
-     - Rule only
-     - ``multa:check:vss_metal``, ``multa:cell:multa_afe``
-   * - Case 2
+       a missing via.
+     - checks/vss_metal.py traces metal and vias alone and fails unless every
+       p-tap and every NMOS source or drain whose metal touches a p-tap
+       contact reaches the VSS pin. Its tests in tests/test_vss_metal.sh plant
+       a missing Via1, a missing TopVia1, a ring joined only through the
+       substrate and an NMOS source on a cut-off ring, and each fails naming
+       the place. ``make vss-metal`` passes on multa_ota, multa_bias and
+       multa_afe, where the VSS straps of the two blocks are joined across
+       the gap by Metal2, with 2 p-tap regions and 589 NMOS sources and
+       drains reaching the pin in multa_afe.
+     - Covered
+     -
+   * - S2
      - The held start-up row can pass without the reference ever being held
        off. The startup bench holds both gate lines by .ic on the extracted
        multa_afe, but they are not ports, and extraction gives them generated

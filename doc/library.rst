@@ -362,8 +362,24 @@ Metal2 joined to its Metal1 by a Via1 every 1 um. The Via1 stand on a grid of
 the block, so that the bars of two rings that share a corner put theirs on
 the same places, and any that would come within V1.b of a tile's own Via1 is
 left out. Two Metal2 drops 1 um wide join each bar to the strap, so every
-ring reaches its supply pin through metal. A net with a single pin that is no
-port stops the build, because nothing would join it.
+ring reaches its supply pin through metal. The strap covers the far 2 um of
+the outermost ring, so a primitive keeps its own Metal2 out of that band.
+Each strap carries a supply pin at both ends, where a block beside it joins
+on. A net with a single pin that is no port stops the build, because nothing
+would join it.
+
+A tile may have a pin on the supply of the other row, such as the start-up
+stack of multa_bias, whose PMOS gates sit on VSS in the n-tap row. That pin
+gets a stub and a track like a signal. Its supply is taken from the channel
+side of a ring in the other row, through a Via1 on the ring's Metal1 and a
+Metal2 stub up to the track. The stub lands as near the pin as it can while
+it keeps one track pitch from the row's other stubs, Mn.e from the tile's
+Metal2 and V1.b from its Via1. A row whose ring edges leave no such place
+stops the build with an error that names the net.
+
+A block may name peers, the blocks that stand beside it in a floor. Each is
+then drawn to the height of the tallest of them, its channel made taller by
+the difference, so that the supply straps of all of them lie on one line.
 
 The table below lists the tiles of multa_ota.
 
@@ -407,6 +423,63 @@ because the tiler holds p-tap tiles in the lower row only. That row sets the
 block's width of 239.88 um, and the upper row leaves the part above Cc empty.
 ``make pictures`` renders every layout with the kit's layer properties into
 build/png.
+
+The table below lists the tiles of multa_bias. Its channel is stretched to
+the 95.69 um height of multa_ota, its peer in multa_afe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Row
+     - Primitive
+     - Devices
+   * - CORE
+     - lower, on the axis
+     - RatioMirror, one row, a source net per device
+     - MN1 (diode on NG, source VSS) of 10 units, MN2 (PG, source NS) of 40
+       units and MS2 (X, source VSS) of 1 unit, 10/1 um each
+   * - RS
+     - lower
+     - ResArray, one end on the bulk
+     - RS, 4 rppd units of 1 by 5 um from NS to VSS
+   * - KICK
+     - lower
+     - Stack of one unit
+     - MS1, 1/1 um from PG to VSS, gate on X
+   * - IBN
+     - lower
+     - RatioMirror, one row
+     - MND (diode on ND), MNIBN1 and MNIBN2, 2 units of 10/1 um each
+   * - MIRROR
+     - upper, on the axis
+     - RatioMirror, one row
+     - MP2 (diode on PG), MP1 (NG), MPIBIAS, MPIBP1, MPIBP2 and MPND, 2 units
+       of 10/2 um each
+   * - STACK
+     - upper
+     - Stack
+     - MSP1 to MSP6, 0.3/10 um from VDD to X, gates on VSS
+
+The IBN mirror has 2 units per device in one row, where the schematic had
+3. Three odd counts need two rows, and two rows of 10 um NMOS units break
+LU.b (signoff/pending). The currents are unchanged, since the ratio is 1:1.
+IBIAS runs to the right edge of multa_bias and the four bias outputs to its
+left edge. The gate of the stack reaches VSS through the ring of CORE.
+
+multa_afe is a floor (crates/multa/src/floor.rs), a row of blocks from left
+to right: multa_bias, a gap of 5 um, and multa_ota. The VDD and VSS straps of
+the two blocks lie on one line and are joined across the gap by Metal2. A net
+between two neighbours crosses the gap on a ShieldedRoute turned upright,
+from the left block's pin on its right edge to the right block's pin on its
+left edge, with its lower shield plate dropped to the VSS strap. In
+multa_afe this net is IBIAS, shielded by VSS. The ports of multa_afe are
+labelled on the pins of its blocks, and PGATE and NGATE, the nets of the
+reference's PG and NG ports, are named on the Metal3 text datatype without a
+pin, so that they keep their names through extraction without being ports.
+The kit's KLayout deck takes these two labels for pins, so scripts/klvs.py
+is told to accept them by ``--label``, and a pin only in the layout of any
+other name still fails.
 
 12. Test cells
 ==============

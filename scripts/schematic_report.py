@@ -16,7 +16,8 @@ HEADER = """\
 
 The runs were made by `signoff sim signoff/afe.toml loop range supply startup --schematic`
 and by `signoff sim signoff/afe.toml offset --schematic --samples 30` over the seven corners.
-multa_afe has no layout yet, so no figure below is a sign-off.
+These runs are on the schematics and are no sign-off. The extracted figures of
+`signoff run signoff/afe.toml` stand beside them in report/extraction.md.
 """
 
 

@@ -36,7 +36,10 @@ echo "ok    the copy sizes M3 with 32 units"
 export CARGO_TARGET_DIR=$root/target/regenerate
 (cd "$copy" && cargo build --locked --quiet) || fail "the copy does not build"
 multa=$CARGO_TARGET_DIR/debug/multa
-(cd "$copy" && "$multa" build multa_ota >"$scratch/build.log" 2>&1) || { cat "$scratch/build.log" >&2; fail "multa build multa_ota failed in the copy"; }
+# multa_afe holds multa_ota, and multa_bias is drawn to its height
+for cell in multa_ota multa_bias multa_afe; do
+    (cd "$copy" && "$multa" build $cell >"$scratch/build.log" 2>&1) || { cat "$scratch/build.log" >&2; fail "multa build $cell failed in the copy"; }
+done
 
 units=$(grep -c '^XM3_M[0-9]* OUT N2 VDD VDD ' "$copy/build/spice/multa_ota.spice" || true)
 [ "$units" -eq 32 ] || fail "the rebuilt netlist has $units M3 units, not 32"
@@ -46,16 +49,17 @@ echo "ok    the rebuilt netlist has 32 M3 units"
 # Both LVS decks
 # ----------------------------------------------------------------------------
 
-if ! (cd "$copy" && "$python" scripts/klvs.py multa_ota >"$scratch/klvs.log" 2>&1); then
+if ! (cd "$copy" && "$python" scripts/klvs.py multa_ota multa_bias multa_afe --label PGATE --label NGATE \
+        >"$scratch/klvs.log" 2>&1); then
     cat "$scratch/klvs.log" >&2
-    fail "the kit's KLayout LVS does not match the rebuilt multa_ota"
+    fail "the kit's KLayout LVS does not match the rebuilt blocks"
 fi
-echo "ok    $(cat "$scratch/klvs.log")"
+sed 's/^/ok    /' "$scratch/klvs.log"
 
 if ! (cd "$copy" && signoff run signoff/afe.toml --only lvs >"$scratch/signoff.log" 2>&1); then
     cat "$scratch/signoff.log" >&2
-    fail "signoff lvs did not run on the rebuilt multa_ota"
+    fail "signoff lvs did not run on the rebuilt blocks"
 fi
-grep -q '^PASS  lvs' "$scratch/signoff.log" || { cat "$scratch/signoff.log" >&2; fail "signoff lvs fails on the rebuilt multa_ota"; }
-echo "ok    signoff lvs passes on the rebuilt multa_ota"
+grep -q '^PASS  lvs' "$scratch/signoff.log" || { cat "$scratch/signoff.log" >&2; fail "signoff lvs fails on the rebuilt blocks"; }
+echo "ok    signoff lvs passes on the rebuilt multa_ota, multa_bias and multa_afe"
 echo "regenerate: all checks pass"

@@ -40,7 +40,7 @@ impl Options {
         }
     }
 
-    /// SPICE, CDL, GDS and LEF, in that order; a schematic alone has the first two.
+    /// SPICE, CDL, GDS and LEF, in that order.
     pub fn view_paths(&self, cell: &str) -> [PathBuf; 4] {
         [
             self.build.join("spice").join(format!("{cell}.spice")),
@@ -75,12 +75,7 @@ pub fn build(description: &Description, options: &Options) -> Result<Vec<PathBuf
 }
 
 fn render(description: &Description, options: &Options) -> Result<Vec<Vec<u8>>> {
-    let Some(primitive) = description.primitive() else {
-        let Description::Schematic(circuit) = description else {
-            unreachable!()
-        };
-        return Ok(vec![circuit.spice().into_bytes(), circuit.cdl().into_bytes()]);
-    };
+    let primitive = description.primitive();
     let circuit = primitive.circuit()?;
     let factory = options.factory();
     let requests = primitive.leaf_requests();

@@ -4,9 +4,8 @@
 
 use crate::blocks::{self, bias::BiasSizes, ota::OtaSizes};
 use crate::error::{Error, Result};
-use crate::netlist::Circuit;
-use crate::netlist::Mos;
 use crate::floor::Floor;
+use crate::netlist::Mos;
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, Stack, UnitArray};
 use crate::tile::Block;
 
@@ -23,8 +22,6 @@ pub enum Description {
     Block(Block),
     /// Blocks side by side on shared straps.
     Floor(Floor),
-    /// A block whose schematic exists before its layout.
-    Schematic(Circuit),
 }
 
 impl Description {
@@ -38,13 +35,12 @@ impl Description {
             Description::Stack(stack) => &stack.name,
             Description::Block(block) => &block.name,
             Description::Floor(floor) => &floor.name,
-            Description::Schematic(circuit) => &circuit.name,
         }
     }
 
-    /// The primitive that draws the cell, or None for a schematic alone.
-    pub fn primitive(&self) -> Option<&dyn Primitive> {
-        Some(match self {
+    /// The primitive that draws the cell.
+    pub fn primitive(&self) -> &dyn Primitive {
+        match self {
             Description::UnitArray(array) => array,
             Description::CentroidPair(pair) => pair,
             Description::CapArray(array) => array,
@@ -53,8 +49,7 @@ impl Description {
             Description::Stack(stack) => stack,
             Description::Block(block) => block,
             Description::Floor(floor) => floor,
-            Description::Schematic(_) => return None,
-        })
+        }
     }
 }
 
@@ -90,9 +85,16 @@ pub fn description(name: &str) -> Result<Description> {
         "prim_res_bulk" => Ok(Description::ResArray(prim_res_bulk())),
         "prim_stack" => Ok(Description::Stack(prim_stack()?)),
         "prim_kick" => Ok(Description::Stack(prim_kick()?)),
-        "multa_ota" => Ok(Description::Block(blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.1)),
-        "multa_bias" => Ok(Description::Block(blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.0)),
-        "multa_afe" => Ok(Description::Floor(blocks::afe::floor(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?)),
+        "multa_ota" => Ok(Description::Block(
+            blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.1,
+        )),
+        "multa_bias" => Ok(Description::Block(
+            blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.0,
+        )),
+        "multa_afe" => Ok(Description::Floor(blocks::afe::floor(
+            &OtaSizes::sg13g2()?,
+            &BiasSizes::sg13g2()?,
+        )?)),
         _ => Err(Error::UnknownCell(name.to_string())),
     }
 }

@@ -187,7 +187,6 @@ impl Primitive for Floor {
             }
         }
 
-
         for (net, found) in &pins {
             if *net == self.power || *net == self.ground {
                 continue;
@@ -204,7 +203,11 @@ impl Primitive for Floor {
             if members.len() > 2 {
                 return Err(Error::Route {
                     net: net.clone(),
-                    cause: format!("floor {} joins neighbours only, and it has pins on {} blocks", self.name, members.len()),
+                    cause: format!(
+                        "floor {} joins neighbours only, and it has pins on {} blocks",
+                        self.name,
+                        members.len()
+                    ),
                 });
             }
             for (_, metal, rect) in found {
@@ -217,8 +220,7 @@ impl Primitive for Floor {
                         net: net.clone(),
                         cause: format!(
                             "it leaves block {} but is neither a port nor a label of floor {}",
-                            self.members[members[0]].instance,
-                            self.name
+                            self.members[members[0]].instance, self.name
                         ),
                     });
                 }
@@ -251,8 +253,16 @@ impl Floor {
             cause,
         };
         let first = found.iter().map(|(index, _, _)| *index).min().unwrap();
-        let left: Vec<&Rect> = found.iter().filter(|(k, _, _)| *k == first).map(|(_, _, r)| r).collect();
-        let right: Vec<&Rect> = found.iter().filter(|(k, _, _)| *k != first).map(|(_, _, r)| r).collect();
+        let left: Vec<&Rect> = found
+            .iter()
+            .filter(|(k, _, _)| *k == first)
+            .map(|(_, _, r)| r)
+            .collect();
+        let right: Vec<&Rect> = found
+            .iter()
+            .filter(|(k, _, _)| *k != first)
+            .map(|(_, _, r)| r)
+            .collect();
         let second = found.iter().map(|(index, _, _)| *index).max().unwrap();
         if second != first + 1 || left.len() != 1 || right.len() != 1 || found.iter().any(|(_, m, _)| m.level != 3) {
             return Err(failed(format!(
@@ -269,7 +279,10 @@ impl Floor {
         }
 
         // the route drawn along x, then turned onto the gap's centre line
-        let (low, high) = (left.centre().y.min(right.centre().y), left.centre().y.max(right.centre().y));
+        let (low, high) = (
+            left.centre().y.min(right.centre().y),
+            left.centre().y.max(right.centre().y),
+        );
         let length = high - low - ROUTE_END;
         if length < ROUTE_LEAST {
             return Err(failed(format!(
@@ -301,16 +314,27 @@ impl Floor {
             } else {
                 (signal_x - ROUTE_WIDTH / 2, pin.x0 + LINE_WIDTH)
             };
-            floor.rect(METAL3, Rect::new(x0, y - pin.height() / 2, x1, y + pin.height() - pin.height() / 2));
+            floor.rect(
+                METAL3,
+                Rect::new(x0, y - pin.height() / 2, x1, y + pin.height() - pin.height() / 2),
+            );
         }
 
         // the lower plate down to the ground strap
         let bridge = bridges
             .get(&first)
             .ok_or_else(|| failed(format!("no {} strap crosses its gap", self.ground)))?;
-        let plate = Rect::new(origin.x, origin.y + ROUTE_END, origin.x + bbox.width(), origin.y + ROUTE_END + length);
+        let plate = Rect::new(
+            origin.x,
+            origin.y + ROUTE_END,
+            origin.x + bbox.width(),
+            origin.y + ROUTE_END + length,
+        );
         if bridge.y1 >= plate.y0 {
-            return Err(failed(format!("its route would meet the {} strap across the gap", self.ground)));
+            return Err(failed(format!(
+                "its route would meet the {} strap across the gap",
+                self.ground
+            )));
         }
         floor.rect(METAL2, Rect::new(plate.x0, bridge.y0, plate.x1, plate.y0 + rule::MN_A));
         floor.place_cell(cell, Placement::at(origin));

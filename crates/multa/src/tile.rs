@@ -488,7 +488,10 @@ fn ring_stub(block: &Block, row: &[Placed], upper: bool, stubs: &[Stub], wanted:
         let free = |x: i64| {
             let via = Rect::centred(Point::new(x, y), rule::V1_A, rule::V1_A);
             let metal = reach(x);
-            stubs.iter().filter(|s| s.upper == upper).all(|s| (s.x - x).abs() >= LINE_PITCH)
+            stubs
+                .iter()
+                .filter(|s| s.upper == upper)
+                .all(|s| (s.x - x).abs() >= LINE_PITCH)
                 && shapes.iter().all(|(layer, rect)| {
                     if *layer == VIA1 {
                         !rect.grown(rule::V1_B).overlaps(&via)
@@ -511,7 +514,10 @@ fn ring_stub(block: &Block, row: &[Placed], upper: bool, stubs: &[Stub], wanted:
                 .into_iter()
                 .find(|x| (low..=high).contains(x) && free(*x));
             if let Some(x) = found {
-                if best.as_ref().is_none_or(|b| (x - wanted.x).abs() < (b.x - wanted.x).abs()) {
+                if best
+                    .as_ref()
+                    .is_none_or(|b| (x - wanted.x).abs() < (b.x - wanted.x).abs())
+                {
                     best = Some(Stub {
                         net: wanted.net.clone(),
                         x,
@@ -954,8 +960,18 @@ impl Block {
             cell.rect(METAL2, strap);
             // a pin at each end, where a block beside this one joins the strap
             let length = PORT_LENGTH.max(STRAP_WIDTH);
-            cell.pin(supply, M2, Rect::new(strap.x0, strap.y0, strap.x0 + length, strap.y1), usage);
-            cell.pin(supply, M2, Rect::new(strap.x1 - length, strap.y0, strap.x1, strap.y1), usage);
+            cell.pin(
+                supply,
+                M2,
+                Rect::new(strap.x0, strap.y0, strap.x0 + length, strap.y1),
+                usage,
+            );
+            cell.pin(
+                supply,
+                M2,
+                Rect::new(strap.x1 - length, strap.y0, strap.x1, strap.y1),
+                usage,
+            );
             for tile in row.iter() {
                 let side = far(tile);
                 cell.rect(METAL2, side);

@@ -126,7 +126,10 @@ fn start_up_charges_x_and_kicks_pg() {
     // the kick pulls PG while X is high, and one core unit pulls X low
     let kick = active(&circuit, "KICK");
     assert_eq!(kick.len(), 1);
-    assert_eq!((kick[0].drain.as_str(), kick[0].gate.as_str(), kick[0].source.as_str()), ("PG", "X", "VSS"));
+    assert_eq!(
+        (kick[0].drain.as_str(), kick[0].gate.as_str(), kick[0].source.as_str()),
+        ("PG", "X", "VSS")
+    );
     let sense = count(&active(&circuit, "CORE"), "X");
     assert_eq!(sense, 1);
 }

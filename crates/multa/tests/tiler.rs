@@ -6,6 +6,7 @@ mod common;
 
 use multa::build::build;
 use multa::cells::Description;
+use multa::floor::{Floor, Member};
 use multa::netlist::Mos;
 use multa::prim::{Stack, UnitArray};
 use multa::tile::{Block, Part, Tile};
@@ -164,4 +165,104 @@ fn tile_in_the_wrong_row_is_refused() {
         "{text}"
     );
     common::assert_no_views(&options, "test_block");
+}
+
+#[test]
+fn supply_pin_of_the_other_row_lands_on_a_ring() {
+    // a PMOS whose gate sits on VSS, which only the lower row's ring carries
+    let options = options("tiler_other_supply");
+    let mut upper = tile("UP", "sg13_hv_pmos", "VSS", "A", "VDD");
+    let mut lower = tile("LOW", "sg13_hv_nmos", "A", "B", "VSS");
+    upper.on_axis = true;
+    lower.on_axis = true;
+    let written = build(&Description::Block(block(vec![upper], vec![lower])), &options).unwrap();
+    assert_eq!(written.len(), 4);
+}
+
+/// The height of a built cell from the SIZE line of its LEF, in um.
+fn lef_height(options: &multa::build::Options, cell: &str) -> String {
+    let lef = std::fs::read_to_string(&options.view_paths(cell)[3]).unwrap();
+    let size = lef.lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap();
+    size.split_whitespace().nth(3).unwrap().to_string()
+}
+
+#[test]
+fn block_is_drawn_to_its_taller_peer() {
+    let options = options("tiler_peers");
+    let short = two_rows("test_block");
+    let mut tall = two_rows("tall_block");
+    if let Part::UnitArray(array) = &mut tall.lower[0].part {
+        (array.rows, array.drains) = (2, vec!["B".into(); 4]);
+    }
+    build(&Description::Block(tall.clone()), &options).unwrap();
+    let alone = lef_height(&options, "tall_block");
+
+    build(&Description::Block(short.clone()), &options).unwrap();
+    assert_ne!(lef_height(&options, "test_block"), alone);
+
+    let mut stretched = short;
+    stretched.peers = vec![tall];
+    build(&Description::Block(stretched), &options).unwrap();
+    assert_eq!(lef_height(&options, "test_block"), alone);
+}
+
+/// A PMOS row over an NMOS row, joined by A.
+fn two_rows(name: &str) -> Block {
+    let mut two = block(
+        vec![tile("UP", "sg13_hv_pmos", "A", "A", "VDD")],
+        vec![tile("LOW", "sg13_hv_nmos", "A", "B", "VSS")],
+    );
+    two.name = name.into();
+    two
+}
+
+/// Two blocks side by side, A of the left one joined to A of the right one.
+fn floor(left: Block, right: Block) -> Floor {
+    let nets = |block: &Block| block.ports.clone();
+    Floor {
+        name: "test_floor".into(),
+        ports: vec!["B".into(), "VDD".into(), "VSS".into()],
+        members: vec![
+            Member {
+                instance: "LEFT".into(),
+                nets: nets(&left),
+                block: left,
+            },
+            Member {
+                instance: "RIGHT".into(),
+                nets: nets(&right),
+                block: right,
+            },
+        ],
+        labels: vec![],
+        power: "VDD".into(),
+        ground: "VSS".into(),
+    }
+}
+
+#[test]
+fn floor_of_unequal_heights_is_refused() {
+    let options = options("floor_heights");
+    let short = two_rows("test_block");
+    let mut tall = two_rows("tall_block");
+    if let Part::UnitArray(array) = &mut tall.lower[0].part {
+        (array.rows, array.drains) = (2, vec!["B".into(); 4]);
+    }
+    let error = build(&Description::Floor(floor(short, tall)), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(text.contains("so their straps miss each other"), "{text}");
+    common::assert_no_views(&options, "test_floor");
+}
+
+#[test]
+fn floor_net_without_a_facing_edge_is_refused() {
+    // A leaves both blocks, but neither names an edge for it
+    let options = options("floor_no_edge");
+    let (mut left, mut right) = (two_rows("left_block"), two_rows("right_block"));
+    left.peers = vec![right.clone()];
+    right.peers = vec![left.clone()];
+    let error = build(&Description::Floor(floor(left, right)), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(text.contains("net A cannot be connected"), "{text}");
+    common::assert_no_views(&options, "test_floor");
 }

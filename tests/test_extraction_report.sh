@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# test_extraction_report.sh    worst figures of the extraction report
+# ----------------------------------------------------------------------------
+set -eu
+
+cd "$(dirname "$0")/.."
+cases=tests/cases/extraction_report
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+report=scripts/extraction_report.py
+
+# a copy of the three runs, for one changed file at a time
+fresh() {
+    rm -rf "$scratch/runs"
+    mkdir -p "$scratch/runs"
+    cp -r "$cases/extracted" "$cases/schematic" "$cases/offset" "$scratch/runs/"
+}
+
+runs() {
+    echo "$cases/limits.toml" "$scratch/runs/extracted" "$scratch/runs/schematic" "$scratch/runs/offset"
+}
+
+expect_table() {
+    local name=$1 output
+    output=$(python3 $report $(runs) | grep '^| [a-z]')
+    if [ "$output" != "$(cat)" ]; then
+        echo "FAIL: $name gave the rows" >&2
+        echo "$output" >&2
+        exit 1
+    fi
+    echo "ok    $name"
+}
+
+expect_failure() {
+    local name=$1 pattern=$2 log=$scratch/log
+    if python3 $report $(runs) >"$log" 2>&1; then
+        echo "FAIL: $name passed" >&2
+        exit 1
+    fi
+    grep -q -- "$pattern" "$log" || { echo "FAIL: $name did not say '$pattern'" >&2; cat "$log" >&2; exit 1; }
+    echo "ok    $name fails"
+}
+
+# ----------------------------------------------------------------------------
+# Worst figures
+# ----------------------------------------------------------------------------
+
+# gain is a least row and current a greatest row, each worst in the middle of its lines
+fresh
+expect_table "worst figures" <<'ROWS'
+| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1 |
+| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2 |
+| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.1 |
+ROWS
+
+# the same figures with every file's lines in the other order
+fresh
+for run in extracted schematic offset; do
+    file=$scratch/runs/$run/values.csv
+    { head -n 1 "$file"; tail -n +2 "$file" | tac; } >"$file.new"
+    mv "$file.new" "$file"
+done
+expect_table "worst figures in the other order" <<'ROWS'
+| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1 |
+| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2 |
+| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.1 |
+ROWS
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
+
+fresh
+rm "$scratch/runs/extracted/values.csv"
+expect_failure "a missing run" "no values from the run"
+
+fresh
+sed -i 's/^gain,tt,70,/gain,tt,seventy,/' "$scratch/runs/extracted/values.csv"
+expect_failure "a garbled figure" "holds the value 'seventy' for gain"
+
+fresh
+sed -i '/^gain,/d' "$scratch/runs/extracted/values.csv"
+expect_failure "a row left out" "has no figure of row gain"
+
+fresh
+sed -i 's/^current,tt,150,uA,layout/current,tt,150,uA,schematic/' "$scratch/runs/extracted/values.csv"
+expect_failure "a schematic figure among the extracted ones" "not from the extracted netlist"
+
+fresh
+sed -i 's/^gain,ss_hot_low,/gain,nocorner,/' "$scratch/runs/extracted/values.csv"
+expect_failure "an unknown corner" "names no known corner"
+
+printf '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 60\nmax = 90\n' >"$scratch/limits.toml"
+if python3 $report "$scratch/limits.toml" "$cases/extracted" "$cases/schematic" "$cases/offset" >/dev/null 2>"$scratch/log" \
+        || ! grep -q "has no single bound" "$scratch/log"; then
+    echo "FAIL: a row with two bounds was not refused" >&2
+    exit 1
+fi
+echo "ok    a row with two bounds fails"
+
+echo "extraction report: all checks pass"

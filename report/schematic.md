@@ -4,7 +4,8 @@
 
 The runs were made by `signoff sim signoff/afe.toml loop range supply startup --schematic`
 and by `signoff sim signoff/afe.toml offset --schematic --samples 30` over the seven corners.
-multa_afe has no layout yet, so no figure below is a sign-off.
+These runs are on the schematics and are no sign-off. The extracted figures of
+`signoff run signoff/afe.toml` stand beside them in report/extraction.md.
 
 ## 1. Worst figure of each row
 
@@ -21,11 +22,11 @@ The tables below are those that signoff wrote.
 | reference current 20 us after a 1 us supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
 | reference current 20 us after a 100 us supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
 | reference current 20 us after a 10 ms supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
-| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.6113 | uA | ss_cold | 6.6113 | 13.967 | met on the schematic |
+| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.7086 | uA | ss_cold | 6.7086 | 13.046 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.3337 | mV | ss_hot_low, sigma of 30 samples | 1.3202 | 1.3337 | met on the schematic |
+| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.0619 | mV | ss_cold, sigma of 30 samples | 1.0541 | 1.0619 | met on the schematic |
 
 ## 2. Figures at each corner
 
@@ -38,15 +39,15 @@ The table below gives each row's figure at every corner of the corner runs.
 | phase_margin | deg | 74.2 | 76.1 | 79.6 | 71.61 | 68 | 74.41 | 73.95 |
 | out_low | V | 0.2289 | 0.2833 | 0.1929 | 0.2032 | 0.2936 | 0.2303 | 0.2275 |
 | out_high | V | 3.075 | 3.016 | 3.119 | 3.111 | 3.007 | 3.075 | 3.074 |
-| supply_current | uA | 162.9 | 173.8 | 122.6 | 166 | 234.8 | 162.7 | 163 |
+| supply_current | uA | 162.9 | 173.7 | 122.6 | 166 | 234.8 | 162.7 | 163 |
 | startup_fast | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 | startup_mid | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 | startup_slow | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
-| startup_held | uA | 9.714 | 10.05 | 6.611 | 8.799 | 13.97 | 9.666 | 9.771 |
+| startup_held | uA | 9.593 | 10.49 | 6.709 | 9.812 | 13.05 | 9.578 | 9.05 |
 
 The table below gives the offset spread at every corner, as the standard
 deviation of 30 mismatch samples.
 
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| offset_sigma | mV | 1.326 | 1.334 | 1.334 | 1.329 | 1.329 | 1.332 | 1.32 |
+| offset_sigma | mV | 1.057 | 1.055 | 1.062 | 1.058 | 1.054 | 1.058 | 1.055 |
