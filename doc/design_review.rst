@@ -115,9 +115,8 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        W in a copy of a CDL fails. Its leaf cases record that nmosHV and
        pmosHV become sg13_hv_nmos and sg13_hv_pmos with W and L, and that
        both taps drawn from layers are plain wires. ``make klvs`` runs it on
-       multa_ota as well, which matches. multa_bias and multa_afe follow with
-       step 6.
-     - Covered for the primitives and multa_ota
+       multa_ota, multa_bias and multa_afe as well, and each matches.
+     - Covered
      - ``multa:klvs:blocks``
    * - R4
      - The build overwrites the committed views in place, so [[rebuilt]]
@@ -150,13 +149,13 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        voids a run whose hold was lost (S2 in section 3), and its
        reference tests in tests/test_afe_benches.sh include a reference
        that never starts and ramps that start it by their edge alone. On the
-       schematic the held case gave 6.61 uA at ss_cold, its worst corner, and
-       the ramps 6.97 uA there (report/schematic.md). Step 6 adds the
-       extracted multa_afe and the startup_opened fault against startup_held.
-     - Met on the schematic
-     - ``afe:spec:startup_fast``, ``afe:spec:startup_mid``,
-       ``afe:spec:startup_slow``, ``afe:spec:startup_held``,
-       ``multa:fault:startup_opened``
+       extracted multa_afe the held case gave 7.44 uA at ss_cold, its worst
+       corner, and the ramps 6.97 uA there (report/extraction.md). The fault
+       startup_opened of signoff/afe.toml, the drain of MS1 opened in the
+       netlist and the layout, leaves the held reference at 0.003 uA or less
+       at every corner, and startup_held fails.
+     - Covered
+     -
    * - R6
      - The pair_off_centroid plant either overlaps A units onto B units, which
        is a short and gives a crash and no catch, or shifts whole columns of
@@ -187,11 +186,12 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        the other sizes stay as sized. With Cc near 1.9 pF the review's run
        gave 41.5 to 53.8 degrees with the plant at every corner. A miss after
        extraction stays listed.
-     - Step 6, the miller_halved fault against phase_margin on the extracted
-       multa_afe, once phase_margin passes there on the clean design. The
-       one-group CapArray that holds Cc in multa_ota is built.
-     - Later step
-     - ``afe:spec:phase_margin``, ``multa:fault:miller_halved``
+     - The fault miller_halved of signoff/afe.toml draws Cc with 5 of its 11
+       units and keeps Rz. On the extracted multa_afe the phase margin falls
+       from 68.4 degrees to 34.5 degrees at ff_hot_high, and to 47.7 degrees
+       at its best corner, so phase_margin fails at all seven corners.
+     - Covered
+     -
    * - R8
      - Supply current reaches about 372 uA at ff_hot_high, against at most
        300 uA, if the reference is sized by its Level 1 model in strong
@@ -205,11 +205,10 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        recovered by raising the reference current.
      - The core pair is 10 and 40 units of 10/1, and RS is four rppd units
        of 1 by 5 um set from schematic runs, for 9.36 uA at tt. The supply
-       bench on the schematic gave 234.8 uA at ff_hot_high, the worst corner,
-       and 162.9 uA at tt (report/schematic.md). Step 6 adds the row on the
-       extracted multa_afe.
-     - Met on the schematic
-     - ``afe:spec:supply_current``
+       bench on the extracted multa_afe gave 234.8 uA at ff_hot_high, the
+       worst corner, and 162.9 uA at tt (report/extraction.md).
+     - Covered
+     -
    * - R9
      - The 44-minute CI budget held for 8 cores only. signoff runs corners,
        samples and fault copies side by side up to the core count, and on
@@ -295,18 +294,19 @@ of section 2, with what is done for each now.
        other names, and two references that carry 0.09 uA and 0.11 uA at the
        release. The first and the last end in an ngspice error with the
        reason before it and print no held figure, and the second prints
-       every figure. At tt on the schematic held_start_ua is -1.6 pA. The
-       labels come with the layout of multa_afe in step 6.
-     - Bench guard built, labels later
-     - ``afe:spec:startup_held``, ``multa:cell:multa_afe``
+       every figure. PGATE and NGATE are labelled on the Metal3 text datatype
+       in multa_afe, and the extracted netlist keeps them as pgate and ngate.
+       In ``signoff run signoff/afe.toml`` held_start_ua stayed under
+       0.0003 uA at every corner, the largest at ff_hot_high, so the hold
+       held on the extracted multa_afe everywhere.
+     - Covered
+     -
 
 4. Findings of the layout-phase review
 ======================================
 
-The table below lists the two findings of the review of the layout phase
-that bear on the tiler and multa_ota, in the columns of section 2. The
-findings R10 and R12 and the cases of section 3 come with the layouts of
-multa_bias and multa_afe.
+The table below lists the findings R10 to R13 of the review of the layout
+phase, in the columns of section 2.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +319,26 @@ multa_bias and multa_afe.
      - Covering test or run
      - State
      - Pending rows
+   * - R10
+     - multa_bias cannot be drawn with the primitives. MN1 and MN2 share a
+       tile but have different sources, RS has one end on the bulk net, which
+       ResArray refuses, the IBN mirror has three odd counts, which
+       RatioMirror refuses in one row, and the six 0.3/10 start-up PMOS in
+       series find no Metal2 track in UnitArray.
+     - High
+     - RatioMirror takes a source net per device and a second row, ResArray
+       takes one end on the bulk net, and a Stack primitive draws a series
+       chain of long narrow units. A size change made instead is followed by
+       a rerun of the schematic rows.
+     - multa_bias is drawn with a primitive for every device (MULTA library
+       document, section 11). The test cells prim_mirror_sources,
+       prim_res_bulk, prim_stack and prim_kick pass ``signoff run
+       signoff/prim.toml``. The IBN mirror has 2, 2 and 2 units in one row,
+       since two rows of 10 um NMOS break LU.b, and ``make schematic-report``
+       was rerun with it. multa_bias matches in the kit's KLayout LVS and in
+       ``signoff run signoff/afe.toml``.
+     - Covered, the IBN mirror by even counts
+     - ``multa:prim:ratio_mirror_two_rows``
    * - R11
      - A tile gap of Activ to Activ alone (0.21 um) breaks rules between like
        tiles. Two p-tap rings 0.6 um wide then face each other at 0.21 um
@@ -332,7 +352,7 @@ multa_bias and multa_afe.
        and the two rows stand apart by NW.b, NW.f1, pSD.b, Act.b and M1.e
        across the channel. checks/rules.py runs on every block.
      - ``make rules`` and the kit's deck in ``signoff run signoff/afe.toml``
-       on multa_ota, both clean. The unit test
+       on multa_ota, multa_bias and multa_afe, all clean. The unit test
        gap_just_under_the_rule_names_it in tile.rs holds a gap 5 nm under
        the rule as an error that names pSD.b or NW.b, and
        gap_under_the_rule_is_refused in crates/multa/tests/tiler.rs shows
@@ -352,6 +372,21 @@ multa_bias and multa_afe.
        and B coincide. The fault pair_off_centroid of signoff/afe.toml is
        caught there at 2890 nm, with the kit's KLayout LVS still matching,
        in the run of ``make test``.
+     - Covered
+     -
+   * - R12
+     - startup_opened can count as caught without testing the start-up
+       circuit. Under a layout fault only labelled nets are reachable, so a
+       lost label of PGATE or NGATE drops the .ic, the bench prints
+       iref_held_ua = 0 and signoff takes that zero as a catch whatever MS1
+       does.
+     - High
+     - The gate lines are labelled in multa_afe on the metal text datatype,
+       and a lost hold voids the run instead of printing 0.
+     - The labels and the void are those of S2 in section 3. In the fault
+       run of startup_opened the hold held at every corner and the held
+       reference read 0.003 uA or less, so the catch comes from the opened
+       drain of MS1.
      - Covered
      -
 

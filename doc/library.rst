@@ -29,11 +29,10 @@ view is never taken for a current one.
      - build/lef/CELL.lef
      - abstract with one PIN per port and OBS over every other metal
 
-multa_ota is laid out by the tiler and router of section 11, which make its
-netlist and its layout from one list of tiles. multa_bias and multa_afe have
-no layout yet. Each is described as a schematic alone, so its build writes
-the SPICE and CDL views only. The devices and sizes of the blocks are given
-in doc/sizing.rst.
+multa_ota and multa_bias are laid out by the tiler and router of section 11,
+which make each block's netlist and its layout from one list of tiles.
+multa_afe is a floor of the two blocks side by side, described in the same
+section. The devices and sizes of the blocks are given in doc/sizing.rst.
 
 The SPICE, CDL and LEF views are small, so ``make views`` copies them into
 netlist/ and lef/ to be committed. Their first line names the command that
@@ -781,9 +780,11 @@ Via1 overlapping the ring's Metal1 by 5 nm passes and one touching its edge
 fails, and that of two cut-off rings of 16.8 and 29.6 um2 the larger is named
 worst in either order. On multa_ota, whose p-tap rings of the lower row form
 one region, the check passes with 1 p-tap region and 319 NMOS sources and
-drains on VSS. It runs on every block through ``make vss-metal``.
+drains on VSS, on multa_bias with 1 region and 270 sources and drains, and on
+multa_afe with 2 regions and 589 sources and drains, the two blocks' VSS
+straps joined across their gap. It runs on every block through ``make
+vss-metal``.
 
-=======
 17. Planted faults
 ==================
 
@@ -810,8 +811,11 @@ plants in a copy of the project. Each must be caught.
      - checks/rules.py, M1.e
 
 The table below lists the faults that ``signoff run signoff/afe.toml``
-plants in a copy of the project for multa_ota. The figures are those that
-the run of ``make test`` printed for each faulty copy.
+plants in a copy of the project for the blocks. The figures of the first two
+are those that the run of ``make test`` printed for each faulty copy. The
+last three are simulated on the extracted multa_afe of the faulty copy, and
+their figures are those of the fault runs of ``signoff run signoff/afe.toml
+--only faults``, beside the clean worst figure of report/extraction.md.
 
 .. list-table::
    :header-rows: 1
@@ -827,3 +831,18 @@ the run of ``make test`` printed for each faulty copy.
    * - guard_ring_removed
      - the tiler leaves out the Activ of the p-tap ring of every NMOS tile
      - checks/rings.py, 0 of 195 NMOS in p-tap rings
+   * - miller_halved
+     - Cc of multa_ota drawn with 5 of its 11 units, Rz and every other size
+       kept
+     - phase_margin, 34.5 degrees at ff_hot_high against at least 55 (68.4
+       clean), and under 55 at all seven corners
+   * - second_stage_missized
+     - the M3 units of multa_ota 2.5 um wide instead of 10 um, in netlist and
+       layout
+     - out_high, 2.888 V at ff_hot_high against at least 2.95 (3.007 clean),
+       under the limit at two of the seven corners
+   * - startup_opened
+     - the drain of MS1 in multa_bias on a net of its own, in netlist and
+       layout, with the tiler routing a net of one pin
+     - startup_held, 0.003 uA or less at every corner against at least 5
+       (7.44 clean), with the hold kept at every corner

@@ -92,7 +92,7 @@ The table below lists the devices of multa_bias.
      - NMOS diode and the sunk outputs
      - sg13_hv_nmos
      - 10/1
-     - 3 each
+     - 2 each
    * - MSP1 to MSP6
      - start-up charge of X, in series
      - sg13_hv_pmos
@@ -169,8 +169,8 @@ at every corner.
      - ff_hot_high
    * - offset_sigma
      - at most 2 mV
-     - 1.33 mV, 30 samples
-     - ss_hot_low
+     - 1.06 mV, 30 samples
+     - ss_cold
    * - supply_current
      - at most 300 uA
      - 234.8 uA
@@ -181,7 +181,7 @@ at every corner.
      - ss_cold
    * - startup_held
      - at least 5 uA
-     - 6.61 uA
+     - 6.71 uA
      - ss_cold
 
 The table below gives the loop figures at each corner from the same run.
@@ -235,9 +235,19 @@ dummy units as well, all with every terminal on a supply. The offset figure
 above comes from that netlist, whose mismatch samples fall on more devices
 than those of the earlier device list.
 
-The rows hold on the schematic only. multa_ota is laid out, and
-report/ota_extraction.md, made by ``make ota-extraction``, sets its loop
-figures alone after extraction beside those of its schematic, at tt and
-ss_hot_low with 10 uA fed into IBIAS by the bench. multa_bias and multa_afe
-have no layout yet, so each binding row stands in signoff/pending until the
-extracted multa_afe meets it.
+These are schematic figures. report/ota_extraction.md, made by ``make
+ota-extraction``, sets the loop figures of multa_ota alone after extraction
+beside those of its schematic, at tt and ss_hot_low with 10 uA fed into IBIAS
+by the bench. The sign-off figures are those of the extracted multa_afe in
+``signoff run signoff/afe.toml``, and report/extraction.md, made by ``make
+extraction-report``, sets each binding row's extracted worst figure beside
+its schematic worst figure.
+
+The IBN mirror was drawn with 3 units per device at first. Three odd counts
+need two rows of RatioMirror, and two rows of 10 um NMOS break LU.b, so it has
+2 units per device in one row. The ratio is 1:1 either way, so the currents
+stay. With this change and the netlist of multa_bias made from its tiles, the
+schematic runs were made again. Only the offset spread and the held start-up
+current moved. The offset spread moved because the mismatch samples fall on a
+new list of devices. The rise of the held current at ss_cold from 6.61 uA to
+6.71 uA was not traced to one device.

@@ -60,6 +60,16 @@ impl Rect {
         self.width() * self.height()
     }
 
+    /// Corners counter-clockwise from the lower left, as a polygon's points.
+    pub fn corners(&self) -> Vec<Point> {
+        vec![
+            Point::new(self.x0, self.y0),
+            Point::new(self.x1, self.y0),
+            Point::new(self.x1, self.y1),
+            Point::new(self.x0, self.y1),
+        ]
+    }
+
     pub fn centre(&self) -> Point {
         Point::new((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }

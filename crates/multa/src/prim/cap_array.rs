@@ -606,22 +606,14 @@ mod tests {
 
     /// A cmim leaf of 10 by 10 um with the kit's plate margins.
     fn leaves() -> BTreeMap<String, Leaf> {
-        let corners = |r: Rect| {
-            vec![
-                Point::new(r.x0, r.y0),
-                Point::new(r.x1, r.y0),
-                Point::new(r.x1, r.y1),
-                Point::new(r.x0, r.y1),
-            ]
-        };
         let body = Rect::new(0, 0, 10_000, 10_000);
         let leaf = Leaf {
             name: "cmim".into(),
             structure: gds21::GdsStruct::new("cmim"),
             polygons: vec![
-                (MIM.layer, MIM.datatype, corners(body)),
-                (METAL5.layer, METAL5.datatype, corners(body.grown(rule::MIM_C))),
-                (TOPMETAL1.layer, TOPMETAL1.datatype, corners(body.grown(40))),
+                (MIM.layer, MIM.datatype, body.corners()),
+                (METAL5.layer, METAL5.datatype, body.grown(rule::MIM_C).corners()),
+                (TOPMETAL1.layer, TOPMETAL1.datatype, body.grown(40).corners()),
             ],
         };
         BTreeMap::from([(leaf.name.clone(), leaf)])

@@ -49,6 +49,34 @@ pub(crate) fn add_dummies(circuit: &mut Circuit, unit: Mos, bulk: &str, count: u
     }
 }
 
+/// Net between unit k and unit k + 1 of a series chain of `units`, with the
+/// ends at 0 and `units` and the inner nodes named NAME_N1 onward.
+pub(crate) fn chain_node(name: &str, ends: &[String; 2], units: usize, k: usize) -> String {
+    if k == 0 {
+        ends[0].clone()
+    } else if k == units {
+        ends[1].clone()
+    } else {
+        format!("{name}_N{k}")
+    }
+}
+
+/// A series chain needs two distinct ends, neither named like an inner node.
+pub(crate) fn check_chain_ends(kind: &str, name: &str, ends: &[String; 2], units: usize) -> Result<()> {
+    if ends[0] == ends[1] {
+        return Err(Error::Description(format!("{kind} {name} needs two distinct ends")));
+    }
+    if let Some(end) = ends
+        .iter()
+        .find(|end| (1..units).any(|k| chain_node(name, ends, units, k) == **end))
+    {
+        return Err(Error::Description(format!(
+            "{kind} {name} has an end named {end}, which is the name of one of its inner nodes"
+        )));
+    }
+    Ok(())
+}
+
 /// What the build needs of every primitive.
 pub trait Primitive {
     fn circuit(&self) -> Result<Circuit>;

@@ -11,7 +11,7 @@ use crate::leaf::{Leaf, LeafRequest};
 use crate::netlist::{Circuit, Resistor};
 use crate::prim::guard_ring::{GuardRing, TapKind};
 use crate::prim::unit_array::{LINE_WIDTH, PIN_LENGTH, RING_CLEARANCE, VIA_PAD};
-use crate::prim::{made, Primitive};
+use crate::prim::{chain_node, check_chain_ends, made, Primitive};
 use crate::tech::{rule, EXTBLOCK, M1, M2, METAL1, METAL2, POLYRES, PSD, SALBLOCK, VIA1};
 
 /// `units` equal rppd units side by side, joined in series by Metal1 straps
@@ -55,34 +55,12 @@ impl ResArray {
                 self.name, self.bulk
             )));
         }
-        if self.ends[0] == self.ends[1] {
-            return Err(Error::Description(format!(
-                "ResArray {} needs two distinct ends",
-                self.name
-            )));
-        }
-        if let Some(end) = self
-            .ends
-            .iter()
-            .find(|end| (1..self.units).any(|k| self.node(k) == **end))
-        {
-            return Err(Error::Description(format!(
-                "ResArray {} has an end named {end}, which is the name of one of its inner nodes",
-                self.name
-            )));
-        }
-        Ok(())
+        check_chain_ends("ResArray", &self.name, &self.ends, self.units)
     }
 
     /// Net between unit k and unit k + 1, with the ends at 0 and `units`.
     fn node(&self, k: usize) -> String {
-        if k == 0 {
-            self.ends[0].clone()
-        } else if k == self.units {
-            self.ends[1].clone()
-        } else {
-            format!("{}_N{k}", self.name)
-        }
+        chain_node(&self.name, &self.ends, self.units, k)
     }
 }
 

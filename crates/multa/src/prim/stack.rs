@@ -13,7 +13,7 @@ use crate::prim::guard_ring::{spread, GuardRing, TapKind, DEFAULT_WIDTH};
 use crate::prim::unit_array::{
     shift_of, unit_leaf, UnitShape, BAR_WIDTH, LINE_PITCH, LINE_WIDTH, PIN_LENGTH, RING_CLEARANCE, VIA_PAD,
 };
-use crate::prim::Primitive;
+use crate::prim::{chain_node, check_chain_ends, Primitive};
 use crate::tech::{rule, MosKind, CONT, GATPOLY, M1, M3, METAL1, METAL2, METAL3, PSD, THICKGATEOX, VIA1, VIA2};
 use crate::tile::STRAP_WIDTH;
 
@@ -57,40 +57,18 @@ impl Stack {
                 self.name
             )));
         }
-        if self.ends[0] == self.ends[1] {
-            return Err(Error::Description(format!(
-                "Stack {} needs two distinct ends",
-                self.name
-            )));
-        }
         if self.ends.contains(&self.gate) || self.gate == self.bulk {
             return Err(Error::Description(format!(
                 "Stack {} needs a gate net apart from its ends and its bulk",
                 self.name
             )));
         }
-        if let Some(end) = self
-            .ends
-            .iter()
-            .find(|end| (1..self.units).any(|k| self.node(k) == **end))
-        {
-            return Err(Error::Description(format!(
-                "Stack {} has an end named {end}, which is the name of one of its inner nodes",
-                self.name
-            )));
-        }
-        Ok(())
+        check_chain_ends("Stack", &self.name, &self.ends, self.units)
     }
 
     /// Net between unit k and unit k + 1, with the ends at 0 and `units`.
     fn node(&self, k: usize) -> String {
-        if k == 0 {
-            self.ends[0].clone()
-        } else if k == self.units {
-            self.ends[1].clone()
-        } else {
-            format!("{}_N{k}", self.name)
-        }
+        chain_node(&self.name, &self.ends, self.units, k)
     }
 
     /// Every net once, in the order of a MOS line: end, gate, end, bulk.
@@ -359,14 +337,6 @@ mod tests {
 
     /// A pmosHV leaf of W/L 0.3/10 um with the kit's PCell margins.
     fn leaves() -> BTreeMap<String, Leaf> {
-        let corners = |r: Rect| {
-            vec![
-                Point::new(r.x0, r.y0),
-                Point::new(r.x1, r.y0),
-                Point::new(r.x1, r.y1),
-                Point::new(r.x0, r.y1),
-            ]
-        };
         #[rustfmt::skip]
         let shapes = [
             (ACTIV,       Rect::new(0, 0, 10_680, 300)),
@@ -382,7 +352,7 @@ mod tests {
             structure: gds21::GdsStruct::new("pmos"),
             polygons: shapes
                 .iter()
-                .map(|(layer, rect)| (layer.layer, layer.datatype, corners(*rect)))
+                .map(|(layer, rect)| (layer.layer, layer.datatype, rect.corners()))
                 .collect(),
         };
         BTreeMap::from([(leaf.name.clone(), leaf)])

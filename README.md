@@ -1,6 +1,6 @@
 # MULTA
 
-MULTA is a Rust library of analog layout primitives for the IHP SG13G2 process, using its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). One description of a primitive yields a SPICE subcircuit, a CDL netlist for the kit's KLayout LVS deck, a GDS layout written with gds21 and a LEF abstract written with lef21. Leaf devices are the kit's SG13_dev PCells, run in `klayout -zz`. A block such as the two-stage OTA multa_ota is laid out from a list of primitives by the tiler and router, and its netlist is made from the same list.
+MULTA is a Rust library of analog layout primitives for the IHP SG13G2 process, using its 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). One description of a primitive yields a SPICE subcircuit, a CDL netlist for the kit's KLayout LVS deck, a GDS layout written with gds21 and a LEF abstract written with lef21. Leaf devices are the kit's SG13_dev PCells, run in `klayout -zz`. A block such as the two-stage OTA multa_ota or the reference multa_bias is laid out from a list of primitives by the tiler and router, and its netlist is made from the same list. The top cell multa_afe holds the two blocks side by side.
 
 ## 1. Commands
 
@@ -12,6 +12,8 @@ The project has two commands.
 | `make test` | runs every test, the own checks and the sign-off runs, then prints signoff/pending |
 
 `make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
+
+`make extraction-report` sets the worst figure of each binding row from the last `signoff run signoff/afe.toml`, on the extracted multa_afe, beside its worst figure from `make schematic-report`, and writes report/extraction.md. It needs both runs.
 
 `make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
@@ -40,13 +42,13 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), blocks, sizing, cells, build |
+| crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all`, `multa list`, `multa size notes-example\|ota\|bias`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
-| checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS) and rules.py (LU.b and the wide-line spacing rules), which share layout_common.py |
-| benches/ | ngspice decks that signoff runs on the extracted cells or, for the blocks, on their schematics, and the Level 1 fit deck in benches/fit |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), extraction_report.py (report/extraction.md), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
+| checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS), rules.py (LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
+| benches/ | ngspice decks that signoff runs on the extracted cells, and the Level 1 fit deck in benches/fit |
 | signoff/ | prim.toml, afe.toml, the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, and report/ota_extraction.md, made by `make ota-extraction` |
+| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/extraction.md, made by `make extraction-report`, and report/ota_extraction.md, made by `make ota-extraction` |
 | studies/ | the worked example of the notes' sizing method |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases and the planted faults in tests/faults |
