@@ -223,8 +223,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        fault builds that reuse target/ and build/leaf.
      - The CI run pinned to two CPUs with taskset. Each step replaces its line
        of the budget by its measurement as it lands, and the total is measured
-       once step 8 lands. With steps 1 to 5 the pinned run of ``.ci/run`` on a
-       clean clone took 9 min 58 s (README section 4).
+       once step 8 lands. With steps 1 to 6 the pinned run of ``.ci/run`` on a
+       clean clone took 22 min 30 s, of which signoff afe on the extracted
+       multa_afe with its five faults took 17.6 min (README section 4).
      - Later step
      - ``multa:ci:two_core_budget``
 

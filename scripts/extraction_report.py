@@ -21,6 +21,12 @@ multa_afe with Magic and runs every binding row at the seven corners, the
 offset row over 30 fixed-seed mismatch samples at tt. The schematic figures
 come from the runs of `make schematic-report` (report/schematic.md), the
 offset row there taken at tt as well.
+
+Most rows move by little, because the kit's device models add an estimate of
+the wiring around each schematic device (pre_layout = 1), where the extracted
+netlist sets pre_layout = 0 and gives the wiring as its own capacitances. The
+unity-gain frequency rises after extraction, as it did for multa_ota alone
+in report/ota_extraction.md.
 """
 
 
@@ -53,10 +59,10 @@ def read_limits(path):
     return rows
 
 
-def read_values(folder):
-    """Figures of a run by row name, each a list of (corner, value, netlist)."""
+def read_values(folder, wanted):
+    """Figures of the wanted rows of a run by row name, each a list of (corner, value, netlist)."""
     values = {}
-    for row, corner, number, _, netlist in read_rows(folder, fail):
+    for row, corner, number, _, netlist in read_rows(folder, fail, wanted):
         values.setdefault(row, []).append((corner, number, netlist))
     return values
 
@@ -80,10 +86,11 @@ def main():
         fail("usage: extraction_report.py LIMITS EXTRACTED_RUN SCHEMATIC_RUN SCHEMATIC_OFFSET_RUN")
     limits, extracted_folder, schematic_folder, offset_folder = sys.argv[1:]
     rows = read_limits(limits)
-    extracted = read_values(extracted_folder)
-    schematic = read_values(schematic_folder)
+    wanted = {row["name"] for row in rows}
+    extracted = read_values(extracted_folder, wanted)
+    schematic = read_values(schematic_folder, wanted)
     schematic.update({name: [item for item in found if item[0] == "tt"]
-                      for name, found in read_values(offset_folder).items()})
+                      for name, found in read_values(offset_folder, wanted).items()})
     for name, found in extracted.items():
         if any(netlist != "layout" for _, _, netlist in found):
             fail(f"the run in {extracted_folder} holds a figure of row {name} that is not from the extracted netlist")
@@ -98,7 +105,7 @@ def main():
         s_corner, s_value = worst(row, schematic, schematic_folder)
         e_corner, e_value = worst(row, extracted, extracted_folder)
         lines.append(f"| {row['name']} | {sign} {row['limit']:g} | {row['unit']} | {s_value:.4g} | {s_corner} "
-                     f"| {e_value:.4g} | {e_corner} | {e_value - s_value:+.3g} |")
+                     f"| {e_value:.4g} | {e_corner} | {e_value - s_value:+.3f} |")
     sys.stdout.write("\n".join(lines) + "\n")
 
 

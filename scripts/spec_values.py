@@ -8,8 +8,9 @@ import re
 CORNERS = ["tt", "ss_hot_low", "ss_cold", "ff_cold_high", "ff_hot_high", "sf", "fs"]
 
 
-def read_rows(folder, fail):
-    """(row, corner, value, unit, netlist) of every line of FOLDER/values.csv."""
+def read_rows(folder, fail, wanted=None):
+    """(row, corner, value, unit, netlist) of every line of FOLDER/values.csv,
+    or of the lines of the rows named in wanted."""
     path = f"{folder}/values.csv"
     try:
         with open(path, newline="") as handle:
@@ -20,6 +21,8 @@ def read_rows(folder, fail):
     for line in lines:
         if set(line) != {"row", "where", "value", "unit", "netlist"}:
             fail(f"{path} has columns {sorted(line)}")
+        if wanted is not None and line["row"] not in wanted:
+            continue
         try:
             number = float(line["value"])
         except ValueError:

@@ -49,9 +49,9 @@ expect_failure() {
 # gain is a least row and current a greatest row, each worst in the middle of its lines
 fresh
 expect_table "worst figures" <<'ROWS'
-| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1 |
-| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2 |
-| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.1 |
+| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1.000 |
+| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2.000 |
+| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.100 |
 ROWS
 
 # the same figures with every file's lines in the other order
@@ -62,9 +62,9 @@ for run in extracted schematic offset; do
     mv "$file.new" "$file"
 done
 expect_table "worst figures in the other order" <<'ROWS'
-| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1 |
-| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2 |
-| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.1 |
+| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1.000 |
+| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2.000 |
+| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.100 |
 ROWS
 
 # ----------------------------------------------------------------------------

@@ -57,18 +57,21 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone of the commit that added the layout of multa_ota, on 2026-12-25, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 9 min 58 s in all, of which `make test` took 598 s. The table below gives the time of each step from a second clean clone, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. The budget is the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
+The CI run was measured on a clean clone of the commit that signed off multa_afe after extraction, on 2026-12-25, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 22 min 30 s in all, of which `make test` took 1349 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. The budget is the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
-| crate fetch with an empty HOME | 1.1 | 4 |
-| cargo build and tests | 35.9 | 6 |
-| layout build with leaf generation | 14.3 | 1 |
-| bench reference tests, wiring capacitance test and tech generator test | 6.0 | |
-| own checks and their tests, KLayout LVS on every primitive and on multa_ota | 93.0 | 5 |
-| multa_ota rebuilt with 32 units of M3, both LVS decks | 29.5 | |
-| fit test and worked-example study with its test | 5.3 | 2 |
-| signoff prim, with faults | 40.5 | 6 |
-| signoff afe, multa_ota laid out with its two faults, the rows on the schematics | 376.3 | 21 |
+| crate fetch with an empty HOME | 1.2 | 4 |
+| cargo build and tests | 44.6 | 6 |
+| layout build with leaf generation | 23.6 | 1 |
+| bench reference tests, wiring capacitance test, extraction report test and tech generator test | 6.1 | |
+| own checks and their tests, KLayout LVS on every primitive and block | 126.0 | 5 |
+| multa_ota rebuilt with 32 units of M3, with multa_bias and multa_afe, both LVS decks | 36.7 | |
+| fit test and worked-example study with its test | 4.7 | 2 |
+| signoff prim, with faults | 42.7 | 6 |
+| signoff afe, the extracted multa_afe at seven corners with its five faults | 1055.2 | 21 |
+| total | 1340.8 | 45 |
 
-The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, took 6.05 s cold, with an empty leaf cache, and 0.21 s warm, with its leaves cached.
+In the pinned CI run, signoff afe spent 515 s on the rows and 533 s on the faults, most of it in the three simulated faults, each of which runs its row at the seven corners on one CPU.
+
+The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take its height, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
