@@ -108,16 +108,17 @@ impl Primitive for Floor {
         }
         let mut origins = Vec::new();
         let mut x = 0;
-        let mut height = None;
+        let first = cells[0].bbox(leaves)?.height();
         for (member, cell) in self.members.iter().zip(&cells) {
             let bbox = cell.bbox(leaves)?;
-            if *height.get_or_insert(bbox.height()) != bbox.height() {
+            if bbox.height() != first {
                 return Err(Error::Description(format!(
-                    "block {} of floor {} is {} nm high and its left neighbour {} nm, so their straps miss each other",
+                    "block {} of floor {} is {} nm high and block {} {} nm, so their straps miss each other",
                     member.instance,
                     self.name,
                     bbox.height(),
-                    height.unwrap()
+                    self.members[0].instance,
+                    first
                 )));
             }
             origins.push(Point::new(x - bbox.x0, -bbox.y0));
