@@ -15,7 +15,7 @@ LABELS     := PGATE NGATE
 
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
-        fit-test study study-test signoff-prim signoff-afe afe-benches wiring-cap schematic-report ota-schematic \
+        fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
         ota-extraction extraction-report extraction-report-test pending clean
 
 # ---------------------------------------------------------------- build -----
@@ -75,7 +75,7 @@ vss-metal: layouts
 # ---------------------------------------------------------------- test ------
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
-      rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches wiring-cap \
+      rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench wiring-cap \
       extraction-report-test \
       signoff-prim signoff-afe pending
 
@@ -94,6 +94,9 @@ hand:
 
 afe-benches:
 	bash tests/test_afe_benches.sh
+
+noise-bench:
+	bash tests/test_noise_bench.sh
 
 wiring-cap:
 	bash tests/test_wiring_cap.sh
