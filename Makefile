@@ -16,7 +16,7 @@ LABELS     := PGATE NGATE
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
         fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
-        ota-extraction extraction-report extraction-report-test pending clean
+        ota-extraction extraction-report extraction-report-test psrr-bench pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -75,8 +75,8 @@ vss-metal: layouts
 # ---------------------------------------------------------------- test ------
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
-      rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench wiring-cap \
-      extraction-report-test \
+      rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench psrr-bench \
+      wiring-cap extraction-report-test \
       signoff-prim signoff-afe pending
 
 unit:
@@ -97,6 +97,9 @@ afe-benches:
 
 noise-bench:
 	bash tests/test_noise_bench.sh
+
+psrr-bench:
+	bash tests/test_psrr_bench.sh
 
 wiring-cap:
 	bash tests/test_wiring_cap.sh
