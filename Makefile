@@ -16,7 +16,7 @@ LABELS     := PGATE NGATE
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
         fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
-        ota-extraction extraction-report extraction-report-test psrr-bench pending clean
+        ota-extraction extraction-report extraction-report-test psrr-bench bench-report bench-report-test pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -76,7 +76,7 @@ vss-metal: layouts
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
       rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench psrr-bench \
-      wiring-cap extraction-report-test \
+      wiring-cap extraction-report-test bench-report-test \
       signoff-prim signoff-afe pending
 
 unit:
@@ -106,6 +106,9 @@ wiring-cap:
 
 extraction-report-test:
 	bash tests/test_extraction_report.sh
+
+bench-report-test:
+	bash tests/test_bench_report.sh
 
 klvs-test: layouts
 	bash tests/test_klvs.sh
@@ -162,6 +165,14 @@ extraction-report:
 	$(PYTHON) scripts/extraction_report.py signoff/afe.limits.toml build/signoff/afe/spec \
 	    build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec > build/report/extraction.md
 	cp build/report/extraction.md report/extraction.md
+
+# figures that no row reads, on the extracted multa_afe at all seven corners, outside make test
+bench-report: layouts
+	mkdir -p build/report
+	signoff sim signoff/afe.toml cmrr noise --corner $(CORNERS) --out build/signoff/bench_corners
+	$(PYTHON) scripts/bench_report.py build/signoff/bench_corners cmrr:cmrr_dc_db,cmrr_10k_db \
+	    noise:vn_1k_nv,vn_int_uv > build/report/benches.md
+	cp build/report/benches.md report/benches.md
 
 # multa_ota alone at two corners, outside make test; each record begins with its commands
 OTA_CORNERS   := tt,ss_hot_low
