@@ -21,7 +21,7 @@ The project has two commands.
 
 ## 2. Tools
 
-The tools below must be on PATH. None of them is installed by the project, and none of their files is copied into it.
+The tools below must be on PATH. None of them but NumPy is installed by the project, and none of their files is copied into it.
 
 | tool | used for |
 |---|---|
@@ -30,6 +30,7 @@ The tools below must be on PATH. None of them is installed by the project, and n
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults |
 | magic, netgen, ngspice | run by signoff |
 | python3 | the tech generator, scripts/klvs.py and the tests |
+| NumPy for python3 (Debian's python3-numpy, which .ci/run installs) | the FFT of benches/thd.py |
 | $PYTHON_EXE (default /opt/eda/bin/python3) | the checks in checks/ and the kit's run_lvs.py, which need the klayout module |
 
 The kit is read from PDK_ROOT (default /opt/pdk). MULTA_KLAYOUT names another klayout binary.
