@@ -404,7 +404,7 @@ The table below lists the tiles of multa_ota.
    * - CC
      - lower
      - CapArray, one group
-     - Cc, 11 cap_cmim units of 10 by 10 um from CZ to OUT
+     - Cc, 10 cap_cmim units of 10 by 10 um from CZ to OUT
    * - LOAD
      - upper, on the axis
      - RatioMirror, one row
@@ -832,7 +832,7 @@ their figures are those of the fault runs of ``signoff run signoff/afe.toml
      - the tiler leaves out the Activ of the p-tap ring of every NMOS tile
      - checks/rings.py, 0 of 195 NMOS in p-tap rings
    * - miller_halved
-     - Cc of multa_ota drawn with 5 of its 11 units, Rz and every other size
+     - Cc of multa_ota drawn with 5 of its 10 units, Rz and every other size
        kept
      - phase_margin, 34.5 degrees at ff_hot_high against at least 55 (68.4
        clean), and under 55 at all seven corners

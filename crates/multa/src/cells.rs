@@ -161,7 +161,7 @@ fn prim_cap() -> CapArray {
     }
 }
 
-/// One group of eleven 10 by 10 um MIM units, as the OTA's Miller capacitor.
+/// One group of eleven 10 by 10 um MIM units, an odd count that leaves a filler in the core.
 fn prim_cap_one() -> CapArray {
     CapArray {
         name: "prim_cap_one".into(),

@@ -40,7 +40,7 @@ impl OtaSizes {
             tail_units: 10,
             sink_units: 40,
             miller: (10_000, 10_000),
-            miller_units: 11,
+            miller_units: 10,
             nulling: (1_000, 5_000),
             nulling_units: 3,
         })
