@@ -16,8 +16,8 @@ LABELS     := PGATE NGATE
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
         fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
-        ota-extraction extraction-report extraction-report-test psrr-bench thd-bench bench-report bench-report-test \
-        pending clean
+        ota-extraction extraction-report extraction-report-test psrr-bench thd-bench slew-bench bench-report \
+        bench-report-test pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -77,7 +77,7 @@ vss-metal: layouts
 
 test: unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
       rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench psrr-bench \
-      thd-bench wiring-cap extraction-report-test bench-report-test \
+      thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
       signoff-prim signoff-afe pending
 
 unit:
@@ -104,6 +104,9 @@ psrr-bench:
 
 thd-bench:
 	bash tests/test_thd_bench.sh
+
+slew-bench:
+	bash tests/test_slew_bench.sh
 
 wiring-cap:
 	bash tests/test_wiring_cap.sh
