@@ -28,6 +28,11 @@ eibn2    ibn2  0  vdd 0  0.5
 * from every node to ground. 1 Tohm draws 3.6 pA at full supply.
 .option rshunt=1e12
 
+* Gear integration, because the trapezoidal rule stopped with a time step too
+* small on the 10 ms ramp at ss_cold when the reference stayed off and the
+* OTA's tail node floated.
+.option method=gear
+
 * ---------------------------------------------------------------- measure ---
 
 .control

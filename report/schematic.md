@@ -14,8 +14,8 @@ The tables below are those that signoff wrote.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DC loop gain of the unity-gain buffer, 2 pF load | at least 66 | 85.09 | dB | ff_hot_high | 85.09 | 86.492 | met on the schematic |
-| unity-gain frequency of the loop gain, 2 pF load | at least 8 | 9.7715 | MHz | ss_hot_low | 9.7715 | 15.887 | met on the schematic |
-| phase margin at unity gain, 2 pF load | at least 55 | 67.997 | deg | ff_hot_high | 67.997 | 79.596 | met on the schematic |
+| unity-gain frequency of the loop gain, 2 pF load | at least 8 | 10.501 | MHz | ss_hot_low | 10.501 | 16.941 | met on the schematic |
+| phase margin at unity gain, 2 pF load | at least 55 | 64.167 | deg | ff_hot_high | 64.167 | 76.312 | met on the schematic |
 | lowest output level with gain within 6 dB of its mid-rail value | at most 0.35 | 0.29362 | V | ff_hot_high vdd=3.3 | 0.1929 | 0.29362 | met on the schematic |
 | highest output level with gain within 6 dB of its mid-rail value | at least 2.95 | 3.0073 | V | ff_hot_high vdd=3.3 | 3.0073 | 3.119 | met on the schematic |
 | total current from VDD, reference and bias outputs included | at most 300 | 234.82 | uA | ff_hot_high | 122.61 | 234.82 | met on the schematic |
@@ -35,15 +35,15 @@ The table below gives each row's figure at every corner of the corner runs.
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | dc_gain | dB | 86.17 | 85.78 | 86.49 | 86.05 | 85.09 | 86.32 | 86.01 |
-| ugf | MHz | 12.49 | 9.771 | 10.54 | 15.89 | 14.7 | 12.34 | 12.64 |
-| phase_margin | deg | 74.2 | 76.1 | 79.6 | 71.61 | 68 | 74.41 | 73.95 |
+| ugf | MHz | 13.37 | 10.5 | 11.35 | 16.94 | 15.65 | 13.22 | 13.53 |
+| phase_margin | deg | 70.62 | 72.77 | 76.31 | 67.77 | 64.17 | 70.85 | 70.35 |
 | out_low | V | 0.2289 | 0.2833 | 0.1929 | 0.2032 | 0.2936 | 0.2303 | 0.2275 |
 | out_high | V | 3.075 | 3.016 | 3.119 | 3.111 | 3.007 | 3.075 | 3.074 |
 | supply_current | uA | 162.9 | 173.7 | 122.6 | 166 | 234.8 | 162.7 | 163 |
 | startup_fast | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 | startup_mid | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 | startup_slow | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
-| startup_held | uA | 9.593 | 10.49 | 6.709 | 9.812 | 13.05 | 9.578 | 9.05 |
+| startup_held | uA | 9.593 | 10.04 | 6.709 | 9.812 | 13.05 | 9.578 | 9.05 |
 
 The table below gives the offset spread at every corner, as the standard
 deviation of 30 mismatch samples.
