@@ -124,9 +124,18 @@ which works near weak inversion, nor the output stage at 125 C, so the three
 corner constraints were met by schematic runs. The unit counts of M3 and M4
 were raised from 24 to 36 and 40, with MB and M0 raised in proportion, until
 the output range held with 50 mV to spare at 125 C. Cc was then set to
-11 units, which holds the unity-gain frequency at ss_hot_low about 20 % above
-8 MHz, so extraction has room. Rz was taken from 1 / gm3 upward to three rppd
-units, which keeps the phase margin at ff_hot_high near 68 degrees. RS was
+11 units, which held the unity-gain frequency at ss_hot_low about 20 % above
+8 MHz, so extraction had room. Rz was taken from 1 / gm3 upward to three rppd
+units, which kept the phase margin at ff_hot_high near 68 degrees.
+
+Extraction raised the unity-gain frequency a little instead of lowering it,
+and the supply rejection bench then showed where the spare loop gain was
+needed. VDD ripple reaches OUT through M3, whose gate Cc ties to OUT above the
+dominant pole, so the rejection of VDD ripple at 10 kHz is about the loop gain
+there, the unity-gain frequency over 10 kHz. With 11 units it read 59.95 dB at
+ss_hot_low, under the 60 dB of its stretch row. Cc was therefore lowered to
+10 units (1.52 pF), which raises the unity-gain frequency by about 8 % and
+costs about 4 degrees of phase margin at ff_hot_high, with Rz kept. RS was
 set to four rppd units for about 9.4 uA at tt.
 
 3. Results on the schematic

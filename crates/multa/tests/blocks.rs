@@ -70,12 +70,13 @@ fn mirror_units_set_tail_and_sink_currents() {
 #[test]
 fn miller_path_runs_from_n2_through_rz_to_cc() {
     let circuit = ota_circuit();
+    let sizes = ota::OtaSizes::sg13g2().unwrap();
     let units: Vec<_> = circuit.capacitors.iter().filter(|c| c.top == "CZ").collect();
-    assert_eq!(units.len(), 11);
+    assert_eq!(units.len(), sizes.miller_units);
     assert!(units.iter().all(|c| c.bottom == "OUT"));
 
     let string: Vec<_> = circuit.resistors.iter().filter(|r| r.ends[0] != r.ends[1]).collect();
-    assert_eq!(string.len(), 3);
+    assert_eq!(string.len(), sizes.nulling_units);
     assert_eq!(string[0].ends[0], "N2");
     assert_eq!(string[2].ends[1], "CZ");
     assert!(string.windows(2).all(|w| w[0].ends[1] == w[1].ends[0]));

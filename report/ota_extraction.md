@@ -33,10 +33,10 @@ the schematic, at each corner.
 |---|---|---|---|---|---|
 | DC loop gain | dB | tt | 86.023 | 86.023 | +0 |
 | DC loop gain | dB | ss_hot_low | 85.861 | 85.861 | +0 |
-| unity-gain frequency | MHz | tt | 13.123 | 13.379 | +0.256 |
-| unity-gain frequency | MHz | ss_hot_low | 9.5508 | 9.6827 | +0.132 |
-| phase margin | deg | tt | 74.799 | 75.284 | +0.485 |
-| phase margin | deg | ss_hot_low | 75.767 | 76.157 | +0.39 |
+| unity-gain frequency | MHz | tt | 14.043 | 14.341 | +0.298 |
+| unity-gain frequency | MHz | ss_hot_low | 10.265 | 10.424 | +0.159 |
+| phase margin | deg | tt | 71.144 | 71.512 | +0.368 |
+| phase margin | deg | ss_hot_low | 72.462 | 72.763 | +0.301 |
 
 The kit's hv MOS models add an estimate of the overlap and fringe capacitance
 to a device of the schematic (pre_layout = 1) and leave it out of a device of
@@ -58,5 +58,5 @@ through the pin labels of the tiles, which stay subcells of multa_ota.
 |---|---|
 | N1 | 45.8371 |
 | N2 | 137.3791 |
-| CZ | 44.4776 |
-| OUT | 244.9584 |
+| CZ | 40.3112 |
+| OUT | 238.7324 |
