@@ -162,11 +162,11 @@ at every corner.
      - ff_hot_high
    * - ugf
      - at least 8 MHz
-     - 9.77 MHz
+     - 10.50 MHz
      - ss_hot_low
    * - phase_margin
      - at least 55 deg
-     - 68.0 deg
+     - 64.2 deg
      - ff_hot_high
    * - out_low
      - at most 0.35 V at 3.3 V
@@ -190,7 +190,7 @@ at every corner.
      - ss_cold
    * - startup_held
      - at least 5 uA
-     - 6.71 uA
+     - 6.97 uA
      - ss_cold
 
 The table below gives the loop figures at each corner from the same run.
@@ -205,38 +205,38 @@ The table below gives the loop figures at each corner from the same run.
      - Supply (uA)
    * - tt
      - 86.17
-     - 12.49
-     - 74.2
+     - 13.37
+     - 70.6
      - 162.9
    * - ss_hot_low
      - 85.78
-     - 9.77
-     - 76.1
-     - 173.8
+     - 10.50
+     - 72.8
+     - 173.7
    * - ss_cold
      - 86.49
-     - 10.54
-     - 79.6
+     - 11.35
+     - 76.3
      - 122.6
    * - ff_cold_high
      - 86.05
-     - 15.89
-     - 71.6
+     - 16.94
+     - 67.8
      - 166.0
    * - ff_hot_high
      - 85.09
-     - 14.70
-     - 68.0
+     - 15.65
+     - 64.2
      - 234.8
    * - sf
      - 86.32
-     - 12.34
-     - 74.4
+     - 13.22
+     - 70.9
      - 162.7
    * - fs
      - 86.01
-     - 12.64
-     - 74.0
+     - 13.53
+     - 70.4
      - 163.0
 
 The schematic of multa_ota is the netlist of its tiles, so it holds their
@@ -256,7 +256,9 @@ The IBN mirror was drawn with 3 units per device at first. Three odd counts
 need two rows of RatioMirror, and two rows of 10 um NMOS break LU.b, so it has
 2 units per device in one row. The ratio is 1:1 either way, so the currents
 stay. With this change and the netlist of multa_bias made from its tiles, the
-schematic runs were made again. Only the offset spread and the held start-up
-current moved. The offset spread moved because the mismatch samples fall on a
-new list of devices. The rise of the held current at ss_cold from 6.61 uA to
-6.71 uA was not traced to one device.
+schematic runs were made again, and again after Cc was lowered to 10 units.
+The offset spread moved because the mismatch samples fall on a new list of
+devices. The start-up bench now integrates by Gear (section 4). Under the
+trapezoidal rule the held figure differed from the settled current of the
+ramps by up to 0.5 uA, 9.05 uA against 9.34 uA at fs, while under Gear it
+equals that current to four digits at every corner.

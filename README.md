@@ -15,6 +15,8 @@ The project has two commands.
 
 `make extraction-report` sets the worst figure of each binding row from the last `signoff run signoff/afe.toml`, on the extracted multa_afe, beside its worst figure from `make schematic-report`, and writes report/extraction.md. It needs both runs.
 
+`make bench-report` runs the cmrr and noise benches, which no row of the specification reads and `signoff run` therefore leaves out, on the extracted multa_afe at all seven corners, and writes report/benches.md.
+
 `make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
 `.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and takes the toolchain from RUSTUP_HOME (default /root/.rustup).
@@ -45,11 +47,11 @@ The folders are listed below.
 |---|---|
 | crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all`, `multa list`, `multa size notes-example\|ota\|bias`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), extraction_report.py (report/extraction.md), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS), rules.py (LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
-| benches/ | ngspice decks that signoff runs on the extracted cells, and the Level 1 fit deck in benches/fit |
+| benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), and the Level 1 fit deck in benches/fit |
 | signoff/ | prim.toml, afe.toml, the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/extraction.md, made by `make extraction-report`, and report/ota_extraction.md, made by `make ota-extraction` |
+| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, and report/ota_extraction.md, made by `make ota-extraction` |
 | studies/ | the worked example of the notes' sizing method |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases and the planted faults in tests/faults |

@@ -22,7 +22,7 @@ The tables below are those that signoff wrote.
 | reference current 20 us after a 1 us supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
 | reference current 20 us after a 100 us supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
 | reference current 20 us after a 10 ms supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
-| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.7086 | uA | ss_cold | 6.7086 | 13.046 | met on the schematic |
+| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The table below gives each row's figure at every corner of the corner runs.
 | startup_fast | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 | startup_mid | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 | startup_slow | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
-| startup_held | uA | 9.593 | 10.04 | 6.709 | 9.812 | 13.05 | 9.578 | 9.05 |
+| startup_held | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
 
 The table below gives the offset spread at every corner, as the standard
 deviation of 30 mismatch samples.
