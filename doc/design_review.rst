@@ -85,17 +85,17 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        1.9 pF and tt near 11 MHz. Phase margin is rechecked at ff_hot_high
        (65 degrees at 1.9 pF in the review). The claim that the reference
        holds the UGF over temperature was removed.
-     - Cc is 11 cap_cmim units of 10 by 10 um, about 1.67 pF, with the
-       reference of multa_afe feeding IBIAS. The loop bench on the schematic
-       gave 9.77 MHz at ss_hot_low, 22 % above 8 MHz, and 12.49 MHz at tt.
-       The phase margin was 68.0 degrees at ff_hot_high, its worst corner
-       (report/schematic.md). multa_ota alone, with 10 uA fed into IBIAS by
-       the bench, gave 9.68 MHz at ss_hot_low after extraction against
-       9.55 MHz on its schematic (report/ota_extraction.md, made by ``make
-       ota-extraction``). Step 6 adds ugf and phase_margin on the extracted
-       multa_afe.
-     - Met on the schematic
-     - ``multa:sizing:ota``, ``afe:spec:ugf``, ``afe:spec:phase_margin``
+     - Cc is 10 cap_cmim units of 10 by 10 um, about 1.52 pF, with the
+       reference of multa_afe feeding IBIAS. It was 11 units until the psrr
+       bench asked for more loop gain at 10 kHz (doc/sizing.rst, section 2).
+       On the extracted multa_afe the unity-gain frequency is 10.67 MHz at
+       ss_hot_low, 33 % above 8 MHz, and the phase margin 64.4 degrees at
+       ff_hot_high, its worst corner (report/extraction.md). multa_ota
+       alone, with 10 uA fed into IBIAS by the bench, gave 10.42 MHz at
+       ss_hot_low after extraction against 10.27 MHz on its schematic
+       (report/ota_extraction.md, made by ``make ota-extraction``).
+     - Covered
+     - ``multa:sizing:ota``
    * - R3
      - One SPICE view cannot serve both LVS decks. ngspice and signoff need X
        calls to the kit's subcircuits, while the kit's KLayout deck reads only
@@ -149,7 +149,7 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        voids a run whose hold was lost (S2 in section 3), and its
        reference tests in tests/test_afe_benches.sh include a reference
        that never starts and ramps that start it by their edge alone. On the
-       extracted multa_afe the held case gave 7.44 uA at ss_cold, its worst
+       extracted multa_afe the held case gave 6.97 uA at ss_cold, its worst
        corner, and the ramps 6.97 uA there (report/extraction.md). The fault
        startup_opened of signoff/afe.toml, the drain of MS1 opened in the
        netlist and the layout, leaves the held reference at 0.003 uA or less
@@ -188,7 +188,7 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        extraction stays listed.
      - The fault miller_halved of signoff/afe.toml draws Cc with 5 of its 11
        units and keeps Rz. On the extracted multa_afe the phase margin falls
-       from 68.4 degrees to 34.5 degrees at ff_hot_high, and to 47.7 degrees
+       from 64.4 degrees to 34.5 degrees at ff_hot_high, and to 47.7 degrees
        at its best corner, so phase_margin fails at all seven corners.
      - Covered
      -
@@ -224,8 +224,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
      - The CI run pinned to two CPUs with taskset. Each step replaces its line
        of the budget by its measurement as it lands, and the total is measured
        once step 8 lands. With steps 1 to 6 the pinned run of ``.ci/run`` on a
-       clean clone took 22 min 30 s, of which signoff afe on the extracted
-       multa_afe with its five faults took 17.6 min (README section 4).
+       clean clone took 30 min 21 s with steps 6 and 7. Of the steps run one
+       group at a time, signoff afe on the extracted multa_afe with its five
+       faults took 25.1 min, over its line of 21 min (README section 4).
      - Later step
      - ``multa:ci:two_core_budget``
 

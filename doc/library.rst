@@ -834,7 +834,7 @@ their figures are those of the fault runs of ``signoff run signoff/afe.toml
    * - miller_halved
      - Cc of multa_ota drawn with 5 of its 10 units, Rz and every other size
        kept
-     - phase_margin, 34.5 degrees at ff_hot_high against at least 55 (68.4
+     - phase_margin, 34.5 degrees at ff_hot_high against at least 55 (64.4
        clean), and under 55 at all seven corners
    * - second_stage_missized
      - the M3 units of multa_ota 2.5 um wide instead of 10 um, in netlist and
@@ -845,4 +845,4 @@ their figures are those of the fault runs of ``signoff run signoff/afe.toml
      - the drain of MS1 in multa_bias on a net of its own, in netlist and
        layout, with the tiler routing a net of one pin
      - startup_held, 0.003 uA or less at every corner against at least 5
-       (7.44 clean), with the hold kept at every corner
+       (6.97 clean), with the hold kept at every corner

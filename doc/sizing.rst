@@ -262,3 +262,97 @@ devices. The start-up bench now integrates by Gear (section 4). Under the
 trapezoidal rule the held figure differed from the settled current of the
 ramps by up to 0.5 uA, 9.05 uA against 9.34 uA at fs, while under Gear it
 equals that current to four digits at every corner.
+
+4. Results after extraction
+===========================
+
+``signoff run signoff/afe.toml`` extracts multa_afe with Magic and runs every
+row on the extracted netlist at the seven corners. Every binding row is met.
+report/extraction.md, made by ``make extraction-report``, sets each binding
+row's extracted worst figure beside its schematic worst figure. The unity-gain
+frequency is 10.67 MHz at ss_hot_low and the phase margin 64.4 degrees at
+ff_hot_high, each a little above its schematic figure. In every held start the
+reference carried under 0.0003 uA at the release, so the hold held at every
+corner.
+
+The table below gives the worst figure of each stretch row from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+   * - slew_rise
+     - at least 5 V/us
+     - 8.62 V/us
+     - ss_cold
+   * - slew_fall
+     - at least 5 V/us
+     - 7.27 V/us
+     - ss_cold
+   * - psrr_vdd
+     - at least 60 dB
+     - 60.74 dB
+     - ss_hot_low
+   * - psrr_vss
+     - at least 60 dB
+     - 74.92 dB
+     - ff_hot_high
+   * - thd
+     - at most -70 dB
+     - -103.74 dB
+     - ss_hot_low
+   * - area
+     - at most 30000 um2
+     - 35244 um2, missed
+     - the bounding box of multa_afe
+
+The rejection of VDD ripple is the stretch row with the least margin. VDD
+ripple reaches OUT through M3, whose source is on VDD and whose gate Cc holds
+at OUT above the dominant pole, so OUT follows VDD with the loop open and the
+rejection at 10 kHz is the loop gain there. A larger margin would need more
+unity-gain frequency, which costs phase margin at ff_hot_high, or a cascode in
+the compensation path, which costs a device pair and headroom at the output.
+The falling slew rate is about 16 % under the rising one at every corner. Its
+cause was not traced. The area row misses because of the floorplan (signoff/pending).
+
+The cmrr and noise benches have no row, so ``signoff run`` leaves them out.
+``make bench-report`` runs them on the extracted multa_afe at the seven
+corners and writes report/benches.md. The table below gives the figures at tt
+and at the worst corner of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst
+     - Corner
+   * - cmrr_dc_db
+     - 71.79 dB
+     - 69.75 dB
+     - ss_hot_low
+   * - cmrr_10k_db
+     - 71.79 dB
+     - 69.75 dB
+     - ss_hot_low
+   * - vn_1k_nv
+     - 122.6 nV/rtHz
+     - 151.3 nV/rtHz
+     - ss_hot_low
+   * - vn_int_uv
+     - 21.21 uV
+     - 26.56 uV
+     - ss_hot_low
+
+At tt a white density of 122.6 nV/rtHz over the band would integrate to
+122.6 uV, about six times the figure, so the density at 1 kHz lies well
+above its level over most of the band, as flicker noise does.
+
+The start-up bench integrates by Gear. Under the trapezoidal rule the 10 ms
+ramp of the fault startup_opened stopped at ss_cold with a time step too small
+at the OTA's tail node, which floats while the reference stays off, and the
+run was void.
+

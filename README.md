@@ -60,21 +60,22 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone of the commit that signed off multa_afe after extraction, on 2026-12-25, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 22 min 30 s in all, of which `make test` took 1349 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. The budget is the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
+The CI run was measured on a clean clone of the commit that added the psrr, cmrr, noise, slew and thd benches, on 2026-12-25, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 30 min 21 s in all, of which `make test` took 1818 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. The budget is the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
-| crate fetch with an empty HOME | 1.2 | 4 |
+| crate fetch with an empty HOME | 1.3 | 4 |
 | cargo build and tests | 44.6 | 6 |
-| layout build with leaf generation | 23.6 | 1 |
-| bench reference tests, wiring capacitance test, extraction report test and tech generator test | 6.1 | |
-| own checks and their tests, KLayout LVS on every primitive and block | 126.0 | 5 |
-| multa_ota rebuilt with 32 units of M3, with multa_bias and multa_afe, both LVS decks | 36.7 | |
-| fit test and worked-example study with its test | 4.7 | 2 |
-| signoff prim, with faults | 42.7 | 6 |
-| signoff afe, the extracted multa_afe at seven corners with its five faults | 1055.2 | 21 |
-| total | 1340.8 | 45 |
+| layout build with leaf generation | 21.9 | 1 |
+| bench reference tests, wiring capacitance test, report tests and tech generator test | 5.7 | |
+| reference tests of the noise, psrr, cmrr, thd and slew benches | 12.0 | |
+| own checks and their tests, KLayout LVS on every primitive and block | 129.4 | 5 |
+| multa_ota rebuilt with 32 units of M3, with multa_bias and multa_afe, both LVS decks | 43.1 | |
+| fit test and worked-example study with its test | 4.8 | 2 |
+| signoff prim, with faults | 57.4 | 6 |
+| signoff afe, the extracted multa_afe at seven corners with its five faults | 1506.0 | 21 |
+| total | 1826.2 | 45 |
 
-In the pinned CI run, signoff afe spent 515 s on the rows and 533 s on the faults, most of it in the three simulated faults, each of which runs its row at the seven corners on one CPU.
+In the pinned CI run, signoff afe spent 954 s on the rows and 546 s on the faults. The rows grew by the slew bench, about 80 s a corner on one CPU, and the thd bench, about 40 s. The faults run each simulated fault's row at the seven corners on one CPU, and the range bench of second_stage_missized takes about 3 min a corner. signoff afe is over its line of the budget by about 4 min, and the total is within it.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take its height, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.

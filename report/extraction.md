@@ -22,13 +22,13 @@ its schematic worst figure, each with the corner where it occurs.
 | Row | Limit | Unit | Schematic | Corner | Extracted | Corner | Change |
 |---|---|---|---|---|---|---|---|
 | dc_gain | at least 66 | dB | 85.09 | ff_hot_high | 85.09 | ff_hot_high | +0.000 |
-| ugf | at least 8 | MHz | 9.771 | ss_hot_low | 9.908 | ss_hot_low | +0.137 |
-| phase_margin | at least 55 | deg | 68 | ff_hot_high | 68.41 | ff_hot_high | +0.416 |
+| ugf | at least 8 | MHz | 10.5 | ss_hot_low | 10.67 | ss_hot_low | +0.165 |
+| phase_margin | at least 55 | deg | 64.17 | ff_hot_high | 64.45 | ff_hot_high | +0.280 |
 | out_low | at most 0.35 | V | 0.2936 | ff_hot_high | 0.2936 | ff_hot_high | -0.000 |
 | out_high | at least 2.95 | V | 3.007 | ff_hot_high | 3.007 | ff_hot_high | -0.000 |
-| offset_sigma | at most 2 | mV | 1.057 | tt | 1.068 | tt | +0.011 |
+| offset_sigma | at most 2 | mV | 1.057 | tt | 1.106 | tt | +0.050 |
 | supply_current | at most 300 | uA | 234.8 | ff_hot_high | 234.8 | ff_hot_high | -0.001 |
 | startup_fast | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
-| startup_mid | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | -0.000 |
-| startup_slow | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
-| startup_held | at least 5 | uA | 6.709 | ss_cold | 7.441 | ss_cold | +0.732 |
+| startup_mid | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
+| startup_slow | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | -0.000 |
+| startup_held | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
