@@ -417,7 +417,7 @@ it departs only through those two.
 The low end of the common-mode range is 0.15 V below the notes and is set by
 M0 reaching saturation, which is the compliance limit that the notes name.
 The high end, where M1 leaves saturation against the mirror, is 3.605 V, and a
-Level 1 estimate of VDD - |VGS(M2e)| + VTn gives 3.18 V. Neither is near the
+Level 1 estimate of VDD - \|VGS(M2e)\| + VTn gives 3.18 V. Neither is near the
 notes' +1.1 V, so the notes' symmetric range must rest on another criterion,
 which the text does not give.
 
