@@ -50,13 +50,17 @@ def deck_figure(lines, name, path):
     return number(values[0], f"{path}, {name}")
 
 
-def read_log(directory):
-    path = os.path.join(directory, LOG)
+def read_lines(path):
     try:
-        with open(path) as log:
-            lines = log.read().splitlines()
+        with open(path) as source:
+            return source.read().splitlines()
     except OSError as error:
         raise RecordError(f"can't read {path}: {error.strerror}")
+
+
+def read_log(directory):
+    path = os.path.join(directory, LOG)
+    lines = read_lines(path)
     f0 = deck_figure(lines, "f0_hz", path)
     samples = deck_figure(lines, "record_samples", path)
     if not f0 > 0:
@@ -68,11 +72,7 @@ def read_log(directory):
 
 def read_record(directory):
     path = os.path.join(directory, RECORD)
-    try:
-        with open(path) as record:
-            lines = record.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"can't read {path}: {error.strerror}")
+    lines = read_lines(path)
     if not lines or lines[0].split() != HEADER:
         raise RecordError(f"{path} does not begin with the header '{' '.join(HEADER)}'")
 

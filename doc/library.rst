@@ -419,7 +419,7 @@ N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
 column beside M3. Here they stand at the right end of the lower row instead,
 because the tiler holds p-tap tiles in the lower row only. That row sets the
-block's width of 239.88 um, and the upper row leaves the part above Cc empty.
+block's width of 228.08 um, and the upper row leaves the part above Cc empty.
 ``make pictures`` renders every layout with the kit's layer properties into
 build/png.
 

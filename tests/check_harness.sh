@@ -24,6 +24,35 @@ run_check() {
     fi
 }
 
+# exit code and the whole output of CHECK on the words of ARGUMENTS, one
+# expected line per argument after them
+expect_output() {
+    local expected_status=$1 check=$2 command=$3 log=$scratch/log arguments
+    shift 3
+    read -r -a arguments <<<"$command"
+    run_check "$log" "$python" "$check" "${arguments[@]}"
+    if [ "$status" -ne "$expected_status" ] || [ "$(cat "$log")" != "$(printf '%s\n' "$@")" ]; then
+        echo "FAIL: $command gave exit $status, expected $expected_status with the output" >&2
+        printf '    %s\n' "$@" >&2
+        echo "got" >&2
+        sed 's/^/    /' "$log" >&2
+        exit 1
+    fi
+}
+
+# exit 0 and the one summary line 'NAME CELL: ...' of a check on a built layout
+expect_clean() {
+    local name=$1 check=$2 gds=$3
+    run_check "$scratch/log" "$python" "$check" "$gds"
+    if [ "$status" -ne 0 ] || [ "$(wc -l <"$scratch/log")" -ne 1 ] \
+            || ! grep -q "^$name $(basename "$gds" .gds): " "$scratch/log"; then
+        echo "FAIL: $gds gave exit $status, expected 0 and one summary line" >&2
+        cat "$scratch/log" >&2
+        exit 1
+    fi
+    echo "ok: $(cat "$scratch/log")"
+}
+
 expect_failure() {
     local pattern=$1 log=$scratch/log
     shift

@@ -8,18 +8,9 @@ cd "$(dirname "$0")/.."
 source tests/check_harness.sh
 cases=build/rings_cases
 
-# exit code and the whole output, one expected line per argument
+# exit code and the whole output, one expected line per argument after the GDS and its options
 expect() {
-    local expected_status=$1 gds=$2 log=$scratch/log
-    shift 2
-    run_check "$log" "$python" checks/rings.py "$gds"
-    if [ "$status" -ne "$expected_status" ] || [ "$(cat "$log")" != "$(printf '%s\n' "$@")" ]; then
-        echo "FAIL: $gds gave exit $status, expected $expected_status with the output" >&2
-        printf '    %s\n' "$@" >&2
-        echo "got" >&2
-        sed 's/^/    /' "$log" >&2
-        exit 1
-    fi
+    expect_output "$1" checks/rings.py "$2" "${@:3}"
 }
 
 # ----------------------------------------------------------------------------
@@ -133,12 +124,5 @@ if [ ${#built[@]} -eq 0 ]; then
     exit 1
 fi
 for gds in "${built[@]}"; do
-    cell=$(basename "$gds" .gds)
-    run_check "$scratch/log" "$python" checks/rings.py "$gds"
-    if [ "$status" -ne 0 ] || [ "$(wc -l <"$scratch/log")" -ne 1 ] || ! grep -q "^rings $cell: " "$scratch/log"; then
-        echo "FAIL: $gds gave exit $status, expected 0 and one summary line" >&2
-        cat "$scratch/log" >&2
-        exit 1
-    fi
-    echo "ok: $(cat "$scratch/log")"
+    expect_clean rings checks/rings.py "$gds"
 done

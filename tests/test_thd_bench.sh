@@ -91,38 +91,43 @@ bench_post() {
 # Checks
 # ----------------------------------------------------------------------------
 
-expect_record() {
-    local name=$1 want=$2 tolerance=$3 value
-    if ! value=$(post "$records/$name"); then
-        fail "record $name: $value"
+# thd_db within TOLERANCE of WANT from the command after them
+expect_thd() {
+    local label=$1 want=$2 tolerance=$3 value
+    shift 3
+    if ! value=$("$@"); then
+        fail "$label: $value"
     elif within "$value" "$want" "$tolerance"; then
-        echo "ok    record $name    thd_db = $value"
+        echo "ok    $label    thd_db = $value"
     else
-        fail "record $name: thd_db = $value, expected $want within $tolerance"
+        fail "$label: thd_db = $value, expected $want within $tolerance"
     fi
+}
+
+# the command after LABEL and REASON fails, for a reason that matches REASON
+expect_thd_refused() {
+    local label=$1 reason=$2 output
+    shift 2
+    if output=$("$@"); then
+        fail "$label gave thd_db = $output"
+    elif ! [[ $output =~ $reason ]]; then
+        fail "$label failed for another reason: $output"
+    else
+        echo "ok    $label fails: $output"
+    fi
+}
+
+expect_record() {
+    expect_thd "record $1" "$2" "$3" post "$records/$1"
 }
 
 expect_refused() {
-    local name=$1 reason=$2 output
-    if output=$(post "$records/$name"); then
-        fail "record $name gave thd_db = $output"
-    elif ! [[ $output =~ $reason ]]; then
-        fail "record $name failed for another reason: $output"
-    else
-        echo "ok    record $name fails: $output"
-    fi
+    expect_thd_refused "record $1" "$2" post "$records/$1"
 }
 
 expect_bench() {
-    local reference=$1 want=$2 tolerance=$3 value
-    [ -f "$cases/$reference" ] || { fail "$cases/$reference is missing"; return 0; }
-    if ! value=$(bench_post "$thd" "$cases/$reference"); then
-        fail "$reference: $value"
-    elif within "$value" "$want" "$tolerance"; then
-        echo "ok    $reference    thd_db = $value"
-    else
-        fail "$reference: thd_db = $value, expected $want within $tolerance"
-    fi
+    [ -f "$cases/$1" ] || { fail "$cases/$1 is missing"; return 0; }
+    expect_thd "$1" "$2" "$3" bench_post "$thd" "$cases/$1"
 }
 
 expect_bench_below() {
@@ -138,15 +143,9 @@ expect_bench_below() {
 }
 
 expect_bench_refused() {
-    local bench=$1 reference=$2 reason=$3 output
+    local bench=$1 reference=$2 reason=$3
     [ -f "$reference" ] || { fail "$reference is missing"; return 0; }
-    if output=$(bench_post "$bench" "$reference"); then
-        fail "$(basename "$reference") on $(basename "$bench") gave thd_db = $output"
-    elif ! [[ $output =~ $reason ]]; then
-        fail "$(basename "$reference") on $(basename "$bench") failed for another reason: $output"
-    else
-        echo "ok    $(basename "$reference") on $(basename "$bench") fails: $output"
-    fi
+    expect_thd_refused "$(basename "$reference") on $(basename "$bench")" "$reason" bench_post "$bench" "$reference"
 }
 
 # ----------------------------------------------------------------------------

@@ -10,17 +10,7 @@ cases=build/vss_cases
 
 # exit code and the whole output, one expected line per argument after the GDS and its options
 expect() {
-    local expected_status=$1 command=$2 log=$scratch/log gds
-    shift 2
-    read -r -a gds <<<"$command"
-    run_check "$log" "$python" checks/vss_metal.py "${gds[@]}"
-    if [ "$status" -ne "$expected_status" ] || [ "$(cat "$log")" != "$(printf '%s\n' "$@")" ]; then
-        echo "FAIL: $command gave exit $status, expected $expected_status with the output" >&2
-        printf '    %s\n' "$@" >&2
-        echo "got" >&2
-        sed 's/^/    /' "$log" >&2
-        exit 1
-    fi
+    expect_output "$1" checks/vss_metal.py "$2" "${@:3}"
 }
 
 # ----------------------------------------------------------------------------
@@ -156,10 +146,4 @@ if [ ! -f "$gds" ]; then
     echo "FAIL: no $gds, run make layouts first" >&2
     exit 1
 fi
-run_check "$scratch/log" "$python" checks/vss_metal.py "$gds"
-if [ "$status" -ne 0 ] || [ "$(wc -l <"$scratch/log")" -ne 1 ] || ! grep -q "^vss_metal multa_ota: " "$scratch/log"; then
-    echo "FAIL: $gds gave exit $status, expected 0 and one summary line" >&2
-    cat "$scratch/log" >&2
-    exit 1
-fi
-echo "ok: $(cat "$scratch/log")"
+expect_clean vss_metal checks/vss_metal.py "$gds"

@@ -2,6 +2,7 @@
 # cases_common.py    paths and GDS output shared by the case writers
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import sys
 
@@ -41,6 +42,31 @@ def write(layout, path, timestamps=True):
 def write_garbled(out):
     with open(os.path.join(out, "garbled.gds"), "wb") as stream:
         stream.write(GARBLED)
+
+
+def write_cases(program, description, argv, tech_layers, case_type, cases, extra=()):
+    """Write every case built by case_type and the makers in cases, then each
+    extra writer given (layers, folder), then a garbled GDS, into --out."""
+    folder = program[:-len(".py")]
+    parser = argparse.ArgumentParser(description=description)
+    output_option(parser, folder)
+    options = parser.parse_args(argv)
+
+    try:
+        layers = tech_layers()
+    except CheckError as error:
+        fail(program, str(error))
+
+    os.makedirs(options.out, exist_ok=True)
+    for make in cases:
+        case = case_type(make.__name__, layers)
+        make(case)
+        case.save(options.out)
+    for writer in extra:
+        writer(layers, options.out)
+    write_garbled(options.out)
+
+    print("%s: %d cases in %s" % (program, len(cases) + len(extra) + 1, options.out))
 
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # rings_cases.py    guard-ring layouts for the ring check
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
@@ -11,8 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # cases_common first, for it puts checks/ on sys.path
-from cases_common import (CNT_C, CheckError, contact_row, db, fail, output_option, ring_sides, spread, write,
-                          write_garbled)
+from cases_common import CNT_C, contact_row, db, ring_sides, write, write_cases
 import rings
 
 # ----------------------------------------------------------------------------
@@ -206,23 +204,7 @@ CASES = (nmos_ring, nmos_ring_thin, nmos_ring_gap, nmos_ring_corners, nmos_ring_
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Write guard-ring layouts for checks/rings.py.")
-    output_option(parser, "rings_cases")
-    options = parser.parse_args(argv)
-
-    try:
-        layers = rings.tech_layers()
-    except CheckError as error:
-        fail("rings_cases.py", str(error))
-
-    os.makedirs(options.out, exist_ok=True)
-    for make in CASES:
-        case = Case(make.__name__, layers)
-        make(case)
-        case.save(options.out)
-    write_garbled(options.out)
-
-    print("rings_cases.py: %d cases in %s" % (len(CASES) + 1, options.out))
+    write_cases("rings_cases.py", "Write guard-ring layouts for checks/rings.py.", argv, rings.tech_layers, Case, CASES)
 
 
 if "out" in globals():

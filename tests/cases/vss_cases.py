@@ -3,7 +3,6 @@
 # vss_cases.py    p-tap rings and VSS straps for the VSS metal check
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
@@ -11,8 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # cases_common first, for it puts checks/ on sys.path
-from cases_common import (CheckError, contact_row, db, fail, output_option, ring_sides, spread, write,
-                          write_garbled)
+from cases_common import contact_row, db, ring_sides, write, write_cases
 import vss_metal
 
 # ----------------------------------------------------------------------------
@@ -258,24 +256,7 @@ def wrapped(layers, out):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Write p-tap and VSS strap layouts for checks/vss_metal.py.")
-    output_option(parser, "vss_cases")
-    options = parser.parse_args(argv)
-
-    try:
-        layers = vss_metal.tech_layers()
-    except CheckError as error:
-        fail("vss_cases.py", str(error))
-
-    os.makedirs(options.out, exist_ok=True)
-    for make in CASES:
-        case = Case(make.__name__, layers)
-        make(case)
-        case.save(options.out)
-    wrapped(layers, options.out)
-    write_garbled(options.out)
-
-    print("vss_cases.py: %d cases in %s" % (len(CASES) + 2, options.out))
+    write_cases("vss_cases.py", "Write p-tap and VSS strap layouts for checks/vss_metal.py.", argv, vss_metal.tech_layers, Case, CASES, [wrapped])
 
 
 if "out" in globals():

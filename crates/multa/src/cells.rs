@@ -5,7 +5,7 @@
 use crate::blocks::{self, bias::BiasSizes, ota::OtaSizes};
 use crate::error::{Error, Result};
 use crate::floor::Floor;
-use crate::netlist::Mos;
+use crate::netlist::{names, Mos};
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, Stack, UnitArray};
 use crate::tile::Block;
 
@@ -114,7 +114,7 @@ fn unit_array(name: &str, model: &str, bulk: &str) -> Result<UnitArray> {
         drains: vec!["D".into(); rows * columns],
         sources: Vec::new(),
         bulk: bulk.into(),
-        ports: ["D", "G", "S", bulk].iter().map(|p| p.to_string()).collect(),
+        ports: names(&["D", "G", "S", bulk]),
     })
 }
 

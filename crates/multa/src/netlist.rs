@@ -127,11 +127,16 @@ pub struct Circuit {
     pub calls: Vec<Call>,
 }
 
+/// Owned copies of a list of net names.
+pub fn names(list: &[&str]) -> Vec<String> {
+    list.iter().map(|name| name.to_string()).collect()
+}
+
 impl Circuit {
     pub fn new(name: &str, ports: &[&str]) -> Self {
         Circuit {
             name: name.to_string(),
-            ports: ports.iter().map(|p| p.to_string()).collect(),
+            ports: names(ports),
             ..Default::default()
         }
     }

@@ -86,7 +86,35 @@ const PAD: i64 = rule::VN_A + 2 * rule::VN_C1;
 
 // ---------------------------------------------------------------- block -----
 
+impl Tile {
+    /// A tile that abuts its neighbours.
+    pub fn new(name: &str, part: Part, on_axis: bool) -> Tile {
+        Tile {
+            name: name.into(),
+            part,
+            on_axis,
+            gap: None,
+        }
+    }
+}
+
 impl Block {
+    /// A block between the supplies VDD and VSS, with no symmetric nets,
+    /// edge ports or peers.
+    pub fn new(name: &str, ports: &[&str], upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
+        Block {
+            name: name.into(),
+            ports: crate::netlist::names(ports),
+            upper,
+            lower,
+            symmetric: vec![],
+            edge_ports: vec![],
+            power: "VDD".into(),
+            ground: "VSS".into(),
+            peers: vec![],
+        }
+    }
+
     fn tiles(&self) -> impl Iterator<Item = &Tile> {
         self.upper.iter().chain(self.lower.iter())
     }
@@ -1026,15 +1054,8 @@ mod tests {
 
     fn block(symmetric: &[(&str, &str)]) -> Block {
         Block {
-            name: "test_block".into(),
-            ports: vec![],
-            upper: vec![],
-            lower: vec![],
             symmetric: symmetric.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
-            edge_ports: vec![],
-            peers: vec![],
-            power: "VDD".into(),
-            ground: "VSS".into(),
+            ..Block::new("test_block", &[], vec![], vec![])
         }
     }
 
@@ -1047,10 +1068,6 @@ mod tests {
             upper,
             tile: if upper { "T_UP".into() } else { "T_LOW".into() },
         }
-    }
-
-    fn nets(names: &[&str]) -> Vec<String> {
-        names.iter().map(|n| n.to_string()).collect()
     }
 
     #[test]
@@ -1081,7 +1098,7 @@ mod tests {
     fn lower_stub_takes_the_lower_track_in_either_order() {
         for (low, high) in [("P", "Q"), ("Q", "P")] {
             let stubs = [stub(low, 0, false), stub(high, 200, true)];
-            let order = order_tracks(&block(&[]), &stubs, &nets(&["P", "Q"])).unwrap();
+            let order = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["P", "Q"])).unwrap();
             assert!(order[low] < order[high], "{low} below {high}: {order:?}");
         }
     }
@@ -1089,7 +1106,7 @@ mod tests {
     #[test]
     fn far_apart_stubs_take_tracks_by_name() {
         let stubs = [stub("Q", 0, false), stub("P", 5_000, true)];
-        let order = order_tracks(&block(&[]), &stubs, &nets(&["P", "Q"])).unwrap();
+        let order = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["P", "Q"])).unwrap();
         assert_eq!((order["P"], order["Q"]), (0, 1));
     }
 
@@ -1101,7 +1118,7 @@ mod tests {
             stub("B", 3_000, false),
             stub("A", 3_000, true),
         ];
-        let error = order_tracks(&block(&[]), &stubs, &nets(&["A", "B"]))
+        let error = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["A", "B"]))
             .unwrap_err()
             .to_string();
         assert!(
@@ -1113,7 +1130,7 @@ mod tests {
     #[test]
     fn stubs_of_one_row_too_close_meet() {
         let stubs = [stub("A", 0, false), stub("B", LINE_PITCH - 5, false)];
-        let error = order_tracks(&block(&[]), &stubs, &nets(&["A", "B"]))
+        let error = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["A", "B"]))
             .unwrap_err()
             .to_string();
         assert!(
@@ -1121,7 +1138,7 @@ mod tests {
             "{error}"
         );
         let stubs = [stub("A", 0, false), stub("B", LINE_PITCH, false)];
-        assert!(order_tracks(&block(&[]), &stubs, &nets(&["A", "B"])).is_ok());
+        assert!(order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["A", "B"])).is_ok());
     }
 
     #[test]
@@ -1131,7 +1148,12 @@ mod tests {
             stub("INP", 1_020, false),
             stub("TAIL", 0, false),
         ];
-        let order = order_tracks(&block(&[("INN", "INP")]), &stubs, &nets(&["INN", "INP", "TAIL"])).unwrap();
+        let order = order_tracks(
+            &block(&[("INN", "INP")]),
+            &stubs,
+            &crate::netlist::names(&["INN", "INP", "TAIL"]),
+        )
+        .unwrap();
         assert_eq!(order["INN"], order["INP"]);
         assert_ne!(order["INN"], order["TAIL"]);
     }

@@ -45,17 +45,7 @@ fn tile(name: &str, model: &str, gate: &str, drain: &str, bulk: &str) -> Tile {
 }
 
 fn block(upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
-    Block {
-        name: "test_block".into(),
-        ports: ["A", "B", "VDD", "VSS"].iter().map(|p| p.to_string()).collect(),
-        upper,
-        lower,
-        symmetric: vec![],
-        edge_ports: vec![],
-        peers: vec![],
-        power: "VDD".into(),
-        ground: "VSS".into(),
-    }
+    Block::new("test_block", &["A", "B", "VDD", "VSS"], upper, lower)
 }
 
 // ---------------------------------------------------------------- cases -----

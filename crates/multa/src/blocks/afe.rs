@@ -6,7 +6,7 @@ use crate::blocks::bias::{self, BiasSizes};
 use crate::blocks::ota::{self, OtaSizes};
 use crate::error::Result;
 use crate::floor::{Floor, Member};
-use crate::netlist::Circuit;
+use crate::netlist::{names, Circuit};
 use crate::prim::Primitive;
 use crate::tile::Block;
 
@@ -27,23 +27,22 @@ pub fn blocks(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<(Block, Bl
 /// start-up bench without being ports.
 pub fn floor(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<Floor> {
     let (bias, ota) = blocks(ota_sizes, bias_sizes)?;
-    let nets = |list: &[&str]| list.iter().map(|n| n.to_string()).collect::<Vec<String>>();
     Ok(Floor {
         name: "multa_afe".into(),
-        ports: nets(&["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"]),
+        ports: names(&["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"]),
         members: vec![
             Member {
                 instance: "BIAS".into(),
                 block: bias,
-                nets: nets(&["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PGATE", "NGATE", "VDD", "VSS"]),
+                nets: names(&["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PGATE", "NGATE", "VDD", "VSS"]),
             },
             Member {
                 instance: "OTA".into(),
                 block: ota,
-                nets: nets(&["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]),
+                nets: names(&["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]),
             },
         ],
-        labels: nets(&["PGATE", "NGATE"]),
+        labels: names(&["PGATE", "NGATE"]),
         power: "VDD".into(),
         ground: "VSS".into(),
     })

@@ -51,13 +51,6 @@ impl BiasSizes {
 /// that the level above can label them.
 pub fn block(sizes: &BiasSizes) -> Result<Block> {
     let s = sizes;
-    let tile = |name: &str, part: Part, on_axis: bool| Tile {
-        name: name.into(),
-        part,
-        on_axis,
-        gap: None,
-    };
-
     // core: 1 to K pair with RS in the K side's source, and MS2 copying the core current
     let core = RatioMirror {
         name: "CORE".into(),
@@ -121,29 +114,24 @@ pub fn block(sizes: &BiasSizes) -> Result<Block> {
         bulk: "VSS".into(),
     };
 
+    let upper = vec![
+        Tile::new("STACK", Part::Stack(charge), false),
+        Tile::new("MIRROR", Part::UnitArray(mirror.array()?), true),
+    ];
+    let lower = vec![
+        Tile::new("RS", Part::ResArray(resistor), false),
+        Tile::new("CORE", Part::UnitArray(core.array()?), true),
+        Tile::new("KICK", Part::Stack(kick), false),
+        Tile::new("IBN", Part::UnitArray(sink.array()?), false),
+    ];
     let ports = ["IBIAS", "IBP1", "IBP2", "IBN1", "IBN2", "PG", "NG", "VDD", "VSS"];
     Ok(Block {
-        name: "multa_bias".into(),
-        ports: ports.iter().map(|p| p.to_string()).collect(),
-        upper: vec![
-            tile("STACK", Part::Stack(charge), false),
-            tile("MIRROR", Part::UnitArray(mirror.array()?), true),
-        ],
-        lower: vec![
-            tile("RS", Part::ResArray(resistor), false),
-            tile("CORE", Part::UnitArray(core.array()?), true),
-            tile("KICK", Part::Stack(kick), false),
-            tile("IBN", Part::UnitArray(sink.array()?), false),
-        ],
-        symmetric: vec![],
         edge_ports: ["IBP1", "IBP2", "IBN1", "IBN2"]
             .iter()
             .map(|p| (p.to_string(), Edge::Left))
             .chain(std::iter::once(("IBIAS".to_string(), Edge::Right)))
             .collect(),
-        power: "VDD".into(),
-        ground: "VSS".into(),
-        peers: vec![],
+        ..Block::new("multa_bias", &ports, upper, lower)
     })
 }
 

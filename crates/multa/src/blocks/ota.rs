@@ -53,13 +53,6 @@ impl OtaSizes {
 /// the non-inverting input.
 pub fn block(sizes: &OtaSizes) -> Result<Block> {
     let s = sizes;
-    let tile = |name: &str, part: Part, on_axis: bool| Tile {
-        name: name.into(),
-        part,
-        on_axis,
-        gap: None,
-    };
-
     // first stage
     let pair = CentroidPair {
         name: "PAIR".into(),
@@ -132,27 +125,21 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         bulk: "VSS".into(),
     };
 
+    let upper = vec![
+        Tile::new("LOAD", Part::UnitArray(load.array()?), true),
+        Tile::new("M3", Part::UnitArray(driver), false),
+    ];
+    let lower = vec![
+        Tile::new("PAIR", Part::CentroidPair(pair), true),
+        Tile::new("BIAS", Part::UnitArray(bias.array()?), false),
+        Tile::new("RZ", Part::ResArray(nulling), false),
+        Tile::new("CC", Part::CapArray(miller), false),
+    ];
+    let ports = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"];
     Ok(Block {
-        name: "multa_ota".into(),
-        ports: ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
-            .iter()
-            .map(|p| p.to_string())
-            .collect(),
-        upper: vec![
-            tile("LOAD", Part::UnitArray(load.array()?), true),
-            tile("M3", Part::UnitArray(driver), false),
-        ],
-        lower: vec![
-            tile("PAIR", Part::CentroidPair(pair), true),
-            tile("BIAS", Part::UnitArray(bias.array()?), false),
-            tile("RZ", Part::ResArray(nulling), false),
-            tile("CC", Part::CapArray(miller), false),
-        ],
         symmetric: vec![("INN".into(), "INP".into()), ("N1".into(), "N2".into())],
         edge_ports: vec![("IBIAS".into(), Edge::Left), ("OUT".into(), Edge::Right)],
-        peers: vec![],
-        power: "VDD".into(),
-        ground: "VSS".into(),
+        ..Block::new("multa_ota", &ports, upper, lower)
     })
 }
 
