@@ -20,14 +20,15 @@ them.
 The project's own schematic runs of multa_afe are given in report/schematic.md,
 made by ``make schematic-report``.
 
-The project holds steps 1 to 6 of the order of work in section 8 of the
+The project holds steps 1 to 7 of the order of work in section 8 of the
 MULTA architecture. These are the library base and the PCell bridge, the
 primitive cells signed off by ``signoff run signoff/prim.toml`` with the kit's
 KLayout LVS and the own checks, the sizing code with the worked-example study,
 the benches of every binding row and their reference tests, the tiler and
 router, and the layouts of multa_ota, multa_bias and multa_afe, whose
 extracted netlist ``signoff run signoff/afe.toml`` holds to every binding row
-at the seven corners (report/extraction.md). The covering runs that exist are
+at the seven corners (report/extraction.md), and the psrr, cmrr, noise, slew
+and thd benches with their reference tests. The covering runs that exist are
 named in their rows. Each other covering run is added by a later step of that
 order, named in the table by its number, and until then it stands in
 signoff/pending under the key given in the last column.
@@ -223,8 +224,8 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        fault builds that reuse target/ and build/leaf.
      - The CI run pinned to two CPUs with taskset. Each step replaces its line
        of the budget by its measurement as it lands, and the total is measured
-       once step 8 lands. With steps 1 to 6 the pinned run of ``.ci/run`` on a
-       clean clone took 30 min 21 s with steps 6 and 7. Of the steps run one
+       once step 8 lands. With steps 1 to 7 the pinned run of ``.ci/run`` on a
+       clean clone took 30 min 21 s. Of the steps run one
        group at a time, signoff afe on the extracted multa_afe with its five
        faults took 25.1 min, over its line of 21 min (README section 4).
      - Later step

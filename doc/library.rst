@@ -814,8 +814,9 @@ The table below lists the faults that ``signoff run signoff/afe.toml``
 plants in a copy of the project for the blocks. The figures of the first two
 are those that the run of ``make test`` printed for each faulty copy. The
 last three are simulated on the extracted multa_afe of the faulty copy, and
-their figures are those of the fault runs of ``signoff run signoff/afe.toml
---only faults``, beside the clean worst figure of report/extraction.md.
+their figures are those of the fault runs in the pinned CI run of ``make
+test`` (README section 4), beside the clean worst figure of
+report/extraction.md.
 
 .. list-table::
    :header-rows: 1
