@@ -140,6 +140,7 @@ impl Primitive for Floor {
 
         let mut floor = Cell::new(&self.name);
         let mut bridges: BTreeMap<usize, Rect> = BTreeMap::new();
+
         // supply straps joined across every gap, with the floor's pins on the outer ends
         for (supply, usage) in [(&self.ground, PortUse::Ground), (&self.power, PortUse::Power)] {
             let ends = pins.get(supply).cloned().unwrap_or_default();
