@@ -169,6 +169,36 @@ fn supply_pin_of_the_other_row_lands_on_a_ring() {
     assert_eq!(written.len(), 4);
 }
 
+#[test]
+fn supply_pin_without_a_ring_edge_of_room_is_named() {
+    // the lower row's only ring is one narrow stack, whose own stubs and Metal2 take its edge
+    let options = options("tiler_no_ring_room");
+    let mut upper = tile("UP", "sg13_hv_pmos", "VSS", "A", "VDD");
+    upper.on_axis = true;
+    let lower = Tile {
+        name: "NARROW".into(),
+        part: Part::Stack(Stack {
+            name: "NARROW".into(),
+            unit: Mos::new("sg13_hv_nmos", 300, 1_000).unwrap(),
+            units: 1,
+            gate: "A".into(),
+            ends: ["B".into(), "C".into()],
+            bulk: "VSS".into(),
+        }),
+        on_axis: true,
+        gap: None,
+    };
+    let mut block = block(vec![upper], vec![lower]);
+    block.ports.push("C".into());
+    let error = build(&Description::Block(block), &options).unwrap_err();
+    let text = error.to_string();
+    assert!(
+        text.contains("net VSS cannot be connected: its pin on tile UP needs a ring of the other row, and no ring edge along channel test_block_channel has room for a stub"),
+        "{text}"
+    );
+    common::assert_no_views(&options, "test_block");
+}
+
 /// The height of a built cell from the SIZE line of its LEF, in um.
 fn lef_height(options: &multa::build::Options, cell: &str) -> String {
     let lef = std::fs::read_to_string(&options.view_paths(cell)[3]).unwrap();
