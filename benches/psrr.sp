@@ -22,6 +22,14 @@ cload    out  0  {cload}
 .control
 set num_threads=1
 
+* A buffer whose OUT rests away from mid-rail has a stage out of saturation,
+* whose rejection would not be that of the working OTA.
+op
+if abs(v(out) - v(mid)) > 0.1
+  echo "psrr: OUT rests more than 100 mV from mid-rail, so both figures are void"
+  set off_mid
+end
+
 * VDD ripple of unit size
 ac lin 1 10k 10k
 set vdd_run = $curplot
@@ -42,6 +50,10 @@ if not (vdd_ripple > 0)
 end
 if not (vss_ripple > 0)
   echo "psrr: the output carries no VSS ripple at 10 kHz, so vss_10k_db is void"
+  unlet vss_ripple
+end
+if $?off_mid
+  unlet vdd_ripple
   unlet vss_ripple
 end
 let vdd_10k_db = -db(vdd_ripple)

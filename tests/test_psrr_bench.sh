@@ -23,11 +23,18 @@ psrr_vdd_59p9.spice         59.897  0.01    66.022  0.01
 psrr_vdd_60p1.spice         60.106  0.01    53.980  0.01
 psrr_vss_59p9.spice         72.042  0.01    59.897  0.01
 psrr_vss_60p1.spice         47.960  0.01    60.106  0.01
+# OUT resting 98 mV from mid-rail, inside the 100 mV the bench accepts
+psrr_off_mid_0p098.spice    59.897  0.01    66.022  0.01
 ROWS
 
 # an output without ripple voids its figure, with the reason
 expect_void "$psrr" psrr_vdd_none.spice '^psrr: the output carries no VDD ripple' vdd_10k_db
 expect_void "$psrr" psrr_vss_none.spice '^psrr: the output carries no VSS ripple' vss_10k_db
+
+# OUT resting more than 100 mV above or below mid-rail voids both figures
+reason='^psrr: OUT rests more than 100 mV from mid-rail'
+expect_void "$psrr" psrr_off_mid_0p102.spice       "$reason" vdd_10k_db vss_10k_db
+expect_void "$psrr" psrr_off_mid_minus_0p102.spice "$reason" vdd_10k_db vss_10k_db
 
 # ----------------------------------------------------------------------------
 # Common-mode rejection
