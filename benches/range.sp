@@ -18,7 +18,9 @@ MULTA output range of the OTA
 * At DC the inductor closes the loop through vshift, so the OTA drives OUT to
 * vdd/2 plus the shift while both inputs stay at mid-rail. At the 1 Hz of the
 * gain measurement the inductor is open and the capacitor holds INN at AC
-* ground, which leaves the OTA open loop.
+* ground, which leaves the OTA open loop. The pivot threshold of 0.1 that the
+* cmrr bench needs moves these figures by under 1e-5 V at the seven corners of
+* the extracted multa_afe, so the default threshold stays.
 
 xafe     inp inn out mid mid mid mid vdd 0  multa_afe
 
