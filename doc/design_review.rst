@@ -187,7 +187,7 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        the other sizes stay as sized. With Cc near 1.9 pF the review's run
        gave 41.5 to 53.8 degrees with the plant at every corner. A miss after
        extraction stays listed.
-     - The fault miller_halved of signoff/afe.toml draws Cc with 5 of its 11
+     - The fault miller_halved of signoff/afe.toml draws Cc with 5 of its 10
        units and keeps Rz. On the extracted multa_afe the phase margin falls
        from 64.4 degrees to 34.5 degrees at ff_hot_high, and to 47.7 degrees
        at its best corner, so phase_margin fails at all seven corners.
@@ -225,9 +225,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
      - The CI run pinned to two CPUs with taskset. Each step replaces its line
        of the budget by its measurement as it lands, and the total is measured
        once step 8 lands. With steps 1 to 7 the pinned run of ``.ci/run`` on a
-       clean clone took 30 min 21 s. Of the steps run one
-       group at a time, signoff afe on the extracted multa_afe with its five
-       faults took 25.1 min, over its line of 21 min (README section 4).
+       clean clone took 30 min 21 s. Of the steps run one group at a time,
+       signoff afe on the extracted multa_afe with its five faults took
+       25.1 min, over its line of 21 min (README section 4).
      - Later step
      - ``multa:ci:two_core_budget``
 

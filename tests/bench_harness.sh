@@ -3,6 +3,7 @@
 # bench_harness.sh    runs and checks shared by the bench tests
 # ----------------------------------------------------------------------------
 
+cd "$(dirname "${BASH_SOURCE[0]}")/.."
 [ -f tests/tolerance.sh ] || { echo "FAIL: tests/tolerance.sh is missing" >&2; exit 1; }
 source tests/tolerance.sh
 scratch=$(mktemp -d)
@@ -68,15 +69,17 @@ run_of() {
     echo "$scratch/$(basename "$1" .sp)_$(basename "$2" .spice)"
 }
 
-# Run BENCH on REFERENCE in plain ngspice, once for every figure asked of the
-# pair, and print the log's path, or the reason there is no good log.
+# Run BENCH on REFERENCE in plain ngspice at the supply VDD, 3.3 V unless
+# given, once for every figure asked of the three, and print the log's path,
+# or the reason there is no good log.
 simulate() {
-    local bench=$1 reference=$2 run
+    local bench=$1 reference=$2 vdd=${3:-3.3} run
     run=$(run_of "$bench" "$reference")
+    [ -z "${3:-}" ] || run=${run}_vdd$vdd
     if [ ! -f "$run.verdict" ]; then
         {
             head -n 1 "$bench"
-            echo ".param vdd=3.3"
+            echo ".param vdd=$vdd"
             echo ".include \"$PWD/$reference\""
             tail -n +2 "$bench"
         } >"$run.sp"
@@ -90,10 +93,11 @@ simulate() {
     echo "$run.log"
 }
 
-# Run BENCH on REFERENCE and print the figure NAME, or the reason there is none.
+# Run BENCH on REFERENCE, at the supply VDD if given, and print the figure
+# NAME, or the reason there is none.
 measure() {
     local bench=$1 reference=$2 name=$3 log
-    log=$(simulate "$bench" "$reference") || { echo "$log"; return 1; }
+    log=$(simulate "$bench" "$reference" "${@:4}") || { echo "$log"; return 1; }
     figure "$name" "$log"
 }
 
@@ -101,18 +105,29 @@ measure() {
 # Checks
 # ----------------------------------------------------------------------------
 
+# The figure NAME that the command after the first four words prints must lie
+# within TOLERANCE of WANT.
+expect_value() {
+    local label=$1 name=$2 want=$3 tolerance=$4 value
+    shift 4
+    if ! value=$("$@"); then
+        fail "$label: $value"
+    elif within "$value" "$want" "$tolerance"; then
+        echo "ok    $label    $name = $value"
+    else
+        fail "$label: $name = $value, expected $want within $tolerance"
+    fi
+}
+
+# BENCH on REFERENCE, at the supply VDD if given, must give NAME within
+# TOLERANCE of WANT.
 expect() {
-    local bench=$1 reference=$2 name=$3 want=$4 tolerance=$5 value
+    local bench=$1 reference=$2 name=$3 want=$4 tolerance=$5 vdd=${6:-} label=$2
     for file in "$bench" "$cases/$reference"; do
         [ -f "$file" ] || { fail "$file is missing"; return 0; }
     done
-    if ! value=$(measure "$bench" "$cases/$reference" "$name"); then
-        fail "$reference: $value"
-    elif within "$value" "$want" "$tolerance"; then
-        echo "ok    $reference    $name = $value"
-    else
-        fail "$reference: $name = $value, expected $want within $tolerance"
-    fi
+    [ -z "$vdd" ] || label="$reference at $vdd V"
+    expect_value "$label" "$name" "$want" "$tolerance" measure "$bench" "$cases/$reference" "$name" ${vdd:+"$vdd"}
 }
 
 # Every row of the table on stdin is a case of BENCH, then the hand value and

@@ -4,9 +4,7 @@
 # ----------------------------------------------------------------------------
 set -eu
 
-cd "$(dirname "$0")/.."
-[ -f tests/bench_harness.sh ] || { echo "FAIL: tests/bench_harness.sh is missing" >&2; exit 1; }
-source tests/bench_harness.sh
+source "$(dirname "$0")/bench_harness.sh"
 pdk_root=${PDK_ROOT:-/opt/pdk}
 ngspice_dir=$pdk_root/ihp-sg13g2/libs.tech/ngspice
 tolerance=0.01

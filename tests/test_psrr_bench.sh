@@ -4,9 +4,7 @@
 # ----------------------------------------------------------------------------
 set -eu
 
-cd "$(dirname "$0")/.."
-[ -f tests/bench_harness.sh ] || { echo "FAIL: tests/bench_harness.sh is missing" >&2; exit 1; }
-source tests/bench_harness.sh
+source "$(dirname "$0")/bench_harness.sh"
 cases=tests/cases/afe_benches
 psrr=benches/psrr.sp
 cmrr=benches/cmrr.sp

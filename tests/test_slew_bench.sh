@@ -4,38 +4,9 @@
 # ----------------------------------------------------------------------------
 set -eu
 
-cd "$(dirname "$0")/.."
-[ -f tests/bench_harness.sh ] || { echo "FAIL: tests/bench_harness.sh is missing" >&2; exit 1; }
-source tests/bench_harness.sh
+source "$(dirname "$0")/bench_harness.sh"
 cases=tests/cases/afe_benches
 slew=benches/slew.sp
-
-# BENCH on REFERENCE at the supply VDD must give NAME within TOLERANCE of
-# WANT. The harness runs every deck at 3.3 V, so this runs its own, once for
-# every figure asked of the pair.
-expect_at_supply() {
-    local bench=$1 reference=$2 vdd=$3 name=$4 want=$5 tolerance=$6 run value
-    run=$(run_of "$bench" "$reference")_vdd$vdd
-    if [ ! -f "$run.verdict" ]; then
-        {
-            head -n 1 "$bench"
-            echo ".param vdd=$vdd"
-            echo ".include \"$PWD/$cases/$reference\""
-            tail -n +2 "$bench"
-        } >"$run.sp"
-
-        run_deck "$run" >"$run.verdict" || true
-    fi
-    if [ -s "$run.verdict" ]; then
-        fail "$reference at $vdd V: $(cat "$run.verdict")"
-    elif ! value=$(figure "$name" "$run.log"); then
-        fail "$reference at $vdd V: $value"
-    elif within "$value" "$want" "$tolerance"; then
-        echo "ok    $reference at $vdd V    $name = $value"
-    else
-        fail "$reference at $vdd V: $name = $value, expected $want within $tolerance"
-    fi
-}
 
 # ----------------------------------------------------------------------------
 # Rates
@@ -52,10 +23,10 @@ ROWS
 # Levels written for 3.3 V alone miss a crossing at 3.0 V and 3.6 V. The
 # resistors' current moves the figures by 0.004 V/us between supplies, which
 # this tolerance resolves.
-expect_at_supply "$slew" slew_rise_10_fall_3.spice 3.0 sr_rise_vus 9.99625  0.0005
-expect_at_supply "$slew" slew_rise_10_fall_3.spice 3.0 sr_fall_vus 3.00374  0.0005
-expect_at_supply "$slew" slew_rise_10_fall_3.spice 3.6 sr_rise_vus 10.00375 0.0005
-expect_at_supply "$slew" slew_rise_10_fall_3.spice 3.6 sr_fall_vus 2.99624  0.0005
+expect "$slew" slew_rise_10_fall_3.spice sr_rise_vus 9.99625  0.0005 3.0
+expect "$slew" slew_rise_10_fall_3.spice sr_fall_vus 3.00374  0.0005 3.0
+expect "$slew" slew_rise_10_fall_3.spice sr_rise_vus 10.00375 0.0005 3.6
+expect "$slew" slew_rise_10_fall_3.spice sr_fall_vus 2.99624  0.0005 3.6
 
 # ----------------------------------------------------------------------------
 # Missed crossings

@@ -4,9 +4,7 @@
 # ----------------------------------------------------------------------------
 set -eu
 
-cd "$(dirname "$0")/.."
-[ -f tests/bench_harness.sh ] || { echo "FAIL: tests/bench_harness.sh is missing" >&2; exit 1; }
-source tests/bench_harness.sh
+source "$(dirname "$0")/bench_harness.sh"
 cases=tests/cases/afe_benches
 thd=benches/thd.sp
 script=benches/thd.py
@@ -91,19 +89,6 @@ bench_post() {
 # Checks
 # ----------------------------------------------------------------------------
 
-# thd_db within TOLERANCE of WANT from the command after them
-expect_thd() {
-    local label=$1 want=$2 tolerance=$3 value
-    shift 3
-    if ! value=$("$@"); then
-        fail "$label: $value"
-    elif within "$value" "$want" "$tolerance"; then
-        echo "ok    $label    thd_db = $value"
-    else
-        fail "$label: thd_db = $value, expected $want within $tolerance"
-    fi
-}
-
 # the command after LABEL and REASON fails, for a reason that matches REASON
 expect_thd_refused() {
     local label=$1 reason=$2 output
@@ -118,7 +103,7 @@ expect_thd_refused() {
 }
 
 expect_record() {
-    expect_thd "record $1" "$2" "$3" post "$records/$1"
+    expect_value "record $1" thd_db "$2" "$3" post "$records/$1"
 }
 
 expect_refused() {
@@ -127,7 +112,7 @@ expect_refused() {
 
 expect_bench() {
     [ -f "$cases/$1" ] || { fail "$cases/$1 is missing"; return 0; }
-    expect_thd "$1" "$2" "$3" bench_post "$thd" "$cases/$1"
+    expect_value "$1" thd_db "$2" "$3" bench_post "$thd" "$cases/$1"
 }
 
 expect_bench_below() {
@@ -281,16 +266,8 @@ expect_bench_below thd_linear.spice  -120
 
 # the figures that thd.py reads, as the deck prints them
 log=$(run_of "$thd" "$cases/thd_square_60db.spice").folder/run.log
-for pair in "f0_hz 9765.625 0.000001" "record_samples 1024 0"; do
-    read -r name want tolerance <<<"$pair"
-    if ! value=$(figure "$name" "$log"); then
-        fail "thd_square_60db.spice: $value"
-    elif within "$value" "$want" "$tolerance"; then
-        echo "ok    thd_square_60db.spice    $name = $value"
-    else
-        fail "thd_square_60db.spice: $name = $value, expected $want"
-    fi
-done
+expect_value thd_square_60db.spice f0_hz          9765.625 0.000001 figure f0_hz "$log"
+expect_value thd_square_60db.spice record_samples 1024     0        figure record_samples "$log"
 
 expect_bench_refused "$thd" "$cases/no_subcircuit.spice" "ngspice"
 

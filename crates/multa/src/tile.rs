@@ -1051,6 +1051,7 @@ impl Block {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::netlist::names;
 
     fn block(symmetric: &[(&str, &str)]) -> Block {
         Block {
@@ -1098,7 +1099,7 @@ mod tests {
     fn lower_stub_takes_the_lower_track_in_either_order() {
         for (low, high) in [("P", "Q"), ("Q", "P")] {
             let stubs = [stub(low, 0, false), stub(high, 200, true)];
-            let order = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["P", "Q"])).unwrap();
+            let order = order_tracks(&block(&[]), &stubs, &names(&["P", "Q"])).unwrap();
             assert!(order[low] < order[high], "{low} below {high}: {order:?}");
         }
     }
@@ -1106,7 +1107,7 @@ mod tests {
     #[test]
     fn far_apart_stubs_take_tracks_by_name() {
         let stubs = [stub("Q", 0, false), stub("P", 5_000, true)];
-        let order = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["P", "Q"])).unwrap();
+        let order = order_tracks(&block(&[]), &stubs, &names(&["P", "Q"])).unwrap();
         assert_eq!((order["P"], order["Q"]), (0, 1));
     }
 
@@ -1118,7 +1119,7 @@ mod tests {
             stub("B", 3_000, false),
             stub("A", 3_000, true),
         ];
-        let error = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["A", "B"]))
+        let error = order_tracks(&block(&[]), &stubs, &names(&["A", "B"]))
             .unwrap_err()
             .to_string();
         assert!(
@@ -1130,7 +1131,7 @@ mod tests {
     #[test]
     fn stubs_of_one_row_too_close_meet() {
         let stubs = [stub("A", 0, false), stub("B", LINE_PITCH - 5, false)];
-        let error = order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["A", "B"]))
+        let error = order_tracks(&block(&[]), &stubs, &names(&["A", "B"]))
             .unwrap_err()
             .to_string();
         assert!(
@@ -1138,7 +1139,7 @@ mod tests {
             "{error}"
         );
         let stubs = [stub("A", 0, false), stub("B", LINE_PITCH, false)];
-        assert!(order_tracks(&block(&[]), &stubs, &crate::netlist::names(&["A", "B"])).is_ok());
+        assert!(order_tracks(&block(&[]), &stubs, &names(&["A", "B"])).is_ok());
     }
 
     #[test]
@@ -1148,12 +1149,7 @@ mod tests {
             stub("INP", 1_020, false),
             stub("TAIL", 0, false),
         ];
-        let order = order_tracks(
-            &block(&[("INN", "INP")]),
-            &stubs,
-            &crate::netlist::names(&["INN", "INP", "TAIL"]),
-        )
-        .unwrap();
+        let order = order_tracks(&block(&[("INN", "INP")]), &stubs, &names(&["INN", "INP", "TAIL"])).unwrap();
         assert_eq!(order["INN"], order["INP"]);
         assert_ne!(order["INN"], order["TAIL"]);
     }

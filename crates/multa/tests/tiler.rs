@@ -4,7 +4,7 @@
 
 mod common;
 
-use multa::build::build;
+use multa::build::{build, Options};
 use multa::cells::Description;
 use multa::floor::{Floor, Member};
 use multa::netlist::Mos;
@@ -25,27 +25,30 @@ fn tile(name: &str, model: &str, gate: &str, drain: &str, bulk: &str) -> Tile {
     if bulk != source {
         ports.push(bulk.to_string());
     }
-    Tile {
+    let array = UnitArray {
         name: name.into(),
-        part: Part::UnitArray(UnitArray {
-            name: name.into(),
-            unit: Mos::new(model, 5_000, 1_000).unwrap(),
-            rows: 1,
-            columns: 2,
-            gate: gate.into(),
-            source: source.into(),
-            drains: vec![drain.into(); 2],
-            sources: Vec::new(),
-            bulk: bulk.into(),
-            ports,
-        }),
-        on_axis: false,
-        gap: None,
-    }
+        unit: Mos::new(model, 5_000, 1_000).unwrap(),
+        rows: 1,
+        columns: 2,
+        gate: gate.into(),
+        source: source.into(),
+        drains: vec![drain.into(); 2],
+        sources: Vec::new(),
+        bulk: bulk.into(),
+        ports,
+    };
+    Tile::new(name, Part::UnitArray(array), false)
 }
 
 fn block(upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
     Block::new("test_block", &["A", "B", "VDD", "VSS"], upper, lower)
+}
+
+/// The error of a description that must not build, once no view of `cell` is found.
+fn refusal(description: Description, options: &Options, cell: &str) -> String {
+    let error = build(&description, options).unwrap_err();
+    common::assert_no_views(options, cell);
+    error.to_string()
 }
 
 // ---------------------------------------------------------------- cases -----
@@ -67,12 +70,7 @@ fn clean_block_writes_every_view() {
 fn stacks_tile_in_both_rows() {
     // the charger's far end is the kick's gate, so the channel joins them
     let options = options("tiler_stacks");
-    let tile = |stack: Stack| Tile {
-        name: stack.name.clone(),
-        part: Part::Stack(stack),
-        on_axis: true,
-        gap: None,
-    };
+    let tile = |stack: Stack| Tile::new(&stack.name.clone(), Part::Stack(stack), true);
     let charger = Stack {
         name: "CHARGE".into(),
         unit: Mos::new("sg13_hv_pmos", 300, 10_000).unwrap(),
@@ -105,14 +103,16 @@ fn crossed_nets_find_no_track() {
     let mut lower = tile("LOW", "sg13_hv_nmos", "A", "B", "VSS");
     upper.on_axis = true;
     lower.on_axis = true;
-    let error = build(&Description::Block(block(vec![upper], vec![lower])), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(
+        Description::Block(block(vec![upper], vec![lower])),
+        &options,
+        "test_block",
+    );
     assert!(
         text.contains("cannot be connected: no free track in channel test_block_channel"),
         "{text}"
     );
     assert!(text.starts_with("net A ") || text.starts_with("net B "), "{text}");
-    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
@@ -121,11 +121,9 @@ fn gap_under_the_rule_is_refused() {
     let mut second = tile("LOW2", "sg13_hv_nmos", "B", "B", "VSS");
     second.gap = Some(300);
     let lower = vec![tile("LOW1", "sg13_hv_nmos", "A", "A", "VSS"), second];
-    let error = build(&Description::Block(block(vec![], lower)), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(Description::Block(block(vec![], lower)), &options, "test_block");
     assert!(text.contains("tiles LOW1 and LOW2 stand 300 nm apart"), "{text}");
     assert!(text.contains("pSD.b"), "{text}");
-    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
@@ -135,26 +133,22 @@ fn pin_that_no_channel_reaches_is_named() {
     let lower = vec![tile("LOW", "sg13_hv_nmos", "A", "B", "SUB")];
     let mut block = block(vec![], lower);
     block.ports.push("SUB".into());
-    let error = build(&Description::Block(block), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(Description::Block(block), &options, "test_block");
     assert!(
         text.contains("net SUB cannot be connected: its pin on Metal1 of tile LOW is on no layer that channel test_block_channel reaches"),
         "{text}"
     );
-    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
 fn tile_in_the_wrong_row_is_refused() {
     let options = options("tiler_wrong_row");
     let upper = vec![tile("LOW", "sg13_hv_nmos", "A", "B", "VSS")];
-    let error = build(&Description::Block(block(upper, vec![])), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(Description::Block(block(upper, vec![])), &options, "test_block");
     assert!(
         text.contains("tile LOW of test_block has a p-tap ring but stands in the n-tap row"),
         "{text}"
     );
-    common::assert_no_views(&options, "test_block");
 }
 
 #[test]
@@ -175,32 +169,26 @@ fn supply_pin_without_a_ring_edge_of_room_is_named() {
     let options = options("tiler_no_ring_room");
     let mut upper = tile("UP", "sg13_hv_pmos", "VSS", "A", "VDD");
     upper.on_axis = true;
-    let lower = Tile {
+    let narrow = Stack {
         name: "NARROW".into(),
-        part: Part::Stack(Stack {
-            name: "NARROW".into(),
-            unit: Mos::new("sg13_hv_nmos", 300, 1_000).unwrap(),
-            units: 1,
-            gate: "A".into(),
-            ends: ["B".into(), "C".into()],
-            bulk: "VSS".into(),
-        }),
-        on_axis: true,
-        gap: None,
+        unit: Mos::new("sg13_hv_nmos", 300, 1_000).unwrap(),
+        units: 1,
+        gate: "A".into(),
+        ends: ["B".into(), "C".into()],
+        bulk: "VSS".into(),
     };
+    let lower = Tile::new("NARROW", Part::Stack(narrow), true);
     let mut block = block(vec![upper], vec![lower]);
     block.ports.push("C".into());
-    let error = build(&Description::Block(block), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(Description::Block(block), &options, "test_block");
     assert!(
         text.contains("net VSS cannot be connected: its pin on tile UP needs a ring of the other row, and no ring edge along channel test_block_channel has room for a stub"),
         "{text}"
     );
-    common::assert_no_views(&options, "test_block");
 }
 
 /// The height of a built cell from the SIZE line of its LEF, in um.
-fn lef_height(options: &multa::build::Options, cell: &str) -> String {
+fn lef_height(options: &Options, cell: &str) -> String {
     let lef = std::fs::read_to_string(&options.view_paths(cell)[3]).unwrap();
     let size = lef.lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap();
     size.split_whitespace().nth(3).unwrap().to_string()
@@ -268,10 +256,8 @@ fn floor_of_unequal_heights_is_refused() {
     if let Part::UnitArray(array) = &mut tall.lower[0].part {
         (array.rows, array.drains) = (2, vec!["B".into(); 4]);
     }
-    let error = build(&Description::Floor(floor(short, tall)), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(Description::Floor(floor(short, tall)), &options, "test_floor");
     assert!(text.contains("so their straps miss each other"), "{text}");
-    common::assert_no_views(&options, "test_floor");
 }
 
 #[test]
@@ -281,8 +267,6 @@ fn floor_net_without_a_facing_edge_is_refused() {
     let (mut left, mut right) = (two_rows("left_block"), two_rows("right_block"));
     left.peers = vec![right.clone()];
     right.peers = vec![left.clone()];
-    let error = build(&Description::Floor(floor(left, right)), &options).unwrap_err();
-    let text = error.to_string();
+    let text = refusal(Description::Floor(floor(left, right)), &options, "test_floor");
     assert!(text.contains("net A cannot be connected"), "{text}");
-    common::assert_no_views(&options, "test_floor");
 }
