@@ -70,8 +70,8 @@ run_of() {
 }
 
 # Run BENCH on REFERENCE in plain ngspice at the supply VDD, 3.3 V unless
-# given, once for every figure asked of the three, and print the log's path,
-# or the reason there is no good log.
+# given, and print the log's path, or the reason there is no good log. Each
+# bench, reference and supply is run once, however many figures are asked.
 simulate() {
     local bench=$1 reference=$2 vdd=${3:-3.3} run
     run=$(run_of "$bench" "$reference")
