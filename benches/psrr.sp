@@ -22,8 +22,9 @@ cload    out  0  {cload}
 .control
 set num_threads=1
 
-* A buffer whose OUT rests away from mid-rail has a stage out of saturation,
-* whose rejection would not be that of the working OTA.
+* OUT resting more than 100 mV from mid-rail means an offset far beyond the
+* mismatch spread or a stage out of saturation, so the rejection would not be
+* that of the working OTA.
 op
 if abs(v(out) - v(mid)) > 0.1
   echo "psrr: OUT rests more than 100 mV from mid-rail, so both figures are void"

@@ -315,19 +315,21 @@ at OUT above the dominant pole, so OUT follows VDD with the loop open and the
 rejection at 10 kHz is the loop gain there. A larger margin would need more
 unity-gain frequency, which costs phase margin at ff_hot_high, or a cascode in
 the compensation path, which costs a device pair and headroom at the output.
-The falling slew rate is about 16 % under the rising one at every corner.
+The falling slew rate is 16 % to 21 % under the rising one, least at ss_cold
+and most at ff_hot_high, in the slew rows of ``signoff run signoff/afe.toml``.
 Both edges are set by the tail current into Cc, but OUT couples through the
 gate-drain capacitance of the 40-unit sink M4 into the IBIAS line, which is
 also the gate of the tail source M0. The tail current therefore rises with OUT
 and falls with it. At ss_cold it is 14.0 uA at rest, 15.5 uA on the rising
 edge and 13.4 uA on the falling edge. With IBIAS held by a 1 nF capacitor the
-two edges are 7.76 and 8.16 V/us at ss_cold. A cascode on M4 or an RC filter
-on the gate of M0 would part the two gates, at the cost of swing at the low
-end or of area, and would raise the worst edge by at most about 0.5 V/us.
-Neither is built, as the falling edge meets its row. These figures come from
-trace runs of the slew bench outside CI, at ss_cold on the extracted netlist,
-with the currents probed in copies of the decks that ``signoff sim`` composed.
-The area row misses because of the floorplan (signoff/pending).
+rising edge is 7.76 V/us and the falling edge 8.16 V/us at ss_cold. A cascode
+on M4 or an RC filter on the gate of M0 would part the two gates, at the cost
+of swing at the low end or of area, and would raise the worst edge by at most
+about 0.5 V/us. Neither is built, as the falling edge meets its row. These
+figures come from trace runs of the slew bench outside CI, at ss_cold on the
+extracted netlist, with the currents probed in copies of the decks that
+``signoff sim`` composed. The area row misses because of the floorplan
+(signoff/pending).
 
 The cmrr and noise benches have no row, so ``signoff run`` leaves them out.
 ``make bench-report`` runs them on the extracted multa_afe at the seven

@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------------
-* psrr_off_mid_minus_0p102.spice    OUT resting 101.96 mV below mid-rail
+* psrr_off_mid_minus_0p102.spice    OUT resting 102.12 mV below mid-rail
 * ----------------------------------------------------------------------------
 
 * The amplifier of psrr_vdd_59p9.spice with an input offset of -0.102 V. As a
-* buffer OUT rests d from mid-rail, where d (1 + A0) = A0 vos + kdd VDD, so
-* d = (-1e4 * 0.102 + 0.1012 * 3.3) / 10001 = -101.96 mV, outside the 100 mV
-* that the bench accepts. The offset leaves every small-signal gain as it was.
+* buffer OUT rests d from mid-rail, where d (1 + A0) = A0 vos + kdd VDD -
+* VDD/2, so d = (-1e4 * 0.102 + 0.1012 * 3.3 - 1.65) / 10001 = -102.12 mV,
+* outside the 100 mV that the bench accepts. The offset leaves every
+* small-signal gain as it was.
 
 .subckt multa_afe INP INN OUT IBP1 IBP2 IBN1 IBN2 VDD VSS
 .param kdd = 0.1012
