@@ -1,0 +1,61 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# test_make.sh    failing commands in the Makefile's recipes
+# ----------------------------------------------------------------------------
+set -eu
+
+cd "$(dirname "$0")/.."
+root=$PWD
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+# a multa that builds nothing and fails the size report named in FAIL_SIZE
+cat > "$scratch/multa" <<'EOF'
+#!/usr/bin/env bash
+case "$1 ${2:-}" in
+    "build all") exit 0 ;;
+    "size $FAIL_SIZE") echo "partial $2 report"; exit 1 ;;
+    "size "*) echo "whole $2 report" ;;
+esac
+EOF
+chmod +x "$scratch/multa"
+
+# the layouts target in a scratch folder, over an old sizing report
+layouts() {
+    rm -rf "$scratch/work"
+    mkdir -p "$scratch/work/build/report"
+    echo "old report" > "$scratch/work/build/report/sizing.txt"
+    FAIL_SIZE=$1 make -s -C "$scratch/work" -f "$root/Makefile" layouts \
+        CARGO=true MULTA="$scratch/multa" >"$scratch/log" 2>&1
+}
+
+expect_kept() {
+    local name=$1 failing=$2
+    if layouts "$failing"; then
+        echo "FAIL: $name: make layouts passed" >&2
+        cat "$scratch/log" >&2
+        exit 1
+    fi
+    if [ "$(cat "$scratch/work/build/report/sizing.txt")" != "old report" ]; then
+        echo "FAIL: $name: the sizing report was replaced" >&2
+        exit 1
+    fi
+    echo "ok    $name"
+}
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+expect_kept "size ota fails before size bias" ota
+expect_kept "size bias fails last" bias
+
+layouts none || { echo "FAIL: make layouts failed with both reports whole" >&2; cat "$scratch/log" >&2; exit 1; }
+report=$scratch/work/build/report/sizing.txt
+if ! grep -q "whole ota report" "$report" || ! grep -q "whole bias report" "$report" \
+        || [ -e "$report.part" ]; then
+    echo "FAIL: both reports whole gave another sizing report" >&2
+    cat "$report" >&2
+    exit 1
+fi
+echo "ok    both reports whole"
