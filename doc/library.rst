@@ -288,8 +288,9 @@ metal and vias alone. Both LVS decks treat an unlabelled tap as a wire, so a
 ring joined to the rest of the net only through the substrate would pass LVS
 and extraction. In UnitArray the bulk pin is drawn on the ring's own Metal1,
 and sources on the bulk net reach the ring through their spine. In Stack an
-end on the bulk reaches the ring through a Metal1 bar. No check of the
-project holds this rule yet, which signoff/pending lists.
+end on the bulk reaches the ring through a Metal1 bar. checks/vss_metal.py
+holds this rule on multa_ota, multa_bias and multa_afe (section 16). The
+primitive cells are not run through it.
 
 11. Tiler and router
 ====================

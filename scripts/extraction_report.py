@@ -24,9 +24,7 @@ offset row there taken at tt as well.
 
 Most rows move by little, because the kit's device models add an estimate of
 the wiring around each schematic device (pre_layout = 1), where the extracted
-netlist sets pre_layout = 0 and gives the wiring as its own capacitances. The
-unity-gain frequency rises after extraction, as it did for multa_ota alone
-in report/ota_extraction.md.
+netlist sets pre_layout = 0 and gives the wiring as its own capacitances.
 """
 
 
@@ -81,6 +79,33 @@ def worst(row, figures, where):
 # Report
 # ----------------------------------------------------------------------------
 
+def listed(names):
+    """Names joined as in a sentence."""
+    if len(names) == 1:
+        return names[0]
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def margin_sentence(changes):
+    """Rows whose worst figure moves toward or away from its limit after extraction."""
+    groups = {"narrower": [], "wider": [], "unchanged": []}
+    for name, bound, change in changes:
+        if abs(change) < 0.0005:
+            groups["unchanged"].append(name)
+        elif (change > 0) == (bound == "min"):
+            groups["wider"].append(name)
+        else:
+            groups["narrower"].append(name)
+    parts = []
+    if groups["narrower"]:
+        parts.append(f"narrows the margin of {listed(groups['narrower'])}")
+    if groups["wider"]:
+        parts.append(f"widens the margin of {listed(groups['wider'])}")
+    if groups["unchanged"]:
+        parts.append(f"leaves {listed(groups['unchanged'])} unchanged to the three decimals of the table")
+    return f"Extraction {listed(parts)}."
+
+
 def main():
     if len(sys.argv) != 5:
         fail("usage: extraction_report.py LIMITS EXTRACTED_RUN SCHEMATIC_RUN SCHEMATIC_OFFSET_RUN")
@@ -100,12 +125,15 @@ def main():
              "its schematic worst figure, each with the corner where it occurs.\n",
              "| Row | Limit | Unit | Schematic | Corner | Extracted | Corner | Change |",
              "|---|---|---|---|---|---|---|---|"]
+    changes = []
     for row in rows:
         sign = "at least" if row["bound"] == "min" else "at most"
         s_corner, s_value = worst(row, schematic, schematic_folder)
         e_corner, e_value = worst(row, extracted, extracted_folder)
         lines.append(f"| {row['name']} | {sign} {row['limit']:g} | {row['unit']} | {s_value:.4g} | {s_corner} "
                      f"| {e_value:.4g} | {e_corner} | {e_value - s_value:+.3f} |")
+        changes.append((row["name"], row["bound"], e_value - s_value))
+    lines += ["", margin_sentence(changes)]
     sys.stdout.write("\n".join(lines) + "\n")
 
 

@@ -68,6 +68,34 @@ expect_table "worst figures in the other order" <<'ROWS'
 ROWS
 
 # ----------------------------------------------------------------------------
+# Margin sentence
+# ----------------------------------------------------------------------------
+
+expect_sentence() {
+    local name=$1 want=$2 output
+    output=$(python3 $report $(runs) | tail -n 1)
+    if [ "$output" != "$want" ]; then
+        echo "FAIL: $name gave the sentence" >&2
+        echo "$output" >&2
+        exit 1
+    fi
+    echo "ok    $name"
+}
+
+# a least row and a greatest row losing margin, and a greatest row gaining it
+fresh
+expect_sentence "margins from the figures" \
+    "Extraction narrows the margin of gain and current and widens the margin of offset."
+
+# the opposite moves, and a row the same in both runs
+fresh
+sed -i -e 's/^gain,ss_hot_low,65,/gain,ss_hot_low,67,/' -e 's/^gain,ff_hot_high,66,/gain,ff_hot_high,68,/' \
+    -e 's/^current,ff_hot_high,230,/current,ff_hot_high,226,/' -e 's/,1\.1,mV,/,1.2,mV,/' \
+    "$scratch/runs/extracted/values.csv"
+expect_sentence "margins from other figures" \
+    "Extraction widens the margin of gain and current and leaves offset unchanged to the three decimals of the table."
+
+# ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
 
