@@ -12,7 +12,9 @@ a mirror tree. multa_afe joins them, with the reference feeding IBIAS of the
 OTA. The device sizes below are those of the circuit descriptions in
 crates/multa/src/blocks, and ``multa size ota`` and ``multa size bias`` print
 them with their Level 1 figures into report/sizing.txt, which ``make views``
-copies from the build.
+copies from the build. The test sizing_doc of the multa crate, which
+``cargo test`` runs, compares the type, unit size and unit counts of each row
+of the two tables below with those sizes.
 
 The table below lists the devices of multa_ota. Every device is made of
 repeated units, and the currents are those at tt with IBIAS at 10 uA.
@@ -54,7 +56,7 @@ repeated units, and the currents are those at tt with IBIAS at 10 uA.
      - Miller capacitor, top plate on the resistor side
      - cap_cmim
      - 10 by 10
-     - 11
+     - 10
      - 
    * - Rz
      - nulling resistor in series with Cc
