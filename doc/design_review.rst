@@ -7,7 +7,8 @@ MULTA findings of the plan's reviews
 
 This document is the project's table of the findings R1 to R9 of the design
 review of the MULTA plan, of the findings S1 and S2 of a second review of the
-plan and of the findings R10 to R13 of the review of its layout phase.
+plan, of the findings R10 to R13 of the review of its layout phase and of the
+findings R14 to R18 of the review of the steps after the first sign-off.
 Each row gives the failing case, its severity, the fix taken into the MULTA
 architecture and the test or run that covers it.
 
@@ -16,7 +17,10 @@ cases were worked by hand, with short schematic-level ngspice runs on the kit's
 hv models and, for LVS, with the kit's run_lvs.py on small PCell layouts. No
 layout, extraction or signoff run was part of it. The two findings of the
 second review came from reading the plan alone, and nothing was simulated for
-them.
+them. The figures of R14 to R18 are those of the review of the steps after
+the first sign-off, which read the plan of steps 8 to 11 against the code
+with short ngspice runs on the kit's hv models and with klayout-pex 0.6.12 and
+its 2.5D engine on small PCell layouts.
 The project's own schematic runs of multa_afe are given in report/schematic.md,
 made by ``make schematic-report``.
 
@@ -66,15 +70,18 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        constraints on the current density and L of M3 and M4. M3 and M4 at
        240/1 and 80 uA gave 0.33 V and 2.97 V at ss and 125 C in the review.
        The larger gate capacitance of M3 enters the phase-margin check.
-     - M3 and M4 were raised to 36 and 40 units of 10/1 at 80 uA. The range
-       bench on the schematic gave 0.294 V and 3.007 V at ff_hot_high, the
-       worst of the seven corners, and 0.283 V and 3.016 V at ss_hot_low
-       (report/schematic.md). The units were chosen by schematic runs, not by
-       the sizing code. Step 6 adds out_low and out_high on the extracted
-       multa_afe, after which second_stage_missized can be entered.
-     - Met on the schematic
-     - ``multa:sizing:ota``, ``afe:spec:out_low``, ``afe:spec:out_high``,
-       ``multa:fault:second_stage_missized``
+     - M3 and M4 were raised to 36 and 40 units of 10/1 at 80 uA by
+       schematic runs, not by the sizing code. On the extracted multa_afe the
+       range bench gave 0.294 V and 3.007 V at ff_hot_high, the worst of the
+       seven corners, as on the schematic, and the phase margin with the
+       larger gate of M3 was 64.4 degrees there (report/extraction.md). The
+       fault second_stage_missized of signoff/afe.toml draws M3 at a quarter
+       of its width and is caught by out_high at 2.888 V at ff_hot_high, in
+       the pinned CI run of ``make test`` (MULTA library document, section
+       17). The sizing code takes out_low and out_high as constraints at
+       step 9.
+     - Partly covered, M3 and M4 sized by schematic runs
+     - ``multa:sizing:ota``
    * - R2
      - The unity-gain frequency is 6.9 to 7.8 MHz at ss_hot_low with the start
        sizes, against at least 8 MHz. Cc and RS are both 10% high there, and
@@ -88,14 +95,16 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        holds the UGF over temperature was removed.
      - Cc is 10 cap_cmim units of 10 by 10 um, about 1.52 pF, with the
        reference of multa_afe feeding IBIAS. It was 11 units until the psrr
-       bench asked for more loop gain at 10 kHz (doc/sizing.rst, section 2).
-       On the extracted multa_afe the unity-gain frequency is 10.67 MHz at
-       ss_hot_low, 33 % above 8 MHz, and the phase margin 64.4 degrees at
-       ff_hot_high, its worst corner (report/extraction.md). multa_ota
-       alone, with 10 uA fed into IBIAS by the bench, gave 10.42 MHz at
-       ss_hot_low after extraction against 10.27 MHz on its schematic
-       (report/ota_extraction.md, made by ``make ota-extraction``).
-     - Covered
+       bench asked for more loop gain at 10 kHz (MULTA sizing document,
+       section 2). On the extracted multa_afe the unity-gain frequency is
+       10.67 MHz at ss_hot_low, 33 % above 8 MHz, and the phase margin
+       64.4 degrees at ff_hot_high, its worst corner (report/extraction.md).
+       multa_ota alone, with 10 uA fed into IBIAS by the bench, gave
+       10.42 MHz at ss_hot_low after extraction against 10.27 MHz on its
+       schematic (report/ota_extraction.md, made by ``make
+       ota-extraction``). Cc was set by schematic runs, and the sizing code
+       sizes Cc and gm1 at ss_hot_low at step 9.
+     - Partly covered, Cc sized by schematic runs
      - ``multa:sizing:ota``
    * - R3
      - One SPICE view cannot serve both LVS decks. ngspice and signoff need X
@@ -111,14 +120,15 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        leaf type.
      - The netlister writes build/spice/CELL.spice and build/cdl/CELL.cdl, and
        taps and rings are drawn from layers without tap labels.
-       ``make klvs`` runs the kit's run_lvs.py in deep mode on every prim_*
-       cell and matches all four, and tests/test_klvs.sh shows that one wrong
+       ``make klvs`` runs the kit's run_lvs.py in deep mode on each of the
+       twelve prim_* cells, those with cap_cmim and rppd leaves among them,
+       and each matches, and tests/test_klvs.sh shows that one wrong
        W in a copy of a CDL fails. Its leaf cases record that nmosHV and
        pmosHV become sg13_hv_nmos and sg13_hv_pmos with W and L, and that
        both taps drawn from layers are plain wires. ``make klvs`` runs it on
        multa_ota, multa_bias and multa_afe as well, and each matches.
      - Covered
-     - ``multa:klvs:blocks``
+     -
    * - R4
      - The build overwrites the committed views in place, so [[rebuilt]]
        compares a file with itself and a stale netlist, LEF or symbol can land.
@@ -131,10 +141,10 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        signoff/prim.toml compares each copy with its build/ twin. The fault
        stale_netlist_view, a committed netlist with one wrong W, is caught by
        rebuilt in ``signoff run signoff/prim.toml``, and signoff/afe.toml
-       compares the views of the blocks the same way. The symbol view comes
-       with step 10.
-     - Covered for the primitives
-     - None
+       compares the views of the blocks and report/sizing.txt the same way.
+       The symbol view and its committed copy in symbols/ come with step 11.
+     - Partly covered, no symbol view yet
+     - ``multa:view:symbol``
    * - R5
      - The beta multiplier starts by itself in ngspice on every ramp at every
        corner, because its zero state has a loop gain of about K. The three
@@ -207,7 +217,8 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
      - The core pair is 10 and 40 units of 10/1, and RS is four rppd units
        of 1 by 5 um set from schematic runs, for 9.36 uA at tt. The supply
        bench on the extracted multa_afe gave 234.8 uA at ff_hot_high, the
-       worst corner, and 162.9 uA at tt (report/extraction.md).
+       worst corner (report/extraction.md), and on the schematic 162.9 uA at
+       tt (report/schematic.md).
      - Covered
      -
    * - R9
@@ -222,13 +233,15 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        shortened without dropping a corner, sample or fault, by a time step
        scaled to each ramp, a fixed THD record whose run time is measured, and
        fault builds that reuse target/ and build/leaf.
-     - The CI run pinned to two CPUs with taskset. Each step replaces its line
-       of the budget by its measurement as it lands, and the total is measured
-       once step 8 lands. With steps 1 to 7 the pinned run of ``.ci/run`` on a
-       clean clone took 30 min 21 s. Of the steps run one group at a time,
+     - The CI run pinned to two CPUs with taskset (README section 4). With
+       steps 1 to 7 the pinned run of ``.ci/run`` on a clean clone took
+       30 min 21 s, within the 45 min. Of the steps run one group at a time,
        signoff afe on the extracted multa_afe with its five faults took
-       25.1 min, over its line of 21 min (README section 4).
-     - Later step
+       25.1 min, over its line of 21 min, as neither the slew bench nor the
+       range bench of second_stage_missized is shortened yet. The lines of
+       the klayout-pex venv and of the OpenVAF build come with steps 10
+       and 11.
+     - Partly covered, signoff afe over its line
      - ``multa:ci:two_core_budget``
 
 3. Findings of the second review
@@ -272,9 +285,13 @@ of section 2, with what is done for each now.
        the place. ``make vss-metal`` passes on multa_ota, multa_bias and
        multa_afe, where the VSS straps of the two blocks are joined across
        the gap by Metal2, with 2 p-tap regions and 589 NMOS sources and
-       drains reaching the pin in multa_afe.
-     - Covered
-     -
+       drains reaching the pin in multa_afe. The check takes the abutting
+       p-tap rings of one row as one region, so it does not require each
+       tile's own ring to reach the pin through metal, and a tile whose ring
+       metal is cut off is named only through the NMOS sources on that
+       metal.
+     - Partly covered, the rings of one row held as one region
+     - ``multa:check:vss_metal_merged_rings``
    * - S2
      - The held start-up row can pass without the reference ever being held
        off. The startup bench holds both gate lines by .ic on the extracted
@@ -290,8 +307,9 @@ of section 2, with what is done for each now.
        names survive extraction. The startup bench prints the reference
        current at the release of the held case as held_start_ua. Where it
        exceeds 0.1 uA in magnitude the hold was lost, and the bench says why
-       and drops the held waveform. iref_held_ua then fails in ngspice and is not printed, so
-       signoff voids the run and no fault is counted as caught by it.
+       and drops the held waveform. iref_held_ua then fails in ngspice and is
+       not printed, so signoff voids the run and no fault is counted as
+       caught by it.
      - The bench guard is built. Its tests in tests/test_afe_benches.sh are
        startup_misnamed.spice, a running reference whose real gate lines have
        other names, and two references that carry 0.09 uA and 0.11 uA at the
@@ -336,11 +354,12 @@ phase, in the columns of section 2.
      - multa_bias is drawn with a primitive for every device (MULTA library
        document, section 11). The test cells prim_mirror_sources,
        prim_res_bulk, prim_stack and prim_kick pass ``signoff run
-       signoff/prim.toml``. The IBN mirror has 2, 2 and 2 units in one row,
-       since two rows of 10 um NMOS break LU.b, and ``make schematic-report``
-       was rerun with it. multa_bias matches in the kit's KLayout LVS and in
-       ``signoff run signoff/afe.toml``.
-     - Covered, the IBN mirror by even counts
+       signoff/prim.toml``. RatioMirror draws a second row, but without a
+       p-tap row between the two, and two rows of 10 um NMOS then break LU.b.
+       The IBN mirror therefore has 2, 2 and 2 units in one row, and ``make
+       schematic-report`` was rerun with it. multa_bias matches in the kit's
+       KLayout LVS and in ``signoff run signoff/afe.toml``.
+     - Partly covered, the IBN mirror by even counts
      - ``multa:prim:ratio_mirror_two_rows``
    * - R11
      - A tile gap of Activ to Activ alone (0.21 um) breaks rules between like
@@ -362,21 +381,6 @@ phase, in the columns of section 2.
        that such a build writes no view.
      - Covered
      -
-   * - R13
-     - centroid.py fails on the clean multa_ota. It reports every NMOS whose
-       gate is neither INP, INN nor its bulk, and the 55 bias-mirror units
-       have their gates on IBIAS, so the clean block fails and
-       pair_off_centroid cannot be entered.
-     - High
-     - Every tile stays a subcell of the block with its pin labels, and the
-       check runs on the pair's subcell inside multa_ota.
-     - ``make centroid`` runs checks/centroid.py on the subcell
-       multa_ota_pair of build/gds/multa_ota.gds, where the centroids of A
-       and B coincide. The fault pair_off_centroid of signoff/afe.toml is
-       caught there at 2890 nm, with the kit's KLayout LVS still matching,
-       in the run of ``make test``.
-     - Covered
-     -
    * - R12
      - startup_opened can count as caught without testing the start-up
        circuit. Under a layout fault only labelled nets are reachable, so a
@@ -392,8 +396,127 @@ phase, in the columns of section 2.
        drain of MS1.
      - Covered
      -
+   * - R13
+     - centroid.py fails on the clean multa_ota. It reports every NMOS whose
+       gate is neither INP, INN nor its bulk, and the 55 bias-mirror units
+       have their gates on IBIAS, so the clean block fails and
+       pair_off_centroid cannot be entered.
+     - High
+     - Every tile stays a subcell of the block with its pin labels, and the
+       check runs on the pair's subcell inside multa_ota.
+     - ``make centroid`` runs checks/centroid.py on the subcell
+       multa_ota_pair of build/gds/multa_ota.gds, where the centroids of A
+       and B coincide. The fault pair_off_centroid of signoff/afe.toml is
+       caught there at 2890 nm, with the kit's KLayout LVS still matching,
+       in the run of ``make test``.
+     - Covered
+     -
 
-5. Upkeep of the table
+5. Findings of the review of the steps after the first sign-off
+===============================================================
+
+The table below lists the findings R14 to R18 of the review of the steps
+after the first sign-off, in the columns of section 2. None of their fixes is
+built, and each row names the step of the order of work in section 8 of the
+MULTA architecture that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 25 21 7 11
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+     - Pending rows
+   * - R14
+     - A two-row PMOS array fails LU.a. M3 is drawn in two rows above 40
+       units, and a two-row array of 10 um units puts its middle P+ Activ
+       about 21.9 um from every n-tap, over the kit's 20 um. checks/rules.py
+       holds only LU.b, so only signoff's DRC sees it. A tightened out_high
+       row needs 42 units of M3, so the regeneration test would fail DRC. In
+       the review, multa_afe regenerated with the pair at 8 units, M3 at 48
+       and M4 at 52 matched in the kit's KLayout LVS and failed signoff's DRC
+       with 12 LU.a items in multa_ota.
+     - High
+     - Every array of two rows or more gets a tap row of its own well kind
+       on its centre line, checks/rules.py adds LU.a, and the fixed list of
+       regenerated size sets includes M3 above 40 units.
+     - Step 8, the compacted floorplan, draws the tap rows, adds LU.a to
+       checks/rules.py and regenerates a fixed list of size sets, one and two
+       rows of every array, DRC and LVS clean in CI. Step 9 regenerates the
+       blocks from the unit counts that a changed specification yields. The
+       one size set of tests/test_regenerate.sh has M3 at 32 units, in one
+       row. No key of signoff/pending names LU.a in checks/rules.py yet.
+     - Not built
+     - ``multa:prim:ratio_mirror_two_rows``, ``multa:sizing:ota``
+   * - R15
+     - A 10 % margin on out_high asks for 3.245 V. From the second stage
+       alone at ff and 125 C, out_high moves from 2.998 V at 36 units of M3
+       to 3.034 V at 72, so no unit count meets it, the search finds nothing
+       and every build fails.
+     - High
+     - Margins are defined row by row, 10 % of the limit for gain,
+       frequency, phase and current, and 10 % of the headroom to the rail
+       for the range rows (out_high at least 2.985 V, out_low at most
+       0.315 V), with a unit test just past each.
+     - Step 9 puts the corner constraints and their margins into the sizing
+       code, with a unit test just past each margin. The sizing code holds no
+       corner constraint and no margin yet.
+     - Not built
+     - ``multa:sizing:ota``
+   * - R16
+     - klayout-pex's 2.5D engine removes every cap_cmim as a whiteboxed
+       device and writes a plain 152.4 fF capacitor per unit. signoff then
+       refuses its netlist, the wiring sums book Cc as wiring (1524 fF on CZ
+       and OUT, against Magic's 40.3 fF and 238.7 fF), and loop runs on it
+       keep Cc at typical at every corner.
+     - Medium
+     - ``--blackbox true`` is pinned, a netlist with fewer cap_cmim units
+       than the schematic is refused before any comparison, hierarchical net
+       names are mapped back to N1, N2 and CZ, and device capacitance stays
+       out of the wiring sums.
+     - Step 10, the extraction decision, runs klayout-pex on multa_ota and
+       multa_afe and compares the wiring capacitance of OUT, N1, N2 and CZ
+       with that of Magic, net by net. The project has no klayout-pex run
+       yet.
+     - Not built
+     - ``multa:extraction:klayout_pex``
+   * - R17
+     - The extraction comparison, the crossings and the 300-sample Monte
+       Carlo were ordered before the compaction and the resizing, which
+       replace the layout and narrow the margins. Their reports would
+       describe a netlist that no longer exists, and the datasheet would
+       print them.
+     - Medium
+     - The studies move after the floorplan and sizing steps, and each
+       report names the commit of the layout it ran on.
+     - Step 10 runs the extraction comparison, the crossings study and the
+       300-sample Monte Carlo on the layout of steps 8 and 9, and each report
+       names the commit of that layout. None of the three has run yet.
+     - Not built
+     - ``multa:extraction:klayout_pex``, ``multa:study:crossings``,
+       ``multa:study:mc300``
+   * - R18
+     - The Verilog-A model's supply current from the tt sign-off run
+       (162.9 uA) covers the reference and the bias outputs, while the OTA
+       alone draws 100 uA, so the model would draw 63 % too much. The offset
+       row is a sigma, and no nominal offset is run. The comparison bench
+       checks neither.
+     - Medium
+     - The model's values come from runs of multa_ota alone with 10 uA into
+       IBIAS, the nominal offset from a run without mismatch and the sigma
+       as a parameter of its own, and the bench compares supply current and
+       offset too.
+     - Step 11 writes the model from runs of multa_ota alone, compiles it
+       with OpenVAF and compares it with the extracted multa_afe. No model
+       exists yet.
+     - Not built
+     - ``multa:view:verilog_a``
+
+6. Upkeep of the table
 ======================
 
 A row is updated in the change where its covering run lands, and it then names
