@@ -24,7 +24,7 @@ publish = mv $(1).part $(1)
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
         fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
         ota-extraction extraction-report extraction-report-test psrr-bench thd-bench slew-bench bench-report \
-        bench-report-test make-test pending clean
+        bench-report-test make-test review-test pending clean
 
 # ---------------------------------------------------------------- build -----
 
@@ -83,9 +83,9 @@ vss-metal: layouts
 
 # ---------------------------------------------------------------- test ------
 
-test: make-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules rules-test \
-      rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench psrr-bench \
-      thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
+test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
+      rules-test rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench \
+      psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
       signoff-prim signoff-afe pending
 
 unit:
@@ -93,6 +93,10 @@ unit:
 
 make-test:
 	bash tests/test_make.sh
+
+# states and pending keys of the review table against signoff/pending
+review-test:
+	bash tests/test_design_review.sh
 
 tech:
 	bash tests/test_gen_tech.sh

@@ -37,6 +37,15 @@ named in their rows. Each other covering run is added by a later step of that
 order, named in the table by its number, and until then it stands in
 signoff/pending under the key given in the last column.
 
+The State column says Covered where the whole fix is built and its covering
+run passes, and the row then names no pending key. It begins with Partly
+covered where part of the fix is built, or with Not built where none of it
+is, and the row then names in its last column at least one key of
+signoff/pending, each the first field of a line there, under which the open
+part stands. tests/test_design_review.sh, run by ``make review-test`` in
+``make test``, holds every row of the tables below to this, and holds the
+Ids of each table to their order.
+
 Severity is high where a binding row of the specification or a sign-off catch
 of a fault would fail on the clean or the faulty design, medium where a budget
 or the reach of a check is at stake, and low otherwise. No finding in these
@@ -523,4 +532,6 @@ A row is updated in the change where its covering run lands, and it then names
 that run and the figure that the run gave. A covering run that fails or misses
 its catch is entered with the figure seen, and its pending row stays in
 signoff/pending. Until its covering run lands, a row keeps its pending keys in
-the last column.
+the last column. The change that takes the last of a row's keys out of
+signoff/pending makes the row Covered and empties its last column, and
+``make review-test`` fails until it does.
