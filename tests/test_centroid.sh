@@ -51,6 +51,13 @@ distance=$(expect_distance 1 6.25 0.01 "$cases/a_moved_25nm.gds")
 expect_centroid_failure "centroid distance 6.25 nm is over the limit of 5 nm" "$cases/a_moved_25nm.gds"
 echo "ok: an A unit moved by 25 nm fails at $distance nm"
 
+distance=$(expect_distance 1 5.25 0.01 "$cases/a_moved_21nm.gds")
+expect_centroid_failure "centroid distance 5.25 nm is over the limit of 5 nm" "$cases/a_moved_21nm.gds"
+echo "ok: an A unit moved by 21 nm fails at $distance nm"
+
+distance=$(expect_distance 0 4.75 0.01 "$cases/a_moved_19nm.gds")
+echo "ok: an A unit moved by 19 nm passes at $distance nm"
+
 distance=$(expect_distance 0 3.75 0.01 "$cases/a_moved_15nm.gds")
 echo "ok: an A unit moved by 15 nm passes at $distance nm"
 

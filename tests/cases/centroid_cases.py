@@ -14,7 +14,7 @@ import layout_common
 
 DEFAULT_GDS = os.path.join(REPOSITORY, "build/gds/prim_pair.gds")
 GATES       = ("INP", "INN")
-SHIFTS_NM   = (25, 15)
+SHIFTS_NM   = (25, 21, 19, 15)
 
 
 # ----------------------------------------------------------------------------
