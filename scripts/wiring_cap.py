@@ -25,8 +25,10 @@ Device capacitance is not counted: MOS junctions and gates, and the cap_cmim
 units, which Magic writes as X lines. A value is a number with an optional
 scale suffix (t g meg k m u n p f a), such as 1.2f or 3e-15.
 
-The script fails on a missing file, a missing subcircuit, a net that the
-subcircuit does not hold, and a C line or value that it cannot read."""
+The script fails on a missing file, a file that is not text, a missing
+subcircuit, a subcircuit defined twice, nested in another or without its
+.ends, a net that the subcircuit does not hold, and a C line or value that it
+cannot read or that is negative."""
 
 SCALES = {
     "t":   1e12,
@@ -63,13 +65,25 @@ def spice_value(text):
     return float(match.group(1)) * scale
 
 
+def text_lines(data, path):
+    """Lines of a netlist file, which must be text."""
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise NetlistError(f"{path} is not a text netlist: byte {nul} is NUL")
+    try:
+        return data.decode("utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path} is not a text netlist: byte {error.start} is not UTF-8")
+
+
 def logical_lines(path):
     """Lines of the file with continuations joined and comments dropped, and the first line number of each."""
     try:
-        with open(path) as handle:
-            physical = handle.read().splitlines()
+        with open(path, "rb") as handle:
+            data = handle.read()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}")
+    physical = text_lines(data, path)
 
     lines = []
     for number, line in enumerate(physical, start=1):
@@ -88,7 +102,7 @@ def logical_lines(path):
 def read_subcircuit(path, cell):
     """Capacitors as (line, node, node, farads), and every node of the subcircuit CELL."""
     capacitors, nodes = [], set()
-    inside, found, names = False, False, []
+    inside, found, names = False, None, []
 
     for number, line in logical_lines(path):
         words = line.split()
@@ -96,9 +110,14 @@ def read_subcircuit(path, cell):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}:{number}: .subckt with no name")
+            if inside:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside .subckt {cell} "
+                                   f"of line {found}, which has no .ends before it")
             names.append(words[1])
             if words[1].lower() == cell.lower():
-                inside, found = True, True
+                if found is not None:
+                    raise NetlistError(f"{path}:{number}: .subckt {cell} defined again, first at line {found}")
+                inside, found = True, number
                 nodes.update(word.lower() for word in words[2:] if "=" not in word)
             continue
         if keyword == ".ends":
@@ -116,6 +135,8 @@ def read_subcircuit(path, cell):
                 farads = spice_value(words[3])
             except ValueError:
                 raise NetlistError(f"{path}:{number}: unparsed capacitor value '{words[3]}'")
+            if farads < 0:
+                raise NetlistError(f"{path}:{number}: negative capacitor value '{words[3]}'")
             capacitors.append((number, words[1].lower(), words[2].lower(), farads))
             nodes.update((words[1].lower(), words[2].lower()))
         elif kind == "x":
@@ -123,9 +144,11 @@ def read_subcircuit(path, cell):
         elif kind in NODE_COUNTS:
             nodes.update(word.lower() for word in positional[:NODE_COUNTS[kind]])
 
-    if not found:
+    if found is None:
         held = ", ".join(names) if names else "none"
         raise NetlistError(f"{path} holds no .subckt {cell}; its subcircuits: {held}")
+    if inside:
+        raise NetlistError(f"{path}: .subckt {cell} of line {found} has no .ends, so the file is cut short")
     return capacitors, nodes
 
 

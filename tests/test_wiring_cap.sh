@@ -24,12 +24,13 @@ fail() {
 # Runs
 # ----------------------------------------------------------------------------
 
-# Run the script on CASE with the remaining arguments, into the scratch log,
-# and leave its exit code in status.
+# Run the script on CASE, a file of the cases or a path, with the remaining
+# arguments, into the scratch log, and leave its exit code in status.
 run_case() {
     local case=$1
     shift
-    if python3 "$script" "$cases/$case" "$@" >"$scratch/out" 2>"$scratch/err"; then
+    [[ $case == */* ]] || case=$cases/$case
+    if python3 "$script" "$case" "$@" >"$scratch/out" 2>"$scratch/err"; then
         status=0
     else
         status=$?
@@ -134,6 +135,22 @@ expect_failure missing.spice       "cannot read .*missing.spice"
 expect_failure multa_ota.spice     "holds no net N3"                   N3
 expect_failure no_subcircuit.spice "holds no .subckt multa_ota"        --cell multa_ota
 expect_failure unequal.spice       "holds no .subckt unequal"
+
+# nets that each case holds, so that only the reason named can fail them
+expect_failure cut_short.spice "cut_short.spice: .subckt multa_ota of line 5 has no .ends, so the file is cut short" \
+    --cell multa_ota N1 N2
+expect_failure cut_before_next.spice \
+    "cut_before_next.spice:9: .subckt multa_bias inside .subckt multa_ota of line 5, which has no .ends before it" \
+    --cell multa_ota N1 N2
+expect_failure defined_twice.spice "defined_twice.spice:10: .subckt multa_ota defined again, first at line 5" \
+    --cell multa_ota N1 N2
+expect_failure negative.spice "negative.spice:7: negative capacitor value '-0.2f'" --cell multa_ota N1 N2
+
+# binary files, one with NUL bytes and one of bytes that are no UTF-8
+gzip -n -c "$cases/multa_ota.spice" >"$scratch/multa_ota.spice"
+expect_failure "$scratch/multa_ota.spice" "multa_ota.spice is not a text netlist: byte [0-9]+ is NUL"
+printf '.subckt multa_ota \xff\xfe\x80\n' >"$scratch/latin.spice"
+expect_failure "$scratch/latin.spice" "latin.spice is not a text netlist: byte 18 is not UTF-8" --cell multa_ota
 
 # ----------------------------------------------------------------------------
 # Verdict
