@@ -52,10 +52,19 @@ def deck_figure(lines, name, path):
 
 def read_lines(path):
     try:
-        with open(path) as source:
-            return source.read().splitlines()
+        with open(path, "rb") as source:
+            data = source.read()
     except OSError as error:
         raise RecordError(f"can't read {path}: {error.strerror}")
+
+    # ngspice writes both files as text, so anything else is refused here
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise RecordError(f"{path} is not a text file: byte {nul} is NUL")
+    try:
+        return data.decode("utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise RecordError(f"{path} is not a text file: byte {error.start} is not UTF-8")
 
 
 def read_log(directory):

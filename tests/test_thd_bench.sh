@@ -244,6 +244,20 @@ synthesize three_fields 31 1024 2:-60
 sed -i '300s/$/ 1.0e+00/' "$records/three_fields/thd_record.txt"
 expect_refused three_fields "line 300: 3 fields in place of 2"
 
+# binary records, a raw file of ngspice's binary format and bytes that are no UTF-8
+synthesize binary 31 1024 2:-60
+python3 -c 'import struct, sys; sys.stdout.buffer.write(b"Binary:\n" + struct.pack("<4d", 0, 1.65, 3.1e-6, 1.7))' \
+    >"$records/binary/thd_record.txt"
+expect_refused binary "thd_record.txt is not a text file: byte 8 is NUL"
+
+synthesize latin 31 1024 2:-60
+printf ' time v(out)\n \xb5s\n' >"$records/latin/thd_record.txt"
+expect_refused latin "thd_record.txt is not a text file: byte 14 is not UTF-8"
+
+synthesize binary_log 31 1024 2:-60
+printf '\x1f\x8b\x08\x08' >"$records/binary_log/run.log"
+expect_refused binary_log "run.log is not a text file: byte 1 is not UTF-8"
+
 if output=$(env -u SIGNOFF_DIR python3 "$script" 2>&1); then
     fail "thd.py without SIGNOFF_DIR gave $output"
 elif [[ $output =~ "SIGNOFF_DIR is not set" ]]; then
