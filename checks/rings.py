@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# rings.py    guard-ring check of every MOS device
+# rings.py    guard-ring check of every device
 # ----------------------------------------------------------------------------
 
 import os
@@ -12,12 +12,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import layout_common
 from layout_common import db
 
-LAYERS = ("ACTIV", "GATPOLY", "PSD", "NWELL", "CONT", "THICKGATEOX")
+LAYERS = ("ACTIV", "GATPOLY", "PSD", "NWELL", "CONT", "THICKGATEOX", "POLYRES", "RES", "MIM")
 
 # device kind, ring kind and ring kind of the other device
 KINDS   = (("NMOS", "p-tap", "n-tap"),
            ("PMOS", "n-tap", "p-tap"))
 ARTICLE = {"p-tap": "a", "n-tap": "an"}
+
+# devices without a gate, each held to the ring of its well
+PASSIVES = (("resistor", "resistors"),
+            ("MIM capacitor", "MIM capacitors"))
 
 
 def tech_layers(path=layout_common.GENERATED_RS):
@@ -62,6 +66,10 @@ class Geometry(layout_common.FlatCell):
         }
         self.unknown = (gate - self.gates["NMOS"] - self.gates["PMOS"]).merged()
         self.nwell = nwell
+        self.passives = {
+            "resistor": (drawn("POLYRES") + drawn("RES")).merged(),
+            "MIM capacitor": drawn("MIM").merged(),
+        }
 
         # keep taps touching only at a corner apart, as a point closes no ring
         ptap = ((activ & psd) - nwell).merged(True, 0)
@@ -82,6 +90,10 @@ class Geometry(layout_common.FlatCell):
     def oxide(self, polygon):
         return "thin-oxide" if (db.Region(polygon) & self.thick).is_empty() else "thick-oxide"
 
+    def well_ring(self, polygon):
+        """n-tap for a device wholly inside NWell, else p-tap."""
+        return "n-tap" if (db.Region(polygon) - self.nwell).is_empty() else "p-tap"
+
 
 def ordered(region):
     return sorted(region.each(), key=lambda polygon: (polygon.bbox().center().y, polygon.bbox().center().x))
@@ -96,8 +108,12 @@ class Result:
         self.cell = cell
         self.counts = {}
         self.inside = {}
+        self.rings = {}
         self.unknown = 0
         self.problems = []
+
+    def empty(self):
+        return not any(self.counts.values()) and not self.unknown
 
 
 def check(found):
@@ -125,12 +141,29 @@ def check(found):
             reason = "inside NWell without pSD"
         result.problems.append("GatPoly on Activ at %s is neither NMOS nor PMOS (%s)"
                                % (found.location(gate), reason))
+
+    for kind, _ in PASSIVES:
+        devices = ordered(found.passives[kind])
+        result.counts[kind] = len(devices)
+        result.inside[kind] = 0
+        result.rings[kind] = set()
+        for device in devices:
+            ring = found.well_ring(device)
+            result.rings[kind].add(ring)
+            if found.enclosed(device, ring):
+                result.inside[kind] += 1
+            else:
+                result.problems.append("%s at %s lies in no closed %s ring" % (kind, found.location(device), ring))
+
+    # nothing to check is no pass
+    if result.empty():
+        result.problems.append("nothing to check, so the cell fails")
     return result
 
 
 def summary(result):
-    if not any(result.counts.values()) and not result.unknown:
-        return "rings %s: no MOS device" % result.cell
+    if result.empty():
+        return "rings %s: no MOS, resistor or MIM capacitor" % result.cell
 
     parts = []
     for kind, ring, _ in KINDS:
@@ -144,6 +177,16 @@ def summary(result):
             parts.append("%d of %d %s in %s rings" % (inside, count, kind, ring))
     if result.unknown:
         parts.append("%d %s of neither kind" % (result.unknown, "gate" if result.unknown == 1 else "gates"))
+    for kind, kinds in PASSIVES:
+        count = result.counts[kind]
+        if count == 0:
+            continue
+        name = kind if count == 1 else kinds
+        rings = " and ".join(sorted(result.rings[kind]))
+        if result.inside[kind] == count:
+            parts.append("%d %s in %s rings" % (count, name, rings))
+        else:
+            parts.append("%d of %d %s in %s rings" % (result.inside[kind], count, name, rings))
     return "rings %s: %s" % (result.cell, ", ".join(parts))
 
 
@@ -152,7 +195,8 @@ def summary(result):
 # ----------------------------------------------------------------------------
 
 def parse(argv):
-    parser = layout_common.argument_parser("rings.py", "Guard-ring check of every MOS device in a GDS layout.")
+    parser = layout_common.argument_parser(
+        "rings.py", "Guard-ring check of every MOS, resistor and MIM capacitor in a GDS layout.")
     return parser.parse_args(argv)
 
 

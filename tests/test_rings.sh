@@ -36,8 +36,11 @@ echo "ok: a PMOS in a closed n-tap ring passes"
 expect 0 "$cases/both_rings.gds" "rings both_rings: 1 NMOS in p-tap rings, 1 PMOS in n-tap rings"
 echo "ok: an NMOS and a PMOS, each in its ring, pass"
 
-expect 0 "$cases/no_device.gds" "rings no_device: no MOS device"
-echo "ok: a ring without a device passes as having no MOS device"
+expect 0 "$cases/resistor_ring.gds" "rings resistor_ring: 0 NMOS, 0 PMOS, 1 resistor in p-tap rings"
+echo "ok: a resistor in a closed p-tap ring passes"
+
+expect 0 "$cases/mim_ring.gds" "rings mim_ring: 0 NMOS, 0 PMOS, 1 MIM capacitor in p-tap rings"
+echo "ok: a MIM capacitor in a closed p-tap ring passes"
 
 # ----------------------------------------------------------------------------
 # Open rings and devices outside
@@ -67,6 +70,22 @@ expect 1 "$cases/pmos_ring_gap.gds" \
     "rings pmos_ring_gap: 0 NMOS, 0 of 1 PMOS in n-tap rings" \
     "rings pmos_ring_gap: thick-oxide PMOS at (1.500, 2.500) um lies in no closed n-tap ring"
 echo "ok: a 5 nm gap in the n-tap ring fails"
+
+expect 1 "$cases/mim_outside_ring.gds" \
+    "rings mim_outside_ring: 0 NMOS, 0 PMOS, 0 of 1 MIM capacitor in p-tap rings" \
+    "rings mim_outside_ring: MIM capacitor at (9.900, 2.500) um lies in no closed p-tap ring"
+echo "ok: a MIM capacitor beside its closed ring fails"
+
+# ----------------------------------------------------------------------------
+# Nothing to check
+# ----------------------------------------------------------------------------
+
+for name in no_device metal_box empty; do
+    expect 1 "$cases/$name.gds" \
+        "rings $name: no MOS, resistor or MIM capacitor" \
+        "rings $name: nothing to check, so the cell fails"
+done
+echo "ok: a ring without a device, one Metal1 box and an empty cell fail with nothing to check"
 
 # ----------------------------------------------------------------------------
 # Rings of the wrong kind

@@ -190,13 +190,36 @@ def gate_in_psd(case):
     case.ring("p-tap")
 
 
+def resistor_ring(case):
+    case.draw("POLYRES", ACTIV_BOX)
+    case.ring("p-tap")
+
+
+def mim_ring(case):
+    case.draw("MIM", ACTIV_BOX)
+    case.ring("p-tap")
+
+
+def mim_outside_ring(case):
+    case.draw("MIM", ACTIV_BOX.moved(BESIDE, 0))
+    case.ring("p-tap")
+
+
 def no_device(case):
     case.ring("p-tap")
 
 
+def metal_box(case):
+    case.draw("METAL1", RING_OUTER)
+
+
+def empty(case):
+    pass
+
+
 CASES = (nmos_ring, nmos_ring_thin, nmos_ring_gap, nmos_ring_corners, nmos_ring_uncontacted,
          nmos_outside_ring, pmos_ring, pmos_ring_gap, nmos_in_ntap_ring, pmos_in_ptap_ring,
-         both_rings, gate_in_psd, no_device)
+         both_rings, gate_in_psd, resistor_ring, mim_ring, mim_outside_ring, no_device, metal_box, empty)
 
 
 # ----------------------------------------------------------------------------
