@@ -23,6 +23,7 @@ KIT_LAYERS   = "rule_decks/layers_def.drc"
 DISK_SIDES   = 1024
 
 LATCHUP_LAYERS = ("ACTIV", "PSD", "NWELL", "PWELL_BLOCK", "CONT")
+DEVICE_LAYERS  = ("ACTIV", "POLYRES", "RES", "MIM")
 METALS_N       = ("METAL2", "METAL3", "METAL4", "METAL5")
 LAYER_NAMES    = {"METAL1": "Metal1", "METAL2": "Metal2", "METAL3": "Metal3", "METAL4": "Metal4",
                   "METAL5": "Metal5", "TOPMETAL2": "TopMetal2"}
@@ -175,6 +176,8 @@ class Flat(layout_common.FlatCell):
         self.layers = layers
 
     def region(self, name):
+        if name not in self.layers:
+            raise CheckError("the tech file has no Layer %s" % name)
         layer, datatype = self.layers[name]
         index = self.layout.find_layer(layer, datatype)
         region = db.Region()
@@ -255,7 +258,7 @@ def latchup(flat, rules):
 
     problems = []
     if nplus.is_empty():
-        return problems
+        return None
     if taps.is_empty():
         for part in nplus.each():
             centre = part.bbox().center()
@@ -317,15 +320,17 @@ def wide_line(flat, rule):
         excluded = flat.region(rule.excluded)
 
     problems = []
+    checked = False
     for metal_name in rule.metals:
         metal = flat.region(metal_name)
         if metal.is_empty():
             continue
 
-        # parts wider than the width
+        # parts wider than the width, of which only one with an edge longer than the run can fail
         wide = (metal - excluded).sized(-width // 2).sized(width // 2)
-        if wide.is_empty():
+        if not any(edge.length() > run for edge in wide.edges().each()):
             continue
+        checked = True
 
         # a run above the threshold is one database unit more, as in the kit's deck
         # shielding off, because the wide copy's own edges shield every gap between two wide lines
@@ -354,7 +359,7 @@ def wide_line(flat, rule):
                             "under %g um"
                             % (rule.name, LAYER_NAMES[metal_name], flat.place(x, y), flat.um(pair.distance()),
                                flat.um(forward), rule.width / 1000.0, rule.space / 1000.0))
-    return sorted(problems)
+    return sorted(problems) if checked else None
 
 
 # ----------------------------------------------------------------------------
@@ -362,25 +367,43 @@ def wide_line(flat, rule):
 # ----------------------------------------------------------------------------
 
 class Result:
+    """Each rule as its name, its text, its violations and, when it has nothing to check, the reason."""
+
     def __init__(self, cell):
         self.cell = cell
         self.rules = []
+        self.problems = []
+
+    def add(self, name, text, problems, reason):
+        self.rules.append((name, text, problems or [], reason if problems is None else None))
+        self.problems += problems or []
 
 
 def check(flat, rules, topmetal2):
     result = Result(flat.cell.name)
-    result.rules.append(("LU.b", "N+ Activ within %g um of a p-tap" % (rules["LU_B"] / 1000.0),
-                         latchup(flat, rules)))
+    result.add("LU.b", "N+ Activ within %g um of a p-tap" % (rules["LU_B"] / 1000.0),
+               latchup(flat, rules), "no N+ Activ outside NWell")
     for rule in wide_rules(rules, topmetal2):
         text = "%s space %g um beside a line wider than %g um over a run above %g um" % (
             rule.where, rule.space / 1000.0, rule.width / 1000.0, rule.run / 1000.0)
-        result.rules.append((rule.name, text, wide_line(flat, rule)))
+        reason = "no %s line wider than %g um over a run above %g um" % (
+            rule.where, rule.width / 1000.0, rule.run / 1000.0)
+        result.add(rule.name, text, wide_line(flat, rule), reason)
+
+    # nothing to check is no pass
+    if all(flat.region(name).is_empty() for name in DEVICE_LAYERS):
+        result.problems.append("the cell holds no Activ, resistor or MIM capacitor, so there is nothing to check")
+    elif all(reason for _, _, _, reason in result.rules):
+        result.problems.append("no rule has anything to check, so the cell fails")
     return result
 
 
 def summary(result):
     lines = []
-    for name, text, problems in result.rules:
+    for name, text, problems, reason in result.rules:
+        if reason:
+            lines.append("rules %s: %-6s nothing to check, %s" % (result.cell, name, reason))
+            continue
         plural = "" if len(problems) == 1 else "s"
         lines.append("rules %s: %-6s %d violation%s (%s)" % (result.cell, name, len(problems), plural, text))
     return lines
@@ -405,7 +428,7 @@ def prepare():
 def measure(prepared, layout, cell):
     layers, rules, topmetal2 = prepared
     result = check(Flat(layout, cell, layers), rules, topmetal2)
-    return summary(result), [problem for _, _, found in result.rules for problem in found]
+    return summary(result), result.problems
 
 
 def main(argv):

@@ -9,16 +9,18 @@ source tests/check_harness.sh
 cases=build/rules_cases
 rule_names="LU.b M1.e M1.f Mn.e Mn.f TM2.bR"
 
-# count printed for one rule of one cell, empty when the line is absent
+# count printed for one rule of one cell, none when it has nothing to check,
+# empty when the line is absent
 printed_count() {
-    awk -v cell="$2:" -v rule="$3" \
-        '$1 == "rules" && $2 == cell && $3 == rule && $5 ~ /^violations?$/ { print $4 }' "$1"
+    awk -v cell="$2:" -v rule="$3" '
+        $1 == "rules" && $2 == cell && $3 == rule && $5 ~ /^violations?$/ { print $4 }
+        $1 == "rules" && $2 == cell && $3 == rule && $4 " " $5 " " $6 == "nothing to check," { print "none" }' "$1"
 }
 
-# exit code and the count of each rule, count for rule and 0 for the others
+# exit code and the count of each rule, count for rule, and 0 or none for the others
 expect_counts() {
-    local gds=$1 cell=$2 rule=$3 count=$4 detail=$5 log=$scratch/log name want got expected_status=0
-    [ "$count" -eq 0 ] || expected_status=1
+    local gds=$1 cell=$2 rule=$3 count=$4 detail=$5 log=$scratch/log name got expected_status=0
+    [ "$count" = none ] || [ "$count" -eq 0 ] || expected_status=1
     run_check "$log" "$python" checks/rules.py "$gds"
     if [ "$status" -ne "$expected_status" ]; then
         echo "FAIL: $gds gave exit $status, expected $expected_status" >&2
@@ -26,11 +28,13 @@ expect_counts() {
         exit 1
     fi
     for name in $rule_names; do
-        want=0
-        [ "$name" != "$rule" ] || want=$count
         got=$(printed_count "$log" "$cell" "$name")
-        if [ "$got" != "$want" ]; then
-            echo "FAIL: $gds gave '${got}' $name violations, expected $want" >&2
+        if [ "$name" = "$rule" ] && [ "$got" != "$count" ]; then
+            echo "FAIL: $gds gave '${got}' $name violations, expected $count" >&2
+            cat "$log" >&2
+            exit 1
+        elif [ "$name" != "$rule" ] && [ "$got" != 0 ] && [ "$got" != none ]; then
+            echo "FAIL: $gds gave '${got}' $name violations, expected 0 or none" >&2
             cat "$log" >&2
             exit 1
         fi
@@ -52,7 +56,7 @@ failing=0
 passing=0
 while IFS='|' read -r name rule count detail <&3; do
     expect_counts "$cases/$name.gds" "$name" "$rule" "$count" "$detail"
-    if [ "$count" -eq 0 ]; then
+    if [ "$count" = none ] || [ "$count" -eq 0 ]; then
         passing=$((passing + 1))
     else
         failing=$((failing + 1))
@@ -63,6 +67,22 @@ if [ "$failing" -eq 0 ] || [ "$passing" -eq 0 ]; then
     exit 1
 fi
 echo "ok: $failing cases past a limit fail and $passing cases at or inside it pass"
+
+# ----------------------------------------------------------------------------
+# Nothing to check
+# ----------------------------------------------------------------------------
+
+expect_failure "rules nothing_empty: the cell holds no Activ, resistor or MIM capacitor, so there is nothing to check" \
+    "$python" checks/rules.py "$cases/nothing_empty.gds"
+echo "ok: an empty cell fails"
+
+expect_failure "rules nothing_metal_box: the cell holds no Activ, resistor or MIM capacitor" \
+    "$python" checks/rules.py "$cases/nothing_metal_box.gds"
+echo "ok: one Metal1 box fails, though M1.e and M1.f have its edges to check"
+
+expect_failure "rules nothing_tap_only: no rule has anything to check, so the cell fails" \
+    "$python" checks/rules.py "$cases/nothing_tap_only.gds"
+echo "ok: a p-tap with no N+ Activ and no wide line fails"
 
 # ----------------------------------------------------------------------------
 # Library cells

@@ -28,12 +28,13 @@ CONT_SIZE    = 160
 METAL_PAD    = 400
 PSD_MARGIN   = 180
 
-# space between cases in one layout, in nm
+# space between cases in one layout, and from a wide line to the N+ Activ beside it, in nm
 KIT_GAP      = 30000
+ANCHOR_SPACE = 5000
 
 
 class Case:
-    """One layout with the violation count it must give for one rule."""
+    """One layout with the violation count it must give for one rule, None where the rule has nothing to check."""
 
     def __init__(self, name, rule, count, detail):
         self.name = name
@@ -72,6 +73,13 @@ def nplus(case, left, right):
     """N+ Activ inside the tap's y span, so its distances run along x."""
     bottom = (TAP_HEIGHT - NPLUS_SIZE) // 2
     case.add("ACTIV", left, bottom, right, bottom + NPLUS_SIZE)
+
+
+def anchor(case, right):
+    """p-tap with N+ Activ beside it, ending at right, which gives LU.b something to check."""
+    left = right - (TAP_WIDTH + NPLUS_GAP + NPLUS_SIZE)
+    tap_right = tap(case, left)
+    nplus(case, tap_right + NPLUS_GAP, tap_right + NPLUS_GAP + NPLUS_SIZE)
 
 
 def latchup_cases(limit):
@@ -115,11 +123,12 @@ def latchup_cases(limit):
 # ----------------------------------------------------------------------------
 
 def wide_case(name, rule, count, layer, space, width, run, neighbour):
-    """Wide line along y with a neighbour beside it over the run."""
+    """Wide line along y with a neighbour beside it over the run, and N+ Activ by a p-tap left of it."""
     detail = "space %.3f um over a run of %.3f um" % (space / 1000.0, run / 1000.0) if count else ""
     case = Case(name, rule, count, detail)
     case.add(layer, 0, 0, width, run + 2 * LINE_END)
     case.add(layer, width + space, LINE_END, width + space + neighbour, LINE_END + run)
+    anchor(case, -ANCHOR_SPACE)
     return case
 
 
@@ -130,7 +139,7 @@ def wide_cases(prefix, rule, layer, space, width, run, narrow, kinds):
     variants = {
         "space": ((short, wide,         long_run,       narrow, 1), (space, wide,  long_run,       narrow, 0)),
         "run":   ((short, wide,         run + RUN_STEP, narrow, 1), (short, wide,  run - RUN_STEP, narrow, 0)),
-        "width": ((short, width + STEP, long_run,       narrow, 1), (short, width, long_run,       narrow, 0)),
+        "width": ((short, width + STEP, long_run,       narrow, 1), (short, width, long_run,       narrow, None)),
         "pair":  ((short, wide,         long_run,       wide,   1), (space, wide,  long_run,       wide,   0)),
     }
     cases = []
@@ -157,6 +166,21 @@ def wide_line_cases(values, topmetal2):
     cases += wide_cases("tm2_br", "TM2.bR", "TOPMETAL2", topmetal2["TM2_BR"], topmetal2["TM2_BR_W"],
                         topmetal2["TM2_BR_CR"], values["TM2_A"], full)
     return cases
+
+
+# ----------------------------------------------------------------------------
+# Nothing to check
+# ----------------------------------------------------------------------------
+
+def nothing_cases(values):
+    """An empty cell, one Metal1 box wider than M1.f on its own, and one p-tap on its own."""
+    empty = Case("nothing_empty", None, None, "")
+    box = Case("nothing_metal_box", None, None, "")
+    side = 2 * values["M1_F_W"]
+    box.add("METAL1", 0, 0, side, side)
+    alone = Case("nothing_tap_only", None, None, "")
+    tap(alone, 0)
+    return [empty, box, alone]
 
 
 # ----------------------------------------------------------------------------
@@ -211,6 +235,7 @@ def main():
             if name not in values:
                 raise CheckError("%s has no rule %s" % (rules.GENERATED_RS, name))
         cases = latchup_cases(values["LU_B"]) + wide_line_cases(values, topmetal2)
+        nothing = nothing_cases(values)
         planted = row(cases, KIT_PLANTED)
         clean = row(cases, KIT_CLEAN)
         limits = row(cases, [case.name for case in cases if case.rule != "LU.b" and "_pair_" not in case.name])
@@ -222,8 +247,12 @@ def main():
     with open(os.path.join(options.out, "expected.txt.part"), "w") as manifest:
         for case in cases:
             write(layout_of(case.name, [(case, 0)], layers), os.path.join(options.out, case.name + ".gds"))
-            manifest.write("%s|%s|%d|%s\n" % (case.name, case.rule, case.count, case.detail))
+            count = "none" if case.count is None else str(case.count)
+            manifest.write("%s|%s|%s|%s\n" % (case.name, case.rule, count, case.detail))
     os.replace(os.path.join(options.out, "expected.txt.part"), os.path.join(options.out, "expected.txt"))
+
+    for case in nothing:
+        write(layout_of(case.name, [(case, 0)], layers), os.path.join(options.out, case.name + ".gds"))
 
     write(layout_of("kit_planted", planted, layers), os.path.join(options.out, "kit_planted.gds"))
     write(layout_of("kit_clean", clean, layers), os.path.join(options.out, "kit_clean.gds"))
@@ -231,8 +260,8 @@ def main():
     write(layout_of("kit_differs", differs, layers), os.path.join(options.out, "kit_differs.gds"))
     write_garbled(options.out)
 
-    print("rules_cases.py: %d cases, kit_planted, kit_clean, kit_limits, kit_differs and garbled in %s"
-          % (len(cases), options.out))
+    print("rules_cases.py: %d cases, %d with nothing to check, kit_planted, kit_clean, kit_limits, kit_differs "
+          "and garbled in %s" % (len(cases), len(nothing), options.out))
 
 
 main()
