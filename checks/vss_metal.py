@@ -70,6 +70,48 @@ def pin_labels(layout, cell, layers, net):
 
 
 # ----------------------------------------------------------------------------
+# Taps of each instance
+# ----------------------------------------------------------------------------
+
+def drawn_by_instance(layout, cell, layer):
+    """Shapes of one layer under the cell, one region for each cell instance that draws them."""
+    found = {}
+    index = layout.find_layer(*layer)
+    if index is None:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_box() or shape.is_polygon() or shape.is_path():
+            key = (shapes.cell_index(), str(shapes.trans()))
+            found.setdefault(key, db.Region()).insert(shape.polygon.transformed(shapes.trans()))
+        shapes.next()
+    return found
+
+
+class Tap:
+    """p-tap Activ drawn by one cell instance, with the contacts drawn by the same instance."""
+
+    def __init__(self, polygon, cont, owner):
+        self.region = db.Region(polygon)
+        self.cont = cont.overlapping(self.region)
+        self.owner = owner
+
+
+def own_taps(layout, cell, layers, psd, nwell):
+    """Taps of each cell instance apart, so that abutting rings of two tiles stay two."""
+    activ = drawn_by_instance(layout, cell, layers["ACTIV"])
+    cont = drawn_by_instance(layout, cell, layers["CONT"])
+    taps = []
+    for key, region in activ.items():
+        owner = None if key[0] == cell.cell_index() else layout.cell(key[0]).name
+        for polygon in ((region & psd) - nwell).merged().each():
+            taps.append(Tap(polygon, cont.get(key, db.Region()), owner))
+    return sorted(taps, key=lambda tap: (tap.region.bbox().center().y, tap.region.bbox().center().x,
+                                         tap.owner or ""))
+
+
+# ----------------------------------------------------------------------------
 # Metal islands
 # ----------------------------------------------------------------------------
 
@@ -90,6 +132,7 @@ class Geometry(layout_common.FlatCell):
 
         self.ptap = ((activ & psd) - nwell).merged()
         self.ptap_cont = cont.overlapping(self.ptap)
+        self.taps = own_taps(layout, cell, layers, psd, nwell)
         nactiv = (activ - nwell - psd).merged()
         self.diffusion = (nactiv.overlapping(poly) - poly).merged()
         self.diffusion_cont = cont.overlapping(self.diffusion)
@@ -190,11 +233,14 @@ def check(found, labels, net):
     pin_metal1 = pin_net(found, labels, net)
     islands = cut_off_islands(found, pin_metal1)
 
-    reaching = found.ptap_cont.overlapping(pin_metal1)
-    result.taps = found.ptap.count()
-    for tap in ordered(found.ptap.not_overlapping(reaching)):
-        result.problems.append("p-tap Activ at %s (lower left) has no Cont on metal that reaches %s"
-                               % (found.corner(tap), net))
+    # each tap on contacts of its own, so that a ring abutting a strapped one is not carried by it
+    result.taps = len(found.taps)
+    for tap in found.taps:
+        if not tap.cont.overlapping(pin_metal1).is_empty():
+            continue
+        owner = " in %s" % tap.owner if tap.owner else ""
+        result.problems.append("p-tap Activ at %s (lower left)%s has no Cont on metal that reaches %s"
+                               % (found.corner(tap.region), owner, net))
     result.taps_reached = result.taps - len(result.problems)
 
     # diffusion is on the net once its metal touches a p-tap contact or the pin

@@ -748,14 +748,17 @@ therefore stay on VSS in LVS, in the extraction and in every bench.
 checks/vss_metal.py finds such a ring from the connectivity of metal alone.
 
 The check flattens a layout and joins Metal1 to TopMetal2 through Via1 to
-TopVia2. A via joins a metal only where the two overlap, so a via that
-touches a metal edge joins nothing. Cont joins a tap or a diffusion to the
-Metal1 above it and nothing more. Activ, GatPoly and the substrate join
-nothing. The pin is every label VSS on the pin or text datatype of a metal in
-the top cell, and ``--net`` names another label. A p-tap is merged Activ inside
-pSD and outside NWell. An NMOS source or drain is Activ outside NWell and pSD
-that a gate cuts, and it is held to the rule when its metal touches a p-tap
-contact, since the decks then call it VSS.
+TopVia2. A via joins a metal only where the two overlap, so a via that touches
+a metal edge joins nothing. Cont joins a tap or a diffusion to the Metal1
+above it and nothing more. Activ, GatPoly and the substrate join nothing. The
+pin is every label VSS on the pin or text datatype of a metal in the top cell,
+and ``--net`` names another label. A p-tap is the Activ inside pSD and outside
+NWell that one cell instance draws, merged within that instance, and it is
+held to the Cont that the same instance draws. The rings of two abutting
+tiles, which share p+ Activ, are therefore two p-taps, and each must reach the
+pin through its own Metal1. An NMOS source or drain is Activ outside NWell and
+pSD that a gate cuts, and it is held to the rule when its metal touches a
+p-tap contact, since the decks then call it VSS.
 
 The table below lists what the check requires of each region.
 
@@ -766,8 +769,8 @@ The table below lists what the check requires of each region.
      - Requirement
      - Named by
    * - p-tap
-     - one Cont or more whose Metal1 reaches the pin
-     - lower left corner
+     - one Cont of its own or more whose Metal1 reaches the pin
+     - lower left corner, with the subcell that draws it
    * - NMOS source or drain whose metal touches a p-tap contact
      - one Cont or more whose Metal1 reaches the pin
      - centre
@@ -775,15 +778,17 @@ The table below lists what the check requires of each region.
 Each failing region gets one line. When two or more metal islands on p-tap
 contacts are cut off from the pin, a last line names the one on the largest
 p-tap area as worst. A missing or unreadable GDS, a missing cell, a missing
-label and a label on no metal fail. tests/test_vss_metal.sh shows that a
-Via1 overlapping the ring's Metal1 by 5 nm passes and one touching its edge
-fails, and that of two cut-off rings of 16.8 and 29.6 um2 the larger is named
-worst in either order. On multa_ota, whose p-tap rings of the lower row form
-one region, the check passes with 1 p-tap region and 319 NMOS sources and
-drains on VSS, on multa_bias with 1 region and 270 sources and drains, and on
-multa_afe with 2 regions and 589 sources and drains, the two blocks' VSS
-straps joined across their gap. It runs on every block through ``make
-vss-metal``.
+label and a label on no metal fail. tests/test_vss_metal.sh shows that a Via1
+overlapping the ring's Metal1 by 5 nm passes and one touching its edge fails,
+and that of two cut-off rings of 16.8 and 29.6 um2 the larger is named worst
+in either order. It also shows that a tile whose ring shares a side with a
+strapped tile's passes when its Metal1 runs onto the shared corners, and
+fails, naming the tile, when its Metal1 stops 0.6 um short of them. On
+multa_ota the check passes with 4 p-tap regions, the rings of the four tiles
+of the lower row, and 319 NMOS sources and drains on VSS, on multa_bias with 4
+regions and 270 sources and drains, and on multa_afe with 8 regions and 589
+sources and drains, the two blocks' VSS straps joined across their gap. It
+runs on every block through ``make vss-metal``.
 
 17. Planted faults
 ==================

@@ -77,6 +77,15 @@ expect 1 "$cases/nmos_cut_off.gds" \
     "vss_metal nmos_cut_off: NMOS source/drain Activ at (9.100, 2.500) um (centre) is tied to a p-tap by metal that does not reach VSS"
 echo "ok: an NMOS source strapped to a cut-off ring fails naming it"
 
+expect 0 "$cases/tiles_joined.gds" \
+    "vss_metal tiles_joined: 2 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal"
+echo "ok: a tile whose ring abuts a strapped tile's and whose Metal1 joins it over the shared corners passes"
+
+expect 1 "$cases/tile_cut_off.gds" \
+    "vss_metal tile_cut_off: 1 of 2 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal" \
+    "vss_metal tile_cut_off: p-tap Activ at (4.200, -1.800) um (lower left) in tile_b has no Cont on metal that reaches VSS"
+echo "ok: a tile whose ring shares p+ Activ with a strapped tile's, but whose Metal1 is cut off, fails naming the tile"
+
 # ----------------------------------------------------------------------------
 # Worst island
 # ----------------------------------------------------------------------------

@@ -33,6 +33,7 @@ WIDE_RING      = 1000
 RING_CLEARANCE = 1200
 PIN_LENGTH     = 1000
 GAP            = 5
+METAL_CUT      = 600
 
 # device Activ from (0, 0), source centre at (0.5, 2.5) um
 ACTIV_BOX      = db.Box(0, 0, 2 * DIFFUSION + DEVICE_L, DEVICE_W)
@@ -40,8 +41,9 @@ GATE_BOX       = db.Box(DIFFUSION, -POLY_END, DIFFUSION + DEVICE_L, DEVICE_W + P
 RING_INNER     = ACTIV_BOX.enlarged(RING_CLEARANCE, RING_CLEARANCE)
 RING_OUTER     = RING_INNER.enlarged(RING_WIDTH, RING_WIDTH)
 
-# ring beside the first, and the end of the VSS strap left of it
+# ring beside the first, a ring abutting it, and the end of the VSS strap left of it
 BESIDE         = RING_OUTER.width() + 2000
+ABUTTING       = RING_OUTER.width() - RING_WIDTH
 STRAP_LEFT     = RING_OUTER.left - 3200
 
 # the one Via1 of the strap, over the lower left corner of the ring
@@ -251,12 +253,60 @@ def wrapped(layers, out):
     write(case.layout, os.path.join(out, "wrapped.gds"), timestamps=False)
 
 
+def tile(case, name, offset, metal_sides, cont_sides):
+    """Ring in a subcell of its own, as the tiler places a tile, with Metal1 and Cont on the sides given."""
+    cell = case.layout.create_cell(name)
+    sides = ring_sides(RING_INNER.moved(offset, 0), RING_OUTER.moved(offset, 0))
+    drawn = dict((layer, db.Region()) for layer in ("ACTIV", "PSD", "CONT", "METAL1"))
+    for side in sides:
+        drawn["ACTIV"].insert(side)
+        drawn["PSD"].insert(side.enlarged(PSD_C, PSD_C))
+    for side in metal_sides(*sides):
+        drawn["METAL1"].insert(side)
+    for side in cont_sides(*sides):
+        drawn["CONT"].insert(contact_row(side))
+    for layer, region in drawn.items():
+        cell.shapes(case.layout.layer(*case.layers[layer])).insert(region.merged())
+    case.top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+
+
+def abutting_tiles(layers, out, name, joined):
+    """Two tiles whose rings share a side, the left one strapped to the pin."""
+    case = Case(name, layers)
+
+    # the shared side's Cont and Metal1 are the left tile's, as the tiler draws them
+
+    def clear(side):
+        return db.Box(side.left + RING_WIDTH + METAL_CUT, side.bottom, side.right, side.top)
+
+    # Metal1 over the shared corners, or stopped short of them
+    def metal(bottom, top, left, right):
+        return [bottom, top, right] if joined else [clear(bottom), clear(top), right]
+
+    def cont(bottom, top, left, right):
+        return [clear(bottom), clear(top), right]
+
+    tile(case, "tile_a", 0, lambda *sides: sides, lambda *sides: sides)
+    tile(case, "tile_b", ABUTTING, metal, cont)
+    case.strap()
+    case.save(out)
+
+
+def tiles_joined(layers, out):
+    abutting_tiles(layers, out, "tiles_joined", joined=True)
+
+
+def tile_cut_off(layers, out):
+    abutting_tiles(layers, out, "tile_cut_off", joined=False)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    write_cases("vss_cases.py", "Write p-tap and VSS strap layouts for checks/vss_metal.py.", argv, vss_metal.tech_layers, Case, CASES, [wrapped])
+    write_cases("vss_cases.py", "Write p-tap and VSS strap layouts for checks/vss_metal.py.", argv,
+                vss_metal.tech_layers, Case, CASES, [wrapped, tiles_joined, tile_cut_off])
 
 
 if "out" in globals():
