@@ -255,13 +255,14 @@ def check(found, labels, net):
         result.problems.append("NMOS source/drain Activ at %s (centre) is tied to a p-tap by metal "
                                "that does not reach %s" % (found.centre(region), net))
 
-    if len(islands) > 1:
+    # every Metal1 on a p-tap contact must reach the pin, also beside a contact that does
+    if islands:
         # largest p-tap area first, then lowest and leftmost, so equal areas give one answer
         worst = min(islands, key=lambda island: (-island.area, island.box.bottom, island.box.left))
         corner = found.place(worst.box.left, worst.box.bottom)
         area = worst.area * found.dbu * found.dbu
-        result.problems.append("worst of %d cut-off islands is the Metal1 at %s (lower left), on %.3f um2 of p-tap"
-                               % (len(islands), corner, area))
+        which = "the cut-off island" if len(islands) == 1 else "worst of %d cut-off islands" % len(islands)
+        result.problems.append("%s is the Metal1 at %s (lower left), on %.3f um2 of p-tap" % (which, corner, area))
     return result
 
 

@@ -775,16 +775,20 @@ The table below lists what the check requires of each region.
    * - NMOS source or drain whose metal touches a p-tap contact
      - one Cont or more whose Metal1 reaches the pin
      - centre
+   * - Metal1 on a p-tap contact
+     - reaches the pin, also where another contact of the same p-tap does
+     - lower left corner
 
-Each failing region gets one line. When two or more metal islands on p-tap
-contacts are cut off from the pin, a last line names the one on the largest
-p-tap area as worst. A missing or unreadable GDS, a missing cell, a missing
+Each failing region gets one line. Metal1 islands on p-tap contacts that are
+cut off from the pin get one last line, which names the island on the largest
+p-tap area, as worst where there are two or more. A missing or unreadable GDS, a missing cell, a missing
 label and a label on no metal fail. tests/test_vss_metal.sh shows that a Via1
 overlapping the ring's Metal1 by 5 nm passes and one touching its edge fails,
 and that of two cut-off rings of 16.8 and 29.6 um2 the larger is named worst
 in either order. It also shows that a tile whose ring shares a side with a
 strapped tile's passes when its Metal1 runs onto the shared corners, and
-fails, naming the tile, when its Metal1 stops 0.6 um short of them. On
+fails, naming the tile, when its Metal1 stops 0.6 um short of them, and
+that a strapped ring with the Metal1 of one side cut from the rest fails. On
 multa_ota the check passes with 4 p-tap regions, the rings of the four tiles
 of the lower row, and 319 NMOS sources and drains on VSS, on multa_bias with 4
 regions and 270 sources and drains, and on multa_afe with 8 regions and 589

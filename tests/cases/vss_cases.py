@@ -218,6 +218,14 @@ def worst_left(case):
     case.ring(offset=BESIDE, width=WIDE_RING)
 
 
+def stray_island(case):
+    """The clean case with the Metal1 of the ring's right side cut from the rest."""
+    clean(case)
+    right = ring_sides(RING_INNER, RING_OUTER)[3]
+    for y in (right.bottom, right.top - METAL_CUT):
+        case.drawn["METAL1"] -= db.Region(db.Box(right.left, y, right.right, y + METAL_CUT))
+
+
 def no_label(case):
     clean(case)
     case.texts = []
@@ -240,7 +248,7 @@ def label_on_edge(case):
 
 
 CASES = (clean, clean_stack, missing_via, missing_top_via, via_touching, via_overlapping, substrate_ring,
-         nmos_cut_off, worst_right, worst_left, no_label, label_off_metal, label_on_edge)
+         nmos_cut_off, stray_island, worst_right, worst_left, no_label, label_off_metal, label_on_edge)
 
 
 def wrapped(layers, out):
