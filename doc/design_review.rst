@@ -293,14 +293,13 @@ of section 2, with what is done for each now.
        substrate and an NMOS source on a cut-off ring, and each fails naming
        the place. ``make vss-metal`` passes on multa_ota, multa_bias and
        multa_afe, where the VSS straps of the two blocks are joined across
-       the gap by Metal2, with 2 p-tap regions and 589 NMOS sources and
-       drains reaching the pin in multa_afe. The check takes the abutting
-       p-tap rings of one row as one region, so it does not require each
-       tile's own ring to reach the pin through metal, and a tile whose ring
-       metal is cut off is named only through the NMOS sources on that
-       metal.
-     - Partly covered, the rings of one row held as one region
-     - ``multa:check:vss_metal_merged_rings``
+       the gap by Metal2, with 8 p-tap regions and 589 NMOS sources and
+       drains reaching the pin in multa_afe. Each tile's ring is held to its
+       own contacts, so a tile whose ring shares p+ Activ with a strapped
+       ring but whose Metal1 is cut off fails naming the tile, and a Metal1
+       island on a p-tap contact that is cut off from the pin fails as well.
+     - Covered
+     -
    * - S2
      - The held start-up row can pass without the reference ever being held
        off. The startup bench holds both gate lines by .ic on the extracted
