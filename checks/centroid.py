@@ -25,7 +25,7 @@ MARKERS       = ("THICKGATEOX", "PSD", "NWELL")
 LAYERS        = CONDUCTORS + MARKERS + tuple(metal + kind for metal in PORT_METALS for kind in ("_PIN", "_TEXT"))
 
 
-def tech_layers(path=layout_common.GENERATED_RS):
+def tech_layers(path=layout_common.TECH_JSON):
     return layout_common.tech_layers(LAYERS, path)
 
 

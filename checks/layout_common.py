@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
-import re
 import sys
 
 try:
@@ -13,7 +13,7 @@ except ImportError:
     import pya as db
 
 REPOSITORY   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GENERATED_RS = os.path.join(REPOSITORY, "crates/multa/src/tech/generated.rs")
+TECH_JSON    = os.path.join(REPOSITORY, "tech/sg13g2.json")
 GDS_HEADER   = b"\x00\x06\x00\x02"
 
 
@@ -22,28 +22,64 @@ class CheckError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Tech layers
+# Tech file
 # ----------------------------------------------------------------------------
 
-LAYER_START = re.compile(r"^pub const (\w+): *Layer\b")
-LAYER_LINE  = re.compile(r'^pub const (\w+): +Layer = Layer \{ name: +"[^"]*", +purpose: +"[^"]*", '
-                         r"+layer: +(\d+), datatype: +(\d+) \};\s*(//.*)?$")
+def unique_members(path):
+    def members(pairs):
+        table = {}
+        for name, value in pairs:
+            if name in table:
+                raise CheckError("%s gives %s twice" % (path, name))
+            table[name] = value
+        return table
+    return members
 
 
-def tech_lines(path):
+def tech_data(path=TECH_JSON):
+    """The generated tech file, read by json.load."""
     try:
         with open(path) as source:
-            return source.read().splitlines()
+            data = json.load(source, object_pairs_hook=unique_members(path))
     except OSError as error:
         raise CheckError("cannot read the tech file %s (%s)" % (path, error.strerror))
+    except ValueError as error:
+        raise CheckError("%s is not valid JSON (%s)" % (path, error))
+    if not isinstance(data, dict):
+        raise CheckError("%s holds no JSON object" % path)
+    return data
 
 
-def layer_entry(path, number, line):
-    """Name, layer and datatype of one Layer constant line."""
-    match = LAYER_LINE.match(line)
-    if not match:
-        raise CheckError("%s:%d: unparsed Layer line: %s" % (path, number, line.strip()))
-    return match.group(1), (int(match.group(2)), int(match.group(3)))
+def whole_number(path, label, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise CheckError("%s: %s is %s, not a whole number" % (path, label, json.dumps(value)))
+    return value
+
+
+def layer_table(path, data):
+    """Layer and datatype by constant name, such as ACTIV."""
+    entries = data.get("layers")
+    if not isinstance(entries, list):
+        raise CheckError("%s has no list of layers" % path)
+
+    layers = {}
+    for entry in entries:
+        name = entry.get("constant") if isinstance(entry, dict) else None
+        if not isinstance(name, str):
+            raise CheckError("%s: layer entry without a constant name: %s" % (path, json.dumps(entry)))
+        if name in layers:
+            raise CheckError("%s gives the layer %s twice" % (path, name))
+        layers[name] = (whole_number(path, "the layer of " + name, entry.get("layer")),
+                        whole_number(path, "the datatype of " + name, entry.get("datatype")))
+    return layers
+
+
+def number_table(path, data, table, label):
+    """One table of whole numbers, such as the rules in nm."""
+    values = data.get(table)
+    if not isinstance(values, dict):
+        raise CheckError("%s has no table %s" % (path, table))
+    return dict((name, whole_number(path, "%s %s" % (label, name), value)) for name, value in values.items())
 
 
 def require_layers(path, layers, needed):
@@ -52,10 +88,9 @@ def require_layers(path, layers, needed):
         raise CheckError("%s has no Layer %s" % (path, ", ".join(missing)))
 
 
-def tech_layers(needed, path=GENERATED_RS):
-    """Layer and datatype of every Layer constant of the generated tech file."""
-    layers = dict(layer_entry(path, number, line)
-                  for number, line in enumerate(tech_lines(path), 1) if LAYER_START.match(line))
+def tech_layers(needed, path=TECH_JSON):
+    """Layer and datatype of every layer of the generated tech file."""
+    layers = layer_table(path, tech_data(path))
     require_layers(path, layers, needed)
     return layers
 

@@ -20,7 +20,7 @@ KINDS   = (("NMOS", "p-tap", "n-tap"),
 ARTICLE = {"p-tap": "a", "n-tap": "an"}
 
 
-def tech_layers(path=layout_common.GENERATED_RS):
+def tech_layers(path=layout_common.TECH_JSON):
     return layout_common.tech_layers(LAYERS, path)
 
 

@@ -13,7 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import layout_common
-from layout_common import GENERATED_RS, LAYER_START, CheckError, db
+from layout_common import TECH_JSON, CheckError, db
 
 KIT_DRC      = "ihp-sg13g2/libs.tech/klayout/tech/drc"
 KIT_RULES    = "rule_decks/sg13g2_tech_default.json"
@@ -45,47 +45,21 @@ class WideRule:
 # Tech file
 # ----------------------------------------------------------------------------
 
-MODULE_LINE = re.compile(r"^\s*pub mod (\w+) \{\s*$")
-CONST_START = re.compile(r"^\s*pub const (\w+)\b")
-RULE_LINE   = re.compile(r"^\s*pub const (\w+): +i64 = +(-?\d[\d_]*);\s*(//.*)?$")
-
 RULE_NAMES = ("LU_B",
               "M1_E", "M1_E_W", "M1_E_CR", "M1_F", "M1_F_W", "M1_F_CR",
               "MN_E", "MN_E_W", "MN_E_CR", "MN_F", "MN_F_W", "MN_F_CR")
 
 
-def tech_file(path=GENERATED_RS):
-    """Layers and the rules of `pub mod rule` in nm, from the generated tech file."""
-    layers = {}
-    rules = {}
-    modules = []
-    for number, line in enumerate(layout_common.tech_lines(path), 1):
-        code = line.split("//", 1)[0]
-        module = MODULE_LINE.match(code)
-        if module:
-            modules.append(module.group(1))
-            continue
-        if code.strip() == "}" and modules:
-            modules.pop()
-            continue
-
-        if not modules and LAYER_START.match(line):
-            name, layer = layout_common.layer_entry(path, number, line)
-            layers[name] = layer
-        elif modules == ["rule"] and CONST_START.match(line):
-            match = RULE_LINE.match(line)
-            if not match:
-                raise CheckError("%s:%d: unparsed rule line: %s" % (path, number, line.strip()))
-            if match.group(1) in rules:
-                raise CheckError("%s:%d: rule %s given twice" % (path, number, match.group(1)))
-            rules[match.group(1)] = int(match.group(2).replace("_", ""))
-    if modules:
-        raise CheckError("%s: module %s is not closed" % (path, modules[-1]))
+def tech_file(path=TECH_JSON):
+    """Layers and the rules in nm, from the generated tech file."""
+    data = layout_common.tech_data(path)
+    layers = layout_common.layer_table(path, data)
+    rules = layout_common.number_table(path, data, "rules", "rule")
 
     layout_common.require_layers(path, layers, LATCHUP_LAYERS + ("METAL1", "TOPMETAL2") + METALS_N)
     missing = [name for name in RULE_NAMES if name not in rules]
     if missing:
-        raise CheckError("%s has no rule %s in pub mod rule" % (path, ", ".join(missing)))
+        raise CheckError("%s has no rule %s" % (path, ", ".join(missing)))
     return layers, rules
 
 
@@ -102,12 +76,12 @@ def kit_folder():
 
 
 def topmetal2_rules(rules, folder):
-    """TM2.bR values in nm, from generated.rs when it has them, else from the kit's deck."""
+    """TM2.bR values in nm, from the tech file when it has them, else from the kit's deck."""
     present = [name for name, _ in TOPMETAL2_RULES if name in rules]
     if len(present) == len(TOPMETAL2_RULES):
         return dict((name, rules[name]) for name in present)
     if present:
-        raise CheckError("%s has %s but not every TM2.bR value" % (GENERATED_RS, ", ".join(present)))
+        raise CheckError("%s has %s but not every TM2.bR value" % (TECH_JSON, ", ".join(present)))
     return kit_rules(folder)
 
 

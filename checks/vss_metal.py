@@ -30,7 +30,7 @@ NAMES       = dict((metal, name) for metal, name, _ in STACK)
 DEFAULT_NET = "VSS"
 
 
-def tech_layers(path=layout_common.GENERATED_RS):
+def tech_layers(path=layout_common.TECH_JSON):
     return layout_common.tech_layers(LAYERS, path)
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# gen_tech.py    SG13G2 layers and rules for the tech module
+# gen_tech.py    SG13G2 layers, rules and passive figures
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -19,8 +19,9 @@ DEFAULT_PDK_ROOT = "/opt/pdk"
 JSON_FILE        = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 LYP_FILE         = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 PCELL_FILE       = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+MODELS_FOLDER    = "ihp-sg13g2/libs.tech/ngspice/models"
 REPOSITORY       = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DEFAULT_OUT      = os.path.join(REPOSITORY, "crates/multa/src/tech/generated.rs")
+DEFAULT_OUT      = os.path.join(REPOSITORY, "tech/sg13g2.json")
 COMMAND          = "python3 scripts/gen_tech.py"
 
 # ----------------------------------------------------------------------------
@@ -65,29 +66,29 @@ LAYERS = (
 # Wanted rules
 # ----------------------------------------------------------------------------
 
-RULE_GROUPS = (
-    ("NW_",   "NWell"),
-    ("NBL_",  "nBuLay"),
-    ("Act_",  "Activ"),
-    ("TGO_",  "ThickGateOx"),
-    ("Gat_",  "GatPoly"),
-    ("pSD_",  "pSD"),
-    ("nSDB_", "nSD:block"),
-    ("Sal_",  "SalBlock"),
-    ("Cnt_",  "Cont"),
-    ("CntB_", "ContBar"),
-    ("Rppd_", "Rppd resistor"),
-    ("Rhi_",  "Rhigh resistor"),
-    ("LU_",   "Latch-up"),
-    ("M1_",   "Metal1"),
-    ("V1_",   "Via1"),
-    ("Mn_",   "Metal2 to Metal5"),
-    ("Vn_",   "Via2 to Via4"),
-    ("Mim_",  "MIM"),
-    ("TV1_",  "TopVia1"),
-    ("TM1_",  "TopMetal1"),
-    ("TV2_",  "TopVia2"),
-    ("TM2_",  "TopMetal2"),
+RULE_PREFIXES = (
+    "NW_",    # NWell
+    "NBL_",   # nBuLay
+    "Act_",   # Activ
+    "TGO_",   # ThickGateOx
+    "Gat_",   # GatPoly
+    "pSD_",   # pSD
+    "nSDB_",  # nSD:block
+    "Sal_",   # SalBlock
+    "Cnt_",   # Cont
+    "CntB_",  # ContBar
+    "Rppd_",  # Rppd resistor
+    "Rhi_",   # Rhigh resistor
+    "LU_",    # Latch-up
+    "M1_",    # Metal1
+    "V1_",    # Via1
+    "Mn_",    # Metal2 to Metal5
+    "Vn_",    # Via2 to Via4
+    "Mim_",   # MIM
+    "TV1_",   # TopVia1
+    "TM1_",   # TopMetal1
+    "TV2_",   # TopVia2
+    "TM2_",   # TopMetal2
 )
 
 # techParams mixes lengths with areas and densities under the same prefixes
@@ -116,7 +117,18 @@ PCELL_LIMITS = (
 COUNT_SUFFIX = "_nr"
 NM_PER_UM    = decimal.Decimal(1000)
 NM2_PER_UM2  = NM_PER_UM * NM_PER_UM
-BAR_WIDTH    = 76
+M_PER_UM     = decimal.Decimal("1e-6")
+
+# ----------------------------------------------------------------------------
+# Wanted model cards
+# ----------------------------------------------------------------------------
+
+CAP_CORNERS  = "cornerCAP.lib"
+CAP_CARDS    = "capacitors_mod.lib"
+CAP_TYPICAL  = "cap_typ"
+RES_CORNERS  = "cornerRES.lib"
+RES_CARDS    = "resistors_mod.lib"
+RES_TYPICAL  = "res_typ"
 
 
 class KitError(Exception):
@@ -189,10 +201,6 @@ def layer_constant(layer, purpose):
     return constant_name(f"{layer}_{purpose}")
 
 
-def literal(number):
-    return f"{number:_}"
-
-
 def select_layers(numbers):
     layers = []
     for layer, purposes in LAYERS:
@@ -209,15 +217,14 @@ def select_rules(params):
         if name not in params:
             raise KitError(f"rule {name} is absent from techParams")
 
-    groups = []
-    counts = []
-    areas  = []
-    for prefix, label in RULE_GROUPS:
+    lengths = []
+    counts  = []
+    areas   = []
+    for prefix in RULE_PREFIXES:
         names = [name for name in params if name.startswith(prefix)]
         if not names:
             raise KitError(f"no rule with prefix {prefix} in techParams")
 
-        lengths = []
         for name in names:
             value = params[name]
             if isinstance(value, str) or name in SKIPPED_RULES:
@@ -228,29 +235,7 @@ def select_rules(params):
                 areas.append((name, to_integer(name, value, NM2_PER_UM2, "square nanometres"), value))
             else:
                 lengths.append((name, to_integer(name, value, NM_PER_UM, "nanometres"), value))
-        groups.append((label, lengths))
-    return groups, counts, areas
-
-
-# ----------------------------------------------------------------------------
-# Rust source
-# ----------------------------------------------------------------------------
-
-def ruled_title(title, indent=""):
-    bar = indent + "// " + "-" * (BAR_WIDTH - len(indent))
-    return [bar, f"{indent}// {title}", bar]
-
-
-def constant_block(entries, indent, unit=None):
-    name_width  = max(len(constant_name(name)) for name, _, _ in entries) + 1
-    value_width = max(len(literal(number)) for _, number, _ in entries)
-    lines = []
-    for name, number, value in entries:
-        line = f"{indent}pub const {constant_name(name) + ':':<{name_width}} i64 = {literal(number):>{value_width}};"
-        if unit is not None:
-            line += f"  // {value} {unit}"
-        lines.append(line)
-    return lines
+    return lengths, counts, areas
 
 
 def check_unique(names):
@@ -289,101 +274,239 @@ def read_pcell_limits(path):
     return limits
 
 
-def render_pcell_limits(limits):
-    lines = ruled_title("PCell size limits in nm") + ["", "pub mod pcell {"]
-    lines += constant_block(limits, "    ")
-    return lines + ["}"]
+# ----------------------------------------------------------------------------
+# Model cards
+# ----------------------------------------------------------------------------
+
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*([^\s()]+)")
+NUMBER     = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+MODEL      = re.compile(r"\.model\s+(\w+)\s+(\w+)", re.IGNORECASE)
 
 
-def render_header(json_path, lyp_path, pcell_path, pdk_root):
-    root    = os.path.abspath(pdk_root)
-    inputs  = (json_path, lyp_path, pcell_path)
-    paths   = [os.path.relpath(os.path.abspath(path), root) for path in inputs]
-    if any(path.startswith("..") for path in paths):
-        sources = ", ".join(os.path.abspath(path) for path in inputs)
-    else:
-        sources = ", ".join(paths) + " under PDK_ROOT"
+def spice_cards(path):
+    """Cards of a SPICE library, continuations joined and comments dropped."""
+    require_file(path)
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read {path} ({error})")
 
-    return [
-        f"// @generated by `{COMMAND}` from {sources}. Do not edit by hand.",
-        *ruled_title("generated.rs    SG13G2 layer numbers and design rules"),
-        "",
-        "// Skip rustfmt, whose column layout would fail gen_tech.py --check",
-        "#![cfg_attr(rustfmt, rustfmt_skip)]",
-        "",
-        "use super::Layer;",
-        "",
-    ]
+    cards = []
+    for line in lines:
+        text = line.split(";", 1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not cards:
+                raise KitError(f"{path} begins with a continuation line")
+            cards[-1] += " " + text[1:]
+        else:
+            cards.append(text)
+    return cards
+
+
+def block(cards, opening, closing, name, path):
+    """Cards between the opening card of name and the next closing card."""
+    starts = [index for index, card in enumerate(cards)
+              if card.lower().split()[:2] == [opening, name.lower()]]
+    if len(starts) != 1:
+        raise KitError(f"{path} has {len(starts)} {opening} {name} cards, expected 1")
+
+    body = []
+    for card in cards[starts[0] + 1:]:
+        if card.lower().split()[0] == closing:
+            return body
+        body.append(card)
+    raise KitError(f"{path} has no {closing} after {opening} {name}")
+
+
+def parameters(cards):
+    """Values of the .param cards, by lower-case name."""
+    values = {}
+    for card in cards:
+        if card.lower().startswith(".param"):
+            values.update((name.lower(), value) for name, value in ASSIGNMENT.findall(card))
+    return values
+
+
+def model(cards, name, path):
+    """Type and parameters of one .model card."""
+    found = [(match, card) for card in cards for match in [MODEL.match(card)]
+             if match and match.group(1).lower() == name.lower()]
+    if len(found) != 1:
+        raise KitError(f"{path} has {len(found)} .model {name} cards, expected 1")
+    match, card = found[0]
+    values = dict((key.lower(), value) for key, value in ASSIGNMENT.findall(card[match.end():]))
+    return match.group(2).lower(), values
+
+
+def number(name, text, path):
+    if text is None:
+        raise KitError(f"{path} gives no {name}")
+    if not NUMBER.fullmatch(text):
+        raise KitError(f"{path} gives {name} = {text}, not a plain number")
+    return decimal.Decimal(text)
+
+
+def corner_number(name, text, corner, path):
+    """A card value, or the parameter of the typical corner that the card names."""
+    values, section, corner_path = corner
+    if text is None or NUMBER.fullmatch(text):
+        return number(name, text, path)
+    if text.lower() not in values:
+        raise KitError(f"{path} gives {name} = {text}, which {section} of {corner_path} does not set")
+    return number(text, values[text.lower()], corner_path)
+
+
+# ----------------------------------------------------------------------------
+# Passive figures
+# ----------------------------------------------------------------------------
+
+def cmim_figures(folder):
+    corners_path = os.path.join(folder, CAP_CORNERS)
+    cards_path   = os.path.join(folder, CAP_CARDS)
+    values = parameters(block(spice_cards(corners_path), ".lib", ".endl", CAP_TYPICAL, corners_path))
+    corner = (values, CAP_TYPICAL, corners_path)
+    cards  = spice_cards(cards_path)
+
+    # cap_cmim hands w and l to cmim_core in units of sf
+    scale = number("sf of cap_cmim", parameters(block(cards, ".subckt", ".ends", "cap_cmim", cards_path)).get("sf"),
+                   cards_path)
+    _, core = model(cards, "cmim_core", cards_path)
+    area = corner_number("CJ of cmim_core", core.get("cj"), corner, cards_path)
+    side = number("CJSW of cmim_core", core.get("cjsw"), cards_path)
+    return (
+        ("CMIM_AREA_CAPACITANCE", area / scale / scale, "F/m2",
+         f"CJ of cmim_core at {CAP_TYPICAL}"),
+        ("CMIM_SIDE_CAPACITANCE", side / scale, "F/m",
+         "CJSW of cmim_core"),
+    )
+
+
+def rppd_figures(folder):
+    corners_path = os.path.join(folder, RES_CORNERS)
+    cards_path   = os.path.join(folder, RES_CARDS)
+    values  = parameters(block(spice_cards(corners_path), ".lib", ".endl", RES_TYPICAL, corners_path))
+    corner  = (values, RES_TYPICAL, corners_path)
+    cards   = spice_cards(cards_path)
+    circuit = parameters(block(cards, ".subckt", ".ends", "rppd", cards_path))
+
+    kind, card = model(cards, "res_rppd", cards_path)
+    if kind != "r3_cmc":
+        raise KitError(f"{cards_path} gives res_rppd as {kind}, not r3_cmc, whose xw is in um")
+    sheet = corner_number("rsh of res_rppd", card.get("rsh"), corner, cards_path)
+
+    # r3_cmc takes xw in um, where the subcircuit gives its lengths in m
+    model_widening = number("xw of res_rppd", card.get("xw"), cards_path) * M_PER_UM
+
+    head = number("rzspec of rppd", circuit.get("rzspec"), cards_path)
+    widened = re.fullmatch(r"w\+(.+)", circuit.get("weff") or "")
+    if widened is None:
+        raise KitError(f"{cards_path} gives weff of rppd as {circuit.get('weff')}, not w plus a number")
+    circuit_widening = number("the widening of weff of rppd", widened.group(1), cards_path)
+
+    return (
+        ("RPPD_SHEET_RESISTANCE", sheet, "ohm",
+         f"rsh of res_rppd at {RES_TYPICAL}"),
+        ("RPPD_HEAD_RESISTANCE", head, "ohm m",
+         "rzspec of rppd"),
+        ("RPPD_SUBCIRCUIT_WIDENING", circuit_widening, "m",
+         "weff of rppd less w"),
+        ("RPPD_MODEL_WIDENING", model_widening, "m",
+         "xw of res_rppd"),
+    )
+
+
+# ----------------------------------------------------------------------------
+# JSON text
+# ----------------------------------------------------------------------------
+
+def sources_text(paths, pdk_root):
+    root     = os.path.abspath(pdk_root)
+    relative = [os.path.relpath(os.path.abspath(path), root) for path in paths]
+    if any(path.startswith("..") for path in relative):
+        return ", ".join(os.path.abspath(path) for path in paths)
+    return ", ".join(relative) + " under PDK_ROOT"
+
+
+def aligned(entries, indent):
+    """JSON members one a line, their values in one column."""
+    width = max(len(json.dumps(name)) for name, _ in entries) + 1
+    lines = [f"{indent}{json.dumps(name) + ':':<{width}} {text}," for name, text in entries]
+    lines[-1] = lines[-1][:-1]
+    return lines
+
+
+def figure(value):
+    return json.dumps(float(value))
+
+
+def render_table(name, entries):
+    lines  = [f' "{name}": {{']
+    lines += aligned([(key, str(number)) for key, number, _ in entries], "  ")
+    return lines + [" },"]
 
 
 def render_layers(layers):
-    lines = ruled_title("Layers") + [""]
-
-    name_width    = max(len(constant) for constant, _, _, _, _ in layers) + 1
-    layer_width   = max(len(layer) for _, layer, _, _, _ in layers) + 3
-    purpose_width = max(len(purpose) for _, _, purpose, _, _ in layers) + 3
-    number_width  = max(len(str(number)) for _, _, _, number, _ in layers)
-    type_width    = max(len(str(datatype)) for _, _, _, _, datatype in layers)
+    rows = []
     for constant, layer, purpose, number, datatype in layers:
-        name_field    = f'"{layer}",'
-        purpose_field = f'"{purpose}",'
-        lines.append(
-            f"pub const {constant + ':':<{name_width}} Layer = Layer {{ "
-            f"name: {name_field:<{layer_width}} purpose: {purpose_field:<{purpose_width}} "
-            f"layer: {number:>{number_width}}, datatype: {datatype:>{type_width}} }};"
-        )
-
-    lines += ["", "pub const ALL_LAYERS: &[Layer] = &["]
-    row = "   "
-    for constant, _, _, _, _ in layers:
-        if len(row) + len(constant) + 2 > 80:
-            lines.append(row.rstrip())
-            row = "   "
-        row += f" {constant},"
-    return lines + [row, "];", ""]
+        rows.append((json.dumps(constant) + ",", json.dumps(layer) + ",", json.dumps(purpose) + ",",
+                     str(number) + ",", str(datatype)))
+    widths = [max(len(row[column]) for row in rows) for column in range(4)]
+    lines = [' "layers": [']
+    for constant, layer, purpose, number, datatype in rows:
+        lines.append(f'  {{"constant": {constant:<{widths[0]}} "name": {layer:<{widths[1]}} '
+                     f'"purpose": {purpose:<{widths[2]}} "layer": {number:>{widths[3]}} '
+                     f'"datatype": {datatype:>2}}},')
+    lines[-1] = lines[-1][:-1]
+    return lines + [" ],"]
 
 
-def render_rules(groups, counts, areas):
-    lines = ruled_title("Rules in nm") + ["", "pub mod rule {"]
-    for label, lengths in groups:
-        lines += ["", f"    // {label}"]
-        lines += constant_block(lengths, "    ", "um")
-
-    if counts:
-        lines += [""] + ruled_title("Counts", "    ") + [""]
-        lines += constant_block(counts, "    ")
-
-    if areas:
-        lines += [""] + ruled_title("Areas in nm2", "    ") + [""]
-        lines += ["    pub mod area {"]
-        lines += constant_block(areas, "        ", "um2")
-        lines += ["    }"]
-    return lines + ["}"]
+def render_passives(figures):
+    lines = [' "passives": {']
+    width = max(len(json.dumps(name)) for name, _, _, _ in figures) + 1
+    value = max(len(figure(number)) for _, number, _, _ in figures) + 1
+    unit  = max(len(json.dumps(text)) for _, _, text, _ in figures) + 1
+    for name, number, text, origin in figures:
+        lines.append(f'  {json.dumps(name) + ":":<{width}} {{"value": {figure(number) + ",":<{value}} '
+                     f'"unit": {json.dumps(text) + ",":<{unit}} "from": {json.dumps(origin)}}},')
+    lines[-1] = lines[-1][:-1]
+    return lines + [" }"]
 
 
-def render(json_path, lyp_path, pcell_path, pdk_root):
+def render(paths, models, pdk_root):
+    json_path, lyp_path, pcell_path = paths
     params  = read_tech_params(json_path)
     numbers = read_layer_numbers(lyp_path)
     limits  = read_pcell_limits(pcell_path)
+    figures = cmim_figures(models) + rppd_figures(models)
 
     if "grid" not in params:
         raise KitError("rule grid is absent from techParams")
     grid = to_integer("grid", params["grid"], NM_PER_UM, "nanometres")
 
     layers = select_layers(numbers)
-    groups, counts, areas = select_rules(params)
+    lengths, counts, areas = select_rules(params)
     check_unique([constant for constant, _, _, _, _ in layers])
-    check_unique([constant_name(name) for _, lengths in groups for name, _, _ in lengths]
-                 + [constant_name(name) for name, _, _ in counts])
+    check_unique([constant_name(name) for name, _, _ in lengths + counts])
     check_unique([constant_name(name) for name, _, _ in areas])
 
-    lines  = render_header(json_path, lyp_path, pcell_path, pdk_root)
-    lines += ruled_title("Grid in nm")
-    lines += ["", f"pub const GRID: i64 = {grid};  // {params['grid']} um", ""]
+    named   = lambda entries: [(constant_name(name), number, value) for name, number, value in entries]
+    model_paths = [os.path.join(models, name) for name in (CAP_CORNERS, CAP_CARDS, RES_CORNERS, RES_CARDS)]
+    generated = (f"generated by `{COMMAND}` from "
+                 f"{sources_text([json_path, lyp_path, pcell_path] + model_paths, pdk_root)}, not edited by hand")
+
+    lines  = ["{" + json.dumps("_generated") + ": " + json.dumps(generated) + ","]
+    lines += [' "units": {"grid": "nm", "rules": "nm", "counts": "1", "areas": "nm2", "pcell": "nm"},']
+    lines += [f' "grid": {grid},']
     lines += render_layers(layers)
-    lines += render_rules(groups, counts, areas)
-    lines += [""] + render_pcell_limits(limits)
-    return "\n".join(lines) + "\n"
+    lines += render_table("rules", named(lengths))
+    lines += render_table("counts", named(counts))
+    lines += render_table("areas", named(areas))
+    lines += render_table("pcell", named(limits))
+    lines += render_passives(figures)
+    return "\n".join(lines + ["}"]) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -403,16 +526,17 @@ def first_difference(old, new):
 def main():
     pdk_root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
 
-    parser = argparse.ArgumentParser(description="Write the SG13G2 layer and rule constants for crates/multa.")
-    parser.add_argument("--json",   default=os.path.join(pdk_root, JSON_FILE),  help="kit tech json")
-    parser.add_argument("--lyp",    default=os.path.join(pdk_root, LYP_FILE),   help="KLayout layer properties")
-    parser.add_argument("--pcells", default=os.path.join(pdk_root, PCELL_FILE), help="kit PCell parameters")
-    parser.add_argument("--out",    default=DEFAULT_OUT,                        help="generated Rust file")
+    parser = argparse.ArgumentParser(description="Write the SG13G2 layers, rules and passive figures of MULTA.")
+    parser.add_argument("--json",   default=os.path.join(pdk_root, JSON_FILE),     help="kit tech json")
+    parser.add_argument("--lyp",    default=os.path.join(pdk_root, LYP_FILE),      help="KLayout layer properties")
+    parser.add_argument("--pcells", default=os.path.join(pdk_root, PCELL_FILE),    help="kit PCell parameters")
+    parser.add_argument("--models", default=os.path.join(pdk_root, MODELS_FOLDER), help="kit ngspice model folder")
+    parser.add_argument("--out",    default=DEFAULT_OUT,                           help="generated JSON file")
     parser.add_argument("--check", action="store_true", help="compare with --out instead of writing it")
     arguments = parser.parse_args()
 
     try:
-        text = render(arguments.json, arguments.lyp, arguments.pcells, pdk_root)
+        text = render((arguments.json, arguments.lyp, arguments.pcells), arguments.models, pdk_root)
     except KitError as error:
         print(f"gen_tech.py: error: {error}", file=sys.stderr)
         return 2

@@ -87,7 +87,7 @@ expect_unknown_cell() {
 # copy of a check and layout_common.py beside a scratch tech file, named in copied and tech
 copy_check() {
     local check=$1 copy=$scratch/repository
-    tech=$copy/crates/multa/src/tech/generated.rs
+    tech=$copy/tech/sg13g2.json
     mkdir -p "$copy/checks" "$(dirname "$tech")"
     cp "checks/$check" checks/layout_common.py "$copy/checks/"
     copied=$copy/checks/$check

@@ -103,15 +103,19 @@ expect_unknown_cell checks/rings.py "$cases/nmos_ring.gds"
 copy_check rings.py
 
 expect_failure "cannot read the tech file $tech" "$python" "$copied" "$cases/nmos_ring.gds"
-echo "ok: a missing generated.rs fails"
+echo "ok: a missing tech file fails"
 
-sed -E 's/^(pub const ACTIV: +Layer = .*layer: +)1,/\1one,/' crates/multa/src/tech/generated.rs >"$tech"
-expect_failure "unparsed Layer line: pub const ACTIV:" "$python" "$copied" "$cases/nmos_ring.gds"
-echo "ok: an unparsed Layer line fails"
+head -c 2000 tech/sg13g2.json >"$tech"
+expect_failure "sg13g2.json is not valid JSON" "$python" "$copied" "$cases/nmos_ring.gds"
+echo "ok: a truncated tech file fails"
 
-grep -v '^pub const NWELL:' crates/multa/src/tech/generated.rs >"$tech"
+sed -E 's/^( *\{"constant": "ACTIV", .*"layer": +)1,/\1"one",/' tech/sg13g2.json >"$tech"
+expect_failure 'the layer of ACTIV is "one", not a whole number' "$python" "$copied" "$cases/nmos_ring.gds"
+echo "ok: a layer number that is no number fails"
+
+grep -v '"constant": "NWELL",' tech/sg13g2.json >"$tech"
 expect_failure "has no Layer NWELL" "$python" "$copied" "$cases/nmos_ring.gds"
-echo "ok: a generated.rs without NWell fails"
+echo "ok: a tech file without NWell fails"
 
 # ----------------------------------------------------------------------------
 # Built cells

@@ -94,17 +94,21 @@ copy_check rules.py
 expect_failure "cannot read the tech file $tech" "$python" "$copied" "$cases/m1_e_space_fail.gds"
 echo "ok: a missing tech file fails"
 
-sed -E 's/^( *pub const M1_E: +i64 = +)220;/\10.22;/' crates/multa/src/tech/generated.rs >"$tech"
-if cmp -s "$tech" crates/multa/src/tech/generated.rs; then
-    echo "FAIL: no M1_E line of 220 nm to garble in generated.rs" >&2
+sed -E 's/^( *"M1_E": +)220,/\10.22,/' tech/sg13g2.json >"$tech"
+if cmp -s "$tech" tech/sg13g2.json; then
+    echo "FAIL: no M1_E line of 220 nm to garble in tech/sg13g2.json" >&2
     exit 1
 fi
-expect_failure "unparsed rule line: pub const M1_E:     i64 =    0.22;" \
+expect_failure "rule M1_E is 0.22, not a whole number" \
     "$python" "$copied" "$cases/m1_e_space_fail.gds"
-echo "ok: an unparsed rule line fails naming it"
+echo "ok: a rule that is no whole number fails naming it"
 
-grep -v -E '^ *pub const M1_E_CR:' crates/multa/src/tech/generated.rs >"$tech" || true
-expect_failure "has no rule M1_E_CR in pub mod rule" "$python" "$copied" "$cases/m1_e_space_fail.gds"
+sed -E 's/^( *"M1_E": +220,)/\1 "M1_E": 230,/' tech/sg13g2.json >"$tech"
+expect_failure "gives M1_E twice" "$python" "$copied" "$cases/m1_e_space_fail.gds"
+echo "ok: a rule given twice fails naming it"
+
+grep -v -E '^ *"M1_E_CR":' tech/sg13g2.json >"$tech" || true
+expect_failure "has no rule M1_E_CR" "$python" "$copied" "$cases/m1_e_space_fail.gds"
 echo "ok: a tech file without M1_E_CR fails naming it"
 
 expect_failure "cannot read the kit's" \

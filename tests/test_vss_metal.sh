@@ -131,11 +131,11 @@ expect_unknown_cell checks/vss_metal.py "$cases/clean.gds"
 copy_check vss_metal.py
 
 expect_failure "cannot read the tech file $tech" "$python" "$copied" "$cases/clean.gds"
-echo "ok: a missing generated.rs fails"
+echo "ok: a missing tech file fails"
 
-grep -v '^pub const TOPVIA2:' crates/multa/src/tech/generated.rs >"$tech"
+grep -v '"constant": "TOPVIA2",' tech/sg13g2.json >"$tech"
 expect_failure "has no Layer TOPVIA2" "$python" "$copied" "$cases/clean.gds"
-echo "ok: a generated.rs without TopVia2 fails"
+echo "ok: a tech file without TopVia2 fails"
 
 # ----------------------------------------------------------------------------
 # Built block

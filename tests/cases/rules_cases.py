@@ -209,7 +209,7 @@ def main():
         topmetal2 = rules.topmetal2_rules(values, rules.kit_folder())
         for name in ("M1_A", "MN_A", "TM2_A"):
             if name not in values:
-                raise CheckError("%s has no rule %s" % (rules.GENERATED_RS, name))
+                raise CheckError("%s has no rule %s" % (rules.TECH_JSON, name))
         cases = latchup_cases(values["LU_B"]) + wide_line_cases(values, topmetal2)
         planted = row(cases, KIT_PLANTED)
         clean = row(cases, KIT_CLEAN)

@@ -2,7 +2,11 @@
 // tech/mod.rs    SG13G2 layers, rules and device limits
 // ----------------------------------------------------------------------------
 
-mod generated;
+// constants written by build.rs from tech/sg13g2.json
+mod generated {
+    use super::Layer;
+    include!(concat!(env!("OUT_DIR"), "/sg13g2.rs"));
+}
 
 pub use generated::*;
 
