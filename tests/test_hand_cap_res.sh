@@ -27,28 +27,41 @@ export PDK_ROOT=$pdk_root PDK=ihp-sg13g2
 # ----------------------------------------------------------------------------
 # Hand values
 # ----------------------------------------------------------------------------
-# Card values of capacitors_mod.lib and resistors_mod.lib at the typical
-# corner and 27 C, where every temperature factor is 1.
+# Figures of tech/sg13g2.json, which gen_tech.py reads from capacitors_mod.lib
+# and resistors_mod.lib at the typical corner. At 27 C every temperature
+# factor is 1.
 
-# cap_cmim: C = cj w l + 2 cjsw (w + l), w and l in um
+passive() {
+    python3 - "$1" <<'READ'
+import json, sys
+with open("tech/sg13g2.json") as source:
+    figure = json.load(source)["passives"][sys.argv[1]]["value"]
+if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+    sys.exit("tech/sg13g2.json gives %s as %r, not a number" % (sys.argv[1], figure))
+print(repr(float(figure)))
+READ
+}
+
+cmim_cj=$(passive CMIM_AREA_CAPACITANCE)         # F/m2
+cmim_cjsw=$(passive CMIM_SIDE_CAPACITANCE)       # F/m
+rppd_rsh=$(passive RPPD_SHEET_RESISTANCE)        # ohm
+rppd_rzspec=$(passive RPPD_HEAD_RESISTANCE)      # ohm m, each end
+rppd_dw=$(passive RPPD_SUBCIRCUIT_WIDENING)      # m
+rppd_xw=$(passive RPPD_MODEL_WIDENING)           # m
+
+# cap_cmim: C = cj w l + 2 cjsw (w + l)
 cmim_w=10         # um
 cmim_l=10         # um
-cmim_cj=1.5e-15   # F/um2, cap_carea of cap_typ
-cmim_cjsw=40e-18  # F/um, cmim_core
 
 # rppd: R = rsh l / (w + dw + xw) + 2 rzspec / w. The depletion term of
 # r3_cmc is left out, as it moves R by about 5 ppm at 1.65 V on the body.
 rppd_w=1          # um
 rppd_l=5          # um
-rppd_rsh=260      # ohm, rsh_rppd of res_typ
-rppd_dw=0.006     # um, weff of the rppd subcircuit
-rppd_xw=0.006     # um, res_rppd, added again inside r3_cmc
-rppd_rzspec=35    # ohm um, each end
 
 c_hand=$(awk -v w=$cmim_w -v l=$cmim_l -v cj=$cmim_cj -v cjsw=$cmim_cjsw \
-    'BEGIN { printf "%.6e", cj * w * l + 2 * cjsw * (w + l) }')
+    'BEGIN { w *= 1e-6; l *= 1e-6; printf "%.6e", cj * w * l + 2 * cjsw * (w + l) }')
 r_hand=$(awk -v w=$rppd_w -v l=$rppd_l -v rsh=$rppd_rsh -v dw=$rppd_dw -v xw=$rppd_xw -v rz=$rppd_rzspec \
-    'BEGIN { printf "%.6e", rsh * l / (w + dw + xw) + 2 * rz / w }')
+    'BEGIN { w *= 1e-6; l *= 1e-6; printf "%.6e", rsh * l / (w + dw + xw) + 2 * rz / w }')
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -113,6 +126,72 @@ print r_rppd
 .end
 DECK
 compare rppd r_rppd "$r_hand" ohm
+
+# ----------------------------------------------------------------------------
+# Bench references
+# ----------------------------------------------------------------------------
+# prim_cap.sp and prim_res.sp type Cspec times area and Rspec times squares,
+# as a deck can't read tech/sg13g2.json, so both are held here to its
+# figures and to the units of the committed netlists.
+
+if ! references=$(python3 - <<'REFERENCES' 2>&1
+import json, re, sys
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if match is None:
+        sys.exit("unreadable value %s" % text)
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def reference(deck, name):
+    with open(deck) as source:
+        found = re.findall(r"^\.param %s = (\S+)$" % name, source.read(), re.MULTILINE)
+    if len(found) != 1:
+        sys.exit("%s sets %s %d times, expected once" % (deck, name, len(found)))
+    return value(found[0])
+
+
+def units(netlist, model, wanted):
+    """Width and length of every unit of model whose two terminals pass wanted."""
+    sizes = []
+    with open(netlist) as source:
+        for line in source:
+            words = line.split()
+            if len(words) > 3 and words[-3] == model and wanted(words[1], words[2]):
+                size = dict(word.split("=") for word in words[-2:])
+                sizes.append((value(size["w"]), value(size["l"])))
+    if not sizes:
+        sys.exit("%s has no unit of %s" % (netlist, model))
+    return sizes
+
+
+def compare(name, typed, expected, unit):
+    if abs(typed / expected - 1) > 1e-9:
+        sys.exit("%s = %.6g %s, the kit figure gives %.6g %s" % (name, typed, unit, expected, unit))
+    print("ok    %s = %.6g %s, as the kit figure gives" % (name, typed, unit))
+
+
+with open("tech/sg13g2.json") as source:
+    passives = json.load(source)["passives"]
+
+group = units("netlist/prim_cap.spice", "cap_cmim", lambda plus, minus: (plus, minus) == ("TA", "BOT"))
+area = sum(w * l for w, l in group)
+compare("cref", reference("benches/prim_cap.sp", "cref"), passives["CMIM_AREA_CAPACITANCE"]["value"] * area, "F")
+
+# dummies have both ends on VSS
+string = units("netlist/prim_res.spice", "rppd", lambda one, two: (one, two) != ("VSS", "VSS"))
+squares = sum(l / w for w, l in string)
+compare("rref", reference("benches/prim_res.sp", "rref"), passives["RPPD_SHEET_RESISTANCE"]["value"] * squares, "ohm")
+REFERENCES
+); then
+    fail "$references"
+else
+    echo "$references"
+fi
 
 # ----------------------------------------------------------------------------
 # Verdict

@@ -11,32 +11,27 @@ use crate::blocks::ota::OtaSizes;
 use crate::error::{Error, Result};
 use crate::netlist::Mos;
 use crate::sizing::fit::{fit_file, Bias, Level1Fit};
-use crate::tech::MosKind;
-
-// ---------------------------------------------------------------- kit figures
-
-/// cap_cmim at tt: area and side capacitance of the kit's model card.
-const CMIM_AREA: f64 = 1.5e-3;
-const CMIM_SIDE: f64 = 40e-12;
-/// rppd at tt: sheet resistance, head resistance times width, and the width
-/// the subcircuit and the model add between them.
-const RPPD_SHEET: f64 = 260.0;
-const RPPD_HEAD: f64 = 35e-6;
-const RPPD_WIDEN: f64 = 12e-9;
+use crate::tech::{passive, MosKind};
 
 pub const REFERENCE_CURRENT: f64 = 10e-6;
 const FIT_BIAS: Bias = Bias { vgs: 1.0, vds: 1.65 };
 /// Typical subthreshold slope factor of the hv NMOS, for the bias estimate only.
 const SLOPE: f64 = 1.4;
 
+// ---------------------------------------------------------------- passives --
+
+/// cap_cmim at tt, from the area and side capacitance of its model card.
 pub fn mim(w: i64, l: i64) -> f64 {
     let (w, l) = (w as f64 * 1e-9, l as f64 * 1e-9);
-    CMIM_AREA * w * l + 2.0 * CMIM_SIDE * (w + l)
+    passive::CMIM_AREA_CAPACITANCE * w * l + 2.0 * passive::CMIM_SIDE_CAPACITANCE * (w + l)
 }
 
+/// rppd at tt, with the widths that the subcircuit and the model add and the
+/// head resistance at each end.
 pub fn rppd(w: i64, l: i64) -> f64 {
     let (w, l) = (w as f64 * 1e-9, l as f64 * 1e-9);
-    RPPD_SHEET * l / (w + RPPD_WIDEN) + 2.0 * RPPD_HEAD / w
+    let widening = passive::RPPD_SUBCIRCUIT_WIDENING + passive::RPPD_MODEL_WIDENING;
+    passive::RPPD_SHEET_RESISTANCE * l / (w + widening) + 2.0 * passive::RPPD_HEAD_RESISTANCE / w
 }
 
 fn fitted(root: &Path, mos: &Mos) -> Result<Level1Fit> {
@@ -158,9 +153,9 @@ mod tests {
 
     #[test]
     fn passive_units_match_hand_values() {
-        // 1.5 fF/um2 x 100 um2 + 2 x 40 aF/um x 20 um = 151.6 fF
+        // hand value, 1.5 fF/um2 x 100 um2 + 2 x 40 aF/um x 20 um = 151.6 fF
         assert!((mim(10_000, 10_000) - 151.6e-15).abs() < 1e-18);
-        // 260 x 5 / 1.012 + 2 x 35 = 1354.58 ohm
+        // hand value, 260 x 5 / 1.012 + 2 x 35 = 1354.58 ohm
         assert!((rppd(1_000, 5_000) - 1354.58).abs() < 0.01);
     }
 }
