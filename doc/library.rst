@@ -46,9 +46,12 @@ nanometres on the 5 nm grid. A size off the grid, under the kit's PCell
 minimum or over its maximum stops the build with an error that names the
 parameter.
 
-Layer numbers, rule values and the PCell size limits come from the kit's
-files through scripts/gen_tech.py, which writes the tech module's generated
-file. Its test compares the committed file with a fresh run.
+Layer numbers, rule values, the PCell size limits and the typical figures of
+cap_cmim and rppd come from the kit's files and model cards through
+scripts/gen_tech.py, which writes them into tech/sg13g2.json. The library's
+build script turns that file into the constants of the tech module when the
+crate is compiled, and the own checks read it with json.load. The test of the
+generator compares the committed file with a fresh run.
 
 2. Leaves
 =========
@@ -712,7 +715,7 @@ p-tap with contacts. The wide-line rules ask 0.22 um on Metal1 beside a line
 wider than 0.3 um over a run above 1 um, 0.24 um on Metal2 to Metal5 beside a
 line wider than 0.39 um, 0.6 um where width and run both exceed 10 um, and
 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Each
-value is read from the tech module, and the TopMetal2 values from the kit's
+value is read from tech/sg13g2.json, and the TopMetal2 values from the kit's
 DRC settings. tests/test_rules.sh holds a case just past each limit on both
 sides, for example N+ whose farthest part lies 20.05 um from a tap, which
 fails, and 19.95 um, which passes. tests/test_rules_kit.sh plants one
