@@ -95,6 +95,15 @@ def tech_layers(needed, path=TECH_JSON):
     return layers
 
 
+def tech_rules(needed, path=TECH_JSON):
+    """Rules in nm of the generated tech file."""
+    rules = number_table(path, tech_data(path), "rules", "rule")
+    missing = [name for name in needed if name not in rules]
+    if missing:
+        raise CheckError("%s has no rule %s" % (path, ", ".join(missing)))
+    return rules
+
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------

@@ -9,12 +9,8 @@ import sys
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(REPOSITORY, "checks"))
 
+import layout_common
 from layout_common import CheckError, db
-
-# contact size, space and tap enclosure, as drawn by the case writers
-CNT_A = 160
-CNT_B = 180
-CNT_C = 70
 
 GARBLED = b"\x7fMULTA\x00\x13\x37\xfe\xed\x00\x01"
 
@@ -22,6 +18,14 @@ GARBLED = b"\x7fMULTA\x00\x13\x37\xfe\xed\x00\x01"
 def fail(program, message):
     sys.stderr.write("%s: %s\n" % (program, message))
     sys.exit(1)
+
+
+# contact size, space and tap enclosure, as the case writers draw them
+try:
+    RULES = layout_common.tech_rules(("CNT_A", "CNT_B", "CNT_C"))
+except CheckError as error:
+    fail("cases_common.py", str(error))
+CNT_A, CNT_B, CNT_C = RULES["CNT_A"], RULES["CNT_B"], RULES["CNT_C"]
 
 
 def output_option(parser, folder):

@@ -8,29 +8,31 @@ import sys
 
 import pya
 
-# ---------------------------------------------------------------- layers ----
+# klayout -r puts no script folder on sys.path
+REPOSITORY = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(REPOSITORY, "checks"))
 
-ACTIV       = (1, 0)
-GATPOLY     = (5, 0)
-CONT        = (6, 0)
-METAL1      = (8, 0)
-METAL1_PIN  = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD         = (14, 0)
-NWELL       = (31, 0)
-THICKGATEOX = (44, 0)
+import layout_common
 
-# ---------------------------------------------------------------- rules, nm -
 
-CNT_A          = 160
-CNT_B          = 180
-CNT_C          = 70
-CNT_D          = 70
-CNT_E          = 140
-M1_B           = 180
-M1_C1          = 50
-PSD_C          = 180
-NW_E1          = 620
+def fail(message):
+    sys.stderr.write("klvs_leaves.py: " + message + "\n")
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------- tech ------
+
+LAYER_NAMES = ("ACTIV", "GATPOLY", "CONT", "METAL1", "METAL1_PIN", "METAL1_TEXT", "PSD", "NWELL", "THICKGATEOX")
+RULE_NAMES  = ("CNT_A", "CNT_B", "CNT_C", "CNT_D", "CNT_E", "M1_B", "M1_C1", "PSD_C", "NW_E1")
+
+try:
+    LAYERS = layout_common.tech_layers(LAYER_NAMES)
+    RULES  = layout_common.tech_rules(RULE_NAMES)
+except layout_common.CheckError as error:
+    fail(str(error))
+
+ACTIV, GATPOLY, CONT, METAL1, METAL1_PIN, METAL1_TEXT, PSD, NWELL, THICKGATEOX = (LAYERS[name] for name in LAYER_NAMES)
+CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, M1_B, M1_C1, PSD_C, NW_E1 = (RULES[name] for name in RULE_NAMES)
 
 # gate contact lift above Activ, as UnitArray draws it
 CONTACT_LIFT   = max(CNT_E, M1_B + M1_C1)
@@ -40,11 +42,6 @@ NTAP_WIDTH     = 1000
 NTAP_SPACE     = 1500
 
 MOS_PARAMS     = {"w": "5u", "l": "1u", "ng": "1"}
-
-
-def fail(message):
-    sys.stderr.write("klvs_leaves.py: " + message + "\n")
-    sys.exit(1)
 
 
 # ---------------------------------------------------------------- drawing ---

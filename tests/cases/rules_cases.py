@@ -7,7 +7,7 @@ import argparse
 import os
 
 # cases_common first, for it puts checks/ on sys.path
-from cases_common import CheckError, db, fail, output_option, write, write_garbled
+from cases_common import CNT_A, CheckError, db, fail, output_option, write, write_garbled
 import rules
 
 DBU          = 0.001
@@ -24,7 +24,6 @@ TAP_WIDTH    = 1000
 TAP_HEIGHT   = 3000
 NPLUS_SIZE   = 1000
 NPLUS_GAP    = 1000
-CONT_SIZE    = 160
 METAL_PAD    = 400
 PSD_MARGIN   = 180
 
@@ -63,7 +62,7 @@ def tap(case, left, with_cont=True):
     case.add("PSD", left - PSD_MARGIN, -PSD_MARGIN, right + PSD_MARGIN, TAP_HEIGHT + PSD_MARGIN)
     if with_cont:
         x, y = left + TAP_WIDTH // 2, TAP_HEIGHT // 2
-        case.add("CONT", x - CONT_SIZE // 2, y - CONT_SIZE // 2, x + CONT_SIZE // 2, y + CONT_SIZE // 2)
+        case.add("CONT", x - CNT_A // 2, y - CNT_A // 2, x + CNT_A // 2, y + CNT_A // 2)
         case.add("METAL1", x - METAL_PAD // 2, y - METAL_PAD // 2, x + METAL_PAD // 2, y + METAL_PAD // 2)
     return right
 
