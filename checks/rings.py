@@ -24,7 +24,7 @@ PASSIVES = (("resistor", "resistors"),
             ("MIM capacitor", "MIM capacitors"))
 
 
-def tech_layers(path=layout_common.GENERATED_RS):
+def tech_layers(path=layout_common.TECH_JSON):
     return layout_common.tech_layers(LAYERS, path)
 
 
