@@ -56,8 +56,12 @@ file. Its test compares the committed file with a fresh run.
 Every device is an SG13_dev PCell. All leaves of one build that are not yet
 cached are drawn in one run of ``klayout -zz -r scripts/leaf.py``, which
 flattens each into one cell. The cache in build/leaf is keyed by the PCell
-name, its parameters and a hash of scripts/leaf.py. Timestamps in the GDS are
-set to the epoch, so two builds give equal bytes.
+name, its parameters and a hash of scripts/leaf.py and of the kit's PCell
+sources. These are the .py and .json files under python/sg13g2_pycell_lib and
+python/pycell4klayout-api/source/python/cni in the kit's klayout folder. A
+source folder that is missing or holds no such file stops the build with an
+error that names it, before any leaf is taken from the cache. Timestamps in
+the GDS are set to the epoch, so two builds give equal bytes.
 
 3. UnitArray
 ============

@@ -32,12 +32,12 @@ impl Options {
     }
 
     fn factory(&self) -> LeafFactory {
-        LeafFactory {
-            cache: self.build.join("leaf"),
-            klayout: self.klayout.clone(),
-            script: self.root.join("scripts/leaf.py"),
-            kit_klayout: self.kit_klayout.clone(),
-        }
+        LeafFactory::new(
+            self.build.join("leaf"),
+            self.klayout.clone(),
+            self.root.join("scripts/leaf.py"),
+            self.kit_klayout.clone(),
+        )
     }
 
     /// SPICE, CDL, GDS and LEF, in that order.

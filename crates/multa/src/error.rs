@@ -39,6 +39,11 @@ pub enum Error {
         name: String,
         cause: String,
     },
+    /// A folder of the kit's PCell sources that is missing or empty.
+    Kit {
+        folder: PathBuf,
+        cause: String,
+    },
     Route {
         net: String,
         cause: String,
@@ -98,6 +103,11 @@ impl fmt::Display for Error {
                 write!(f, "klayout leaf run failed ({status}):\n{log}")
             }
             Error::Leaf { name, cause } => write!(f, "leaf {name}: {cause}"),
+            Error::Kit { folder, cause } => write!(
+                f,
+                "kit folder {}: {cause}; set PDK_ROOT to the folder that holds ihp-sg13g2",
+                folder.display()
+            ),
             Error::Route { net, cause } => write!(f, "net {net} cannot be connected: {cause}"),
             Error::Io { path, cause } => write!(f, "{}: {cause}", path.display()),
             Error::Gds(text) => write!(f, "GDS: {text}"),

@@ -1,7 +1,8 @@
 // ----------------------------------------------------------------------------
-// leaf.rs    PCell leaves from klayout, cached by parameters
+// leaf.rs    PCell leaves from klayout, cached by parameters and sources
 // ----------------------------------------------------------------------------
 
+use std::cell::Cell;
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -50,23 +51,41 @@ impl LeafRequest {
         format!("{} {}", self.pcell, params.join(" "))
     }
 
-    /// Cell name of the leaf: PCell name and a hash of its parameters and the bridge script.
-    pub fn name(&self, script_hash: u64) -> String {
+    /// Cell name of the leaf: PCell name and a hash of its parameters and of the sources that draw it.
+    pub fn name(&self, source_hash: u64) -> String {
         format!(
             "{}_{:016x}",
             self.pcell,
-            fnv1a(self.canonical().as_bytes()) ^ script_hash
+            fnv1a(self.canonical().as_bytes()) ^ source_hash
         )
     }
 }
 
+const FNV_BASIS: u64 = 0xcbf2_9ce4_8422_2325;
+
 fn fnv1a(bytes: &[u8]) -> u64 {
-    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    fnv1a_more(FNV_BASIS, bytes)
+}
+
+const FNV_PRIME: u64 = 0x0000_0100_0000_01b3;
+
+fn fnv1a_more(mut hash: u64, bytes: &[u8]) -> u64 {
     for byte in bytes {
         hash ^= *byte as u64;
-        hash = hash.wrapping_mul(0x0000_0100_0000_01b3);
+        hash = hash.wrapping_mul(FNV_PRIME);
     }
     hash
+}
+
+/// FNV-1a taken eight bytes at a step, for the kit's files. Each step is
+/// invertible, so a change of one word always changes the hash.
+fn fnv1a_words(mut hash: u64, bytes: &[u8]) -> u64 {
+    let (words, rest) = bytes.as_chunks::<8>();
+    for word in words {
+        hash ^= u64::from_le_bytes(*word);
+        hash = hash.wrapping_mul(FNV_PRIME).rotate_left(29);
+    }
+    fnv1a_more(hash, rest)
 }
 
 /// A flat leaf cell as KLayout drew it.
@@ -157,27 +176,54 @@ impl Leaf {
 
 // ---------------------------------------------------------------- factory ---
 
+/// Folders of the SG13_dev PCell sources under the kit's klayout folder,
+/// with the tech JSON files the PCells read.
+pub const KIT_SOURCES: [&str; 2] = [
+    "python/sg13g2_pycell_lib",
+    "python/pycell4klayout-api/source/python/cni",
+];
+
 pub struct LeafFactory {
     pub cache: PathBuf,
     pub klayout: PathBuf,
     pub script: PathBuf,
     pub kit_klayout: PathBuf,
+    source_hash: Cell<Option<u64>>,
 }
 
 impl LeafFactory {
-    fn script_hash(&self) -> Result<u64> {
+    pub fn new(cache: PathBuf, klayout: PathBuf, script: PathBuf, kit_klayout: PathBuf) -> Self {
+        LeafFactory {
+            cache,
+            klayout,
+            script,
+            kit_klayout,
+            source_hash: Cell::new(None),
+        }
+    }
+
+    /// Hash of scripts/leaf.py and the kit's PCell sources, read once per factory.
+    fn source_hash(&self) -> Result<u64> {
+        if let Some(hash) = self.source_hash.get() {
+            return Ok(hash);
+        }
         let text = fs::read(&self.script).map_err(|e| Error::io(&self.script, e))?;
-        Ok(fnv1a(&text))
+        let mut hash = fnv1a(&text);
+        for folder in KIT_SOURCES {
+            hash = kit_hash(hash, &self.kit_klayout.join(folder))?;
+        }
+        self.source_hash.set(Some(hash));
+        Ok(hash)
     }
 
     /// Every requested leaf, from the cache or from one klayout run for those missing.
     pub fn make(&self, requests: &[LeafRequest]) -> Result<BTreeMap<String, Leaf>> {
-        let script_hash = self.script_hash()?;
+        let source_hash = self.source_hash()?;
         fs::create_dir_all(&self.cache).map_err(|e| Error::io(&self.cache, e))?;
 
         let mut wanted: BTreeMap<String, &LeafRequest> = BTreeMap::new();
         for request in requests {
-            wanted.insert(request.name(script_hash), request);
+            wanted.insert(request.name(source_hash), request);
         }
         let missing: Vec<(&String, &&LeafRequest)> = wanted
             .iter()
@@ -210,7 +256,7 @@ impl LeafFactory {
     }
 
     pub fn leaf_name(&self, request: &LeafRequest) -> Result<String> {
-        Ok(request.name(self.script_hash()?))
+        Ok(request.name(self.source_hash()?))
     }
 
     fn run_klayout(&self, list: &Path) -> Result<()> {
@@ -271,6 +317,46 @@ fn request_json(name: &str, request: &LeafRequest) -> String {
         json_string(&request.pcell),
         params.join(", ")
     )
+}
+
+/// The hash carried on over every .py and .json file below the folder, by
+/// relative path and contents, in the order of their paths.
+fn kit_hash(hash: u64, folder: &Path) -> Result<u64> {
+    let mut files = Vec::new();
+    kit_files(folder, &mut files).map_err(|e| Error::Kit {
+        folder: folder.to_path_buf(),
+        cause: e.to_string(),
+    })?;
+    if files.is_empty() {
+        return Err(Error::Kit {
+            folder: folder.to_path_buf(),
+            cause: "holds no .py or .json file".into(),
+        });
+    }
+    files.sort();
+
+    let mut hash = hash;
+    for path in files {
+        let bytes = fs::read(&path).map_err(|e| Error::io(&path, e))?;
+        let relative = path.strip_prefix(folder).unwrap_or(&path);
+        hash = fnv1a_more(hash, relative.to_string_lossy().as_bytes());
+        hash = fnv1a_more(hash, &(bytes.len() as u64).to_le_bytes());
+        hash = fnv1a_words(hash, &bytes);
+    }
+    Ok(hash)
+}
+
+fn kit_files(folder: &Path, files: &mut Vec<PathBuf>) -> std::io::Result<()> {
+    for entry in fs::read_dir(folder)? {
+        let path = entry?.path();
+        if path.is_dir() {
+            kit_files(&path, files)?;
+        } else if path.extension().is_some_and(|e| e == "py" || e == "json") {
+            // sources only, as Python may write its byte code into the kit
+            files.push(path);
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
