@@ -60,8 +60,10 @@ name, its parameters and a hash of scripts/leaf.py and of the kit's PCell
 sources. These are the .py and .json files under python/sg13g2_pycell_lib and
 python/pycell4klayout-api/source/python/cni in the kit's klayout folder. A
 source folder that is missing or holds no such file stops the build with an
-error that names it, before any leaf is taken from the cache. Timestamps in
-the GDS are set to the epoch, so two builds give equal bytes.
+error that names it, before any leaf is taken from the cache. A cached leaf
+that does not load is removed and drawn again in the same build. If klayout
+cannot draw it, the error names the removed file. Timestamps in the GDS are
+set to the epoch, so two builds give equal bytes.
 
 3. UnitArray
 ============

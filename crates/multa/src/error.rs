@@ -39,6 +39,16 @@ pub enum Error {
         name: String,
         cause: String,
     },
+    /// A leaf file of the cache that does not load.
+    LeafFile {
+        path: PathBuf,
+        cause: String,
+    },
+    /// Leaves dropped from the cache that klayout could not draw again.
+    LeafRedraw {
+        dropped: Vec<Error>,
+        cause: Box<Error>,
+    },
     /// A folder of the kit's PCell sources that is missing or empty.
     Kit {
         folder: PathBuf,
@@ -103,6 +113,13 @@ impl fmt::Display for Error {
                 write!(f, "klayout leaf run failed ({status}):\n{log}")
             }
             Error::Leaf { name, cause } => write!(f, "leaf {name}: {cause}"),
+            Error::LeafFile { path, cause } => write!(f, "leaf file {}: {cause}", path.display()),
+            Error::LeafRedraw { dropped, cause } => {
+                for error in dropped {
+                    writeln!(f, "{error}, removed from the cache")?;
+                }
+                write!(f, "the removed leaves could not be drawn again: {cause}")
+            }
             Error::Kit { folder, cause } => write!(
                 f,
                 "kit folder {}: {cause}; set PDK_ROOT to the folder that holds ihp-sg13g2",

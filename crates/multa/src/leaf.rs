@@ -8,7 +8,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use gds21::{GdsElement, GdsLibrary, GdsStruct};
+use gds21::{GdsElement, GdsError, GdsLibrary, GdsStruct};
 
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Point, Rect};
@@ -98,25 +98,23 @@ pub struct Leaf {
 
 impl Leaf {
     fn from_gds(name: &str, path: &Path) -> Result<Leaf> {
-        let library = GdsLibrary::load(path).map_err(|e| Error::Leaf {
-            name: name.into(),
-            cause: format!("{e:?}"),
+        let bad = |cause: String| Error::LeafFile {
+            path: path.to_path_buf(),
+            cause,
+        };
+        let library = GdsLibrary::load(path).map_err(|e| match e {
+            GdsError::Boxed(inner) => bad(format!("unreadable GDS ({inner})")),
+            other => bad(format!("unreadable GDS ({other:?})")),
         })?;
         let units = library.units.clone();
         if (units.db_unit() - 1e-9).abs() > 1e-15 {
-            return Err(Error::Leaf {
-                name: name.into(),
-                cause: format!("database unit {} is not 1 nm", units.db_unit()),
-            });
+            return Err(bad(format!("database unit {} is not 1 nm", units.db_unit())));
         }
         let structure = library
             .structs
             .into_iter()
             .find(|s| s.name == name)
-            .ok_or_else(|| Error::Leaf {
-                name: name.into(),
-                cause: "the GDS holds no cell of that name".into(),
-            })?;
+            .ok_or_else(|| bad(format!("the GDS holds no cell {name}")))?;
 
         let mut polygons = Vec::new();
         for element in &structure.elems {
@@ -130,12 +128,7 @@ impl Leaf {
                     polygons.push((b.layer, b.boxtype, points));
                 }
                 GdsElement::GdsTextElem(_) => {}
-                other => {
-                    return Err(Error::Leaf {
-                        name: name.into(),
-                        cause: format!("unexpected element {other:?} in a flat leaf"),
-                    })
-                }
+                other => return Err(bad(format!("unexpected element {other:?} in a flat leaf"))),
             }
         }
         Ok(Leaf {
@@ -225,24 +218,50 @@ impl LeafFactory {
         for request in requests {
             wanted.insert(request.name(source_hash), request);
         }
-        let missing: Vec<(&String, &&LeafRequest)> = wanted
-            .iter()
-            .filter(|(name, _)| !self.cache.join(format!("{name}.gds")).exists())
-            .collect();
 
-        if !missing.is_empty() {
-            let list = self.cache.join("requests.json");
-            let body: Vec<String> = missing
-                .iter()
-                .map(|(name, request)| request_json(name, request))
-                .collect();
-            let text = format!("[\n{}\n]\n", body.join(",\n"));
-            fs::write(&list, text).map_err(|e| Error::io(&list, e))?;
-            self.run_klayout(&list)?;
+        // a cached leaf that does not load is removed and drawn again
+        let mut leaves = BTreeMap::new();
+        let mut missing: Vec<(&String, &LeafRequest)> = Vec::new();
+        let mut dropped = Vec::new();
+        for (name, request) in &wanted {
+            let path = self.cache.join(format!("{name}.gds"));
+            if !path.exists() {
+                missing.push((name, *request));
+                continue;
+            }
+            match Leaf::from_gds(name, &path) {
+                Ok(leaf) => {
+                    leaves.insert(name.clone(), leaf);
+                }
+                Err(error) => {
+                    fs::remove_file(&path).map_err(|e| Error::io(&path, e))?;
+                    dropped.push(error);
+                    missing.push((name, *request));
+                }
+            }
+        }
+        if missing.is_empty() {
+            return Ok(leaves);
         }
 
-        let mut leaves = BTreeMap::new();
-        for name in wanted.keys() {
+        let list = self.cache.join("requests.json");
+        let body: Vec<String> = missing
+            .iter()
+            .map(|(name, request)| request_json(name, request))
+            .collect();
+        let text = format!("[\n{}\n]\n", body.join(",\n"));
+        fs::write(&list, text).map_err(|e| Error::io(&list, e))?;
+        if let Err(cause) = self.run_klayout(&list) {
+            if dropped.is_empty() {
+                return Err(cause);
+            }
+            return Err(Error::LeafRedraw {
+                dropped,
+                cause: Box::new(cause),
+            });
+        }
+
+        for (name, _) in missing {
             let path = self.cache.join(format!("{name}.gds"));
             if !path.exists() {
                 return Err(Error::Leaf {

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// leaf_cache.rs    leaf cache keyed by the kit
+// leaf_cache.rs    leaf cache keyed by the kit, bad leaves drawn again
 // ----------------------------------------------------------------------------
 
 mod common;
@@ -113,4 +113,42 @@ fn empty_kit_is_refused_with_a_warm_cache() {
         "{error}"
     );
     assert_no_views(&options, "prim_kick");
+}
+
+// ---------------------------------------------------------------- bad leaf --
+
+#[test]
+fn truncated_leaf_is_named_and_drawn_again() {
+    let mut options = warm("truncated_leaf");
+    let leaves = leaf_files(&options.build.join("leaf"));
+    assert_eq!(leaves.len(), 1, "prim_kick has one leaf");
+    let leaf = &leaves[0];
+    let whole = fs::read(leaf).unwrap();
+    fs::write(leaf, &whole[..whole.len() / 2]).unwrap();
+
+    // without klayout the bad file is named and removed
+    let klayout = options.klayout.clone();
+    options.klayout = PathBuf::from("/nonexistent/klayout");
+    let error = build_named("prim_kick", &options).unwrap_err();
+    let text = error.to_string();
+    assert!(
+        text.starts_with(&format!("leaf file {}: unreadable GDS", leaf.display())),
+        "{text}"
+    );
+    assert!(text.contains("could not be drawn again"), "{text}");
+    assert!(!leaf.exists(), "the truncated leaf stayed in the cache");
+    assert_no_views(&options, "prim_kick");
+
+    // with klayout the same leaf comes back in the same run
+    fs::write(leaf, &whole[..whole.len() / 2]).unwrap();
+    options.klayout = klayout;
+    let written = build_named("prim_kick", &options).unwrap();
+    assert!(leaf.exists(), "the leaf was not drawn again");
+    let gds = &written[2];
+    assert_eq!(
+        fs::read(gds).unwrap(),
+        fs::read(warm_build().join("gds/prim_kick.gds")).unwrap(),
+        "{} differs from the one built from a sound cache",
+        gds.display()
+    );
 }
