@@ -8,7 +8,10 @@ MULTA library
 Each cell of the library is made from one description. The build writes the
 four views below under build/, and writes all of them or none. A build that
 stops with an error first removes any older view of the same cell, so a stale
-view is never taken for a current one.
+view is never taken for a current one. An older view that cannot be removed
+stops the build with an error that names the file. ``multa build`` takes only
+the names that ``multa list`` prints and refuses any other name before a file
+is touched.
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use std::fs;
+use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 
 use crate::cells::{self, Description};
@@ -51,33 +52,68 @@ impl Options {
     }
 }
 
+/// A cell of the list, by name. Any other name is refused before a file is touched.
 pub fn build_named(name: &str, options: &Options) -> Result<Vec<PathBuf>> {
-    let description = cells::description(name);
-    let description = match description {
-        Ok(d) => d,
-        Err(e) => {
-            remove_views(name, options);
-            return Err(e);
-        }
-    };
-    build(&description, options)
+    build_listed(name, options, &options.factory())
+}
+
+fn build_listed(name: &str, options: &Options, factory: &LeafFactory) -> Result<Vec<PathBuf>> {
+    if !cells::NAMES.contains(&name) {
+        return Err(Error::UnknownCell(name.to_string()));
+    }
+    match cells::description(name) {
+        Ok(description) => build_with(&description, options, factory),
+        Err(error) => Err(with_stale(remove_views(name, options), error)),
+    }
 }
 
 /// Writes the four views of one cell, or none of them.
 pub fn build(description: &Description, options: &Options) -> Result<Vec<PathBuf>> {
-    let name = description.name().to_string();
-    remove_views(&name, options);
-    let result = render(description, options).and_then(|views| write_views(&name, views, options));
-    if result.is_err() {
-        remove_views(&name, options);
-    }
-    result
+    build_with(description, options, &options.factory())
 }
 
-fn render(description: &Description, options: &Options) -> Result<Vec<Vec<u8>>> {
+fn build_with(description: &Description, options: &Options, factory: &LeafFactory) -> Result<Vec<PathBuf>> {
+    let name = description.name();
+    check_name(name)?;
+    let stale = remove_views(name, options);
+    if !stale.is_empty() {
+        return Err(Error::StaleViews {
+            views: stale,
+            after: None,
+        });
+    }
+    let result = render(description, factory).and_then(|views| write_views(name, views, options));
+    result.map_err(|error| with_stale(remove_views(name, options), error))
+}
+
+fn with_stale(views: Vec<(PathBuf, String)>, error: Error) -> Error {
+    if views.is_empty() {
+        error
+    } else {
+        Error::StaleViews {
+            views,
+            after: Some(Box::new(error)),
+        }
+    }
+}
+
+/// A name that keeps every view inside its folder under build/.
+fn check_name(name: &str) -> Result<()> {
+    let mut chars = name.chars();
+    let plain = chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if plain {
+        Ok(())
+    } else {
+        Err(Error::Description(format!(
+            "cell name '{name}' is not made of letters, digits and underscores"
+        )))
+    }
+}
+
+fn render(description: &Description, factory: &LeafFactory) -> Result<Vec<Vec<u8>>> {
     let primitive = description.primitive();
     let circuit = primitive.circuit()?;
-    let factory = options.factory();
     let requests = primitive.leaf_requests();
     let leaves = factory.make(&requests)?;
     let names = requests
@@ -105,9 +141,17 @@ fn write_views(name: &str, views: Vec<Vec<u8>>, options: &Options) -> Result<Vec
     Ok(paths)
 }
 
-fn remove_views(name: &str, options: &Options) {
+/// Removes every view of the cell and any partial one, and returns each file
+/// that is still there with its cause.
+fn remove_views(name: &str, options: &Options) -> Vec<(PathBuf, String)> {
+    let mut views = Vec::new();
     for path in options.view_paths(name) {
-        let _ = fs::remove_file(path.with_extension("part"));
-        let _ = fs::remove_file(&path);
+        for file in [path.with_extension("part"), path] {
+            match fs::remove_file(&file) {
+                Err(error) if error.kind() != ErrorKind::NotFound => views.push((file, error.to_string())),
+                _ => {}
+            }
+        }
     }
+    views
 }

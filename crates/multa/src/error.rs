@@ -54,6 +54,11 @@ pub enum Error {
         folder: PathBuf,
         cause: String,
     },
+    /// Old views that could not be removed, after the error that stopped the build if any.
+    StaleViews {
+        views: Vec<(PathBuf, String)>,
+        after: Option<Box<Error>>,
+    },
     Route {
         net: String,
         cause: String,
@@ -125,6 +130,16 @@ impl fmt::Display for Error {
                 "kit folder {}: {cause}; set PDK_ROOT to the folder that holds ihp-sg13g2",
                 folder.display()
             ),
+            Error::StaleViews { views, after } => {
+                if let Some(error) = after {
+                    writeln!(f, "{error}")?;
+                }
+                let lines: Vec<String> = views
+                    .iter()
+                    .map(|(path, cause)| format!("old view {} could not be removed: {cause}", path.display()))
+                    .collect();
+                write!(f, "{}", lines.join("\n"))
+            }
             Error::Route { net, cause } => write!(f, "net {net} cannot be connected: {cause}"),
             Error::Io { path, cause } => write!(f, "{}: {cause}", path.display()),
             Error::Gds(text) => write!(f, "GDS: {text}"),

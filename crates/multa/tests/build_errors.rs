@@ -4,6 +4,7 @@
 
 mod common;
 
+use std::fs;
 use std::path::PathBuf;
 
 use multa::build::{build, build_named};
@@ -99,6 +100,74 @@ fn missing_klayout_is_named() {
         "{error}"
     );
     assert_no_views(&options, "prim_nmos_array");
+}
+
+#[test]
+fn name_outside_the_list_touches_no_file() {
+    // build/spice/../../netlist is the committed netlist folder of a checkout
+    let mut options = options("outside_list");
+    options.build = options.build.join("build");
+    options.klayout = PathBuf::from("/nonexistent/klayout");
+    let root = options.build.parent().unwrap().to_path_buf();
+    for folder in ["spice", "cdl", "gds", "lef"] {
+        fs::create_dir_all(options.build.join(folder)).unwrap();
+    }
+    fs::create_dir_all(root.join("netlist")).unwrap();
+    fs::create_dir_all(root.join("lef")).unwrap();
+    let committed = [
+        root.join("netlist/multa_ota.spice"),
+        root.join("netlist/multa_ota.cdl"),
+        root.join("lef/multa_ota.lef"),
+        root.join("netlist/test_array.spice"),
+    ];
+    for path in &committed {
+        fs::write(path, "committed\n").unwrap();
+    }
+
+    for name in ["../../netlist/multa_ota", "../../lef/multa_ota"] {
+        let error = build_named(name, &options).unwrap_err();
+        assert_eq!(error.to_string(), format!("unknown cell '{name}'"));
+    }
+    let mut escaping = array(5_000, 1_000, &["D", "D"]);
+    escaping.name = "../../netlist/test_array".into();
+    let error = build(&Description::UnitArray(escaping), &options).unwrap_err();
+    assert!(matches!(error, Error::Description(_)), "{error}");
+    assert!(error.to_string().contains("letters, digits and underscores"), "{error}");
+    for path in &committed {
+        assert_eq!(fs::read_to_string(path).unwrap(), "committed\n", "{}", path.display());
+    }
+}
+
+#[test]
+fn old_view_that_stays_is_named() {
+    // a folder in place of the view and a file in place of its folder, which root cannot remove either
+    for (case, blocker) in [
+        ("view_is_folder", "lef/prim_kick.lef/inside"),
+        ("folder_is_file", "lef"),
+    ] {
+        let mut options = options(case);
+        options.klayout = PathBuf::from("/nonexistent/klayout");
+        for path in options.view_paths("prim_kick").iter().take(3) {
+            fs::create_dir_all(path.parent().unwrap()).unwrap();
+            fs::write(path, "old\n").unwrap();
+        }
+        let blocker = options.build.join(blocker);
+        fs::create_dir_all(blocker.parent().unwrap()).unwrap();
+        fs::write(&blocker, "old\n").unwrap();
+
+        let error = build_named("prim_kick", &options).unwrap_err();
+        assert!(matches!(error, Error::StaleViews { .. }), "{case}: {error}");
+        let lef = options.build.join("lef/prim_kick.lef");
+        assert!(
+            error
+                .to_string()
+                .contains(&format!("old view {} could not be removed", lef.display())),
+            "{case}: {error}"
+        );
+        for path in options.view_paths("prim_kick").iter().take(3) {
+            assert!(!path.exists(), "{case}: {} was left behind", path.display());
+        }
+    }
 }
 
 #[test]

@@ -1,0 +1,70 @@
+// ----------------------------------------------------------------------------
+// command.rs    the multa command run as a new user would
+// ----------------------------------------------------------------------------
+
+use std::ffi::OsStr;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const VIEWS: [(&str, &str); 4] = [("spice", "spice"), ("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")];
+
+/// An empty project root of the test's own, with the leaf script of this checkout.
+fn root(test: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(test);
+    let _ = fs::remove_dir_all(&root);
+    fs::create_dir_all(root.join("scripts")).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../scripts/leaf.py");
+    fs::copy(script, root.join("scripts/leaf.py")).unwrap();
+    root
+}
+
+fn multa(arguments: &[&OsStr]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_multa"))
+        .args(arguments)
+        .env("MULTA_KLAYOUT", "/nonexistent/klayout")
+        .output()
+        .unwrap()
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+// ---------------------------------------------------------------- cases -----
+
+#[test]
+fn name_outside_the_list_removes_nothing() {
+    let root = root("outside_list");
+    for (folder, _) in VIEWS {
+        fs::create_dir_all(root.join("build").join(folder)).unwrap();
+    }
+    fs::create_dir_all(root.join("netlist")).unwrap();
+    fs::create_dir_all(root.join("lef")).unwrap();
+    let committed = [
+        root.join("netlist/multa_ota.spice"),
+        root.join("netlist/multa_ota.cdl"),
+        root.join("lef/multa_ota.lef"),
+    ];
+    for path in &committed {
+        fs::write(path, "committed\n").unwrap();
+    }
+
+    for name in ["../../netlist/multa_ota", "../../lef/multa_ota"] {
+        let output = multa(&[
+            OsStr::new("build"),
+            OsStr::new(name),
+            OsStr::new("--root"),
+            root.as_os_str(),
+        ]);
+        assert_eq!(output.status.code(), Some(1), "{}", text(&output.stderr));
+        assert!(
+            text(&output.stderr).contains("unknown cell"),
+            "{}",
+            text(&output.stderr)
+        );
+    }
+    for path in &committed {
+        assert_eq!(fs::read_to_string(path).unwrap(), "committed\n", "{}", path.display());
+    }
+}
