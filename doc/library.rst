@@ -11,7 +11,9 @@ stops with an error first removes any older view of the same cell, so a stale
 view is never taken for a current one. An older view that cannot be removed
 stops the build with an error that names the file. ``multa build`` takes only
 the names that ``multa list`` prints and refuses any other name before a file
-is touched.
+is touched. ``multa build all`` tries each cell even after another has failed,
+names each failure and exits with status 1, so each listed cell is left with
+current views or none.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +63,12 @@ cached are drawn in one run of ``klayout -zz -r scripts/leaf.py``, which
 flattens each into one cell. The cache in build/leaf is keyed by the PCell
 name, its parameters and a hash of scripts/leaf.py and of the kit's PCell
 sources. These are the .py and .json files under python/sg13g2_pycell_lib and
-python/pycell4klayout-api/source/python/cni in the kit's klayout folder. A
-source folder that is missing or holds no such file stops the build with an
-error that names it, before any leaf is taken from the cache. A cached leaf
-that does not load is removed and drawn again in the same build. If klayout
-cannot draw it, the error names the removed file. Timestamps in the GDS are
-set to the epoch, so two builds give equal bytes.
+python/pycell4klayout-api/source/python/cni in the kit's klayout folder, read
+once per run of ``multa``. A source folder that is missing or holds no such
+file stops the build with an error that names it, before any leaf is taken
+from the cache. A cached leaf that does not load is removed and drawn again in
+the same build. If klayout cannot draw it, the error names the removed file.
+Timestamps in the GDS are set to the epoch, so two builds give equal bytes.
 
 3. UnitArray
 ============

@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use multa::blocks::{bias::BiasSizes, ota::OtaSizes};
-use multa::build::{build_named, Options};
+use multa::build::{build_all, build_named, Options};
 use multa::cells::NAMES;
 use multa::sizing::{design, notes_example, report, sg13g2};
 
@@ -36,28 +36,38 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
-        ["build", target] => {
-            let options = Options::from_env(&root);
-            let names: Vec<&str> = if *target == "all" {
-                NAMES.to_vec()
-            } else {
-                vec![*target]
-            };
-            for name in names {
-                match build_named(name, &options) {
-                    Ok(paths) => {
-                        for path in paths {
-                            println!("wrote {}", path.display());
-                        }
-                    }
+        ["build", "all"] => {
+            let mut failed = Vec::new();
+            for (name, result) in build_all(&Options::from_env(&root)) {
+                match result {
+                    Ok(paths) => wrote(&paths),
                     Err(error) => {
                         eprintln!("multa: {name}: {error}");
-                        return ExitCode::FAILURE;
+                        failed.push(name);
                     }
                 }
             }
-            ExitCode::SUCCESS
+            if failed.is_empty() {
+                return ExitCode::SUCCESS;
+            }
+            eprintln!(
+                "multa: {} of {} cells failed: {}",
+                failed.len(),
+                NAMES.len(),
+                failed.join(" ")
+            );
+            ExitCode::FAILURE
         }
+        ["build", name] => match build_named(name, &Options::from_env(&root)) {
+            Ok(paths) => {
+                wrote(&paths);
+                ExitCode::SUCCESS
+            }
+            Err(error) => {
+                eprintln!("multa: {name}: {error}");
+                ExitCode::FAILURE
+            }
+        },
         ["size", block @ ("ota" | "bias")] => {
             let report = match *block {
                 "ota" => OtaSizes::sg13g2().and_then(|sizes| sg13g2::ota_report(&root, &sizes)),
@@ -89,6 +99,12 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         _ => usage(),
+    }
+}
+
+fn wrote(paths: &[PathBuf]) {
+    for path in paths {
+        println!("wrote {}", path.display());
     }
 }
 

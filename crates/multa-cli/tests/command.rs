@@ -68,3 +68,47 @@ fn name_outside_the_list_removes_nothing() {
         assert_eq!(fs::read_to_string(path).unwrap(), "committed\n", "{}", path.display());
     }
 }
+
+#[test]
+fn build_all_tries_every_cell_and_leaves_no_old_view() {
+    let root = root("build_all");
+    let listed = multa(&[OsStr::new("list")]);
+    let names: Vec<String> = text(&listed.stdout).lines().map(str::to_string).collect();
+    assert!(names.len() > 1, "multa list gave {names:?}");
+    let views: Vec<PathBuf> = names
+        .iter()
+        .flat_map(|name| {
+            VIEWS
+                .iter()
+                .map(|(folder, extension)| root.join("build").join(folder).join(format!("{name}.{extension}")))
+                .collect::<Vec<PathBuf>>()
+        })
+        .collect();
+    for path in &views {
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(path, "old\n").unwrap();
+    }
+
+    // no leaf is cached and klayout is missing, so every cell fails
+    let output = multa(&[
+        OsStr::new("build"),
+        OsStr::new("all"),
+        OsStr::new("--root"),
+        root.as_os_str(),
+    ]);
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    for name in &names {
+        assert!(
+            stderr.contains(&format!("multa: {name}: klayout binary")),
+            "{name}: {stderr}"
+        );
+    }
+    assert!(
+        stderr.contains(&format!("multa: {0} of {0} cells failed", names.len())),
+        "{stderr}"
+    );
+    for path in &views {
+        assert!(!path.exists(), "{} was left behind", path.display());
+    }
+}

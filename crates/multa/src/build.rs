@@ -57,6 +57,16 @@ pub fn build_named(name: &str, options: &Options) -> Result<Vec<PathBuf>> {
     build_listed(name, options, &options.factory())
 }
 
+/// Every cell of the list, each tried even after another has failed, with
+/// one factory so that the kit is read once.
+pub fn build_all(options: &Options) -> Vec<(&'static str, Result<Vec<PathBuf>>)> {
+    let factory = options.factory();
+    cells::NAMES
+        .iter()
+        .map(|name| (*name, build_listed(name, options, &factory)))
+        .collect()
+}
+
 fn build_listed(name: &str, options: &Options, factory: &LeafFactory) -> Result<Vec<PathBuf>> {
     if !cells::NAMES.contains(&name) {
         return Err(Error::UnknownCell(name.to_string()));
