@@ -14,20 +14,24 @@ const USAGE: &str =
     "usage: multa build CELL|all [--root DIR]\n       multa list\n       multa size notes-example [--values]\n       multa size ota [--root DIR]\n       multa size bias";
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    // the root may be any path, the other words must be text
     let mut root = PathBuf::from(".");
     let mut words = Vec::new();
-    let mut iter = arguments.iter();
-    while let Some(word) = iter.next() {
+    let mut arguments = std::env::args_os().skip(1);
+    while let Some(word) = arguments.next() {
         if word == "--root" {
-            match iter.next() {
+            match arguments.next() {
                 Some(dir) => root = PathBuf::from(dir),
                 None => return usage(),
             }
         } else {
-            words.push(word.as_str());
+            match word.into_string() {
+                Ok(text) => words.push(text),
+                Err(_) => return usage(),
+            }
         }
     }
+    let words: Vec<&str> = words.iter().map(String::as_str).collect();
 
     match words.as_slice() {
         ["list"] => {

@@ -4,6 +4,7 @@
 
 use std::ffi::OsStr;
 use std::fs;
+use std::os::unix::ffi::OsStrExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -32,6 +33,23 @@ fn text(bytes: &[u8]) -> String {
 }
 
 // ---------------------------------------------------------------- cases -----
+
+#[test]
+fn argument_that_is_not_text_gives_usage() {
+    let output = multa(&[OsStr::new("build"), OsStr::from_bytes(b"multa_\xff")]);
+    assert_eq!(output.status.code(), Some(2), "{}", text(&output.stderr));
+    assert!(
+        text(&output.stderr).starts_with("usage: multa build"),
+        "{}",
+        text(&output.stderr)
+    );
+
+    // a root folder may have any name
+    let root = root("not_text").join(OsStr::from_bytes(b"root_\xff"));
+    fs::create_dir_all(&root).unwrap();
+    let output = multa(&[OsStr::new("list"), OsStr::new("--root"), root.as_os_str()]);
+    assert_eq!(output.status.code(), Some(0), "{}", text(&output.stderr));
+}
 
 #[test]
 fn name_outside_the_list_removes_nothing() {
