@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use multa::blocks::{bias::BiasSizes, ota::OtaSizes};
-use multa::build::{build_named, Options};
+use multa::build::{build_all, build_named, Options};
 use multa::cells::NAMES;
 use multa::sizing::{design, notes_example, report, sg13g2};
 
@@ -14,20 +14,24 @@ const USAGE: &str =
     "usage: multa build CELL|all [--root DIR]\n       multa list\n       multa size notes-example [--values]\n       multa size ota [--root DIR]\n       multa size bias";
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    // the root may be any path, the other words must be text
     let mut root = PathBuf::from(".");
     let mut words = Vec::new();
-    let mut iter = arguments.iter();
-    while let Some(word) = iter.next() {
+    let mut arguments = std::env::args_os().skip(1);
+    while let Some(word) = arguments.next() {
         if word == "--root" {
-            match iter.next() {
+            match arguments.next() {
                 Some(dir) => root = PathBuf::from(dir),
                 None => return usage(),
             }
         } else {
-            words.push(word.as_str());
+            match word.into_string() {
+                Ok(text) => words.push(text),
+                Err(_) => return usage(),
+            }
         }
     }
+    let words: Vec<&str> = words.iter().map(String::as_str).collect();
 
     match words.as_slice() {
         ["list"] => {
@@ -36,28 +40,38 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
-        ["build", target] => {
-            let options = Options::from_env(&root);
-            let names: Vec<&str> = if *target == "all" {
-                NAMES.to_vec()
-            } else {
-                vec![*target]
-            };
-            for name in names {
-                match build_named(name, &options) {
-                    Ok(paths) => {
-                        for path in paths {
-                            println!("wrote {}", path.display());
-                        }
-                    }
+        ["build", "all"] => {
+            let mut failed = Vec::new();
+            for (name, result) in build_all(&Options::from_env(&root)) {
+                match result {
+                    Ok(paths) => wrote(&paths),
                     Err(error) => {
                         eprintln!("multa: {name}: {error}");
-                        return ExitCode::FAILURE;
+                        failed.push(name);
                     }
                 }
             }
-            ExitCode::SUCCESS
+            if failed.is_empty() {
+                return ExitCode::SUCCESS;
+            }
+            eprintln!(
+                "multa: {} of {} cells failed: {}",
+                failed.len(),
+                NAMES.len(),
+                failed.join(" ")
+            );
+            ExitCode::FAILURE
         }
+        ["build", name] => match build_named(name, &Options::from_env(&root)) {
+            Ok(paths) => {
+                wrote(&paths);
+                ExitCode::SUCCESS
+            }
+            Err(error) => {
+                eprintln!("multa: {name}: {error}");
+                ExitCode::FAILURE
+            }
+        },
         ["size", block @ ("ota" | "bias")] => {
             let report = match *block {
                 "ota" => OtaSizes::sg13g2().and_then(|sizes| sg13g2::ota_report(&root, &sizes)),
@@ -89,6 +103,12 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         _ => usage(),
+    }
+}
+
+fn wrote(paths: &[PathBuf]) {
+    for path in paths {
+        println!("wrote {}", path.display());
     }
 }
 

@@ -1,13 +1,14 @@
 // ----------------------------------------------------------------------------
-// leaf.rs    PCell leaves from klayout, cached by parameters
+// leaf.rs    PCell leaves from klayout, cached by parameters and sources
 // ----------------------------------------------------------------------------
 
+use std::cell::Cell;
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use gds21::{GdsElement, GdsLibrary, GdsStruct};
+use gds21::{GdsElement, GdsError, GdsLibrary, GdsStruct};
 
 use crate::error::{Error, Result};
 use crate::geom::{um_text, Point, Rect};
@@ -50,23 +51,41 @@ impl LeafRequest {
         format!("{} {}", self.pcell, params.join(" "))
     }
 
-    /// Cell name of the leaf: PCell name and a hash of its parameters and the bridge script.
-    pub fn name(&self, script_hash: u64) -> String {
+    /// Cell name of the leaf: PCell name and a hash of its parameters and of the sources that draw it.
+    pub fn name(&self, source_hash: u64) -> String {
         format!(
             "{}_{:016x}",
             self.pcell,
-            fnv1a(self.canonical().as_bytes()) ^ script_hash
+            fnv1a(self.canonical().as_bytes()) ^ source_hash
         )
     }
 }
 
+const FNV_BASIS: u64 = 0xcbf2_9ce4_8422_2325;
+
 fn fnv1a(bytes: &[u8]) -> u64 {
-    let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
+    fnv1a_more(FNV_BASIS, bytes)
+}
+
+const FNV_PRIME: u64 = 0x0000_0100_0000_01b3;
+
+fn fnv1a_more(mut hash: u64, bytes: &[u8]) -> u64 {
     for byte in bytes {
         hash ^= *byte as u64;
-        hash = hash.wrapping_mul(0x0000_0100_0000_01b3);
+        hash = hash.wrapping_mul(FNV_PRIME);
     }
     hash
+}
+
+/// FNV-1a taken eight bytes at a step, for the kit's files. Each step is
+/// invertible, so a change of one word always changes the hash.
+fn fnv1a_words(mut hash: u64, bytes: &[u8]) -> u64 {
+    let (words, rest) = bytes.as_chunks::<8>();
+    for word in words {
+        hash ^= u64::from_le_bytes(*word);
+        hash = hash.wrapping_mul(FNV_PRIME).rotate_left(29);
+    }
+    fnv1a_more(hash, rest)
 }
 
 /// A flat leaf cell as KLayout drew it.
@@ -79,25 +98,23 @@ pub struct Leaf {
 
 impl Leaf {
     fn from_gds(name: &str, path: &Path) -> Result<Leaf> {
-        let library = GdsLibrary::load(path).map_err(|e| Error::Leaf {
-            name: name.into(),
-            cause: format!("{e:?}"),
+        let bad = |cause: String| Error::LeafFile {
+            path: path.to_path_buf(),
+            cause,
+        };
+        let library = GdsLibrary::load(path).map_err(|e| match e {
+            GdsError::Boxed(inner) => bad(format!("unreadable GDS ({inner})")),
+            other => bad(format!("unreadable GDS ({other:?})")),
         })?;
         let units = library.units.clone();
         if (units.db_unit() - 1e-9).abs() > 1e-15 {
-            return Err(Error::Leaf {
-                name: name.into(),
-                cause: format!("database unit {} is not 1 nm", units.db_unit()),
-            });
+            return Err(bad(format!("database unit {} is not 1 nm", units.db_unit())));
         }
         let structure = library
             .structs
             .into_iter()
             .find(|s| s.name == name)
-            .ok_or_else(|| Error::Leaf {
-                name: name.into(),
-                cause: "the GDS holds no cell of that name".into(),
-            })?;
+            .ok_or_else(|| bad(format!("the GDS holds no cell {name}")))?;
 
         let mut polygons = Vec::new();
         for element in &structure.elems {
@@ -111,12 +128,7 @@ impl Leaf {
                     polygons.push((b.layer, b.boxtype, points));
                 }
                 GdsElement::GdsTextElem(_) => {}
-                other => {
-                    return Err(Error::Leaf {
-                        name: name.into(),
-                        cause: format!("unexpected element {other:?} in a flat leaf"),
-                    })
-                }
+                other => return Err(bad(format!("unexpected element {other:?} in a flat leaf"))),
             }
         }
         Ok(Leaf {
@@ -157,46 +169,99 @@ impl Leaf {
 
 // ---------------------------------------------------------------- factory ---
 
+/// Folders of the SG13_dev PCell sources under the kit's klayout folder,
+/// with the tech JSON files the PCells read.
+pub const KIT_SOURCES: [&str; 2] = [
+    "python/sg13g2_pycell_lib",
+    "python/pycell4klayout-api/source/python/cni",
+];
+
 pub struct LeafFactory {
     pub cache: PathBuf,
     pub klayout: PathBuf,
     pub script: PathBuf,
     pub kit_klayout: PathBuf,
+    source_hash: Cell<Option<u64>>,
 }
 
 impl LeafFactory {
-    fn script_hash(&self) -> Result<u64> {
+    pub fn new(cache: PathBuf, klayout: PathBuf, script: PathBuf, kit_klayout: PathBuf) -> Self {
+        LeafFactory {
+            cache,
+            klayout,
+            script,
+            kit_klayout,
+            source_hash: Cell::new(None),
+        }
+    }
+
+    /// Hash of scripts/leaf.py and the kit's PCell sources, read once per factory.
+    fn source_hash(&self) -> Result<u64> {
+        if let Some(hash) = self.source_hash.get() {
+            return Ok(hash);
+        }
         let text = fs::read(&self.script).map_err(|e| Error::io(&self.script, e))?;
-        Ok(fnv1a(&text))
+        let mut hash = fnv1a(&text);
+        for folder in KIT_SOURCES {
+            hash = kit_hash(hash, &self.kit_klayout.join(folder))?;
+        }
+        self.source_hash.set(Some(hash));
+        Ok(hash)
     }
 
     /// Every requested leaf, from the cache or from one klayout run for those missing.
     pub fn make(&self, requests: &[LeafRequest]) -> Result<BTreeMap<String, Leaf>> {
-        let script_hash = self.script_hash()?;
+        let source_hash = self.source_hash()?;
         fs::create_dir_all(&self.cache).map_err(|e| Error::io(&self.cache, e))?;
 
         let mut wanted: BTreeMap<String, &LeafRequest> = BTreeMap::new();
         for request in requests {
-            wanted.insert(request.name(script_hash), request);
-        }
-        let missing: Vec<(&String, &&LeafRequest)> = wanted
-            .iter()
-            .filter(|(name, _)| !self.cache.join(format!("{name}.gds")).exists())
-            .collect();
-
-        if !missing.is_empty() {
-            let list = self.cache.join("requests.json");
-            let body: Vec<String> = missing
-                .iter()
-                .map(|(name, request)| request_json(name, request))
-                .collect();
-            let text = format!("[\n{}\n]\n", body.join(",\n"));
-            fs::write(&list, text).map_err(|e| Error::io(&list, e))?;
-            self.run_klayout(&list)?;
+            wanted.insert(request.name(source_hash), request);
         }
 
+        // a cached leaf that does not load is removed and drawn again
         let mut leaves = BTreeMap::new();
-        for name in wanted.keys() {
+        let mut missing: Vec<(&String, &LeafRequest)> = Vec::new();
+        let mut dropped = Vec::new();
+        for (name, request) in &wanted {
+            let path = self.cache.join(format!("{name}.gds"));
+            if !path.exists() {
+                missing.push((name, *request));
+                continue;
+            }
+            match Leaf::from_gds(name, &path) {
+                Ok(leaf) => {
+                    leaves.insert(name.clone(), leaf);
+                }
+                Err(error) => {
+                    fs::remove_file(&path).map_err(|e| Error::io(&path, e))?;
+                    dropped.push(error);
+                    missing.push((name, *request));
+                }
+            }
+        }
+        if missing.is_empty() {
+            return Ok(leaves);
+        }
+
+        let list = self.cache.join("requests.json");
+        let body: Vec<String> = missing
+            .iter()
+            .map(|(name, request)| request_json(name, request))
+            .collect();
+        let text = format!("[\n{}\n]\n", body.join(",\n"));
+        fs::write(&list, text).map_err(|e| Error::io(&list, e))?;
+        if let Err(cause) = self.run_klayout(&list) {
+            if dropped.is_empty() {
+                return Err(cause);
+            }
+            return Err(Error::LeafRedraw {
+                dropped,
+                cause: Box::new(cause),
+            });
+        }
+
+        for (name, _) in missing {
             let path = self.cache.join(format!("{name}.gds"));
             if !path.exists() {
                 return Err(Error::Leaf {
@@ -210,7 +275,7 @@ impl LeafFactory {
     }
 
     pub fn leaf_name(&self, request: &LeafRequest) -> Result<String> {
-        Ok(request.name(self.script_hash()?))
+        Ok(request.name(self.source_hash()?))
     }
 
     fn run_klayout(&self, list: &Path) -> Result<()> {
@@ -271,6 +336,46 @@ fn request_json(name: &str, request: &LeafRequest) -> String {
         json_string(&request.pcell),
         params.join(", ")
     )
+}
+
+/// The hash carried on over every .py and .json file below the folder, by
+/// relative path and contents, in the order of their paths.
+fn kit_hash(hash: u64, folder: &Path) -> Result<u64> {
+    let mut files = Vec::new();
+    kit_files(folder, &mut files).map_err(|e| Error::Kit {
+        folder: folder.to_path_buf(),
+        cause: e.to_string(),
+    })?;
+    if files.is_empty() {
+        return Err(Error::Kit {
+            folder: folder.to_path_buf(),
+            cause: "holds no .py or .json file".into(),
+        });
+    }
+    files.sort();
+
+    let mut hash = hash;
+    for path in files {
+        let bytes = fs::read(&path).map_err(|e| Error::io(&path, e))?;
+        let relative = path.strip_prefix(folder).unwrap_or(&path);
+        hash = fnv1a_more(hash, relative.to_string_lossy().as_bytes());
+        hash = fnv1a_more(hash, &(bytes.len() as u64).to_le_bytes());
+        hash = fnv1a_words(hash, &bytes);
+    }
+    Ok(hash)
+}
+
+fn kit_files(folder: &Path, files: &mut Vec<PathBuf>) -> std::io::Result<()> {
+    for entry in fs::read_dir(folder)? {
+        let path = entry?.path();
+        if path.is_dir() {
+            kit_files(&path, files)?;
+        } else if path.extension().is_some_and(|e| e == "py" || e == "json") {
+            // sources only, as Python may write its byte code into the kit
+            files.push(path);
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]

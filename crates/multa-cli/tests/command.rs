@@ -1,0 +1,132 @@
+// ----------------------------------------------------------------------------
+// command.rs    the multa command run as a new user would
+// ----------------------------------------------------------------------------
+
+use std::ffi::OsStr;
+use std::fs;
+use std::os::unix::ffi::OsStrExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const VIEWS: [(&str, &str); 4] = [("spice", "spice"), ("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")];
+
+/// An empty project root of the test's own, with the leaf script of this checkout.
+fn root(test: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(test);
+    let _ = fs::remove_dir_all(&root);
+    fs::create_dir_all(root.join("scripts")).unwrap();
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../scripts/leaf.py");
+    fs::copy(script, root.join("scripts/leaf.py")).unwrap();
+    root
+}
+
+fn multa(arguments: &[&OsStr]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_multa"))
+        .args(arguments)
+        .env("MULTA_KLAYOUT", "/nonexistent/klayout")
+        .output()
+        .unwrap()
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+// ---------------------------------------------------------------- cases -----
+
+#[test]
+fn argument_that_is_not_text_gives_usage() {
+    let output = multa(&[OsStr::new("build"), OsStr::from_bytes(b"multa_\xff")]);
+    assert_eq!(output.status.code(), Some(2), "{}", text(&output.stderr));
+    assert!(
+        text(&output.stderr).starts_with("usage: multa build"),
+        "{}",
+        text(&output.stderr)
+    );
+
+    // a root folder may have any name
+    let root = root("not_text").join(OsStr::from_bytes(b"root_\xff"));
+    fs::create_dir_all(&root).unwrap();
+    let output = multa(&[OsStr::new("list"), OsStr::new("--root"), root.as_os_str()]);
+    assert_eq!(output.status.code(), Some(0), "{}", text(&output.stderr));
+}
+
+#[test]
+fn name_outside_the_list_removes_nothing() {
+    let root = root("outside_list");
+    for (folder, _) in VIEWS {
+        fs::create_dir_all(root.join("build").join(folder)).unwrap();
+    }
+    fs::create_dir_all(root.join("netlist")).unwrap();
+    fs::create_dir_all(root.join("lef")).unwrap();
+    let committed = [
+        root.join("netlist/multa_ota.spice"),
+        root.join("netlist/multa_ota.cdl"),
+        root.join("lef/multa_ota.lef"),
+    ];
+    for path in &committed {
+        fs::write(path, "committed\n").unwrap();
+    }
+
+    for name in ["../../netlist/multa_ota", "../../lef/multa_ota"] {
+        let output = multa(&[
+            OsStr::new("build"),
+            OsStr::new(name),
+            OsStr::new("--root"),
+            root.as_os_str(),
+        ]);
+        assert_eq!(output.status.code(), Some(1), "{}", text(&output.stderr));
+        assert!(
+            text(&output.stderr).contains("unknown cell"),
+            "{}",
+            text(&output.stderr)
+        );
+    }
+    for path in &committed {
+        assert_eq!(fs::read_to_string(path).unwrap(), "committed\n", "{}", path.display());
+    }
+}
+
+#[test]
+fn build_all_tries_every_cell_and_leaves_no_old_view() {
+    let root = root("build_all");
+    let listed = multa(&[OsStr::new("list")]);
+    let names: Vec<String> = text(&listed.stdout).lines().map(str::to_string).collect();
+    assert!(names.len() > 1, "multa list gave {names:?}");
+    let views: Vec<PathBuf> = names
+        .iter()
+        .flat_map(|name| {
+            VIEWS
+                .iter()
+                .map(|(folder, extension)| root.join("build").join(folder).join(format!("{name}.{extension}")))
+                .collect::<Vec<PathBuf>>()
+        })
+        .collect();
+    for path in &views {
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(path, "old\n").unwrap();
+    }
+
+    // no leaf is cached and klayout is missing, so every cell fails
+    let output = multa(&[
+        OsStr::new("build"),
+        OsStr::new("all"),
+        OsStr::new("--root"),
+        root.as_os_str(),
+    ]);
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    for name in &names {
+        assert!(
+            stderr.contains(&format!("multa: {name}: klayout binary")),
+            "{name}: {stderr}"
+        );
+    }
+    assert!(
+        stderr.contains(&format!("multa: {0} of {0} cells failed", names.len())),
+        "{stderr}"
+    );
+    for path in &views {
+        assert!(!path.exists(), "{} was left behind", path.display());
+    }
+}
