@@ -57,7 +57,7 @@ The folders are listed below.
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases and the planted faults in tests/faults |
 
-Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef), and leaves are cached in build/leaf by a hash of their parameters and of scripts/leaf.py.
+Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef), and leaves are cached in build/leaf by a hash of their parameters, of scripts/leaf.py and of the kit's SG13_dev PCell sources.
 
 ## 4. Build time
 
