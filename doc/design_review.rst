@@ -457,9 +457,10 @@ MULTA architecture that builds it.
        rows of every array, DRC and LVS clean in CI. Step 9 regenerates the
        blocks from the unit counts that a changed specification yields. The
        one size set of tests/test_regenerate.sh has M3 at 32 units, in one
-       row. No key of signoff/pending names LU.a in checks/rules.py yet.
+       row.
      - Not built
-     - ``multa:prim:ratio_mirror_two_rows``, ``multa:sizing:ota``
+     - ``multa:prim:ratio_mirror_two_rows``, ``multa:check:rules_lu_a``,
+       ``multa:sizing:ota``
    * - R15
      - A 10 % margin on out_high asks for 3.245 V. From the second stage
        alone at ff and 125 C, out_high moves from 2.998 V at 36 units of M3

@@ -27,7 +27,8 @@ scale suffix (t g meg k m u n p f a), such as 1.2f or 3e-15.
 
 The script fails on a missing file, a file that is not text, a missing
 subcircuit, a subcircuit defined twice, nested in another or without its
-.ends, a net that the subcircuit does not hold, and a C line or value that it
+.ends, an .ends with no open subcircuit or naming another one, a net that the
+subcircuit does not hold, and a C line or value that it
 cannot read or that is negative."""
 
 SCALES = {
@@ -103,6 +104,8 @@ def read_subcircuit(path, cell):
     """Capacitors as (line, node, node, farads), and every node of the subcircuit CELL."""
     capacitors, nodes = [], set()
     inside, found, names = False, None, []
+    # the subcircuit open at this line, any name, with its line
+    open_name, opened = None, None
 
     for number, line in logical_lines(path):
         words = line.split()
@@ -110,10 +113,11 @@ def read_subcircuit(path, cell):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}:{number}: .subckt with no name")
-            if inside:
-                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside .subckt {cell} "
-                                   f"of line {found}, which has no .ends before it")
+            if open_name is not None:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside .subckt {open_name} "
+                                   f"of line {opened}, which has no .ends before it")
             names.append(words[1])
+            open_name, opened = words[1], number
             if words[1].lower() == cell.lower():
                 if found is not None:
                     raise NetlistError(f"{path}:{number}: .subckt {cell} defined again, first at line {found}")
@@ -121,7 +125,11 @@ def read_subcircuit(path, cell):
                 nodes.update(word.lower() for word in words[2:] if "=" not in word)
             continue
         if keyword == ".ends":
-            inside = False
+            if open_name is None:
+                raise NetlistError(f"{path}:{number}: .ends with no .subckt open")
+            if len(words) > 1 and words[1].lower() != open_name.lower():
+                raise NetlistError(f"{path}:{number}: .ends {words[1]} closes .subckt {open_name} of line {opened}")
+            inside, open_name = False, None
             continue
         if not inside or keyword.startswith("."):
             continue

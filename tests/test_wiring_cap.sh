@@ -145,6 +145,9 @@ expect_failure cut_before_next.spice \
 expect_failure defined_twice.spice "defined_twice.spice:10: .subckt multa_ota defined again, first at line 5" \
     --cell multa_ota N1 N2
 expect_failure negative.spice "negative.spice:7: negative capacitor value '-0.2f'" --cell multa_ota N1 N2
+expect_failure stray_ends.spice "stray_ends.spice:9: .ends with no .subckt open" --cell multa_ota N1 N2
+expect_failure ends_other.spice "ends_other.spice:8: .ends multa_bias closes .subckt multa_ota of line 5" \
+    --cell multa_ota N1 N2
 
 # binary files, one with NUL bytes and one of bytes that are no UTF-8
 gzip -n -c "$cases/multa_ota.spice" >"$scratch/multa_ota.spice"
