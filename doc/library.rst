@@ -709,19 +709,27 @@ INP and INN, and prints the distance between the area-weighted centroids of
 the two groups. It fails above 5 nm, on unequal device counts, on a device
 whose gate is on neither port nor the bulk, and on a missing or unreadable
 file. On prim_pair, and on the subcell multa_ota_pair of multa_ota, it
-prints a distance of 0.00 nm. Its test moves one unit
-of a copy by 25 nm, which puts the centroids 6.25 nm apart and fails, and by
-15 nm, which gives 3.75 nm and passes.
+prints a distance of 0.00 nm. Its test moves one unit of a copy by 25 nm
+and 21 nm, which put the centroids 6.25 nm and 5.25 nm apart and fail, and by
+19 nm and 15 nm, which give 4.75 nm and 3.75 nm and pass.
 
 checks/rings.py flattens a layout, finds each MOS gate, and requires every
 NMOS gate to lie within a hole of one merged p-tap polygon with contacts, and
-every PMOS gate within a hole of an n-tap polygon. A ring cut by one 5 nm
-grid step has no hole, so its devices fail, and so do taps that touch only at
-a corner. A cell without MOS passes with a line that says so. It runs on
-every prim_* cell and on multa_ota through ``make rings``.
+every PMOS gate within a hole of an n-tap polygon. Each resistor (PolyRes or
+RES) and each MIM capacitor must lie in a hole of a p-tap ring, or of an n-tap
+ring where it lies wholly inside NWell. A ring cut by one 5 nm grid step has
+no hole, so its devices fail, and so do taps that touch only at a corner. A
+cell with no MOS, resistor or MIM capacitor has nothing to check and fails.
+It runs on every prim_* cell and on multa_ota, multa_bias and multa_afe
+through ``make rings``.
 
 checks/rules.py measures two kinds of the kit's rules on a flattened layout,
-on every prim_* cell and on multa_ota through ``make rules``.
+on every prim_* cell and on multa_ota, multa_bias and multa_afe through
+``make rules``. A rule finds nothing to check where the cell holds no N+
+Activ outside NWell for LU.b, or no line of the rule's width over its run for
+a wide-line rule, and it then prints so in place of a count. A cell with no
+Activ, resistor or MIM capacitor, or one where no rule finds anything to
+check, fails.
 LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a
 p-tap with contacts. The wide-line rules ask 0.22 um on Metal1 beside a line
 wider than 0.3 um over a run above 1 um, 0.24 um on Metal2 to Metal5 beside a
