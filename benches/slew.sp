@@ -35,7 +35,10 @@ cload    out  0    {cload}
 .control
 set num_threads=1
 
-let most = edge / 10
+* A step of a quarter of the edge holds both figures within 0.05 % of a
+* 0.25 ns step at tt, ss_hot_low, ff_cold_high and ff_hot_high on the
+* extracted multa_afe. Half the edge moves the rise at ff_hot_high by 0.17 %.
+let most = edge / 4
 let stop = settle + 2 * hold
 tran $&most $&stop 0 $&most
 
@@ -66,24 +69,33 @@ let ends[1] = settle + hold
 let ends[2] = stop
 let ends[3] = stop
 
-* first crossing of each level in its window, interpolated linearly in time
+* Vector operations find the crossings, since a loop over the time points in
+* the control language took longer than the transient.
+let last = points - 1
+let intervals = vector(last)
+let early = time_s[0, last - 1]
+let late = time_s[1, last]
+let early_v = out_v[0, last - 1]
+let late_v = out_v[1, last]
+
+* first crossing of each level in its window, at or after that of the level
+* before, interpolated linearly in time
 let crossings = vector(4)
 let found = 0
-let index = 0
-while found < 4 and index < points - 1
-  let next = index + 1
-  if time_s[next] > ends[found]
+let from = 0
+while found < 4
+  let before = senses[found] * (early_v - levels[found])
+  let after = senses[found] * (late_v - levels[found])
+  let inside = (intervals ge from) * (early ge starts[found]) * (late le ends[found])
+  let hits = inside * (before lt 0) * (after ge 0)
+  let index = vecmin(intervals + (1 - hits) * last)
+  if index >= last
     break
   end
-  let before = senses[found] * (out_v[index] - levels[found])
-  let after = senses[found] * (out_v[next] - levels[found])
-  if time_s[index] >= starts[found] and before < 0 and after >= 0
-    let fraction = before / (before - after)
-    let crossings[found] = time_s[index] + fraction * (time_s[next] - time_s[index])
-    let found = found + 1
-  else
-    let index = index + 1
-  end
+  let fraction = before[index] / (before[index] - after[index])
+  let crossings[found] = early[index] + fraction * (late[index] - early[index])
+  let from = index
+  let found = found + 1
 end
 
 * A level left uncrossed drops the crossings, so both figures fail in
