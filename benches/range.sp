@@ -3,15 +3,13 @@ MULTA output range of the OTA
 * range.sp    output levels where the open-loop gain falls 6 dB
 * ----------------------------------------------------------------------------
 
-* OUT levels of the sweep, and the stride of the first search
+* OUT levels of the sweep
 .param lowest  = 0.05
 .param highest = 3.25
 .param pitch   = 0.01
-.param stride  = 0.1
 .csparam lowest  = {lowest}
 .csparam highest = {highest}
 .csparam pitch   = {pitch}
-.csparam stride  = {stride}
 .csparam half    = {vdd/2}
 
 * ---------------------------------------------------------------- circuit ---
@@ -37,53 +35,64 @@ cservo   inn    0      1k
 .control
 set num_threads=1
 
-* OUT at each level, from one DC sweep of the shift
+* OUT and the input that holds it at each level, from one DC sweep of the shift
 let shift_lowest  = lowest - half
 let shift_highest = highest - half + pitch / 2
 dc vshift $&shift_lowest $&shift_highest $&pitch
 set sweep_run = $curplot
 let out_dc = v(out)
+let input_dc = v(inp) - v(inn)
 setplot const
 let levels = {$sweep_run}.out_dc
+let inputs = {$sweep_run}.input_dc
 let count = length(levels)
 let expected = floor((highest - lowest) / pitch + 0.5) + 1
 
 * gain at mid-rail
 let gains_db = vector(count)
 let middle = floor((half - lowest) / pitch + 0.5)
-let probe = middle
-let shift = shift_lowest + probe * pitch
+let shift = shift_lowest + middle * pitch
 alter vshift dc = $&shift
 ac lin 1 1 1
-let gains_db[probe] = db(v(out))
+let gains_db[middle] = db(v(out))
 setplot const
 let threshold_db = gains_db[middle] - 6
 
-* Every AC run solves its operating point afresh, at about 0.5 s on the kit's
-* models, so search each side outward from mid-rail in strides of 100 mV and
-* halve the stride that crosses 6 dB down to one step of the sweep. This
-* takes the gain to cross once within a stride, as a smooth gain does. The
-* edge is interpolated linearly in dB against the OUT level that the sweep
-* reached. Without a crossing the sweep end stands as a bound.
-let steps = floor(stride / pitch + 0.5)
+* Every AC run solves its operating point afresh, in 1 s to 4 s on the
+* extracted multa_afe, so the DC sweep places them. Its slope is the gain at
+* 0 Hz, and the first step outward from mid-rail on each side whose slope
+* lies under the threshold names the first level probed, its inner end, or
+* the sweep end where no step does. A slope that misleads costs AC runs, not
+* accuracy, since the figures come from the AC gains alone.
+let last = count - 1
+let intervals = vector(last)
+let out_rises = abs(levels[1, last] - levels[0, last - 1])
+let input_rises = abs(inputs[1, last] - inputs[0, last - 1])
+let under = out_rises lt (input_rises * 10^(threshold_db / 20))
+let low_probe = vecmax(under * (intervals lt middle) * (intervals + 1))
+let high_probe = vecmin(intervals + (1 - under * (intervals ge middle)) * last)
+
+* From the first level the probes step outward in strides that double until
+* one lies under the threshold. From a level under it they step inward in
+* doubling strides while the bracket is wide, then halve the bracket down to
+* one step of the sweep. This takes the gain to cross once on each side of
+* mid-rail, as a smooth gain does. The edge is interpolated linearly in dB
+* against the OUT level that the sweep reached. Without a crossing the sweep
+* end stands as a bound.
 let out_low_v = lowest
 let out_high_v = highest
 foreach side -1 1
   let inner = middle
   let outer = -1
+  let stride = 1
   let end_index = 0
+  let probe = low_probe
   if $side > 0
-    let end_index = count - 1
+    let end_index = last
+    let probe = high_probe
   end
 
-  while outer < 0 and inner <> end_index
-    let probe = inner + $side * steps
-    if probe < 0
-      let probe = 0
-    end
-    if probe > count - 1
-      let probe = count - 1
-    end
+  while probe >= 0
     let shift = shift_lowest + probe * pitch
     alter vshift dc = $&shift
     ac lin 1 1 1
@@ -94,22 +103,36 @@ foreach side -1 1
     else
       let inner = probe
     end
+
+    if outer < 0
+      if inner = end_index
+        let probe = -1
+      else
+        let probe = inner + $side * stride
+        let stride = 2 * stride
+        if probe < 0
+          let probe = 0
+        end
+        if probe > last
+          let probe = last
+        end
+      end
+    else
+      let width = abs(outer - inner)
+      if width <= 1
+        let probe = -1
+      else
+        if width > 2 * stride
+          let probe = outer - $side * stride
+          let stride = 2 * stride
+        else
+          let probe = floor((inner + outer) / 2)
+        end
+      end
+    end
   end
 
   if outer >= 0
-    while abs(outer - inner) > 1
-      let probe = floor((inner + outer) / 2)
-      let shift = shift_lowest + probe * pitch
-      alter vshift dc = $&shift
-      ac lin 1 1 1
-      let gains_db[probe] = db(v(out))
-      setplot const
-      if gains_db[probe] < threshold_db
-        let outer = probe
-      else
-        let inner = probe
-      end
-    end
     let fraction = (gains_db[inner] - threshold_db) / (gains_db[inner] - gains_db[outer])
     let edge = levels[inner] + fraction * (levels[outer] - levels[inner])
     if $side < 0

@@ -47,6 +47,9 @@ expect_rows "$range" out_low_v out_high_v <<'ROWS'
 #                           out_low_v       out_high_v
 range_0p30_3p00.spice       0.300   0.005   3.000   0.005
 range_0p235_2p905.spice     0.235   0.005   2.905   0.005
+# DC slopes that put the first probe inside and outside an edge
+range_slope_inside.spice    0.300   0.005   3.000   0.005
+range_slope_outside.spice   0.300   0.005   3.000   0.005
 # sweep ends where there is no edge
 range_low_0p40.spice        0.400   0.005   3.25    0.0001
 range_flat.spice            0.05    0.0001  3.25    0.0001
