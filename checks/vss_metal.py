@@ -225,6 +225,7 @@ class Result:
         self.taps_reached = 0
         self.sources = 0
         self.sources_reached = 0
+        self.islands = 0
         self.problems = []
 
 
@@ -232,6 +233,7 @@ def check(found, labels, net):
     result = Result(found.cell.name, net)
     pin_metal1 = pin_net(found, labels, net)
     islands = cut_off_islands(found, pin_metal1)
+    result.islands = len(islands)
 
     # each tap on contacts of its own, so that a ring abutting a strapped one is not carried by it
     result.taps = len(found.taps)
@@ -273,7 +275,10 @@ def summary(result):
         taps = "%d of %s" % (result.taps_reached, taps)
     if result.sources_reached < result.sources:
         sources = "%d of %s" % (result.sources_reached, sources)
-    return "vss_metal %s: %s and %s on %s reach it through metal" % (result.cell, taps, sources, result.net)
+    line = "vss_metal %s: %s and %s on %s reach it through metal" % (result.cell, taps, sources, result.net)
+    if result.islands:
+        line += ", and %s" % plural(result.islands, "Metal1 island on p-tap does not", "Metal1 islands on p-tap do not")
+    return line
 
 
 # ----------------------------------------------------------------------------

@@ -49,34 +49,34 @@ echo "ok: a subcell checked as top with --cell passes"
 # ----------------------------------------------------------------------------
 
 expect 1 "$cases/missing_via.gds" \
-    "vss_metal missing_via: 0 of 1 p-tap region and 0 of 1 NMOS source/drain region on VSS reach it through metal" \
+    "vss_metal missing_via: 0 of 1 p-tap region and 0 of 1 NMOS source/drain region on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal missing_via: p-tap Activ at (-1.800, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal missing_via: NMOS source/drain Activ at (0.500, 2.500) um (centre) is tied to a p-tap by metal that does not reach VSS" \
     "vss_metal missing_via: the cut-off island is the Metal1 at (-1.800, -1.800) um (lower left), on 16.800 um2 of p-tap"
 echo "ok: the strap without its one Via1 fails naming the ring and the source"
 
 expect 1 "$cases/via_touching.gds" \
-    "vss_metal via_touching: 0 of 1 p-tap region and 0 of 1 NMOS source/drain region on VSS reach it through metal" \
+    "vss_metal via_touching: 0 of 1 p-tap region and 0 of 1 NMOS source/drain region on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal via_touching: p-tap Activ at (-1.800, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal via_touching: NMOS source/drain Activ at (0.500, 2.500) um (centre) is tied to a p-tap by metal that does not reach VSS" \
     "vss_metal via_touching: the cut-off island is the Metal1 at (-1.800, -1.800) um (lower left), on 16.800 um2 of p-tap"
 echo "ok: a Via1 that only touches the ring's Metal1 fails"
 
 expect 1 "$cases/missing_top_via.gds" \
-    "vss_metal missing_top_via: 0 of 1 p-tap region and 0 of 1 NMOS source/drain region on VSS reach it through metal" \
+    "vss_metal missing_top_via: 0 of 1 p-tap region and 0 of 1 NMOS source/drain region on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal missing_top_via: p-tap Activ at (-1.800, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal missing_top_via: NMOS source/drain Activ at (0.500, 2.500) um (centre) is tied to a p-tap by metal that does not reach VSS" \
     "vss_metal missing_top_via: the cut-off island is the Metal1 at (-1.800, -1.800) um (lower left), on 16.800 um2 of p-tap"
 echo "ok: a stack to TopMetal2 without its TopVia1 fails"
 
 expect 1 "$cases/substrate_ring.gds" \
-    "vss_metal substrate_ring: 1 of 2 p-tap regions and 1 NMOS source/drain region on VSS reach it through metal" \
+    "vss_metal substrate_ring: 1 of 2 p-tap regions and 1 NMOS source/drain region on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal substrate_ring: p-tap Activ at (6.800, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal substrate_ring: the cut-off island is the Metal1 at (6.800, -1.800) um (lower left), on 16.800 um2 of p-tap"
 echo "ok: a ring joined to the strapped ring only through the substrate fails"
 
 expect 1 "$cases/nmos_cut_off.gds" \
-    "vss_metal nmos_cut_off: 1 of 2 p-tap regions and 0 of 1 NMOS source/drain region on VSS reach it through metal" \
+    "vss_metal nmos_cut_off: 1 of 2 p-tap regions and 0 of 1 NMOS source/drain region on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal nmos_cut_off: p-tap Activ at (6.800, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal nmos_cut_off: NMOS source/drain Activ at (9.100, 2.500) um (centre) is tied to a p-tap by metal that does not reach VSS" \
     "vss_metal nmos_cut_off: the cut-off island is the Metal1 at (6.800, -1.800) um (lower left), on 16.800 um2 of p-tap"
@@ -87,13 +87,13 @@ expect 0 "$cases/tiles_joined.gds" \
 echo "ok: a tile whose ring abuts a strapped tile's and whose Metal1 joins it over the shared corners passes"
 
 expect 1 "$cases/tile_cut_off.gds" \
-    "vss_metal tile_cut_off: 1 of 2 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal" \
+    "vss_metal tile_cut_off: 1 of 2 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal tile_cut_off: p-tap Activ at (4.200, -1.800) um (lower left) in tile_b has no Cont on metal that reaches VSS" \
     "vss_metal tile_cut_off: the cut-off island is the Metal1 at (5.400, -1.800) um (lower left), on 28.440 um2 of p-tap"
 echo "ok: a tile whose ring shares p+ Activ with a strapped tile's, but whose Metal1 is cut off, fails naming the tile"
 
 expect 1 "$cases/stray_island.gds" \
-    "vss_metal stray_island: 1 p-tap region and 1 NMOS source/drain region on VSS reach it through metal" \
+    "vss_metal stray_island: 1 p-tap region and 1 NMOS source/drain region on VSS reach it through metal, and 1 Metal1 island on p-tap does not" \
     "vss_metal stray_island: the cut-off island is the Metal1 at (4.200, -0.600) um (lower left), on 16.800 um2 of p-tap"
 echo "ok: a strapped ring with the Metal1 of one side cut from the rest fails naming that metal"
 
@@ -102,14 +102,14 @@ echo "ok: a strapped ring with the Metal1 of one side cut from the rest fails na
 # ----------------------------------------------------------------------------
 
 expect 1 "$cases/worst_right.gds" \
-    "vss_metal worst_right: 1 of 3 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal" \
+    "vss_metal worst_right: 1 of 3 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal, and 2 Metal1 islands on p-tap do not" \
     "vss_metal worst_right: p-tap Activ at (6.800, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal worst_right: p-tap Activ at (15.000, -2.200) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal worst_right: worst of 2 cut-off islands is the Metal1 at (15.000, -2.200) um (lower left), on 29.600 um2 of p-tap"
 echo "ok: of two cut-off rings the wider one on the right is named worst"
 
 expect 1 "$cases/worst_left.gds" \
-    "vss_metal worst_left: 1 of 3 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal" \
+    "vss_metal worst_left: 1 of 3 p-tap regions and 0 NMOS source/drain regions on VSS reach it through metal, and 2 Metal1 islands on p-tap do not" \
     "vss_metal worst_left: p-tap Activ at (6.400, -2.200) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal worst_left: p-tap Activ at (15.400, -1.800) um (lower left) has no Cont on metal that reaches VSS" \
     "vss_metal worst_left: worst of 2 cut-off islands is the Metal1 at (6.400, -2.200) um (lower left), on 29.600 um2 of p-tap"
