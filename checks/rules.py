@@ -22,7 +22,11 @@ KIT_LAYERS   = "rule_decks/layers_def.drc"
 # 1024 sides keep the disk within 0.1 nm of a 20 um circle before rounding to the grid
 DISK_SIDES   = 1024
 
-LATCHUP_LAYERS = ("ACTIV", "PSD", "NWELL", "PWELL_BLOCK", "CONT")
+# LU.a walk inside NWell in nm, in the kit's steps of 0.1 um with its acute-limit corners
+WALK_STEP    = 100
+WALK_MODE    = 3
+
+LATCHUP_LAYERS = ("ACTIV", "PSD", "NWELL", "PWELL_BLOCK", "CONT", "SALBLOCK")
 DEVICE_LAYERS  = ("ACTIV", "POLYRES", "RES", "MIM")
 METALS_N       = ("METAL2", "METAL3", "METAL4", "METAL5")
 LAYER_NAMES    = {"METAL1": "Metal1", "METAL2": "Metal2", "METAL3": "Metal3", "METAL4": "Metal4",
@@ -46,7 +50,7 @@ class WideRule:
 # Tech file
 # ----------------------------------------------------------------------------
 
-RULE_NAMES = ("LU_B",
+RULE_NAMES = ("LU_A", "LU_B",
               "M1_E", "M1_E_W", "M1_E_CR", "M1_F", "M1_F_W", "M1_F_CR",
               "MN_E", "MN_E_W", "MN_E_CR", "MN_F", "MN_F_W", "MN_F_CR")
 
@@ -68,8 +72,11 @@ def tech_file(path=TECH_JSON):
 # Kit rule deck
 # ----------------------------------------------------------------------------
 
-KIT_LAYER_LINE  = re.compile(r"^ind_drw = get_polygons\((\d+), (\d+)\)\s*$")
+KIT_LAYER_LINE  = r"^%s = get_polygons\((\d+), (\d+)\)\s*$"
 TOPMETAL2_RULES = (("TM2_BR", "TM2_bR"), ("TM2_BR_W", "TM2_bR_w"), ("TM2_BR_CR", "TM2_bR_cr"))
+
+# ind_drw is kept out of the TM2.bR wide line, and nsd_block takes the n-type from Activ outside pSD
+KIT_LAYER_NAMES = (("IND", "ind_drw"), ("NSD_BLOCK", "nsd_block"))
 
 
 def kit_folder():
@@ -111,19 +118,23 @@ def kit_rules(folder):
     return rules
 
 
-def kit_inductor_layer(folder):
-    """Layer of ind_drw, which the kit keeps out of the TM2.bR wide line."""
+def kit_layers(folder):
+    """Layers that the tech file lacks, from the kit's layer definitions."""
     path = os.path.join(folder, KIT_LAYERS)
     try:
         with open(path) as source:
             lines = source.read().splitlines()
     except OSError as error:
         raise CheckError("cannot read the kit's layer definitions %s (%s)" % (path, error.strerror))
-    found = [KIT_LAYER_LINE.match(line) for line in lines]
-    found = [match for match in found if match]
-    if len(found) != 1:
-        raise CheckError("%s defines ind_drw %d times, expected once" % (path, len(found)))
-    return int(found[0].group(1)), int(found[0].group(2))
+
+    layers = {}
+    for name, kit_name in KIT_LAYER_NAMES:
+        pattern = re.compile(KIT_LAYER_LINE % kit_name)
+        found = [match for match in map(pattern.match, lines) if match]
+        if len(found) != 1:
+            raise CheckError("%s defines %s %d times, expected once" % (path, kit_name, len(found)))
+        layers[name] = (int(found[0].group(1)), int(found[0].group(2)))
+    return layers
 
 
 def wide_rules(rules, topmetal2):
@@ -172,7 +183,7 @@ class Flat(layout_common.FlatCell):
 
 
 # ----------------------------------------------------------------------------
-# LU.b
+# Latch-up
 # ----------------------------------------------------------------------------
 
 def disk(radius):
@@ -219,33 +230,112 @@ def farthest(region, taps, limit):
     return high, beyond(low).bbox().center()
 
 
-def latchup(flat, rules):
-    limit_nm = rules["LU_B"]
-    limit = flat.units(limit_nm, "LU.b")
+def beyond_reach(flat, parts, taps, limit, rule, device, tap):
+    """Violation of each part with a point farther than limit from every tap, by index."""
+    outer = db.Region(parts) - halo(taps, limit)
+    found = {}
+    for index, part in enumerate(parts):
+        if (db.Region(part) & outer).is_empty():
+            continue
+        distance, point = farthest(db.Region(part), taps, limit)
+        found[index] = "%s Activ at %s: %s reaches %.3f um from the nearest %s, over %g um" % (
+            rule, flat.place(point.x, point.y), device, flat.um(distance), tap, flat.um(limit))
+    return found
+
+
+def without_taps(flat, parts, rule, device, tap):
+    problems = []
+    for part in parts:
+        centre = part.bbox().center()
+        problems.append("%s Activ at %s: %s with no %s in the cell" % (rule, flat.place(centre.x, centre.y), device, tap))
+    return problems
+
+
+def walk(taps, well, step, count):
+    """Taps grown inside the well in count steps, so that no reach leaves it."""
+    grown = taps
+    for _ in range(count):
+        grown = grown.sized(step, WALK_MODE) & well
+    return grown
+
+
+def walk_on(parts, grown, well, step, count):
+    """Steps at which the walk goes on to cover each part, None for a part that it never reaches."""
+    found = dict((index, None) for index in parts)
+    left = set(parts)
+    while left:
+        area = grown.area()
+        grown = grown.sized(step, WALK_MODE) & well
+        count += 1
+        for index in [index for index in left if (db.Region(parts[index]) - grown).is_empty()]:
+            found[index] = count
+            left.remove(index)
+        if grown.area() == area:
+            break
+    return found
+
+
+def latchup_a(flat, rules):
+    """LU.a, P+ Activ inside NWell held to n-taps both in a straight line and along its NWell."""
+    limit_nm = rules["LU_A"]
+    limit = flat.units(limit_nm, "LU.a")
+    step = flat.units(WALK_STEP, "LU.a walk step")
+    if limit % step:
+        raise CheckError("LU.a of %d nm is no whole number of walk steps of %d nm" % (limit_nm, WALK_STEP))
+    activ = flat.region("ACTIV")
+    psd = flat.region("PSD")
+    nwell = flat.region("NWELL")
+
+    # P+ Activ keeps its gate area, as the kit's pact_fet does
+    parts = list((activ & psd & nwell).merged().each())
+    if not parts:
+        return None
+
+    # the kit's n-tap is N+ Activ inside NWell less SalBlock, here held to its contacts as for LU.b
+    nplus = activ - psd - flat.region("NSD_BLOCK") - flat.region("SALBLOCK")
+    taps = (nplus & nwell).merged().overlapping(flat.region("CONT"))
+    if taps.is_empty():
+        return without_taps(flat, parts, "LU.a", "P+ Activ", "n-tap")
+    straight = beyond_reach(flat, parts, taps, limit, "LU.a", "P+ Activ", "n-tap")
+
+    # the kit's deck grows the taps inside NWell, so a tap in another well or round a notch is out of reach
+    grown = walk(taps, nwell, step, limit // step)
+    short = dict((index, part) for index, part in enumerate(parts) if not (db.Region(part) - grown).is_empty())
+    walked = walk_on(short, grown, nwell, step, limit // step)
+
+    def place(index):
+        centre = (db.Region(short[index]) - grown).bbox().center()
+        return flat.place(centre.x, centre.y)
+
+    problems = []
+    for index in range(len(parts)):
+        if index in short and walked[index] is None:
+            problems.append("LU.a Activ at %s: P+ Activ with no n-tap in its NWell" % place(index))
+        elif index in straight:
+            problems.append(straight[index])
+        elif index in short:
+            problems.append("LU.a Activ at %s: P+ Activ lies %.1f um from the nearest n-tap along NWell, over %g um"
+                            % (place(index), flat.um(walked[index] * step), limit_nm / 1000.0))
+    return problems
+
+
+def latchup_b(flat, rules):
+    """LU.b, N+ Activ outside NWell held to p-taps in a straight line."""
+    limit = flat.units(rules["LU_B"], "LU.b")
     activ = flat.region("ACTIV")
     psd = flat.region("PSD")
     outside = flat.region("NWELL") + flat.region("PWELL_BLOCK")
 
     # N+ Activ keeps its gate area, as the kit's nact_fet does
-    nplus = (activ - psd - outside).merged()
-    taps = ((activ & psd) - outside).merged().overlapping(flat.region("CONT"))
-
-    problems = []
-    if nplus.is_empty():
+    parts = list((activ - psd - outside).merged().each())
+    if not parts:
         return None
-    if taps.is_empty():
-        for part in nplus.each():
-            centre = part.bbox().center()
-            problems.append("LU.b Activ at %s: N+ Activ with no p-tap in the cell" % flat.place(centre.x, centre.y))
-        return problems
 
-    # N+ regions beyond the limit
-    outer = nplus - halo(taps, limit)
-    for part in nplus.overlapping(outer).each():
-        distance, point = farthest(db.Region(part), taps, limit)
-        problems.append("LU.b Activ at %s: N+ Activ reaches %.3f um from the nearest p-tap, over %g um"
-                        % (flat.place(point.x, point.y), flat.um(distance), limit_nm / 1000.0))
-    return problems
+    taps = ((activ & psd) - outside).merged().overlapping(flat.region("CONT"))
+    if taps.is_empty():
+        return without_taps(flat, parts, "LU.b", "N+ Activ", "p-tap")
+    found = beyond_reach(flat, parts, taps, limit, "LU.b", "N+ Activ", "p-tap")
+    return [found[index] for index in sorted(found)]
 
 
 # ----------------------------------------------------------------------------
@@ -355,8 +445,10 @@ class Result:
 
 def check(flat, rules, topmetal2):
     result = Result(flat.cell.name)
+    result.add("LU.a", "P+ Activ within %g um of an n-tap" % (rules["LU_A"] / 1000.0),
+               latchup_a(flat, rules), "no P+ Activ inside NWell")
     result.add("LU.b", "N+ Activ within %g um of a p-tap" % (rules["LU_B"] / 1000.0),
-               latchup(flat, rules), "no N+ Activ outside NWell")
+               latchup_b(flat, rules), "no N+ Activ outside NWell")
     for rule in wide_rules(rules, topmetal2):
         text = "%s space %g um beside a line wider than %g um over a run above %g um" % (
             rule.where, rule.space / 1000.0, rule.width / 1000.0, rule.run / 1000.0)
@@ -388,7 +480,7 @@ def summary(result):
 # ----------------------------------------------------------------------------
 
 def parse(argv):
-    parser = layout_common.argument_parser("rules.py", "LU.b and wide-line spacing check of a GDS layout.")
+    parser = layout_common.argument_parser("rules.py", "LU.a, LU.b and wide-line spacing check of a GDS layout.")
     return parser.parse_args(argv)
 
 
@@ -396,7 +488,7 @@ def prepare():
     layers, rules = tech_file()
     folder = kit_folder()
     topmetal2 = topmetal2_rules(rules, folder)
-    return dict(layers, IND=kit_inductor_layer(folder)), rules, topmetal2
+    return dict(layers, **kit_layers(folder)), rules, topmetal2
 
 
 def measure(prepared, layout, cell):

@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# test_rules.sh    Checks for the LU.b and wide-line spacing check
+# test_rules.sh    Checks for the latch-up and wide-line spacing check
 # ----------------------------------------------------------------------------
 set -eu
 
 cd "$(dirname "$0")/.."
 source tests/check_harness.sh
 cases=build/rules_cases
-rule_names="LU.b M1.e M1.f Mn.e Mn.f TM2.bR"
+rule_names="LU.a LU.b M1.e M1.f Mn.e Mn.f TM2.bR"
 
 # count printed for one rule of one cell, none when it has nothing to check,
 # empty when the line is absent
@@ -84,6 +84,10 @@ expect_failure "rules nothing_tap_only: no rule has anything to check, so the ce
     "$python" checks/rules.py "$cases/nothing_tap_only.gds"
 echo "ok: a p-tap with no N+ Activ and no wide line fails"
 
+expect_failure "rules nothing_ntap_only: no rule has anything to check, so the cell fails" \
+    "$python" checks/rules.py "$cases/nothing_ntap_only.gds"
+echo "ok: an n-tap with no P+ Activ and no wide line fails"
+
 # ----------------------------------------------------------------------------
 # Library cells
 # ----------------------------------------------------------------------------
@@ -131,6 +135,19 @@ grep -v -E '^ *"M1_E_CR":' tech/sg13g2.json >"$tech" || true
 expect_failure "has no rule M1_E_CR" "$python" "$copied" "$cases/m1_e_space_fail.gds"
 echo "ok: a tech file without M1_E_CR fails naming it"
 
+grep -v -E '^ *"LU_A":' tech/sg13g2.json >"$tech" || true
+expect_failure "has no rule LU_A" "$python" "$copied" "$cases/lu_a_far_19p95.gds"
+echo "ok: a tech file without LU_A fails naming it"
+
 expect_failure "cannot read the kit's" \
     env PDK_ROOT="$scratch/nokit" "$python" checks/rules.py "$cases/m1_e_space_fail.gds"
 echo "ok: a missing kit rule deck fails"
+
+# copy of the kit's deck files without the nSD block layer
+decks=ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks
+mkdir -p "$scratch/kit/$decks"
+cp "${PDK_ROOT:-/opt/pdk}/$decks/sg13g2_tech_default.json" "$scratch/kit/$decks/"
+grep -v '^nsd_block = ' "${PDK_ROOT:-/opt/pdk}/$decks/layers_def.drc" >"$scratch/kit/$decks/layers_def.drc" || true
+expect_failure "defines nsd_block 0 times, expected once" \
+    env PDK_ROOT="$scratch/kit" "$python" checks/rules.py "$cases/lu_a_far_19p95.gds"
+echo "ok: kit layer definitions without nsd_block fail naming it"

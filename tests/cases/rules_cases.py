@@ -19,13 +19,20 @@ WIDE_MARGIN  = 200
 RUN_MARGIN   = 1000
 LINE_END     = 1000
 
-# p-tap and N+ Activ in nm
+# taps, N+ and P+ Activ and NWell in nm
 TAP_WIDTH    = 1000
 TAP_HEIGHT   = 3000
 NPLUS_SIZE   = 1000
 NPLUS_GAP    = 1000
 METAL_PAD    = 400
 PSD_MARGIN   = 180
+WELL_MARGIN  = 1000
+WELL_GAP     = 3000
+FARTHER      = 5000
+
+# arms of the L-shaped NWell, whose walk from the tap turns round the inner corner
+ARM_RUN      = 10000
+ARM_WIDTH    = 5000
 
 # space between cases in one layout, and from a wide line to the N+ Activ beside it, in nm
 KIT_GAP      = 30000
@@ -53,19 +60,25 @@ class Case:
 
 
 # ----------------------------------------------------------------------------
-# LU.b
+# Taps and LU.b
 # ----------------------------------------------------------------------------
 
-def tap(case, left, with_cont=True):
-    """p-tap of one contact with its Activ spanning y 0 to TAP_HEIGHT."""
+def tap_activ(case, left, with_cont):
+    """Tap Activ of one contact spanning y 0 to TAP_HEIGHT."""
     right = left + TAP_WIDTH
     case.add("ACTIV", left, 0, right, TAP_HEIGHT)
-    case.add("PSD", left - PSD_MARGIN, -PSD_MARGIN, right + PSD_MARGIN, TAP_HEIGHT + PSD_MARGIN)
     if with_cont:
         x, y = left + TAP_WIDTH // 2, TAP_HEIGHT // 2
         case.add("CONT", x - CNT_A // 2, y - CNT_A // 2, x + CNT_A // 2, y + CNT_A // 2)
         case.add("METAL1", x - METAL_PAD // 2, y - METAL_PAD // 2, x + METAL_PAD // 2, y + METAL_PAD // 2)
     return right
+
+
+def tap(case, left, with_cont=True):
+    """p-tap of one contact with its Activ spanning y 0 to TAP_HEIGHT."""
+    right = left + TAP_WIDTH
+    case.add("PSD", left - PSD_MARGIN, -PSD_MARGIN, right + PSD_MARGIN, TAP_HEIGHT + PSD_MARGIN)
+    return tap_activ(case, left, with_cont)
 
 
 def nplus(case, left, right):
@@ -113,6 +126,101 @@ def latchup_cases(limit):
     case = Case("lu_b_tap_without_cont", "LU.b", 1, "N+ Activ with no p-tap in the cell")
     right = tap(case, 0, with_cont=False)
     nplus(case, right + NPLUS_GAP, right + NPLUS_GAP + NPLUS_SIZE)
+    cases.append(case)
+    return cases
+
+
+# ----------------------------------------------------------------------------
+# LU.a
+# ----------------------------------------------------------------------------
+
+def pplus(case, left, right, bottom=(TAP_HEIGHT - NPLUS_SIZE) // 2):
+    """P+ Activ inside the tap's y span unless placed higher, so its distances run along x."""
+    case.add("ACTIV", left, bottom, right, bottom + NPLUS_SIZE)
+    case.add("PSD", left - PSD_MARGIN, bottom - PSD_MARGIN, right + PSD_MARGIN, bottom + NPLUS_SIZE + PSD_MARGIN)
+
+
+def well(case, left=None):
+    """NWell WELL_MARGIN around the shapes of the case, those from left on where given."""
+    box = db.Box()
+    for _, shape in case.shapes:
+        if left is None or shape.left >= left:
+            box += shape
+    box = box.enlarged(WELL_MARGIN, WELL_MARGIN)
+    case.add("NWELL", box.left, box.bottom, box.right, box.top)
+    return box
+
+
+def mirrored(case, name):
+    """Copy of a case mirrored in x, which turns the order of its shapes round."""
+    copy = Case(name, case.rule, case.count, case.detail)
+    for layer, box in case.shapes:
+        copy.add(layer, -box.right, box.bottom, -box.left, box.top)
+    return copy
+
+
+def latchup_a_cases(limit):
+    cases = []
+    for offset, count in ((STEP * 10, 1), (-STEP * 10, 0)):
+        reach = limit + offset
+        text = "%dp%02d" % (reach // 1000, reach % 1000 // 10)
+        detail = "reaches %.3f um" % (reach / 1000.0) if count else ""
+
+        # farthest corner at the distance, nearest edge 1 um closer
+        case = Case("lu_a_far_" + text, "LU.a", count, detail)
+        right = tap_activ(case, 0, True)
+        pplus(case, right + reach - NPLUS_SIZE, right + reach)
+        well(case)
+        cases.append(case)
+
+        # a second n-tap 5 um farther on the other side, on the right and then on the left
+        case = Case("lu_a_nearer_left_" + text, "LU.a", count, detail)
+        right = tap_activ(case, 0, True)
+        pplus(case, right + reach - NPLUS_SIZE, right + reach)
+        tap_activ(case, right + 2 * reach + FARTHER, True)
+        well(case)
+        cases.append(case)
+        cases.append(mirrored(case, "lu_a_nearer_right_" + text))
+
+        # L-shaped NWell, walked ARM_RUN along its bar and the rest up its arm, 17.8 um in a straight line
+        walked = -(-reach // rules.WALK_STEP) * rules.WALK_STEP
+        detail = "lies %.1f um from the nearest n-tap along NWell" % (walked / 1000.0) if count else ""
+        case = Case("lu_a_round_" + text, "LU.a", count, detail)
+        right = tap_activ(case, 0, True)
+        arm_left = right + ARM_RUN
+        top = TAP_HEIGHT + WELL_MARGIN + reach - ARM_RUN
+        pplus(case, arm_left + WELL_MARGIN, arm_left + ARM_WIDTH - WELL_MARGIN, top - NPLUS_SIZE)
+        case.add("NWELL", -WELL_MARGIN, -WELL_MARGIN, arm_left + ARM_WIDTH, TAP_HEIGHT + WELL_MARGIN)
+        case.add("NWELL", arm_left, -WELL_MARGIN, arm_left + ARM_WIDTH, top + WELL_MARGIN)
+        cases.append(case)
+
+    case = Case("lu_a_no_tap", "LU.a", 1, "P+ Activ with no n-tap in the cell")
+    pplus(case, 0, NPLUS_SIZE)
+    well(case)
+    cases.append(case)
+
+    case = Case("lu_a_tap_without_cont", "LU.a", 1, "P+ Activ with no n-tap in the cell")
+    right = tap_activ(case, 0, False)
+    pplus(case, right + NPLUS_GAP, right + NPLUS_GAP + NPLUS_SIZE)
+    well(case)
+    cases.append(case)
+
+    # tap Activ that the nSD block leaves undoped, and one whose salicide is blocked
+    for layer in ("NSD_BLOCK", "SALBLOCK"):
+        case = Case("lu_a_tap_under_" + layer.lower(), "LU.a", 1, "P+ Activ with no n-tap in the cell")
+        right = tap_activ(case, 0, True)
+        case.add(layer, -PSD_MARGIN, -PSD_MARGIN, right + PSD_MARGIN, TAP_HEIGHT + PSD_MARGIN)
+        pplus(case, right + NPLUS_GAP, right + NPLUS_GAP + NPLUS_SIZE)
+        well(case)
+        cases.append(case)
+
+    # n-tap 5 um away in a well of its own
+    case = Case("lu_a_other_well", "LU.a", 1, "P+ Activ with no n-tap in its NWell")
+    tap_activ(case, 0, True)
+    box = well(case)
+    left = box.right + WELL_GAP + WELL_MARGIN
+    pplus(case, left, left + NPLUS_SIZE)
+    well(case, left=left - PSD_MARGIN)
     cases.append(case)
     return cases
 
@@ -172,14 +280,17 @@ def wide_line_cases(values, topmetal2):
 # ----------------------------------------------------------------------------
 
 def nothing_cases(values):
-    """An empty cell, one Metal1 box wider than M1.f on its own, and one p-tap on its own."""
+    """An empty cell, one Metal1 box wider than M1.f on its own, and one p-tap and one n-tap on their own."""
     empty = Case("nothing_empty", None, None, "")
     box = Case("nothing_metal_box", None, None, "")
     side = 2 * values["M1_F_W"]
     box.add("METAL1", 0, 0, side, side)
     alone = Case("nothing_tap_only", None, None, "")
     tap(alone, 0)
-    return [empty, box, alone]
+    ntap = Case("nothing_ntap_only", None, None, "")
+    tap_activ(ntap, 0, True)
+    well(ntap)
+    return [empty, box, alone, ntap]
 
 
 # ----------------------------------------------------------------------------
@@ -229,15 +340,17 @@ def main():
 
     try:
         layers, values = rules.tech_file()
+        layers = dict(layers, **rules.kit_layers(rules.kit_folder()))
         topmetal2 = rules.topmetal2_rules(values, rules.kit_folder())
         for name in ("M1_A", "MN_A", "TM2_A"):
             if name not in values:
                 raise CheckError("%s has no rule %s" % (rules.TECH_JSON, name))
-        cases = latchup_cases(values["LU_B"]) + wide_line_cases(values, topmetal2)
+        cases = latchup_a_cases(values["LU_A"]) + latchup_cases(values["LU_B"]) + wide_line_cases(values, topmetal2)
         nothing = nothing_cases(values)
         planted = row(cases, KIT_PLANTED)
         clean = row(cases, KIT_CLEAN)
-        limits = row(cases, [case.name for case in cases if case.rule != "LU.b" and "_pair_" not in case.name])
+        limits = row(cases, [case.name for case in cases
+                             if case.rule not in ("LU.a", "LU.b") and "_pair_" not in case.name])
         differs = row(cases, KIT_DIFFERS)
     except CheckError as error:
         fail("rules_cases.py", str(error))
