@@ -424,9 +424,9 @@ phase, in the columns of section 2.
 ===============================================================
 
 The table below lists the findings R14 to R18 of the review of the steps
-after the first sign-off, in the columns of section 2. None of their fixes is
-built, and each row names the step of the order of work in section 8 of the
-MULTA architecture that builds it.
+after the first sign-off, in the columns of section 2. Of their fixes only
+LU.a in checks/rules.py is built, and each row names the step of the order of
+work in section 8 of the MULTA architecture that builds the rest.
 
 .. list-table::
    :header-rows: 1
@@ -452,15 +452,15 @@ MULTA architecture that builds it.
      - Every array of two rows or more gets a tap row of its own well kind
        on its centre line, checks/rules.py adds LU.a, and the fixed list of
        regenerated size sets includes M3 above 40 units.
-     - Step 8, the compacted floorplan, draws the tap rows, adds LU.a to
-       checks/rules.py and regenerates a fixed list of size sets, one and two
-       rows of every array, DRC and LVS clean in CI. Step 9 regenerates the
-       blocks from the unit counts that a changed specification yields. The
-       one size set of tests/test_regenerate.sh has M3 at 32 units, in one
-       row.
+     - checks/rules.py holds LU.a, and tests/test_rules.sh holds its cases
+       at 19.95 and 20.05 um from an n-tap. ``make rules`` passes it on every
+       cell. Step 8, the compacted floorplan, draws the tap rows and
+       regenerates a fixed list of size sets, one and two rows of every
+       array, DRC and LVS clean in CI. Step 9 regenerates the blocks from the
+       unit counts that a changed specification yields. The one size set of
+       tests/test_regenerate.sh has M3 at 32 units, in one row.
      - Not built
-     - ``multa:prim:ratio_mirror_two_rows``, ``multa:check:rules_lu_a``,
-       ``multa:sizing:ota``
+     - ``multa:prim:ratio_mirror_two_rows``, ``multa:sizing:ota``
    * - R15
      - A 10 % margin on out_high asks for 3.245 V. From the second stage
        alone at ff and 125 C, out_high moves from 2.998 V at 36 units of M3

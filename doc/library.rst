@@ -723,32 +723,63 @@ cell with no MOS, resistor or MIM capacitor has nothing to check and fails.
 It runs on every prim_* cell and on multa_ota, multa_bias and multa_afe
 through ``make rings``.
 
-checks/rules.py measures two kinds of the kit's rules on a flattened layout,
-on every prim_* cell and on multa_ota, multa_bias and multa_afe through
-``make rules``. A rule finds nothing to check where the cell holds no N+
-Activ outside NWell for LU.b, or no line of the rule's width over its run for
-a wide-line rule, and it then prints so in place of a count. A cell with no
-Activ, resistor or MIM capacitor, or one where no rule finds anything to
-check, fails.
+checks/rules.py measures the kit's latch-up rules LU.a and LU.b and its
+wide-line rules on a flattened layout, on every prim_* cell and on multa_ota,
+multa_bias and multa_afe through ``make rules``. A rule finds nothing to check
+where the cell holds no P+ Activ inside NWell for LU.a, no N+ Activ outside
+NWell for LU.b, or no line of the rule's width over its run for a wide-line
+rule, and it then prints so in place of a count. A cell with no Activ,
+resistor or MIM capacitor, or one where no rule finds anything to check,
+fails.
 LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a
 p-tap with contacts. The wide-line rules ask 0.22 um on Metal1 beside a line
 wider than 0.3 um over a run above 1 um, 0.24 um on Metal2 to Metal5 beside a
 line wider than 0.39 um, 0.6 um where width and run both exceed 10 um, and
 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Each
 value is read from tech/sg13g2.json, and the TopMetal2 values from the kit's
-DRC settings. tests/test_rules.sh holds a case just past each limit on both
-sides, for example N+ whose farthest part lies 20.05 um from a tap, which
-fails, and 19.95 um, which passes. tests/test_rules_kit.sh plants one
-violation of each rule and shows that the kit's DRC deck and rules.py both
-report it at the same place.
+DRC settings.
 
-The kit's deck misses two cases that rules.py reports. Two wide lines facing
-each other at a short space are not flagged, because the deck measures the
-metal against its own wide part, whose edges then block the gap. An N+ region
-is flagged under LU.b only when it lies wholly beyond the reach of the taps,
-so the far end of a strip whose near end is in reach passes. Both cases are
-in build/rules_cases/kit_differs.gds, written by tests/cases/rules_cases.py,
-and they stand in signoff/pending as a tool row.
+LU.a asks that every part of P+ Activ inside NWell lie within 20 um of an
+n-tap. An n-tap is Activ inside NWell and outside pSD, the nSD block and
+SalBlock, with contacts. This follows the NWell tie of the SG13G2 Layout
+Rules, section 4.2, and the kit's maximal KLayout DRC deck, the one deck of
+the kit that checks LU.a. That deck also leaves out the salicide-blocked part.
+The contacts are asked for as in LU.b. The nSD block layer, which the tech
+file lacks, is read from the kit's layer definitions. A part of P+ Activ is
+measured in two ways and fails on either. The straight distance is measured
+with the disk of LU.b. The taps are also grown inside NWell in steps of 0.1 um
+with square corners, as the kit's deck grows them, so an n-tap in another
+NWell, or one whose way round a notch of the well is longer than 20 um, does
+not count. A part that this walk never reaches is reported as having no n-tap
+in its NWell, and a part that it reaches late is given its walked distance to
+0.1 um. The kit's deck measures the walk alone, whose square corners reach
+farther on a diagonal, so it passes P+ Activ diagonal to a tap that the
+straight measure fails. A run by hand of the measure of rules.py on the blocks
+built from this revision put the farthest P+ Activ of multa_ota, multa_bias
+and multa_afe 17.04 um from an n-tap.
+
+tests/test_rules.sh holds a case just past each limit on both sides, for
+example N+ whose farthest part lies 20.05 um from a tap, which fails, and
+19.95 um, which passes. For LU.a it holds the same pair, the pair with a
+second n-tap 5 um farther on the other side, once right and once left, which
+must report the nearer tap in both orders, and a pair in an L-shaped NWell
+whose straight line is 17.8 um long and whose walk round the inner corner is
+20.05 and 19.95 um long. P+ Activ with no n-tap, with an n-tap that has no
+contact or lies under the nSD block or SalBlock, or with its only n-tap 5 um
+away in another NWell fails. The kit's maximal deck, with its latch-up rules
+on, was run by hand on each LU.a case. It reported LU.a on exactly the failing
+cases and no other rule on any of them, and it reported no error on multa_afe.
+tests/test_rules_kit.sh plants one violation of each rule other than LU.a and
+shows that the kit's DRC deck and rules.py both report it at the same place.
+The kit's DRC runner that this test calls holds no LU.a.
+
+The kit's DRC runner misses two cases that rules.py reports. Two wide lines
+facing each other at a short space are not flagged, because the deck measures
+the metal against its own wide part, whose edges then block the gap. An N+
+region is flagged under LU.b only when it lies wholly beyond the reach of the
+taps, so the far end of a strip whose near end is in reach passes. Both cases
+are in build/rules_cases/kit_differs.gds, written by
+tests/cases/rules_cases.py, and they stand in signoff/pending as a tool row.
 
 scripts/klvs.py runs the kit's run_lvs.py in deep mode with build/cdl/CELL.cdl
 on every prim_* cell and on multa_ota, and reads the verdict from the report,
