@@ -3,11 +3,11 @@ MULTA resistance of the poly resistor array
 * prim_res.sp    resistance error of the poly resistor array
 * ----------------------------------------------------------------------------
 
-* Rspec times the squares of the series body, 260 ohm x 8 x 5 um / 1 um
-.param rref = 10.4k
+* Rspec times the squares of the series body, 260 ohm x 4 x 15.5 um / 1 um
+.param rref = 16.12k
 .csparam rref = {rref}
 
-* 10 uA drops about 0.1 V over the array
+* 10 uA drops about 0.16 V over the array
 .param itest = 10u
 
 * ---------------------------------------------------------------- circuit ---

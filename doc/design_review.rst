@@ -223,9 +223,10 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        from a simulation and not from n UT ln(K) / RS. The budget is stated at
        ff_hot_high with all branches (about 230 to 245 uA), and the UGF is not
        recovered by raising the reference current.
-     - The core pair is 10 and 40 units of 10/1, and RS is four rppd units
-       of 1 by 5 um set from schematic runs, for 9.36 uA at tt. The supply
-       bench on the extracted multa_afe gave 234.8 uA at ff_hot_high, the
+     - The core pair is 10 and 40 units of 10/1, and RS was set from
+       schematic runs as four rppd units of 1 by 5 um, for 9.36 uA at tt. It
+       is now one unit of 1 by 20.8 um, 0.08 % lower at tt, for 9.37 uA. The
+       supply bench on the extracted multa_afe gave 234.8 uA at ff_hot_high, the
        worst corner (report/extraction.md), and on the schematic 162.9 uA at
        tt (report/schematic.md).
      - Covered

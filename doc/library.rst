@@ -240,6 +240,11 @@ joined to the nearest side of the ring by Metal1 as wide as the head, and it
 has no pin of its own, so the bulk port on the ring serves it. The other end
 keeps its Metal2 pin, and a string with both ends on the bulk net is refused.
 
+A string of one unit has both heads in one column. Its lower end comes down
+there, and the Metal2 line of its upper end turns over the upper head of the
+right dummy and comes down over that dummy, so the two pins stand one unit
+pitch (1.5 um at a width of 1 um) apart.
+
 8. Stack
 ========
 
@@ -415,7 +420,7 @@ The table below lists the tiles of multa_ota.
    * - RZ
      - lower
      - ResArray
-     - Rz, 3 rppd units of 1 by 5 um from N2 to CZ
+     - Rz, one rppd unit of 1 by 15.5 um from N2 to CZ
    * - CC
      - lower
      - CapArray, one group
@@ -434,7 +439,7 @@ N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
 column beside M3. Here they stand at the right end of the lower row instead,
 because the tiler holds p-tap tiles in the lower row only. That row sets the
-block's width of 228.08 um, and the upper row leaves the part above Cc empty.
+block's width of 225.08 um, and the upper row leaves the part above Cc empty.
 ``make pictures`` renders every layout with the kit's layer properties into
 build/png.
 
@@ -456,7 +461,7 @@ the 95.69 um height of multa_ota, its peer in multa_afe.
    * - RS
      - lower
      - ResArray, one end on the bulk
-     - RS, 4 rppd units of 1 by 5 um from NS to VSS
+     - RS, one rppd unit of 1 by 20.8 um from NS to VSS
    * - KICK
      - lower
      - Stack of one unit
@@ -535,7 +540,7 @@ each is compared with its CDL view by the kit's KLayout LVS deck through
      - CZ, OUT, VSS
    * - prim_res
      - ResArray
-     - 8 rppd units of w 1 um and l 5 um in series, with a dummy at each end
+     - 4 rppd units of w 1 um and l 15.5 um in series, with a dummy at each end
      - A, B, VSS
    * - prim_route
      - ShieldedRoute
@@ -547,7 +552,7 @@ each is compared with its CDL view by the kit's KLayout LVS deck through
      - D, O1, O2, S1, VSS
    * - prim_res_bulk
      - ResArray
-     - 4 rppd units of w 1 um and l 5 um in series from A to VSS, with a dummy at each end
+     - one rppd unit of w 1 um and l 20.8 um from A to VSS, with a dummy at each end
      - A, VSS
    * - prim_stack
      - Stack
@@ -591,8 +596,8 @@ without the bottom plate's capacitance to VSS. The figure is the worse
 group's deviation from Cspec times the drawn area, 1.5 fF/um2 times 400 um2,
 which is 600 fF. benches/prim_res.sp drives 10 uA from A to B, with B at half
 the supply so the substrate junction is reversed, and compares the resistance
-with Rspec times the squares of the bodies, 260 ohm times 40, which is
-10.4 kohm. prim_res is extracted with wire resistance.
+with Rspec times the squares of the bodies, 260 ohm times 62, which is
+16.12 kohm. prim_res is extracted with wire resistance.
 
 The table below gives the figures of ``signoff run signoff/prim.toml`` on
 the extracted cells at the corners of the primitive specification, with the
@@ -619,16 +624,20 @@ worst corner named.
      - ss_hot_low
    * - res_value (stretch)
      - at most 15 %
-     - 16.17 %, missed
+     - 12.67 %
      - ss_hot_low
 
-The res_value row is missed at ss_hot_low and stands in signoff/pending.
-Each rppd unit carries 35 ohm of contact resistance at each head, which adds
-5.4 % to a unit of 5 squares. The worst-case sheet resistance adds 10 % and
-the rise to 125 C a further part. The ratio of head to body resistance
-depends only on the unit's length, so a wider unit of the same length would
-not help. At tt the figure is 4.50 % and at ff_cold_high 5.94 %, both inside
-the limit.
+Each rppd unit carries 35 ohm of contact resistance at each head. The ratio
+of head to body resistance depends only on the unit's length, so the units
+of prim_res and Rz are 15.5 um long and the unit of RS 20.8 um. The two heads
+add 1.7 % to a unit of 15.5 squares at tt, against 5.4 % to one of 5 squares,
+with which the row read 16.17 % at ss_hot_low. At that corner the worst-case
+sheet resistance adds 10 % and the rise to 125 C about 2 % more. The
+res_value figure is 0.71 % at tt, 12.67 % at ss_hot_low and 9.93 % at
+ff_cold_high, where the best-case sheet resistance lies 10 % low and the
+heads make up part of it. A longer unit lowers the figure at ss_hot_low and
+raises it at ff_cold_high, which tends to about 12 % as the heads vanish.
+
 The input capacitance imbalance of the pair comes mostly from the wiring
 between each gate and its own drain, which the extraction gives as 9.44 fF
 for INP to DA and 8.41 fF for INN to DB. These figures come without
@@ -662,8 +671,8 @@ run.
      - 5583.10
      - 76.5
    * - prim_res
-     - 173.07
-     - 12.5
+     - 236.70
+     - 17.8
    * - prim_route
      - 1475.50
      - 22.5
@@ -671,8 +680,8 @@ run.
      - 728.83
      - 44.2
    * - prim_res_bulk
-     - 114.27
-     - 7.1
+     - 183.30
+     - 11.5
    * - prim_stack
      - 129.30
      - 7.3
@@ -693,12 +702,12 @@ C = 1.5 fF/um2 x 100 um2 + 2 x 40 aF/um x 20 um = 150 fF + 1.6 fF = 151.6 fF.
 The .ac run gives 151.600 fF. Four units give 606.4 fF, 1.07 % above
 Cspec times area, because the side term is not in that figure.
 
-For rppd of w = 1 um and l = 5 um, the subcircuit widens the body by 6 nm and
-the model by 6 nm more, so the effective width is 1.012 um, and each head adds
-rzspec / w = 35 ohm. With a sheet resistance of 260 ohm at tt,
-R = 260 x 5 / 1.012 + 2 x 35 = 1284.58 + 70 = 1354.58 ohm. The .op run at
-10 uA gives 1354.59 ohm. Eight units give 10836.7 ohm, 4.20 % above Rspec
-times squares.
+For rppd of w = 1 um and l = 15.5 um, the unit of prim_res, the subcircuit
+widens the body by 6 nm and the model by 6 nm more, so the effective width is
+1.012 um, and each head adds rzspec / w = 35 ohm. With a sheet resistance of
+260 ohm at tt, R = 260 x 15.5 / 1.012 + 2 x 35 = 3982.21 + 70 = 4052.21 ohm.
+The .op run at 10 uA gives 4052.23 ohm. Four units give 16208.9 ohm, 0.55 %
+above Rspec times squares.
 
 15. Own checks
 ==============

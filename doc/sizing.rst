@@ -61,8 +61,8 @@ repeated units, and the currents are those at tt with IBIAS at 10 uA.
    * - Rz
      - nulling resistor in series with Cc
      - rppd
-     - 1 by 5
-     - 3 in series
+     - 1 by 15.5
+     - 1
      - 
 
 The table below lists the devices of multa_bias.
@@ -83,8 +83,8 @@ The table below lists the devices of multa_bias.
    * - RS
      - source resistor of MN2
      - rppd
-     - 1 by 5
-     - 4 in series
+     - 1 by 20.8
+     - 1
    * - MP1, MP2, MP copies
      - core mirror and the outputs IBIAS, IBP1, IBP2 and the feed of ND
      - sg13_hv_pmos
@@ -139,6 +139,18 @@ ss_hot_low, under the 60 dB of its stretch row. Cc was therefore lowered to
 10 units (1.52 pF), which raises the unity-gain frequency by about 8 % and
 costs about 4 degrees of phase margin at ff_hot_high, with Rz kept. RS was
 set to four rppd units for about 9.4 uA at tt.
+
+Rz and RS were first drawn as three and four rppd units of 1 by 5 um. The
+contact heads of so short a unit add 5.4 % to its resistance, which put the
+res_value row of the primitives over its limit at ss_hot_low. Rz is now one
+unit of 1 by 15.5 um and RS one unit of 1 by 20.8 um. The kit's rppd model at
+tt, heads included, gives 260 ohm x l / 1.012 um + 70 ohm for a unit of 1 um
+width, and an .op run of each string at 10 uA agrees with it to 0.1 ohm. Rz
+falls from 4063.8 ohm to 4052.2 ohm (-0.28 %) and RS from 5418.3 ohm to
+5413.9 ohm (-0.08 %). The reference current at tt on the schematic moved from
+9.3624 uA to 9.3709 uA (``signoff sim signoff/afe.toml startup --corner tt
+--schematic``). The figures of sections 3 and 4 come from runs made with the
+shorter units.
 
 3. Results on the schematic
 ===========================

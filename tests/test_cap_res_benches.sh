@@ -25,11 +25,11 @@ ROWS
 # Resistor array
 # ----------------------------------------------------------------------------
 
-# |11.96 / 10.4 - 1| x 100 = |8.84 / 10.4 - 1| x 100 = 15.00 %
+# |18.538 / 16.12 - 1| x 100 = |13.702 / 16.12 - 1| x 100 = 15.00 %
 expect_rows "$res" r_err_pct <<'ROWS'
-res_10k4.spice          0       0.01
-res_11k96.spice         15      0.01
-res_8k84.spice          15      0.01
+res_16k12.spice         0       0.01
+res_18k538.spice        15      0.01
+res_13k702.spice        15      0.01
 ROWS
 
 # ----------------------------------------------------------------------------
@@ -41,7 +41,7 @@ expect_no_figure "$res" "$cases/no_subcircuit.spice" r_err_pct "ngspice"
 
 # benches with their print line taken out
 expect_silent "$cap" "$cases/cap_600_630.spice" c_err_pct
-expect_silent "$res" "$cases/res_11k96.spice"   r_err_pct
+expect_silent "$res" "$cases/res_18k538.spice"  r_err_pct
 
 # garbled figure lines, read without ngspice
 check_unread c_err_pct 'c_err_pct = nan\n'                             unreadable

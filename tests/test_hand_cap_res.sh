@@ -56,7 +56,7 @@ cmim_l=10         # um
 # rppd: R = rsh l / (w + dw + xw) + 2 rzspec / w. The depletion term of
 # r3_cmc is left out, as it moves R by about 5 ppm at 1.65 V on the body.
 rppd_w=1          # um
-rppd_l=5          # um
+rppd_l=15.5       # um
 
 c_hand=$(awk -v w=$cmim_w -v l=$cmim_l -v cj=$cmim_cj -v cjsw=$cmim_cjsw \
     'BEGIN { w *= 1e-6; l *= 1e-6; printf "%.6e", cj * w * l + 2 * cjsw * (w + l) }')
@@ -108,7 +108,7 @@ compare cmim c_cmim "$c_hand" F
 
 # body at 1.65 V above bn and 10 uA, as in benches/prim_res.sp
 cat >"$scratch/rppd.sp" <<DECK
-one kit rppd of w = 1 um and l = 5 um
+one kit rppd of w = 1 um and l = 15.5 um
 .lib "$ngspice_dir/models/cornerRES.lib" res_typ
 .temp 27
 

@@ -175,13 +175,13 @@ fn prim_cap_one() -> CapArray {
     }
 }
 
-/// Eight 1 by 5 um rppd units in series.
+/// Four 1 by 15.5 um rppd units in series, the unit of Rz.
 fn prim_res() -> ResArray {
     ResArray {
         name: "prim_res".into(),
         w: 1_000,
-        l: 5_000,
-        units: 8,
+        l: 15_500,
+        units: 4,
         ends: ["A".into(), "B".into()],
         bulk: "VSS".into(),
     }
@@ -202,13 +202,13 @@ fn prim_mirror_sources() -> Result<RatioMirror> {
     })
 }
 
-/// Four 1 by 5 um rppd units in series from A to the bulk net.
+/// One 1 by 20.8 um rppd unit from A to the bulk net, as RS.
 fn prim_res_bulk() -> ResArray {
     ResArray {
         name: "prim_res_bulk".into(),
         w: 1_000,
-        l: 5_000,
-        units: 4,
+        l: 20_800,
+        units: 1,
         ends: ["A".into(), "VSS".into()],
         bulk: "VSS".into(),
     }

@@ -78,7 +78,7 @@ fn miller_path_runs_from_n2_through_rz_to_cc() {
     let string: Vec<_> = circuit.resistors.iter().filter(|r| r.ends[0] != r.ends[1]).collect();
     assert_eq!(string.len(), sizes.nulling_units);
     assert_eq!(string[0].ends[0], "N2");
-    assert_eq!(string[2].ends[1], "CZ");
+    assert_eq!(string.last().unwrap().ends[1], "CZ");
     assert!(string.windows(2).all(|w| w[0].ends[1] == w[1].ends[0]));
 }
 

@@ -421,8 +421,11 @@ fn wrong_type_fails() {
 
 #[test]
 fn garbled_unit_count_fails() {
-    let text = edited("     - 3 in series\n", "     - three in series\n");
-    assert_fails(&text, "Rz: unit count 'three in series' is not read");
+    let text = edited(
+        "     - 1 by 15.5\n     - 1\n",
+        "     - 1 by 15.5\n     - one in series\n",
+    );
+    assert_fails(&text, "Rz: unit count 'one in series' is not read");
 }
 
 #[test]

@@ -41,8 +41,8 @@ impl OtaSizes {
             sink_units: 40,
             miller: (10_000, 10_000),
             miller_units: 10,
-            nulling: (1_000, 5_000),
-            nulling_units: 3,
+            nulling: (1_000, 15_500),
+            nulling_units: 1,
         })
     }
 }

@@ -155,9 +155,9 @@ impl Primitive for ResArray {
 
         // ends out on Metal2 across the lower side of the ring, or on the bulk straight into it
         // the last unit's free end is its upper head when the count is odd
-        for (end, k, high) in [
-            (&self.ends[0], 1, false),
-            (&self.ends[1], self.units, self.units % 2 == 1),
+        for (index, end, k, high) in [
+            (0, &self.ends[0], 1, false),
+            (1, &self.ends[1], self.units, self.units % 2 == 1),
         ] {
             let pad = head(k, high);
             if *end == self.bulk {
@@ -172,17 +172,28 @@ impl Primitive for ResArray {
             let centre = pad.centre();
             cell.rect(VIA1, Rect::centred(centre, rule::V1_A, rule::V1_A));
             cell.rect(METAL2, Rect::centred(centre, VIA_PAD, VIA_PAD));
+
+            // a single unit has both heads in one column, so its upper end comes down over the right dummy
+            let x = if index == 1 && self.units == 1 && self.ends[0] != self.bulk {
+                cell.rect(
+                    METAL2,
+                    Rect::new(
+                        centre.x,
+                        centre.y - LINE_WIDTH / 2,
+                        centre.x + pitch + LINE_WIDTH / 2,
+                        centre.y + LINE_WIDTH / 2,
+                    ),
+                );
+                centre.x + pitch
+            } else {
+                centre.x
+            };
             let bottom = ring_metal.outer.y0 - PIN_LENGTH;
             cell.rect(
                 METAL2,
-                Rect::new(centre.x - LINE_WIDTH / 2, bottom, centre.x + LINE_WIDTH / 2, centre.y),
+                Rect::new(x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, centre.y),
             );
-            let pin = Rect::new(
-                centre.x - LINE_WIDTH / 2,
-                bottom,
-                centre.x + LINE_WIDTH / 2,
-                ring_metal.outer.y0,
-            );
+            let pin = Rect::new(x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, ring_metal.outer.y0);
             cell.pin(end, M2, pin, PortUse::Signal);
         }
         cell.pin(&self.bulk, M1, ring.sides()[0], PortUse::Ground);
@@ -256,6 +267,72 @@ mod tests {
         assert!(error.to_string().contains("both ends on the bulk net VSS"), "{error}");
         let error = string(["A", "A"]).validate().unwrap_err();
         assert!(error.to_string().contains("two distinct ends"), "{error}");
+    }
+
+    /// An rppd leaf of 1 by 15.5 um with the kit's head and implant margins.
+    fn leaves() -> BTreeMap<String, Leaf> {
+        #[rustfmt::skip]
+        let shapes = [
+            (POLYRES,  Rect::new(0, 0, 1_000, 15_500)),
+            (METAL1,   Rect::new(20, -430, 980, -130)),
+            (METAL1,   Rect::new(20, 15_630, 980, 15_930)),
+            (PSD,      Rect::new(-180, -610, 1_180, 16_110)),
+            (EXTBLOCK, Rect::new(-180, -610, 1_180, 16_110)),
+            (SALBLOCK, Rect::new(-200, 0, 1_200, 15_500)),
+        ];
+        let leaf = Leaf {
+            name: "rppd".into(),
+            structure: gds21::GdsStruct::new("rppd"),
+            polygons: shapes
+                .iter()
+                .map(|(layer, rect)| (layer.layer, layer.datatype, rect.corners()))
+                .collect(),
+        };
+        BTreeMap::from([(leaf.name.clone(), leaf)])
+    }
+
+    fn signal_pins(array: &ResArray) -> Vec<(String, Rect)> {
+        let cell = array.layout(&leaves(), &["rppd".into()]).unwrap();
+        cell.pins
+            .iter()
+            .filter(|p| p.metal == M2)
+            .map(|p| (p.net.clone(), p.rect))
+            .collect()
+    }
+
+    #[test]
+    fn one_unit_brings_its_ends_down_apart() {
+        let one = ResArray {
+            units: 1,
+            l: 15_500,
+            ..string(["N2", "CZ"])
+        };
+        let pins = signal_pins(&one);
+        let nets: Vec<&str> = pins.iter().map(|(net, _)| net.as_str()).collect();
+        assert_eq!(nets, ["N2", "CZ"]);
+        let (low, high) = (pins[0].1, pins[1].1);
+        assert_eq!(high.centre().x - low.centre().x, 1_500);
+        assert_eq!(low.y0, high.y0);
+
+        // one end on the bulk leaves the other in its own column
+        let bulk = ResArray {
+            units: 1,
+            l: 15_500,
+            ..string(["A", "VSS"])
+        };
+        let pins = signal_pins(&bulk);
+        assert_eq!(pins.len(), 1);
+        assert_eq!(pins[0].1.centre().x, low.centre().x);
+    }
+
+    #[test]
+    fn three_units_keep_their_end_columns() {
+        let three = ResArray {
+            l: 15_500,
+            ..string(["N2", "CZ"])
+        };
+        let pins = signal_pins(&three);
+        assert_eq!(pins[1].1.centre().x - pins[0].1.centre().x, 2 * 1_500);
     }
 
     #[test]

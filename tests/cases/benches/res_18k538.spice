@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* res_11k96.spice    ideal resistor array of 11.96 kohm, 15 % high
+* res_18k538.spice    ideal resistor array of 18.538 kohm, 15 % high
 * ----------------------------------------------------------------------------
 
 .subckt prim_res A B VSS
-rab  A  B  11.96k
+rab  A  B  18.538k
 .ends prim_res
