@@ -39,6 +39,8 @@ eibn2    ibn2  0  vdd 0  0.5
 set num_threads=1
 
 * ramps of 1 us, 100 us and 10 ms, each read 20 us after it ends
+* The step stays at 50 ns or more, because 5 ns steps over the 20 us of
+* settling took nine tenths of the bench's time.
 let ramps = vector(3)
 let ramps[0] = 1e-6
 let ramps[1] = 100e-6
@@ -49,6 +51,9 @@ while index < 3
   let ramp_now = ramps[index]
   let stop = ramp_now + 20e-6
   let most = ramp_now / 200
+  if most < 50e-9
+    let most = 50e-9
+  end
   alterparam ramp = $&ramp_now
   reset
   tran $&most $&stop 0 $&most
@@ -64,7 +69,7 @@ let iref_slow_ua = currents_ua[2]
 * held start, released at t = 0 and read 20 us later
 alterparam held = 1
 reset
-tran 5n 20u 0 5n
+tran 50n 20u 0 50n
 let reference_ua = 1e6 * i(eibp1)
 let held_start_ua = reference_ua[0]
 
