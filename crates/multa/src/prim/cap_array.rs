@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// cap_array.rs    MIM capacitor arrays inside a ring of dummies
+// cap_array.rs    MIM capacitor arrays in a p-tap ring
 // ----------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -19,9 +19,11 @@ use crate::tech::{
 
 /// Groups A and B of `units` cap_cmim units each in two rows, ABBA over
 /// BAAB, with a common bottom plate, inside a ring of dummy units whose
-/// plates are both on `dummy`. Without `top_b` the array holds group A alone
-/// in two rows, the upper row full and the lower one ending in a filler dummy
-/// for an odd count.
+/// plates are both on `dummy`, and a p-tap ring on `dummy` around it.
+/// Without `top_b` the array holds group A alone, which has no ratio to
+/// hold, in a core of units with no dummy ring, inside the p-tap ring alone.
+/// `dummy` is then no port, since no device lies on it, and the ring reaches
+/// it through the supply strap of the block.
 #[derive(Clone, Debug)]
 pub struct CapArray {
     pub name: String,
@@ -69,7 +71,7 @@ impl CapArray {
             }
             _ => {}
         }
-        let nets = self.ports();
+        let nets = self.nets();
         for (i, net) in nets.iter().enumerate() {
             if nets[i + 1..].contains(net) {
                 let count = if self.top_b.is_some() { "four" } else { "three" };
@@ -92,10 +94,20 @@ impl CapArray {
         }
     }
 
+    fn nets(&self) -> Vec<&str> {
+        let mut nets = vec![self.top_a.as_str()];
+        nets.extend(self.top_b.as_deref());
+        nets.extend([self.bottom.as_str(), self.dummy.as_str()]);
+        nets
+    }
+
+    /// The nets, less the dummy net of one group, where it has no device.
+    /// Its ring reaches that net through the block's strap.
     fn ports(&self) -> Vec<&str> {
-        let mut ports = vec![self.top_a.as_str()];
-        ports.extend(self.top_b.as_deref());
-        ports.extend([self.bottom.as_str(), self.dummy.as_str()]);
+        let mut ports = self.nets();
+        if self.top_b.is_none() {
+            ports.pop();
+        }
         ports
     }
 
@@ -105,21 +117,25 @@ impl CapArray {
         groups
     }
 
-    /// Columns between the dummy columns.
-    fn core_columns(&self) -> usize {
-        match self.top_b {
-            Some(_) => self.units,
-            None => self.units.div_ceil(2),
+    /// Rows and columns of one group's core, as near square as whole rows
+    /// allow and never taller than wide: the square root of the count
+    /// rounded up gives the columns, and as many rows as that count needs.
+    /// Rows fill from the top, so only the lowest row may be short, and its
+    /// empty sites at the right end stay empty. 10 units stand in 3 rows of 4.
+    fn core(&self) -> (usize, usize) {
+        let mut columns = 1;
+        while columns * columns < self.units {
+            columns += 1;
         }
+        (self.units.div_ceil(columns), columns)
     }
 
-    /// Dummies filling the core beyond the units of one group.
-    fn fillers(&self) -> usize {
-        2 * self.core_columns() - self.groups().len() * self.units
-    }
-
+    /// Dummies of two groups' ring, around a core of two rows.
     fn ring_dummies(&self) -> usize {
-        2 * (self.core_columns() + 2) + 4
+        match self.top_b {
+            Some(_) => 2 * (self.units + 2) + 4,
+            None => 0,
+        }
     }
 
     fn upper(&self) -> Vec<bool> {
@@ -129,9 +145,10 @@ impl CapArray {
 
 // ---------------------------------------------------------------- grid ------
 
-/// Four rows of unit sites centred on the origin, with the plates of the leaf.
+/// Rows and columns of unit sites centred on the origin, with the plates of the leaf.
 struct Grid {
     columns: usize,
+    rows: usize,
     pitch_x: i64,
     pitch_y: i64,
     body: Rect,
@@ -140,7 +157,7 @@ struct Grid {
 }
 
 impl Grid {
-    fn new(leaf: &Leaf, columns: usize) -> Result<Grid> {
+    fn new(leaf: &Leaf, rows: usize, columns: usize) -> Result<Grid> {
         let body = leaf.extent(&MIM)?;
         let bottom_plate = leaf.extent(&METAL5)?;
         let top_plate = leaf.extent(&TOPMETAL1)?;
@@ -150,6 +167,7 @@ impl Grid {
         let pitch_y = (bottom_plate.height() + rule::MN_F).max(top_plate.height() + rule::TM1_B);
         Ok(Grid {
             columns,
+            rows,
             pitch_x: snap_up(pitch_x + crate::tech::GRID) / 10 * 10,
             pitch_y: snap_up(pitch_y + crate::tech::GRID) / 10 * 10,
             body,
@@ -163,7 +181,7 @@ impl Grid {
     }
 
     fn y(&self, j: usize) -> i64 {
-        (2 * j as i64 - 3) * self.pitch_y / 2
+        (2 * j as i64 - (self.rows as i64 - 1)) * self.pitch_y / 2
     }
 
     /// A rectangle of the leaf in the unit at column k and row j.
@@ -171,11 +189,15 @@ impl Grid {
         r.shifted(self.x(k) - self.body.centre().x, self.y(j) - self.body.centre().y)
     }
 
+    /// Bottom plates of every site.
+    fn plates(&self) -> Rect {
+        self.at(0, 0, &self.bottom_plate)
+            .union(&self.at(self.columns - 1, self.rows - 1, &self.bottom_plate))
+    }
+
     /// Outer edge of the dummy ring's band.
     fn outer(&self) -> Rect {
-        self.at(0, 0, &self.bottom_plate)
-            .union(&self.at(self.columns - 1, 3, &self.bottom_plate))
-            .grown(BAND)
+        self.plates().grown(BAND)
     }
 }
 
@@ -194,8 +216,7 @@ impl Primitive for CapArray {
                 });
             }
         }
-        let dummies = self.fillers() + self.ring_dummies();
-        for index in 0..dummies {
+        for index in 0..self.ring_dummies() {
             circuit.capacitors.push(Capacitor {
                 top: self.dummy.clone(),
                 bottom: self.dummy.clone(),
@@ -212,55 +233,55 @@ impl Primitive for CapArray {
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
         self.validate()?;
         let leaf = made(leaves, &leaf_names[0])?;
-        let grid = Grid::new(leaf, self.core_columns() + 2)?;
         let mut cell = Cell::new(&self.name);
+        match &self.top_b {
+            Some(top_b) => {
+                let grid = Grid::new(leaf, 4, self.units + 2)?;
+                place_units(&mut cell, leaf, &grid, |_, _| true);
 
-        // units, centred on their grid points
-        for j in 0..4 {
-            for k in 0..grid.columns {
-                let origin = Point::new(grid.x(k) - grid.body.centre().x, grid.y(j) - grid.body.centre().y);
-                cell.place(
-                    leaf,
-                    Placement {
-                        origin,
-                        orientation: Orientation::R0,
-                    },
+                // common bottom plate of the core
+                cell.rect(
+                    METAL5,
+                    grid.at(1, 1, &grid.bottom_plate)
+                        .union(&grid.at(self.units, 2, &grid.bottom_plate)),
+                );
+
+                let ring_metal = dummy_ring(&mut cell, &grid)?;
+                self.two_groups(&mut cell, &grid, &ring_metal, top_b);
+
+                // dummy net on the ring's lower band
+                let outer = grid.outer();
+                cell.pin(
+                    &self.dummy,
+                    TM1,
+                    Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + BAND),
+                    PortUse::Ground,
                 );
             }
+            None => self.one_group(&mut cell, leaf)?,
         }
-
-        // common bottom plate of the core
-        let plate = grid.bottom_plate;
-        let core = self.core_columns();
-        match self.top_b {
-            Some(_) => cell.rect(METAL5, grid.at(1, 1, &plate).union(&grid.at(core, 2, &plate))),
-            None => {
-                let lower = self.units - core;
-                cell.rect(METAL5, grid.at(1, 2, &plate).union(&grid.at(core, 2, &plate)));
-                if lower > 0 {
-                    cell.rect(METAL5, grid.at(1, 1, &plate).union(&grid.at(lower, 2, &plate)));
-                }
-            }
-        }
-
-        let ring_metal = dummy_ring(&mut cell, &grid)?;
-        match &self.top_b {
-            Some(top_b) => self.two_groups(&mut cell, &grid, &ring_metal, top_b),
-            None => self.one_group(&mut cell, &grid, &ring_metal),
-        }
-
-        // dummy net on the ring's lower band
-        let outer = grid.outer();
-        cell.pin(
-            &self.dummy,
-            TM1,
-            Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + BAND),
-            PortUse::Ground,
-        );
-
         cell.normalise(leaves)?;
         cell.check_grid()?;
         Ok(cell)
+    }
+}
+
+/// The leaf at every site of the grid that `used` takes, centred on its grid point.
+fn place_units(cell: &mut Cell, leaf: &Leaf, grid: &Grid, used: impl Fn(usize, usize) -> bool) {
+    for j in 0..grid.rows {
+        for k in 0..grid.columns {
+            if !used(k, j) {
+                continue;
+            }
+            let origin = Point::new(grid.x(k) - grid.body.centre().x, grid.y(j) - grid.body.centre().y);
+            cell.place(
+                leaf,
+                Placement {
+                    origin,
+                    orientation: Orientation::R0,
+                },
+            );
+        }
     }
 }
 
@@ -416,29 +437,38 @@ impl CapArray {
 // ---------------------------------------------------------------- one group -
 
 impl CapArray {
-    fn one_group(&self, cell: &mut Cell, grid: &Grid, ring_metal: &RingMetal) {
-        let core = self.core_columns();
-        let lower = self.units - core;
-        let outer = grid.outer();
+    fn one_group(&self, cell: &mut Cell, leaf: &Leaf) -> Result<()> {
+        let (rows, columns) = self.core();
+        let grid = Grid::new(leaf, rows, columns)?;
+        let short = self.units - (rows - 1) * columns;
+        let count = |j: usize| if j == 0 { short } else { columns };
+        place_units(cell, leaf, &grid, |k, j| k < count(j));
 
-        // fillers at the right end of the lower row, both plates joined to the dummy ring
-        if lower < core {
-            for (layer, plate) in [(METAL5, grid.bottom_plate), (TOPMETAL1, grid.top_plate)] {
-                let first = grid.at(lower + 1, 1, &plate);
-                cell.rect(layer, Rect::new(first.x0, outer.y0, outer.x1, first.y1));
-            }
-        }
+        // common bottom plate: the full rows, and the lowest row up to its last unit
+        let plate = grid.bottom_plate;
+        let top_row = grid
+            .at(0, rows - 1, &plate)
+            .union(&grid.at(columns - 1, rows - 1, &plate));
+        let full = grid.at(0, 1.min(rows - 1), &plate).union(&top_row);
+        cell.rect(METAL5, full);
+        let lowest = grid.at(0, 0, &plate).union(&grid.at(short - 1, 0, &plate));
+        cell.rect(
+            METAL5,
+            Rect::new(lowest.x0, lowest.y0, lowest.x1, full.y0.max(lowest.y1)),
+        );
 
-        // bottom plate to a Metal4 strap through Via4 in the upper row's outer rim
-        let upper = grid
-            .at(1, 2, &grid.bottom_plate)
-            .union(&grid.at(core, 2, &grid.bottom_plate));
+        // p-tap ring around the core
+        let plates = grid.plates();
+        let ring = GuardRing::around(TapKind::Substrate, plates.grown(RING_CLEARANCE));
+        let ring_metal = ring.draw(cell)?;
+
+        // bottom plate to a Metal4 strap through Via4 in the top row's outer rim
         let rim = grid.bottom_plate.y1 - grid.body.y1;
-        let strap_y = upper.y1 - snap_down(rim / 2);
-        let strap = Rect::new(upper.x0, strap_y - STRAP / 2, upper.x1, strap_y + STRAP / 2);
+        let strap_y = top_row.y1 - snap_down(rim / 2);
+        let strap = Rect::new(top_row.x0, strap_y - STRAP / 2, top_row.x1, strap_y + STRAP / 2);
         cell.rect(METAL4, strap);
-        let mut x = upper.x0 + VIA4_PITCH;
-        while x + VIA4_PITCH <= upper.x1 {
+        let mut x = top_row.x0 + VIA4_PITCH;
+        while x + VIA4_PITCH <= top_row.x1 {
             cell.rect(VIA4, Rect::centred(Point::new(x, strap_y), rule::VN_A, rule::VN_A));
             x += VIA4_PITCH;
         }
@@ -446,31 +476,31 @@ impl CapArray {
         // top plates to one TopMetal2 line per row, joined by a spine left of the centre
         let top_x = -PIN_PITCH / 2;
         let reach = rule::TV2_A / 2 + rule::TV2_D;
-        for (j, count) in [(1, lower), (2, core)] {
-            if count == 0 {
-                continue;
-            }
+        for j in 0..rows {
             let y = grid.y(j);
-            for k in 1..=count {
+            for k in 0..count(j) {
                 cell.rect(
                     TOPVIA2,
                     Rect::centred(Point::new(grid.x(k), y), rule::TV2_A, rule::TV2_A),
                 );
             }
-            let x0 = (grid.x(1) - reach).min(top_x - TOP_LINE / 2);
-            let x1 = (grid.x(count) + reach).max(top_x + TOP_LINE / 2);
+            let x0 = (grid.x(0) - reach).min(top_x - TOP_LINE / 2);
+            let x1 = (grid.x(count(j) - 1) + reach).max(top_x + TOP_LINE / 2);
             cell.rect(TOPMETAL2, Rect::new(x0, y - TOP_LINE / 2, x1, y + TOP_LINE / 2));
         }
-        let spine_low = grid.y(if lower > 0 { 1 } else { 2 }) - TOP_LINE / 2;
+        let spine_low = grid.y(0) - TOP_LINE / 2;
 
-        // drop beyond the p-tap ring, clear of the dummy ring's TopMetal1 and Metal5
+        // drop above the core, clear of the top plates and the bottom plate, its pin beyond the ring
         let tm1_pad = rule::TM1_A
             .max(rule::TV2_A + 2 * rule::TV2_C)
             .max(rule::TV1_A + 2 * rule::TV1_D);
         let m5_pad = metal_pad().max(rule::TV1_A + 2 * rule::TV1_C);
         let m4_pad = metal_pad();
-        let drop_y = (outer.y1 + rule::TM1_B + tm1_pad / 2).max(ring_metal.outer.y1 + rule::MN_F + m5_pad / 2);
-        let top = drop_y + reach.max(tm1_pad / 2).max(m5_pad / 2);
+        let half = reach.max(tm1_pad / 2).max(m5_pad / 2);
+        let drop_y = (plates.y1 + rule::TM1_B + tm1_pad / 2)
+            .max(plates.y1 + rule::MN_F + m5_pad / 2)
+            .max(ring_metal.outer.y1 + PIN_HEIGHT - half);
+        let top = drop_y + half;
         // Via3 as low in the pin as its enclosure allows, so the Metal4 pad stays short
         let via3_y = drop_y.max(top - PIN_HEIGHT + rule::VN_C1 + rule::VN_A / 2);
         let pin = |x: i64| Rect::new(x - PIN_WIDTH / 2, top - PIN_HEIGHT, x + PIN_WIDTH / 2, top);
@@ -510,6 +540,7 @@ impl CapArray {
             Rect::centred(Point::new(bottom_x, via3_y), rule::VN_A, rule::VN_A),
         );
         cell.pin(&self.bottom, M3, pin(bottom_x), PortUse::Signal);
+        Ok(())
     }
 }
 
@@ -560,27 +591,35 @@ mod tests {
     #[test]
     fn one_group_counts() {
         let array = miller(11);
-        assert_eq!(array.core_columns(), 6);
-        assert_eq!(array.fillers(), 1);
-        assert_eq!(array.ring_dummies(), 20);
+        assert_eq!(array.core(), (3, 4));
+        assert_eq!(array.ring_dummies(), 0);
 
         let circuit = array.circuit().unwrap();
-        assert_eq!(circuit.ports, ["CZ", "OUT", "VSS"]);
-        let units: Vec<&Capacitor> = circuit.capacitors.iter().filter(|c| c.top == "CZ").collect();
-        assert_eq!(units.len(), 11);
-        assert!(units.iter().all(|c| c.bottom == "OUT" && c.name.starts_with("CA")));
-        let dummies: Vec<&Capacitor> = circuit.capacitors.iter().filter(|c| c.top == "VSS").collect();
-        assert_eq!(dummies.len(), 21);
-        assert!(dummies.iter().all(|c| c.bottom == "VSS"));
-        assert_eq!(dummies.last().unwrap().name, "CD21");
-        assert_eq!(circuit.capacitors.len(), 32);
+        assert_eq!(circuit.ports, ["CZ", "OUT"]);
+        assert_eq!(circuit.capacitors.len(), 11);
+        assert!(circuit
+            .capacitors
+            .iter()
+            .all(|c| c.top == "CZ" && c.bottom == "OUT" && c.name.starts_with("CA")));
     }
 
     #[test]
-    fn even_group_has_no_filler() {
-        assert_eq!(miller(12).fillers(), 0);
-        assert_eq!(miller(1).fillers(), 1);
-        assert_eq!(miller(1).ring_dummies(), 10);
+    fn one_group_core_is_near_square() {
+        for (units, core) in [
+            (1, (1, 1)),
+            (2, (1, 2)),
+            (3, (2, 2)),
+            (5, (2, 3)),
+            (9, (3, 3)),
+            (10, (3, 4)),
+            (12, (3, 4)),
+            (13, (4, 4)),
+            (40, (6, 7)),
+        ] {
+            let (rows, columns) = miller(units).core();
+            assert_eq!((rows, columns), core, "{units} units");
+            assert!(rows <= columns && rows * columns >= units && (rows - 1) * columns < units);
+        }
     }
 
     #[test]
@@ -622,7 +661,7 @@ mod tests {
     #[test]
     fn one_group_pins_end_at_the_top() {
         let leaves = leaves();
-        for units in [1, 2, 11] {
+        for units in [1, 2, 3, 10, 11] {
             let cell = miller(units).layout(&leaves, &["cmim".into()]).unwrap();
             let bbox = cell.bbox(&leaves).unwrap();
             let ring_top = cell
@@ -647,6 +686,32 @@ mod tests {
     }
 
     #[test]
+    fn one_group_has_no_dummy_ring() {
+        let leaves = leaves();
+        let cell = miller(10).layout(&leaves, &["cmim".into()]).unwrap();
+        assert_eq!(cell.instances.len(), 10);
+        assert_eq!(
+            cell.shapes.iter().filter(|(l, _)| *l == TOPVIA1).count(),
+            1,
+            "the drop's cut only"
+        );
+
+        // the ring stands RING_CLEARANCE outside the bottom plates, which fill 3 rows of 4 less 2 sites
+        let ring = cell.rings[0].inner;
+        let plates: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|(l, r)| *l == METAL5 && ring.contains(r))
+            .map(|(_, r)| *r)
+            .collect();
+        let extent = Rect::bounding(plates.iter().copied()).unwrap();
+        assert_eq!(extent.grown(RING_CLEARANCE), ring);
+        let area: i64 = plates.iter().map(Rect::area).sum::<i64>();
+        let site = extent.width() / 4;
+        assert!(area < extent.area() - site * site, "{area} of {}", extent.area());
+    }
+
+    #[test]
     fn two_groups_keep_their_counts() {
         let array = CapArray {
             top_b: Some("TB".into()),
@@ -654,7 +719,6 @@ mod tests {
         };
         let circuit = array.circuit().unwrap();
         assert_eq!(circuit.ports, ["CZ", "TB", "OUT", "VSS"]);
-        assert_eq!(array.fillers(), 0);
         assert_eq!(circuit.capacitors.iter().filter(|c| c.top == "VSS").count(), 16);
     }
 }

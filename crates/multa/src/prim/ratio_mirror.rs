@@ -7,11 +7,15 @@ use crate::netlist::Mos;
 use crate::prim::UnitArray;
 
 /// A diode-connected device and outputs of whole unit counts in one row or
-/// two, each spread so that its centroid lies on the array's centre line.
-/// In two rows the upper row is the lower one turned about the array's
-/// centre, and filler units (gate on the mirror's gate, drain and source on
-/// the source net) pad the rows. `sources` pairs a device's drain net with
-/// its own source net, for devices whose source is not on `source`.
+/// two, each spread so that its centroid lies on the array's vertical centre
+/// line. Units stand in pairs at image places, mirrored about the centre line
+/// in one row and turned about the array's centre in two. An odd count puts
+/// one unit on the centre line, which has one place a row, or three at
+/// balanced places such as -3, +1 and +2 columns in one row or -2, +1 and +1
+/// over two rows, whose image places take a second odd device or fillers.
+/// Filler units (gate on the mirror's gate, drain and source on the source
+/// net) pad the rows. `sources` pairs a device's drain net with its own
+/// source net, for devices whose source is not on `source`.
 #[derive(Clone, Debug)]
 pub struct RatioMirror {
     pub name: String,
@@ -40,59 +44,125 @@ impl RatioMirror {
                 self.name
             )));
         }
-        let odd: Vec<&(String, usize)> = devices.iter().filter(|(_, count)| count % 2 == 1).collect();
-        match self.rows {
-            1 => {
-                if odd.len() > 1 {
-                    return Err(Error::Description(format!(
-                        "RatioMirror {}: {} and {} both have odd unit counts, so no row is symmetric for both",
-                        self.name, odd[0].0, odd[1].0
-                    )));
-                }
-                let halves: Vec<(String, usize)> =
-                    devices.iter().map(|(net, count)| (net.clone(), count / 2)).collect();
-                let left = interleave(halves);
-                let mut row = left.clone();
-                if let Some((net, _)) = odd.first() {
-                    row.push(net.clone());
-                }
-                row.extend(left.into_iter().rev());
-                Ok(row)
-            }
-            2 => {
-                if odd.len() > 2 {
-                    return Err(Error::Description(format!(
-                        "RatioMirror {}: {}, {} and {} have odd unit counts, and two rows centre two at most",
-                        self.name, odd[0].0, odd[1].0, odd[2].0
-                    )));
-                }
-
-                // unit pairs, one unit of each pair in each row at point-image places
-                let pairs: usize = devices.iter().map(|(_, count)| count / 2).sum();
-                let columns = if odd.is_empty() { pairs } else { (pairs + 1) | 1 };
-                let mut halves: Vec<(String, usize)> =
-                    vec![(self.source.clone(), columns - pairs - usize::from(!odd.is_empty()))];
-                halves.extend(devices.iter().map(|(net, count)| (net.clone(), count / 2)));
-                let sequence = interleave(halves);
-
-                // odd units, or fillers, at the centres of the two rows
-                let centre = |k: usize| odd.get(k).map(|(net, _)| net.clone()).unwrap_or(self.source.clone());
-                let mut lower = sequence.clone();
-                if !odd.is_empty() {
-                    lower.insert(columns / 2, centre(0));
-                }
-                let mut upper: Vec<String> = lower.iter().rev().cloned().collect();
-                if !odd.is_empty() {
-                    upper[columns / 2] = centre(1);
-                }
-                lower.extend(upper);
-                Ok(lower)
-            }
-            rows => Err(Error::Description(format!(
-                "RatioMirror {} is drawn in one row or two, not {rows}",
-                self.name
-            ))),
+        if !matches!(self.rows, 1 | 2) {
+            return Err(Error::Description(format!(
+                "RatioMirror {} is drawn in one row or two, not {}",
+                self.name, self.rows
+            )));
         }
+
+        // single units stand on the centre line, which holds one place a row
+        let centres = self.rows;
+        let single: Vec<&String> = devices
+            .iter()
+            .filter(|(_, count)| *count == 1)
+            .map(|(net, _)| net)
+            .collect();
+        if single.len() > centres {
+            return Err(Error::Description(format!(
+                "RatioMirror {}: {} have one unit each, and {} at most",
+                self.name,
+                listed(&single),
+                if centres == 1 {
+                    "one row centres one unit"
+                } else {
+                    "two rows centre two units"
+                }
+            )));
+        }
+
+        // odd counts: single units first on the centre places, the others in triples of balanced places
+        let mut odd: Vec<usize> = (0..devices.len()).filter(|k| devices[*k].1 == 1).collect();
+        odd.extend((0..devices.len()).filter(|k| devices[*k].1 % 2 == 1 && devices[*k].1 > 1));
+        let wanted = match odd.len() {
+            k if k % 2 == 1 => 1,
+            _ if self.rows == 2 => 2,
+            _ => 0,
+        };
+        let on_centre = wanted.max(single.len()).min(odd.len());
+        let (central, tripled) = odd.split_at(on_centre);
+        let groups = tripled.len().div_ceil(2);
+
+        // columns for the centre, the triples and the remaining unit pairs
+        let taken = |k: usize| {
+            if central.contains(&k) {
+                1
+            } else if tripled.contains(&k) {
+                3
+            } else {
+                0
+            }
+        };
+        let halves: Vec<(String, usize)> = devices
+            .iter()
+            .enumerate()
+            .map(|(k, (net, count))| (net.clone(), (count - taken(k)) / 2))
+            .collect();
+        let pairs: usize = halves.iter().map(|(_, count)| count).sum();
+        let columns = if odd.is_empty() {
+            match self.rows {
+                1 => 2 * pairs,
+                _ => pairs,
+            }
+        } else {
+            // outermost triple place from the centre, 6 groups less 3 in one row and 4 groups less 2 in two
+            let (places, reach) = match self.rows {
+                1 => (on_centre + 6 * groups + 2 * pairs, (6 * groups).saturating_sub(3)),
+                _ => (
+                    usize::from(on_centre > 0) + 3 * groups + pairs,
+                    (4 * groups).saturating_sub(2),
+                ),
+            };
+            places.max(2 * reach + 1) | 1
+        };
+        let mut grid: Vec<Option<String>> = vec![None; self.rows * columns];
+        let middle = columns / 2;
+        let slot = |row: usize, column: usize| row * columns + column;
+        let image = |s: usize| {
+            let (row, column) = (s / columns, s % columns);
+            slot(self.rows - 1 - row, columns - 1 - column)
+        };
+
+        for (place, k) in central.iter().enumerate() {
+            grid[slot(place, middle)] = Some(devices[*k].0.clone());
+        }
+        for (group, members) in tripled.chunks(2).enumerate() {
+            let places = match self.rows {
+                1 => {
+                    let (near, far) = (3 * group + 1, 3 * group + 2);
+                    [
+                        slot(0, middle - near - far),
+                        slot(0, middle + near),
+                        slot(0, middle + far),
+                    ]
+                }
+                _ => {
+                    let a = 2 * group + 1;
+                    [slot(0, middle - 2 * a), slot(0, middle + a), slot(1, middle + a)]
+                }
+            };
+            let partner = members.get(1).map_or(self.source.clone(), |k| devices[*k].0.clone());
+            for place in places {
+                grid[place] = Some(devices[members[0]].0.clone());
+                grid[image(place)] = Some(partner.clone());
+            }
+        }
+
+        // unit pairs at image places, largest remaining count first, fillers on the source net
+        let firsts: Vec<usize> = (0..columns)
+            .map(|column| slot(0, column))
+            .filter(|s| grid[*s].is_none() && *s < image(*s))
+            .collect();
+        let mut sequence = vec![(self.source.clone(), firsts.len() - pairs)];
+        sequence.extend(halves);
+        for (s, net) in firsts.iter().zip(interleave(sequence)) {
+            grid[*s] = Some(net.clone());
+            grid[image(*s)] = Some(net);
+        }
+        Ok(grid
+            .into_iter()
+            .map(|net| net.unwrap_or_else(|| self.source.clone()))
+            .collect())
     }
 
     /// Source net of each unit in the order of `pattern`, or nothing when
@@ -155,6 +225,18 @@ impl RatioMirror {
             bulk: self.bulk.clone(),
             ports,
         })
+    }
+}
+
+/// Names as "A", "A and B" or "A, B and C".
+fn listed(names: &[&String]) -> String {
+    match names {
+        [] => String::new(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!(
+            "{} and {last}",
+            rest.iter().map(|n| n.as_str()).collect::<Vec<_>>().join(", ")
+        ),
     }
 }
 
@@ -280,15 +362,88 @@ mod tests {
     }
 
     #[test]
-    fn three_odd_counts_are_refused_in_two_rows() {
-        let error = two_rows(&[("ND", 3), ("IBN1", 3), ("IBN2", 3)]).pattern().unwrap_err();
-        assert!(
-            error.to_string().contains("ND, IBN1 and IBN2 have odd unit counts"),
-            "{error}"
+    fn three_odd_counts_centre_in_two_rows() {
+        let slots = two_rows(&[("ND", 3), ("IBN1", 3), ("IBN2", 3)]).pattern().unwrap();
+        assert_eq!(
+            slots,
+            ["IBN1", "IBN2", "ND", "IBN1", "ND", "ND", "IBN2", "VSS", "IBN1", "IBN2"]
         );
+        for net in ["ND", "IBN1", "IBN2"] {
+            let (x, _) = centroid2(&slots, 5, net);
+            assert!((x - 2.0).abs() < 1e-9, "{net} centroid at column {x}");
+        }
+
         let slots = two_rows(&[("D", 3), ("O1", 3)]).pattern().unwrap();
         assert_eq!(slots.len(), 6);
         assert_eq!((slots[1].as_str(), slots[4].as_str()), ("D", "O1"));
+    }
+
+    #[test]
+    fn single_units_beyond_the_centre_places_are_refused() {
+        let error = two_rows(&[("D", 1), ("O1", 1), ("O2", 1), ("O3", 2)])
+            .pattern()
+            .unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("D, O1 and O2 have one unit each, and two rows centre two units at most"),
+            "{error}"
+        );
+        let error = mirror(&[("D", 1), ("O1", 1)]).pattern().unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("D and O1 have one unit each, and one row centres one unit at most"),
+            "{error}"
+        );
+        assert!(two_rows(&[("D", 1), ("O1", 1), ("O2", 3)]).pattern().is_ok());
+    }
+
+    /// Every count set of up to four devices of 1 to 7 units in one row and two is
+    /// drawn with every centroid on the centre line, or refused for its single units.
+    #[test]
+    fn every_count_set_is_centred_or_refused_for_its_single_units() {
+        let names = ["D", "O1", "O2", "O3"];
+        let mut sets: Vec<Vec<usize>> = vec![Vec::new()];
+        for _ in 0..names.len() {
+            let longer: Vec<Vec<usize>> = sets
+                .iter()
+                .filter(|set| set.len() == sets.last().unwrap().len())
+                .flat_map(|set| (1..=7).map(move |count| [set.clone(), vec![count]].concat()))
+                .collect();
+            sets.extend(longer);
+        }
+        for set in sets.iter().filter(|set| !set.is_empty()) {
+            let counts: Vec<(&str, usize)> = names.iter().copied().zip(set.iter().copied()).collect();
+            for rows in [1, 2] {
+                let mirror = RatioMirror {
+                    rows,
+                    ..mirror(&counts)
+                };
+                let singles = set.iter().filter(|count| **count == 1).count();
+                let slots = match mirror.pattern() {
+                    Ok(slots) => slots,
+                    Err(error) => {
+                        assert!(singles > rows, "{counts:?} in {rows} rows: {error}");
+                        continue;
+                    }
+                };
+                assert!(singles <= rows, "{counts:?} in {rows} rows was drawn");
+                assert_eq!(slots.len() % rows, 0);
+                let columns = slots.len() / rows;
+                for (net, count) in &counts {
+                    assert_eq!(slots.iter().filter(|n| n == net).count(), *count, "{net} of {counts:?}");
+                    let (x, _) = centroid2(&slots, columns, net);
+                    let middle = (columns as f64 - 1.0) / 2.0;
+                    assert!(
+                        (x - middle).abs() < 1e-9,
+                        "{net} of {counts:?} in {rows} rows: {slots:?}"
+                    );
+                }
+                let fillers = slots.len() - set.iter().sum::<usize>();
+                assert_eq!(slots.iter().filter(|n| *n == "VDD").count(), fillers);
+            }
+        }
     }
 
     #[test]
@@ -381,11 +536,9 @@ mod tests {
     }
 
     #[test]
-    fn two_odd_counts_are_refused() {
-        let error = mirror(&[("D", 1), ("O1", 3)]).pattern().unwrap_err();
-        assert!(
-            error.to_string().contains("D and O1 both have odd unit counts"),
-            "{error}"
-        );
+    fn two_odd_counts_in_one_row_take_a_triple() {
+        let row = mirror(&[("D", 1), ("O1", 3)]).pattern().unwrap();
+        assert_eq!(row, ["O1", "VDD", "VDD", "D", "O1", "O1", "VDD"]);
+        assert!((centroid(&row, "O1") - 3.0).abs() < 1e-9);
     }
 }

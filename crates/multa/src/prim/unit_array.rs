@@ -9,14 +9,16 @@ use crate::error::{Error, Result};
 use crate::geom::{snap_down, snap_up, Placement, Point, Rect};
 use crate::leaf::{Leaf, LeafRequest};
 use crate::netlist::{Circuit, Device, Mos};
-use crate::prim::guard_ring::{GuardRing, TapKind};
+use crate::prim::guard_ring::{spread, GuardRing, TapKind};
 use crate::prim::{add_dummies, made, Primitive};
 use crate::tech::{rule, MosKind, ACTIV, CONT, GATPOLY, M1, M3, METAL1, METAL2, METAL3, PSD, THICKGATEOX, VIA1, VIA2};
 
-/// Equal hv NMOS or PMOS units in `rows` by `columns`, a dummy at each row end, a dummy row above
-/// and below, all inside one tap ring. `drains` holds one net per active unit,
-/// row by row from the bottom, and `sources` likewise, or nothing when every
-/// unit's source is on `source`. `ports` lists every net once in the subcircuit's order.
+/// Equal hv NMOS or PMOS units in `rows` by `columns` with a dummy at each
+/// row end, inside one tap ring. Two rows or more also get a dummy row below
+/// and above and a tap row of the ring's kind between their halves. `drains`
+/// holds one net per active unit, row by row from the bottom, and `sources`
+/// likewise, or nothing when every unit's source is on `source`. `ports`
+/// lists every net once in the subcircuit's order.
 #[derive(Clone, Debug)]
 pub struct UnitArray {
     pub name: String,
@@ -142,6 +144,102 @@ impl UnitShape {
     }
 }
 
+// ---------------------------------------------------------------- rows ------
+
+/// Height of the tap row's Activ and Metal1, as the ring's sides.
+pub(crate) const TAP_WIDTH: i64 = crate::prim::guard_ring::DEFAULT_WIDTH;
+
+/// Top of a PMOS unit's pSD, which covers the gate head as it covers the poly end below.
+fn implant_top(unit: &UnitShape, implant: &Rect) -> i64 {
+    let margin = (unit.activ.y0 - implant.y0) - unit.poly_below;
+    implant.y1.max(unit.head_top + margin)
+}
+
+/// Vertical places of an array's unit rows and of its tap row. One row of
+/// units has no dummy rows. Two rows or more have a dummy row below and above
+/// and a tap row after the lower half of the active rows, which is the centre
+/// line for an even count.
+struct RowPlan {
+    /// Unit rows, dummy rows included.
+    all: usize,
+    /// First row of active units.
+    first: usize,
+    rows: usize,
+    /// Origin y of each unit row.
+    y: Vec<i64>,
+    /// The last unit row below the tap row, and the tap row's Activ from y0 to y1.
+    tap: Option<(usize, i64, i64)>,
+}
+
+impl RowPlan {
+    fn new(unit: &UnitShape, implant: Option<&Rect>, rows: usize) -> RowPlan {
+        let pitch = unit.row_pitch();
+        if rows == 1 {
+            return RowPlan {
+                all: 1,
+                first: 0,
+                rows,
+                y: vec![0],
+                tap: None,
+            };
+        }
+
+        // tap Activ above the lower row: clear of its oxide, gate line, heads and implant
+        let mut bottom = (unit.tgo.y1 + rule::TGO_B)
+            .max(unit.band.y1 + rule::M1_E)
+            .max(unit.head_top + rule::GAT_D);
+        bottom = match implant {
+            None => bottom.max(unit.head_top + rule::PSD_C),
+            Some(implant) => bottom.max(implant_top(unit, implant) + rule::PSD_D1),
+        };
+        let bottom = snap_up(bottom);
+        let top = bottom + TAP_WIDTH;
+
+        // next row's origin: its oxide, strips, poly ends and implant clear of the tap
+        let strips_low = unit.strips.iter().map(|s| s.y0).min().unwrap_or(unit.activ.y0);
+        let mut next = pitch
+            .max(top + rule::TGO_B - unit.tgo.y0)
+            .max(unit.tgo.y1 + rule::TGO_E - unit.tgo.y0)
+            .max(top + rule::M1_E - strips_low)
+            .max(top + rule::GAT_D + unit.poly_below)
+            .max(top + rule::ACT_B - unit.activ.y0);
+        next = match implant {
+            None => next.max(top + rule::PSD_C + rule::PSD_D.max(unit.poly_below)),
+            Some(implant) => next.max(top + rule::PSD_D1 - implant.y0),
+        };
+        let next = snap_up(next);
+
+        let all = rows + 2;
+        let below = rows / 2;
+        let y = (0..all)
+            .map(|r| r as i64 * pitch + if r > below { next - pitch } else { 0 })
+            .collect::<Vec<i64>>();
+        RowPlan {
+            all,
+            first: 1,
+            rows,
+            tap: Some((below, y[below] + bottom, y[below] + top)),
+            y,
+        }
+    }
+
+    fn is_active(&self, r: usize) -> bool {
+        r >= self.first && r < self.first + self.rows
+    }
+
+    fn active(&self) -> std::ops::Range<usize> {
+        self.first..self.first + self.rows
+    }
+
+    /// Unit rows from the lowest to the highest, one span below the tap row and one above it.
+    fn blocks(&self) -> Vec<(usize, usize)> {
+        match self.tap {
+            None => vec![(0, self.all - 1)],
+            Some((below, _, _)) => vec![(0, below), (below + 1, self.all - 1)],
+        }
+    }
+}
+
 // ---------------------------------------------------------------- array -----
 
 impl UnitArray {
@@ -204,6 +302,15 @@ impl UnitArray {
         list
     }
 
+    /// Two at each row's ends, and for two rows or more a dummy row below and above.
+    fn dummies(&self) -> usize {
+        if self.rows == 1 {
+            2
+        } else {
+            2 * (self.columns + 2) + 2 * self.rows
+        }
+    }
+
     /// Source net of unit `index`, counted like `drains`.
     fn source_of(&self, index: usize) -> &String {
         self.sources.get(index).unwrap_or(&self.source)
@@ -237,12 +344,7 @@ impl Primitive for UnitArray {
                 bulk: self.bulk.clone(),
             });
         }
-        add_dummies(
-            &mut circuit,
-            self.unit,
-            &self.bulk,
-            2 * (self.columns + 2) + 2 * self.rows,
-        );
+        add_dummies(&mut circuit, self.unit, &self.bulk, self.dummies());
         Ok(circuit)
     }
 
@@ -253,14 +355,20 @@ impl Primitive for UnitArray {
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
         self.validate()?;
         let (leaf, unit) = unit_leaf(leaves, leaf_names)?;
-        let (px, py) = (unit.column_pitch(), unit.row_pitch());
-        let (all_rows, all_columns) = (self.rows + 2, self.columns + 2);
-        let active = |r: usize, c: usize| r >= 1 && r <= self.rows && c >= 1 && c <= self.columns;
-        let origin = |r: usize, c: usize| Point::new(c as i64 * px, r as i64 * py);
+        let implant = match self.unit.kind {
+            MosKind::HvNmos => None,
+            MosKind::HvPmos => Some(shift_of(leaf, &PSD)?),
+        };
+        let plan = RowPlan::new(&unit, implant.as_ref(), self.rows);
+        let px = unit.column_pitch();
+        let all_columns = self.columns + 2;
+        let active = |r: usize, c: usize| plan.is_active(r) && c >= 1 && c <= self.columns;
+        let origin = |r: usize, c: usize| Point::new(c as i64 * px, plan.y[r]);
+        let index = |r: usize, c: usize| (r - plan.first) * self.columns + c - 1;
         let mut cell = Cell::new(&self.name);
 
         // units and their gate heads
-        for r in 0..all_rows {
+        for r in 0..plan.all {
             for c in 0..all_columns {
                 let o = origin(r, c);
                 cell.place(leaf, Placement::at(o.shifted(unit.leaf_offset.x, unit.leaf_offset.y)));
@@ -277,19 +385,25 @@ impl Primitive for UnitArray {
             }
         }
 
-        // one thick-oxide region for the whole array
-        let last = origin(all_rows - 1, all_columns - 1);
-        let tgo = unit.tgo.union(&unit.tgo.shifted(last.x, last.y));
-        cell.rect(THICKGATEOX, tgo);
-
-        // one p+ implant over every PMOS unit and its gate head
-        if self.unit.kind == MosKind::HvPmos {
-            let implant = shift_of(leaf, &PSD)?;
-            let margin = (unit.activ.y0 - implant.y0) - unit.poly_below;
-            let top = last.y + unit.head_top + margin;
-            let region = implant.union(&implant.shifted(last.x, last.y));
-            cell.rect(PSD, Rect::new(region.x0, region.y0, region.x1, region.y1.max(top)));
+        // thick oxide and, in PMOS, one p+ implant over the units and their gate heads, split at the tap row
+        let last_column = origin(0, all_columns - 1).x;
+        let mut tgo_all: Option<Rect> = None;
+        for (low, high) in plan.blocks() {
+            let tgo = unit
+                .tgo
+                .shifted(0, plan.y[low])
+                .union(&unit.tgo.shifted(last_column, plan.y[high]));
+            cell.rect(THICKGATEOX, tgo);
+            tgo_all = Some(tgo_all.map_or(tgo, |all| all.union(&tgo)));
+            if let Some(implant) = &implant {
+                let region = implant
+                    .shifted(0, plan.y[low])
+                    .union(&implant.shifted(last_column, plan.y[high]));
+                let top = plan.y[high] + implant_top(&unit, implant);
+                cell.rect(PSD, Rect::new(region.x0, region.y0, region.x1, region.y1.max(top)));
+            }
         }
+        let tgo = tgo_all.expect("an array has at least one row");
 
         // ring
         let tap = match self.unit.kind {
@@ -299,8 +413,24 @@ impl Primitive for UnitArray {
         let ring = GuardRing::around(tap, tgo.grown(RING_CLEARANCE));
         let ring_metal = ring.draw(&mut cell)?;
 
+        // tap row across the ring, its Activ and Metal1 merged with the ring's sides
+        if let Some((_, y0, y1)) = plan.tap {
+            let outer = ring_metal.outer;
+            let row = Rect::new(outer.x0, y0, outer.x1, y1);
+            cell.rect(ACTIV, row);
+            cell.rect(METAL1, row);
+            if tap == TapKind::Substrate {
+                cell.rect(PSD, row.grown(rule::PSD_C1.max(rule::PSD_C)));
+            }
+            let pitch = rule::CNT_A + rule::CNT_B;
+            let y = snap_down((y0 + y1) / 2);
+            for x in spread(ring.inner.x0 + pitch / 2, ring.inner.x1 - pitch / 2, pitch) {
+                cell.rect(CONT, Rect::centred(Point::new(x, y), rule::CNT_A, rule::CNT_A));
+            }
+        }
+
         // dummies shorted to the bulk and strapped to the ring
-        for r in 0..all_rows {
+        for r in 0..plan.all {
             for c in 0..all_columns {
                 if active(r, c) {
                     continue;
@@ -331,6 +461,9 @@ impl Primitive for UnitArray {
                         ),
                     );
                 }
+                if plan.is_active(r) {
+                    continue;
+                }
                 if r == 0 {
                     cell.rect(
                         METAL1,
@@ -341,7 +474,7 @@ impl Primitive for UnitArray {
                             blob.y0,
                         ),
                     );
-                } else if r == all_rows - 1 {
+                } else {
                     cell.rect(
                         METAL1,
                         Rect::new(
@@ -357,8 +490,8 @@ impl Primitive for UnitArray {
 
         // spines on Metal3, one for each net, symmetric about the array's centre line
         let nets = self.spine_nets();
-        let band_left = origin(1, 1).x + unit.band.x0 + VIA_PAD / 2;
-        let band_right = origin(1, self.columns).x + unit.band.x1 - VIA_PAD / 2;
+        let band_left = origin(plan.first, 1).x + unit.band.x0 + VIA_PAD / 2;
+        let band_right = origin(plan.first, self.columns).x + unit.band.x1 - VIA_PAD / 2;
         let centre = snap_down((band_left + band_right) / 2);
         let first = centre - (nets.len() as i64 - 1) * LINE_PITCH / 2;
         let last = first + (nets.len() as i64 - 1) * LINE_PITCH;
@@ -382,7 +515,7 @@ impl Primitive for UnitArray {
 
         // gate band and its drop to the gate spine, row by row
         let gx = spine_x[&self.gate];
-        for r in 1..=self.rows {
+        for r in plan.active() {
             let left = origin(r, 1);
             let right = origin(r, self.columns);
             let band = Rect::new(
@@ -400,16 +533,17 @@ impl Primitive for UnitArray {
 
         // source and drain lines on Metal2
         let tracks = unit.tracks();
-        for r in 1..=self.rows {
+        for r in plan.active() {
             let row_nets = self.distinct(
-                ((r - 1) * self.columns..r * self.columns)
+                (index(r, 1)..=index(r, self.columns))
                     .flat_map(|index| [self.source_of(index).clone(), self.drains[index].clone()]),
             );
             if row_nets.len() > tracks.len() {
                 return Err(Error::Route {
                     net: row_nets[tracks.len()].clone(),
                     cause: format!(
-                        "row {r} needs {} Metal2 tracks but a unit of W = {} nm has room for {}",
+                        "row {} needs {} Metal2 tracks but a unit of W = {} nm has room for {}",
+                        r - plan.first + 1,
                         row_nets.len(),
                         self.unit.w,
                         tracks.len()
@@ -417,16 +551,16 @@ impl Primitive for UnitArray {
                 });
             }
             for (k, net) in row_nets.iter().enumerate() {
-                let index = if row_nets.len() == 1 {
+                let track = if row_nets.len() == 1 {
                     tracks.len() / 2
                 } else {
                     k * (tracks.len() - 1) / (row_nets.len() - 1)
                 };
-                let y = origin(r, 0).y + tracks[index];
+                let y = origin(r, 0).y + tracks[track];
                 let mut xs = vec![spine_x[net]];
                 for c in 1..=self.columns {
                     let o = origin(r, c);
-                    let index = (r - 1) * self.columns + c - 1;
+                    let index = index(r, c);
                     for (s, strip) in unit.strips.iter().enumerate() {
                         let terminal = if s % 2 == 0 {
                             self.source_of(index)
@@ -526,6 +660,7 @@ pub(crate) fn via_stack(cell: &mut Cell, at: Point) {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::Layer;
 
     fn array(sources: &[&str]) -> UnitArray {
         UnitArray {
@@ -539,6 +674,140 @@ mod tests {
             sources: sources.iter().map(|s| s.to_string()).collect(),
             bulk: "VSS".into(),
             ports: ["D1", "D2", "S2", "G", "VSS"].iter().map(|p| p.to_string()).collect(),
+        }
+    }
+
+    /// A one-finger leaf with the shapes of the kit's nmosHV or pmosHV at W/L 10/1 um.
+    fn leaves(kind: MosKind) -> (BTreeMap<String, Leaf>, Vec<String>) {
+        let mut shapes = vec![
+            (ACTIV, Rect::new(0, 0, 1_680, 10_000)),
+            (METAL1, Rect::new(70, 0, 330, 10_000)),
+            (METAL1, Rect::new(1_350, 0, 1_610, 10_000)),
+            (GATPOLY, Rect::new(340, -180, 1_340, 10_180)),
+        ];
+        match kind {
+            MosKind::HvNmos => shapes.push((THICKGATEOX, Rect::new(-270, -520, 1_950, 10_520))),
+            MosKind::HvPmos => {
+                shapes.push((THICKGATEOX, Rect::new(-620, -620, 2_300, 10_620)));
+                shapes.push((PSD, Rect::new(-180, -400, 1_860, 10_400)));
+            }
+        }
+        let leaf = Leaf {
+            name: "mos".into(),
+            structure: gds21::GdsStruct::new("mos"),
+            polygons: shapes
+                .iter()
+                .map(|(layer, rect)| (layer.layer, layer.datatype, rect.corners()))
+                .collect(),
+        };
+        (BTreeMap::from([(leaf.name.clone(), leaf)]), vec!["mos".into()])
+    }
+
+    fn drawn(model: &str, rows: usize, columns: usize) -> (UnitArray, Cell) {
+        let array = UnitArray {
+            name: "a".into(),
+            unit: Mos::new(model, 10_000, 1_000).unwrap(),
+            rows,
+            columns,
+            gate: "G".into(),
+            source: "S".into(),
+            drains: vec!["D".into(); columns * rows],
+            sources: Vec::new(),
+            bulk: "B".into(),
+            ports: ["D", "G", "S", "B"].iter().map(|p| p.to_string()).collect(),
+        };
+        let (leaves, names) = leaves(array.unit.kind);
+        let cell = array.layout(&leaves, &names).unwrap();
+        (array, cell)
+    }
+
+    fn on(cell: &Cell, layer: Layer) -> Vec<Rect> {
+        cell.shapes
+            .iter()
+            .filter(|(l, _)| *l == layer)
+            .map(|(_, r)| *r)
+            .collect()
+    }
+
+    /// Farthest distance from a point of any unit's Activ to the nearest tap Activ, on a 100 nm raster.
+    fn farthest_from_a_tap(cell: &Cell) -> i64 {
+        let taps = on(cell, ACTIV);
+        let mut farthest = 0;
+        for instance in &cell.instances {
+            let activ =
+                Rect::new(0, 0, 1_680, 10_000).shifted(instance.placement.origin.x, instance.placement.origin.y);
+            for x in (activ.x0..=activ.x1).step_by(100) {
+                for y in (activ.y0..=activ.y1).step_by(100) {
+                    let nearest = taps
+                        .iter()
+                        .map(|t| {
+                            let dx = (t.x0 - x).max(x - t.x1).max(0) as f64;
+                            let dy = (t.y0 - y).max(y - t.y1).max(0) as f64;
+                            dx.hypot(dy) as i64
+                        })
+                        .min()
+                        .unwrap();
+                    farthest = farthest.max(nearest);
+                }
+            }
+        }
+        farthest
+    }
+
+    #[test]
+    fn one_row_has_end_dummies_only() {
+        let (array, cell) = drawn("sg13_hv_nmos", 1, 3);
+        assert_eq!(cell.instances.len(), 5);
+        let circuit = array.circuit().unwrap();
+        assert_eq!(circuit.devices.iter().filter(|d| d.name.starts_with('D')).count(), 2);
+        assert_eq!(on(&cell, THICKGATEOX).len(), 1);
+        assert_eq!(on(&cell, ACTIV).len(), 4, "ring sides only");
+    }
+
+    #[test]
+    fn two_rows_get_a_tap_row_between_their_halves() {
+        for (model, kind) in [("sg13_hv_nmos", MosKind::HvNmos), ("sg13_hv_pmos", MosKind::HvPmos)] {
+            let (array, cell) = drawn(model, 2, 16);
+            assert_eq!(cell.instances.len(), 4 * 18);
+            let circuit = array.circuit().unwrap();
+            assert_eq!(circuit.devices.iter().filter(|d| d.name.starts_with('D')).count(), 40);
+
+            // the tap row spans the ring and joins its Metal1, halfway up the ring
+            let ring = cell.rings[0].outer();
+            let sides = cell.rings[0].sides();
+            let row = *on(&cell, ACTIV)
+                .iter()
+                .find(|r| !sides.contains(r) && r.width() == ring.width())
+                .unwrap();
+            assert_eq!(row.height(), TAP_WIDTH);
+            assert!(on(&cell, METAL1).contains(&row), "{model}");
+            assert_eq!(row.centre().y - ring.y0, ring.y1 - row.centre().y, "{model}");
+
+            // thick oxide split into two, each clear of the tap row by TGO.b and apart by TGO.e
+            let mut oxide = on(&cell, THICKGATEOX);
+            oxide.sort();
+            assert_eq!(oxide.len(), 2, "{model}");
+            assert!(row.y0 - oxide[0].y1 >= rule::TGO_B && oxide[1].y0 - row.y1 >= rule::TGO_B);
+            assert!(oxide[1].y0 - oxide[0].y1 >= rule::TGO_E);
+
+            // the p+ implant stays off the n-tap, or covers the p-tap
+            let implant = on(&cell, PSD);
+            match kind {
+                MosKind::HvNmos => assert!(implant.iter().any(|r| r.contains(&row))),
+                MosKind::HvPmos => {
+                    assert!(implant
+                        .iter()
+                        .all(|r| r.y1 + rule::PSD_D1 <= row.y0 || r.y0 - rule::PSD_D1 >= row.y1))
+                }
+            }
+
+            // LU.a and LU.b, 20 um, where the farthest Activ lies about 11 um from a tap
+            let farthest = farthest_from_a_tap(&cell);
+            assert!(farthest <= rule::LU_B, "{model}: {farthest} nm from a tap");
+            assert!(
+                farthest > 11_000,
+                "{model}: {farthest} nm, the ring's sides are too near to test"
+            );
         }
     }
 
