@@ -94,7 +94,7 @@ The table below lists the devices of multa_bias.
      - NMOS diode and the sunk outputs
      - sg13_hv_nmos
      - 10/1
-     - 2 each
+     - 3 each
    * - MSP1 to MSP6
      - start-up charge of X, in series
      - sg13_hv_pmos
@@ -255,10 +255,13 @@ extraction-report``, sets each binding row's extracted worst figure beside
 its schematic worst figure.
 
 The IBN mirror was drawn with 3 units per device at first. Three odd counts
-need two rows of RatioMirror, and two rows of 10 um NMOS break LU.b, so it has
-2 units per device in one row. The ratio is 1:1 either way, so the currents
-stay. With this change and the netlist of multa_bias made from its tiles, the
-schematic runs were made again, and again after Cc was lowered to 10 units.
+needed two rows of RatioMirror, and two rows of 10 um NMOS broke LU.b before
+the arrays had a tap row, so it had 2 units per device in one row for a time.
+The ratio is 1:1 either way, so the currents stay. With that change and the
+netlist of multa_bias made from its tiles, the schematic runs were made again,
+and again after Cc was lowered to 10 units. The figures of this section come
+from those runs, with 2 units per device. The mirror is now drawn with 3 units
+per device in two rows, at the same ratio.
 The offset spread moved because the mismatch samples fall on a new list of
 devices. The start-up bench now integrates by Gear (section 4). Under the
 trapezoidal rule the held figure differed from the settled current of the

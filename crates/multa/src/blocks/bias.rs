@@ -36,7 +36,7 @@ impl BiasSizes {
             mirror: Mos::new("sg13_hv_pmos", 10_000, 2_000)?,
             mirror_units: 2,
             sink: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
-            sink_units: 2,
+            sink_units: 3,
             charge: Mos::new("sg13_hv_pmos", 300, 10_000)?,
             charge_stack: 6,
             kick: Mos::new("sg13_hv_nmos", 1_000, 1_000)?,
@@ -60,7 +60,7 @@ pub fn block(sizes: &BiasSizes) -> Result<Block> {
         source: "VSS".into(),
         sources: vec![("PG".into(), "NS".into())],
         bulk: "VSS".into(),
-        rows: 1,
+        rows: 2,
     };
     let resistor = ResArray {
         name: "RS".into(),
@@ -93,7 +93,7 @@ pub fn block(sizes: &BiasSizes) -> Result<Block> {
         source: "VSS".into(),
         sources: vec![],
         bulk: "VSS".into(),
-        rows: 1,
+        rows: 2,
     };
 
     // start-up: a weak stack charges X, and the kick pulls PG while X is high

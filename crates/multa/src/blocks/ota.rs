@@ -102,7 +102,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         source: "VSS".into(),
         sources: Vec::new(),
         bulk: "VSS".into(),
-        rows: 1,
+        rows: 2,
     };
 
     // Miller capacitor, bottom plate on the low-impedance OUT, and its nulling resistor
