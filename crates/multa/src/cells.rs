@@ -56,8 +56,12 @@ impl Description {
 pub const NAMES: &[&str] = &[
     "prim_nmos_array",
     "prim_pmos_array",
+    "prim_nmos_row",
+    "prim_pmos_row",
     "prim_pair",
     "prim_mirror",
+    "prim_mirror_two_rows",
+    "prim_mirror_three_odd",
     "prim_cap",
     "prim_cap_one",
     "prim_res",
@@ -73,10 +77,14 @@ pub const NAMES: &[&str] = &[
 
 pub fn description(name: &str) -> Result<Description> {
     match name {
-        "prim_nmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_nmos", "VSS")?)),
-        "prim_pmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_pmos", "VDD")?)),
+        "prim_nmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_nmos", "VSS", 2)?)),
+        "prim_pmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_pmos", "VDD", 2)?)),
+        "prim_nmos_row" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_nmos", "VSS", 1)?)),
+        "prim_pmos_row" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_pmos", "VDD", 1)?)),
         "prim_pair" => Ok(Description::CentroidPair(prim_pair()?)),
         "prim_mirror" => Ok(Description::UnitArray(prim_mirror()?.array()?)),
+        "prim_mirror_two_rows" => Ok(Description::UnitArray(prim_mirror_two_rows()?.array()?)),
+        "prim_mirror_three_odd" => Ok(Description::UnitArray(prim_mirror_three_odd()?.array()?)),
         "prim_cap" => Ok(Description::CapArray(prim_cap())),
         "prim_cap_one" => Ok(Description::CapArray(prim_cap_one())),
         "prim_res" => Ok(Description::ResArray(prim_res())),
@@ -101,9 +109,9 @@ pub fn description(name: &str) -> Result<Description> {
 
 // ---------------------------------------------------------------- prim ------
 
-/// Two rows of four 5/1 um units, all in parallel.
-fn unit_array(name: &str, model: &str, bulk: &str) -> Result<UnitArray> {
-    let (rows, columns) = (2, 4);
+/// One or two rows of four 5/1 um units, all in parallel.
+fn unit_array(name: &str, model: &str, bulk: &str, rows: usize) -> Result<UnitArray> {
+    let columns = 4;
     Ok(UnitArray {
         name: name.into(),
         unit: Mos::new(model, 5_000, 1_000)?,
@@ -147,6 +155,32 @@ fn prim_mirror() -> Result<RatioMirror> {
     })
 }
 
+/// PMOS mirror in two rows: a diode of 2 units and outputs of 3 and 5 units,
+/// 10/2 um each, the two odd counts on the centre places.
+fn prim_mirror_two_rows() -> Result<RatioMirror> {
+    Ok(RatioMirror {
+        name: "prim_mirror_two_rows".into(),
+        outputs: vec![("O1".into(), 3), ("O2".into(), 5)],
+        rows: 2,
+        ..prim_mirror()?
+    })
+}
+
+/// NMOS mirror in two rows as the IBN mirror of multa_bias: a diode and two
+/// outputs of 3 units each, 10/1 um, the third odd count on balanced places.
+fn prim_mirror_three_odd() -> Result<RatioMirror> {
+    Ok(RatioMirror {
+        name: "prim_mirror_three_odd".into(),
+        unit: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
+        diode: ("D".into(), 3),
+        outputs: vec![("O1".into(), 3), ("O2".into(), 3)],
+        source: "VSS".into(),
+        sources: Vec::new(),
+        bulk: "VSS".into(),
+        rows: 2,
+    })
+}
+
 /// Two groups of four 10 by 10 um MIM units in a ring of dummies.
 fn prim_cap() -> CapArray {
     CapArray {
@@ -161,7 +195,7 @@ fn prim_cap() -> CapArray {
     }
 }
 
-/// One group of eleven 10 by 10 um MIM units, an odd count that leaves a filler in the core.
+/// One group of eleven 10 by 10 um MIM units, 3 rows of 4 with one site left empty.
 fn prim_cap_one() -> CapArray {
     CapArray {
         name: "prim_cap_one".into(),
