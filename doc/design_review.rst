@@ -362,13 +362,13 @@ phase, in the columns of section 2.
      - multa_bias is drawn with a primitive for every device (MULTA library
        document, section 11). The test cells prim_mirror_sources,
        prim_res_bulk, prim_stack and prim_kick pass ``signoff run
-       signoff/prim.toml``. RatioMirror draws a second row, but without a
-       p-tap row between the two, and two rows of 10 um NMOS then break LU.b.
-       The IBN mirror therefore has 2, 2 and 2 units in one row, and ``make
-       schematic-report`` was rerun with it. multa_bias matches in the kit's
-       KLayout LVS and in ``signoff run signoff/afe.toml``.
-     - Partly covered, the IBN mirror by even counts
-     - ``multa:prim:ratio_mirror_two_rows``
+       signoff/prim.toml``. RatioMirror draws two rows with a tap row of
+       their well kind between them and centres any set of odd counts, and
+       the IBN mirror is drawn with 3, 3 and 3 units in two rows. The test
+       cell prim_mirror_three_odd, the same mirror, passes ``signoff run
+       signoff/prim.toml``, and multa_bias matches in the kit's KLayout LVS.
+     - Covered
+     -
    * - R11
      - A tile gap of Activ to Activ alone (0.21 um) breaks rules between like
        tiles. Two p-tap rings 0.6 um wide then face each other at 0.21 um
@@ -424,9 +424,9 @@ phase, in the columns of section 2.
 ===============================================================
 
 The table below lists the findings R14 to R18 of the review of the steps
-after the first sign-off, in the columns of section 2. None of their fixes is
-built, and each row names the step of the order of work in section 8 of the
-MULTA architecture that builds it.
+after the first sign-off, in the columns of section 2. Of their fixes only
+the tap rows of R14 are built, and each row names the step of the order of
+work in section 8 of the MULTA architecture that builds the rest.
 
 .. list-table::
    :header-rows: 1
@@ -452,15 +452,20 @@ MULTA architecture that builds it.
      - Every array of two rows or more gets a tap row of its own well kind
        on its centre line, checks/rules.py adds LU.a, and the fixed list of
        regenerated size sets includes M3 above 40 units.
-     - Step 8, the compacted floorplan, draws the tap rows, adds LU.a to
+     - Every UnitArray and RatioMirror of two rows has a tap row between its
+       halves. The unit test two_rows_get_a_tap_row_between_their_halves in
+       crates/multa/src/prim/unit_array.rs draws two rows of 16 units of
+       10/1 um in NMOS and in PMOS and finds every Activ within 20 um of a
+       tap, and the test cells prim_nmos_array, prim_pmos_array and
+       prim_mirror_two_rows pass the kit's DRC in ``signoff run
+       signoff/prim.toml``. Step 8, the compacted floorplan, adds LU.a to
        checks/rules.py and regenerates a fixed list of size sets, one and two
        rows of every array, DRC and LVS clean in CI. Step 9 regenerates the
        blocks from the unit counts that a changed specification yields. The
        one size set of tests/test_regenerate.sh has M3 at 32 units, in one
        row.
-     - Not built
-     - ``multa:prim:ratio_mirror_two_rows``, ``multa:check:rules_lu_a``,
-       ``multa:sizing:ota``
+     - Partly covered, the tap rows
+     - ``multa:check:rules_lu_a``, ``multa:sizing:ota``
    * - R15
      - A 10 % margin on out_high asks for 3.245 V. From the second stage
        alone at ff and 125 C, out_high moves from 2.998 V at 36 units of M3

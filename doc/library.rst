@@ -76,18 +76,41 @@ Timestamps in the GDS are set to the epoch, so two builds give equal bytes.
 3. UnitArray
 ============
 
-UnitArray places equal hv NMOS or hv PMOS units in rows. Each row has a dummy at each
-end, and a dummy row lies above and below the array, so every unit sees the
-same neighbours. Dummies have gate, source and drain shorted on one Metal1
-plate that is strapped to the guard ring, so they sit on the bulk net. One
-ThickGateOx rectangle covers the whole array. In a PMOS array one pSD
-rectangle covers every unit and its gate head, and one NWell rectangle covers
-the units and the n-tap ring, so no NWell notch or gap is left between units.
+UnitArray places equal hv NMOS or hv PMOS units in rows inside one tap ring,
+a p-tap ring tied to the bulk for NMOS and an n-tap ring in NWell for PMOS.
+Each row has a dummy at each end. An array of one row has no other dummies,
+because every unit of a single row already sees the same ring above and
+below. An array of two rows or more has a dummy row below and above, so
+every unit sees the same neighbours along its row, and a tap row of the
+ring's kind between its halves. The tap row lies on the centre line for an
+even row count and below the middle row for an odd one. Dummies have gate,
+source and drain shorted on one Metal1 plate that is strapped to the guard
+ring, so they sit on the bulk net.
+
+The tap row is a strip of Activ and Metal1 as wide as the ring's sides
+(0.6 um), with contacts along it, that runs across the whole ring and merges
+with its left and right sides in Activ and in Metal1. In NMOS it is a p-tap
+under pSD, so every p-tap reaches the ring's VSS pin through metal. In PMOS
+it is an n-tap inside the NWell. It holds every unit within the 20 um of
+LU.b (N+ Activ to a p-tap) and LU.a (P+ Activ in NWell to an n-tap). In two
+rows of 10 um units, the farthest Activ lies about 11 um from a tap, where
+the dummy rows alone left the middle of the array 21.9 um from the ring.
+
+One ThickGateOx rectangle covers each span of rows between the ring and the
+tap row. In a PMOS array one pSD rectangle covers every unit and gate head
+of each span, and one NWell rectangle covers the units and the n-tap ring, so
+no NWell notch or gap is left between units.
 
 The pitches follow from the rules in the tech module. The column pitch is the
 larger of Activ width plus Act.b and the unit's Metal1 width plus the
 wide-metal space M1.e. The row pitch is set by the gate contact head above
-the unit, the gate poly end below it and Gat.b.
+the unit, the gate poly end below it and Gat.b. The tap row stands TGO.b
+(0.27 um) clear of both oxide rectangles, which stand at least TGO.e apart,
+and M1.e clear of the gate lines and strips. An NMOS tap keeps its pSD
+pSD.d clear of the units' Activ and off their gate poly. A PMOS tap stands
+pSD.d1 clear of the units' pSD. For 10/1 um units the row on the far side of
+the tap row starts 12.18 um (NMOS) or 12.38 um (PMOS) above the row below it,
+against a row pitch of 10.82 um.
 
 Each gate finger gets a contact head above its Activ, and the heads of a row
 are joined by a Metal1 gate line. Source and drain strips are joined row by
@@ -128,23 +151,53 @@ at the top edge break the symmetry.
 
 RatioMirror is a UnitArray of one row or two whose gate net is the diode's
 drain.
-The diode and each output have whole unit counts, and the row is filled so
-that it reads the same from both ends. The left half is filled from the
-largest remaining count first, and the right half mirrors it, so the centroid
-of every device lies on the row's centre line. At most one device may have an
-odd count, and its odd unit takes the centre. For a diode of 2 units and
-outputs of 2 and 4 units the row reads O2 D O1 O2 O2 O1 D O2.
+The diode and each output have whole unit counts, and the units are placed
+so that the centroid of every device lies on the array's vertical centre
+line. Units stand in pairs at image places, mirrored about the centre line
+in one row and turned by 180 degrees about the array's centre in two rows.
+The pairs are taken from the largest remaining count first, from the left,
+and their images fill the rest. For a diode of 2 units and outputs of 2 and
+4 units the row reads O2 D O1 O2 O2 O1 D O2.
 
-A RatioMirror of two rows takes half of each count into the lower row, in
-the same order of largest remaining count first, and the upper row is the
-lower one turned by 180 degrees about the array's centre. Every unit off the
-centre column then has its point image in the same device, so every centroid
-lies on the array's centre line. The rows have an odd length when a count is
-odd. Up to two devices may have odd counts, and their odd units take the
-centres of the two rows, so the centroid of such a device lies a little above
-or below the array's centre. Places left
-over are filled with filler units, whose gate is on the mirror's gate line
-and whose drain and source are on the source net, so they carry no current.
+An odd count leaves one unit over. The centre line has one place in each
+row, so one row centres one odd unit and two rows centre two. A further odd
+device takes three units at balanced places instead: columns -3, +1 and +2
+from the centre in one row, or -2 in the lower row and +1 in both rows over
+two rows. The image places of these three take a second odd device, or
+filler units when none is left. The columns of the centre place and of each
+triple are kept free of pairs, so the rows have an odd length when a count
+is odd. A device of one unit can only stand on the centre line, so more
+devices of one unit than centre places are refused with an error that names
+them. Every other set of counts is drawn. Places left over are filled with
+filler units, whose gate is on the mirror's gate line and whose drain and
+source are on the source net, so they carry no current.
+
+The table below gives the two rows of the IBN mirror of multa_bias, a diode
+ND and outputs IBN1 and IBN2 of 3 units each, with columns counted from the
+centre. ND takes the lower centre place, IBN1 a triple and IBN2 its image,
+and a filler takes the upper centre place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - -2
+     - -1
+     - 0
+     - +1
+     - +2
+   * - upper
+     - ND
+     - IBN2
+     - filler
+     - IBN1
+     - IBN2
+   * - lower
+     - IBN1
+     - IBN2
+     - ND
+     - IBN1
+     - ND
 
 A device may have a source net of its own, given in the list ``sources`` as
 a pair of the device's drain net and its source net, and the UnitArray then
@@ -153,11 +206,9 @@ every row that holds its units and its own Metal3 spine to a port, as a drain
 net does, while the fillers keep drain and source on the mirror's source net.
 A pair that names no device of the mirror, or a device named twice, is
 refused.
-For 5, 10 and 40 units the rows are 29 units long, with three fillers. The
-kit's LU.b rule bounds the height of such an array, because every part of an
-NMOS Activ must lie within 20 um of a p-tap and the ring is the only p-tap. Two
-rows of 10 um units with their dummy rows reach 21.9 um, so multa_ota draws
-its bias mirror in one row.
+For 5, 10 and 40 units in two rows the rows are 29 units long, with three
+fillers. Two rows have the tap row of section 3 between them, which holds
+LU.b for 10 um units.
 
 6. CapArray
 ===========
@@ -181,21 +232,28 @@ corner, so the substrate under the array is tied to the dummy net in metal.
 The unit pitch is the larger of the Metal5 plate plus the wide-metal space
 and the TopMetal1 plate plus TM1.b.
 
-Without group B, CapArray places the n units of group A in a core of two rows
-of n / 2 columns, rounded up, inside the same dummy ring and p-tap ring. The
-upper row is full. An odd n leaves one site at the right end of the lower
-row, which holds a filler dummy whose plates join the dummy ring, so the
-centroid of the group moves least. The top plates of each row reach one
-TopMetal2 line through TopVia2, and a TopMetal2 spine 1.5 um left of the
-cell's centre joins both lines and leaves over the top side of the p-tap ring.
-Beyond the ring it drops through TopVia2, TopMetal1, TopVia1, Metal5, Via4,
-Metal4 and Via3 to a Metal3 pin, with every pad at its layer's minimum size.
-The common bottom plate reaches a Metal4 strap through a row of Via4 in the
-Metal5 rim above the upper row, and a Metal4 line 1.5 um right of the centre
-rises from the strap to a Via3 under a second Metal3 pin. The drops lie
-outside the dummy ring, so no metal of the top net comes near the dummy
-net's Metal5 or TopMetal1 there. The ports are the top net, the bottom net
-and the dummy net, in this order.
+Without group B, CapArray holds a single capacitor with no ratio to keep,
+such as the Miller capacitor, so it has no dummy ring. The n units of group A
+fill a core rectangle inside the p-tap ring, which stands 0.6 um outside the
+bottom plates. The core is as near square as whole rows allow and never
+taller than wide: its columns are the square root of n rounded up, and its
+rows as many as n needs. Rows fill from the top, so only the lowest row may
+be short, and its sites at the right end stay empty. 10 units stand in 3 rows
+of 4 with two empty sites, and 11 units in 3 rows of 4 with one. The bottom
+plates of the full rows share one Metal5 plate, which the lowest row joins
+up to its last unit.
+
+The top plates of each row reach one TopMetal2 line through TopVia2, and a
+TopMetal2 spine 1.5 um left of the cell's centre joins the lines and leaves
+over the top side of the p-tap ring. Beyond the ring it drops through
+TopVia2, TopMetal1, TopVia1, Metal5, Via4, Metal4 and Via3 to a Metal3 pin,
+with every pad at its layer's minimum size and the TopMetal1 pad TM1.b clear
+of the top plates. The common bottom plate reaches a Metal4 strap through a
+row of Via4 in the Metal5 rim above the top row, and a Metal4 line 1.5 um
+right of the centre rises from the strap to a Via3 under a second Metal3 pin.
+The ports are the top net and the bottom net, in this order. The dummy net
+is no port, because no device lies on it. The p-tap ring carries no pin, and
+in a block the supply strap of the tiler reaches it as it reaches every ring.
 
 A block router lands a Via2 and a Metal2 stub on each Metal3 pin from above,
 so both pins end at the top edge of the cell and no Metal2 of the cell lies
@@ -217,7 +275,7 @@ the cell's vertical centre line.
      - Metal3
      - 1.35 to 1.65
      - as the top net
-   * - dummy net
+   * - dummy net (two groups)
      - TopMetal1
      - the width of the dummy ring
      - the dummy ring's lower band, 2 um tall
@@ -410,7 +468,7 @@ The table below lists the tiles of multa_ota.
      - M1 (INN, N1) and M2 (INP, N2), 4 units of 10/2 um each
    * - BIAS
      - lower
-     - RatioMirror, one row
+     - RatioMirror, two rows
      - MB, M0 and M4 of 5, 10 and 40 units of 10/1 um
    * - RZ
      - lower
@@ -427,19 +485,21 @@ The table below lists the tiles of multa_ota.
    * - M3
      - upper
      - UnitArray, one row
-     - M3, 36 units of 10/1 um from OUT to VDD
+     - M3, 36 units of 10/1 um from OUT to VDD, in two rows above 40 units
 
 The input pair and the load share the axis, so the pair's spines of N1 and
 N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
 column beside M3. Here they stand at the right end of the lower row instead,
 because the tiler holds p-tap tiles in the lower row only. That row sets the
-block's width of 228.08 um, and the upper row leaves the part above Cc empty.
+block's width of 139.54 um (``multa build multa_ota``), and the upper row
+leaves the part above Cc empty.
 ``make pictures`` renders every layout with the kit's layer properties into
 build/png.
 
 The table below lists the tiles of multa_bias. Its channel is stretched to
-the 95.69 um height of multa_ota, its peer in multa_afe.
+the height of multa_ota, its peer in multa_afe, which is 69.52 um in the
+same build.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +510,7 @@ the 95.69 um height of multa_ota, its peer in multa_afe.
      - Devices
    * - CORE
      - lower, on the axis
-     - RatioMirror, one row, a source net per device
+     - RatioMirror, two rows, a source net per device
      - MN1 (diode on NG, source VSS) of 10 units, MN2 (PG, source NS) of 40
        units and MS2 (X, source VSS) of 1 unit, 10/1 um each
    * - RS
@@ -463,8 +523,8 @@ the 95.69 um height of multa_ota, its peer in multa_afe.
      - MS1, 1/1 um from PG to VSS, gate on X
    * - IBN
      - lower
-     - RatioMirror, one row
-     - MND (diode on ND), MNIBN1 and MNIBN2, 2 units of 10/1 um each
+     - RatioMirror, two rows
+     - MND (diode on ND), MNIBN1 and MNIBN2, 3 units of 10/1 um each
    * - MIRROR
      - upper, on the axis
      - RatioMirror, one row
@@ -475,9 +535,7 @@ the 95.69 um height of multa_ota, its peer in multa_afe.
      - Stack
      - MSP1 to MSP6, 0.3/10 um from VDD to X, gates on VSS
 
-The IBN mirror has 2 units per device in one row, where the schematic had
-3. Three odd counts need two rows, and two rows of 10 um NMOS units break
-LU.b (signoff/pending). The currents are unchanged, since the ratio is 1:1.
+The three odd counts of the IBN mirror take the places given in section 5.
 IBIAS runs to the right edge of multa_bias and the four bias outputs to its
 left edge. The gate of the stack reaches VSS through the ring of CORE.
 
@@ -517,22 +575,38 @@ each is compared with its CDL view by the kit's KLayout LVS deck through
      - UnitArray
      - 2 rows of 4 sg13_hv_pmos units of W/L 5/1 um, all in parallel
      - D, G, S, VDD
+   * - prim_nmos_row
+     - UnitArray
+     - one row of 4 sg13_hv_nmos units of W/L 5/1 um, all in parallel
+     - D, G, S, VSS
+   * - prim_pmos_row
+     - UnitArray
+     - one row of 4 sg13_hv_pmos units of W/L 5/1 um, all in parallel
+     - D, G, S, VDD
    * - prim_pair
      - CentroidPair
      - A and B of 4 sg13_hv_nmos units of W/L 10/2 um each
      - DA, DB, INP, INN, S, VSS
    * - prim_mirror
      - RatioMirror
-     - sg13_hv_pmos diode D of 2 units, outputs O1 of 2 and O2 of 4 units, W/L 10/2 um
+     - sg13_hv_pmos diode D of 2 units, outputs O1 of 2 and O2 of 4 units, W/L 10/2 um, one row
      - D, O1, O2, VDD
+   * - prim_mirror_two_rows
+     - RatioMirror
+     - sg13_hv_pmos diode D of 2 units, outputs O1 of 3 and O2 of 5 units, W/L 10/2 um, two rows
+     - D, O1, O2, VDD
+   * - prim_mirror_three_odd
+     - RatioMirror
+     - sg13_hv_nmos diode D and outputs O1 and O2 of 3 units each, W/L 10/1 um, two rows
+     - D, O1, O2, VSS
    * - prim_cap
      - CapArray
      - groups A and B of 4 cap_cmim units of 10 by 10 um, in 2 rows of 4 inside a ring of 16 dummies
      - TA, TB, BOT, VSS
    * - prim_cap_one
      - CapArray
-     - one group of 11 cap_cmim units of 10 by 10 um, in 2 rows of 6 with one filler inside a ring of 20 dummies
-     - CZ, OUT, VSS
+     - one group of 11 cap_cmim units of 10 by 10 um, in 3 rows of 4 with one empty site, no dummy ring
+     - CZ, OUT
    * - prim_res
      - ResArray
      - 8 rppd units of w 1 um and l 5 um in series, with a dummy at each end
@@ -644,32 +718,44 @@ run.
      - Area (um2)
      - Wiring (fF)
    * - prim_nmos_array
-     - 390.76
-     - 26.4
+     - 410.39
+     - 28.1
    * - prim_pmos_array
-     - 443.80
-     - 29.4
+     - 468.77
+     - 31.0
+   * - prim_nmos_row
+     - 138.82
+     - 11.1
+   * - prim_pmos_row
+     - 164.26
+     - 12.7
    * - prim_pair
      - 974.10
      - 74.2
    * - prim_mirror
-     - 1238.70
-     - 54.2
+     - 512.28
+     - 43.5
+   * - prim_mirror_two_rows
+     - 1227.07
+     - 72.1
+   * - prim_mirror_three_odd
+     - 790.54
+     - 56.3
    * - prim_cap
      - 4594.20
      - 80.3
    * - prim_cap_one
-     - 5583.10
-     - 76.5
+     - 1960.58
+     - 47.3
    * - prim_res
      - 173.07
      - 12.5
    * - prim_route
-     - 1475.50
-     - 22.5
+     - 703.95
+     - 20.8
    * - prim_mirror_sources
-     - 728.83
-     - 44.2
+     - 293.86
+     - 32.1
    * - prim_res_bulk
      - 114.27
      - 7.1
