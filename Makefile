@@ -21,7 +21,7 @@ SHELL       := /bin/bash
 publish = mv $(1).part $(1)
 
 .PHONY: all tool layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
-        centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate \
+        centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets \
         fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
         ota-extraction extraction-report extraction-report-test psrr-bench thd-bench slew-bench bench-report \
         bench-report-test make-test review-test pending clean
@@ -84,7 +84,7 @@ vss-metal: layouts
 # ---------------------------------------------------------------- test ------
 
 test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
-      rules-test rules-kit-test vss-metal vss-metal-test regenerate fit-test study study-test afe-benches noise-bench \
+      rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test study study-test afe-benches noise-bench \
       psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
       signoff-prim signoff-afe pending
 
@@ -150,9 +150,14 @@ rules-kit-test:
 vss-metal-test: layouts
 	bash tests/test_vss_metal.sh
 
-# multa_ota rebuilt in a copy with another unit count, clean in both LVS decks
+# the blocks rebuilt in a copy from the size set with M3 at 32 units, clean in both LVS decks
 regenerate: layouts
 	bash tests/test_regenerate.sh
+
+# every size set of tests/cases/size_sets rebuilt in a copy and signed off for DRC and LVS,
+# a set listed in signoff/pending reported as a miss
+size-sets: layouts
+	bash tests/test_size_sets.sh
 
 # the committed kit sweeps against a fresh run
 fit-test:

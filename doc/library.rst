@@ -39,6 +39,18 @@ which make each block's netlist and its layout from one list of tiles.
 multa_afe is a floor of the two blocks side by side, described in the same
 section. The devices and sizes of the blocks are given in doc/sizing.rst.
 
+``multa build CELL --sizes FILE`` draws multa_ota, multa_bias and multa_afe
+with the sizes of a size set instead of those of doc/sizing.rst. A size set
+is a TOML file with a table [ota] of the fields of OtaSizes and a table
+[bias] of those of BiasSizes, with W and L in um. A field left out keeps the
+size of doc/sizing.rst, and tests/cases/size_sets/one_row.toml writes every
+field out. The fields load_rows and bias_rows of [ota] and core_rows,
+mirror_rows and sink_rows of [bias] set the rows of each current mirror, one
+or two. M3 takes two rows at an even count above 40 units. A field of another
+name, a text that is no TOML, a length that is no whole number of nm and a
+size outside the kit's limits stop the build with an error that names the
+file and the field.
+
 The SPICE, CDL and LEF views are small, so ``make views`` copies them into
 netlist/ and lef/ to be committed. Their first line names the command that
 made them and the one that copies them. Each sign-off run compares every
@@ -391,9 +403,20 @@ it keeps one track pitch from the row's other stubs, Mn.e from the tile's
 Metal2 and V1.b from its Via1. A row whose ring edges leave no such place
 stops the build with an error that names the net.
 
-A block may name peers, the blocks that stand beside it in a floor. Each is
-then drawn to the height of the tallest of them, its channel made taller by
-the difference, so that the supply straps of all of them lie on one line.
+A block may keep pairs of nets apart. Wherever the tracks of such a pair run
+alongside each other, over any common length, another track lies between
+them. A pair kept apart by a spare track gets an empty track above the lower
+of its two tracks where they are neighbours, and nothing where a track
+already lies between them. A pair kept apart by a shield gets a Metal3 track
+on the block's ground directly above the lower of its two tracks, over their
+common length, neighbours or not. The shield is joined to the channel side
+of a ring of the lower row by a Metal2 stub, placed like a stub for the
+other row's supply and one track pitch from every stub of both rows. Pairs
+that want a new track at one place share it, a shield as long as all of
+their common lengths. Each added track makes the channel one pitch taller. A
+pair whose nets share a track, a net with no track in the channel, and a
+shield whose stub finds no place on a ring edge stop the build with an error
+that names both nets.
 
 The table below lists the tiles of multa_ota.
 
@@ -429,6 +452,36 @@ The table below lists the tiles of multa_ota.
      - UnitArray, one row
      - M3, 36 units of 10/1 um from OUT to VDD
 
+N2 is kept apart from OUT and from IBIAS by shields on VSS. Without them the
+track of N2 ran 75 um beside that of OUT at 0.21 um, a path around Rz, and
+the track of IBIAS ran two pitches from N2 over 64 um with no track between
+them over most of that length. The table below gives the wiring capacitance
+between N2 and three nets, summed over the capacitors between the two nets in
+the netlist that ``signoff extract signoff/afe.toml multa_afe`` wrote from the
+layouts without and with the shields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Without shields (fF)
+     - With shields (fF)
+   * - N2 and OUT
+     - 30.70
+     - 14.06
+   * - N2 and IBIAS
+     - 3.49
+     - 0.03
+   * - N2 and VSS
+     - 5.88
+     - 26.25
+
+The 14.06 fF left between N2 and OUT are not in the channel. The subcell
+multa_ota_m3, cut out of multa_ota and extracted alone by signoff extract,
+has 13.92 fF between its gate lines on N2 and its drain spines on OUT, in
+parallel with the gate-drain capacitance of M3 itself. The shields add about
+20 fF from N2 to VSS and make multa_ota 1.02 um taller.
+
 The input pair and the load share the axis, so the pair's spines of N1 and
 N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
@@ -439,7 +492,7 @@ block's width of 228.08 um, and the upper row leaves the part above Cc empty.
 build/png.
 
 The table below lists the tiles of multa_bias. Its channel is stretched to
-the 95.69 um height of multa_ota, its peer in multa_afe.
+the 96.71 um height of multa_ota, the taller block of multa_afe.
 
 .. list-table::
    :header-rows: 1
@@ -482,8 +535,15 @@ IBIAS runs to the right edge of multa_bias and the four bias outputs to its
 left edge. The gate of the stack reaches VSS through the ring of CORE.
 
 multa_afe is a floor (crates/multa/src/floor.rs), a row of blocks from left
-to right: multa_bias, a gap of 5 um, and multa_ota. The VDD and VSS straps of
-the two blocks lie on one line and are joined across the gap by Metal2. A net
+to right: multa_bias, a gap of 5 um, and multa_ota. The floor passes each
+block its height. It draws every block alone, takes the height of the
+tallest, and draws each other block again with its channel made taller by
+the difference, so the VDD and VSS straps of all blocks lie on one line. They
+are joined across each gap by Metal2. ``multa build multa_ota`` and ``multa
+build multa_bias`` draw their block the same way, from the whole floor,
+because multa_afe holds each block under the block's own cell name. Two
+drawings under one name would clash wherever both GDS files are read
+together, and a block checked alone would not be the one inside multa_afe. A net
 between two neighbours crosses the gap on a ShieldedRoute turned upright,
 from the left block's pin on its right edge to the right block's pin on its
 left edge, with its lower shield plate dropped to the VSS strap. In
@@ -494,6 +554,55 @@ pin, so that they keep their names through extraction without being ports.
 The kit's KLayout deck takes these two labels for pins, so scripts/klvs.py
 is told to accept them by ``--label``, and a pin only in the layout of any
 other name still fails.
+
+The size sets of tests/cases/size_sets draw the three blocks at other sizes,
+one and two rows of every array. ``make size-sets`` builds multa_ota,
+multa_bias and multa_afe from each set in a copy of the project, checks that
+the netlist of multa_ota has the unit counts of M3, Cc and the pair that the
+set gives, and runs ``signoff run signoff/afe.toml --only drc,lvs`` and the
+own checks rules.py, rings.py and vss_metal.py on multa_afe and centroid.py
+on the pair. A set that the tiler refuses must be refused by an error that
+names a tile. A set that fails is a miss when signoff/pending lists it as
+multa:size_set:NAME, which the target reports without failing, and any other
+failure fails the target, as does a listed set that passes. The table below
+gives the outcome of each set in the run of ``make size-sets`` on this
+version.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Sizes
+     - Outcome
+   * - one_row
+     - every array in one row, M3 at 36 units, each field written out
+     - passes
+   * - m3_32
+     - M3 at 32 units in one row (also the set of ``make regenerate``)
+     - passes
+   * - m3_44
+     - M3 at 44 units in two PMOS rows of 22
+     - miss, 8 LU.a items of the kit's DRC in multa_ota
+   * - bias_two_rows
+     - the bias mirror of multa_ota in two rows
+     - miss, 22 LU.b items of checks/rules.py in multa_afe
+   * - core_two_rows
+     - the core and the IBN mirror of multa_bias in two rows
+     - miss, 18 LU.b items of checks/rules.py in multa_afe
+   * - ibn_three_units
+     - the IBN mirror at 3, 3 and 3 units in two rows
+     - miss, refused by RatioMirror IBN, whose two rows centre two odd
+       devices at most
+   * - pmos_two_rows
+     - the load of multa_ota and the mirror tree of multa_bias in two rows
+     - passes
+   * - cc_7, cc_12
+     - Cc at 7 and at 12 units
+     - passes
+   * - pair_8
+     - the input pair at 8 units a side, the next count above 4 that ABBA
+       over BAAB allows, with no legal count below 4
+     - passes
 
 12. Test cells
 ==============

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# test_regenerate.sh    multa_ota rebuilt with another unit count
+# test_regenerate.sh    the blocks rebuilt from a size set, in both LVS decks
 # ----------------------------------------------------------------------------
 set -eu
 
@@ -10,6 +10,8 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 copy=$scratch/copy
 python=${PYTHON:-python3}
+multa=$root/target/debug/multa
+set=tests/cases/size_sets/m3_32.toml
 
 fail() {
     echo "FAIL: $*" >&2
@@ -17,28 +19,18 @@ fail() {
 }
 
 # ----------------------------------------------------------------------------
-# Copy with M3 at 32 units
+# Copy built from the set with M3 at 32 units
 # ----------------------------------------------------------------------------
 
+[ -x "$multa" ] || fail "no $multa; run make tool first"
+grep -q '^driver_units = 32$' "$set" || fail "$set does not give M3 32 units"
 mkdir -p "$copy"
 git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
 mkdir -p "$copy/build"
 [ -d build/leaf ] && cp -r build/leaf "$copy/build/"
 
-sizes=$copy/crates/multa/src/blocks/ota.rs
-sed -i 's/driver_units: 36,/driver_units: 32,/' "$sizes"
-if cmp -s crates/multa/src/blocks/ota.rs "$sizes"; then
-    fail "ota.rs has no line 'driver_units: 36,' to change"
-fi
-echo "ok    the copy sizes M3 with 32 units"
-
-# Keep the copy's target folder under the project's own, so that a second run is incremental.
-export CARGO_TARGET_DIR=$root/target/regenerate
-(cd "$copy" && cargo build --locked --quiet) || fail "the copy does not build"
-multa=$CARGO_TARGET_DIR/debug/multa
-# multa_afe holds multa_ota, and multa_bias is drawn to its height
 for cell in multa_ota multa_bias multa_afe; do
-    (cd "$copy" && "$multa" build $cell >"$scratch/build.log" 2>&1) || { cat "$scratch/build.log" >&2; fail "multa build $cell failed in the copy"; }
+    (cd "$copy" && "$multa" build $cell --sizes "$root/$set" >"$scratch/build.log" 2>&1) || { cat "$scratch/build.log" >&2; fail "multa build $cell --sizes $set failed in the copy"; }
 done
 
 units=$(grep -c '^XM3_M[0-9]* OUT N2 VDD VDD ' "$copy/build/spice/multa_ota.spice" || true)

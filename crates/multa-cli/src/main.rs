@@ -11,18 +11,23 @@ use multa::cells::NAMES;
 use multa::sizing::{design, notes_example, report, sg13g2};
 
 const USAGE: &str =
-    "usage: multa build CELL|all [--root DIR]\n       multa list\n       multa size notes-example [--values]\n       multa size ota [--root DIR]\n       multa size bias";
+    "usage: multa build CELL|all [--root DIR] [--sizes FILE]\n       multa list\n       multa size notes-example [--values]\n       multa size ota [--root DIR]\n       multa size bias";
 
 fn main() -> ExitCode {
-    // the root may be any path, the other words must be text
+    // the root and the size set may be any path, the other words must be text
     let mut root = PathBuf::from(".");
+    let mut sizes = None;
     let mut words = Vec::new();
     let mut arguments = std::env::args_os().skip(1);
     while let Some(word) = arguments.next() {
-        if word == "--root" {
-            match arguments.next() {
-                Some(dir) => root = PathBuf::from(dir),
-                None => return usage(),
+        if word == "--root" || word == "--sizes" {
+            let Some(path) = arguments.next() else {
+                return usage();
+            };
+            if word == "--root" {
+                root = PathBuf::from(path);
+            } else {
+                sizes = Some(PathBuf::from(path));
             }
         } else {
             match word.into_string() {
@@ -32,6 +37,13 @@ fn main() -> ExitCode {
         }
     }
     let words: Vec<&str> = words.iter().map(String::as_str).collect();
+    let options = || Options {
+        sizes: sizes.clone(),
+        ..Options::from_env(&root)
+    };
+    if sizes.is_some() && !matches!(words.as_slice(), ["build", _]) {
+        return usage();
+    }
 
     match words.as_slice() {
         ["list"] => {
@@ -42,7 +54,7 @@ fn main() -> ExitCode {
         }
         ["build", "all"] => {
             let mut failed = Vec::new();
-            for (name, result) in build_all(&Options::from_env(&root)) {
+            for (name, result) in build_all(&options()) {
                 match result {
                     Ok(paths) => wrote(&paths),
                     Err(error) => {
@@ -62,7 +74,7 @@ fn main() -> ExitCode {
             );
             ExitCode::FAILURE
         }
-        ["build", name] => match build_named(name, &Options::from_env(&root)) {
+        ["build", name] => match build_named(name, &options()) {
             Ok(paths) => {
                 wrote(&paths);
                 ExitCode::SUCCESS

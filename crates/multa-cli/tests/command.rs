@@ -130,3 +130,42 @@ fn build_all_tries_every_cell_and_leaves_no_old_view() {
         assert!(!path.exists(), "{} was left behind", path.display());
     }
 }
+
+#[test]
+fn size_set_that_does_not_read_leaves_no_view() {
+    let root = root("size_set");
+    let view = root.join("build/spice/multa_ota.spice");
+    let cases = [
+        ("missing.toml", None, "missing.toml"),
+        (
+            "unknown.toml",
+            Some("[ota]\ndriver_unit = 44\n"),
+            "unknown field `driver_unit`",
+        ),
+        ("garbled.toml", Some("[ota\n"), "size set"),
+    ];
+    for (name, content, says) in cases {
+        let set = root.join(name);
+        if let Some(content) = content {
+            fs::write(&set, content).unwrap();
+        }
+        fs::create_dir_all(view.parent().unwrap()).unwrap();
+        fs::write(&view, "old\n").unwrap();
+        let output = multa(&[
+            OsStr::new("build"),
+            OsStr::new("multa_ota"),
+            OsStr::new("--sizes"),
+            set.as_os_str(),
+            OsStr::new("--root"),
+            root.as_os_str(),
+        ]);
+        let stderr = text(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{name}: {stderr}");
+        assert!(stderr.contains(says), "{name}: {stderr}");
+        assert!(!view.exists(), "{name}: {} was left behind", view.display());
+    }
+
+    // only a build takes a size set
+    let output = multa(&[OsStr::new("list"), OsStr::new("--sizes"), OsStr::new("set.toml")]);
+    assert_eq!(output.status.code(), Some(2), "{}", text(&output.stderr));
+}

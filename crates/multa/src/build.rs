@@ -6,6 +6,7 @@ use std::fs;
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 
+use crate::blocks::sizes::SizeSet;
 use crate::cells::{self, Description};
 use crate::error::{Error, Result};
 use crate::leaf::LeafFactory;
@@ -16,6 +17,8 @@ pub struct Options {
     pub build: PathBuf,
     pub klayout: PathBuf,
     pub kit_klayout: PathBuf,
+    /// Size set of the blocks, the kit's sizes when none.
+    pub sizes: Option<PathBuf>,
 }
 
 impl Options {
@@ -29,6 +32,7 @@ impl Options {
                 .unwrap_or_else(|_| "klayout".into())
                 .into(),
             kit_klayout: Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/klayout"),
+            sizes: None,
         }
     }
 
@@ -71,7 +75,11 @@ fn build_listed(name: &str, options: &Options, factory: &LeafFactory) -> Result<
     if !cells::NAMES.contains(&name) {
         return Err(Error::UnknownCell(name.to_string()));
     }
-    match cells::description(name) {
+    let sizes = match &options.sizes {
+        Some(path) => SizeSet::read(path),
+        None => SizeSet::sg13g2(),
+    };
+    match sizes.and_then(|sizes| cells::description_sized(name, &sizes)) {
         Ok(description) => build_with(&description, options, factory),
         Err(error) => Err(with_stale(remove_views(name, options), error)),
     }

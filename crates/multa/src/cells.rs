@@ -2,9 +2,9 @@
 // cells.rs    named cells of the library
 // ----------------------------------------------------------------------------
 
-use crate::blocks::{self, bias::BiasSizes, ota::OtaSizes};
+use crate::blocks::{self, sizes::SizeSet};
 use crate::error::{Error, Result};
-use crate::floor::Floor;
+use crate::floor::{Floor, FloorBlock};
 use crate::netlist::{names, Mos};
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, Stack, UnitArray};
 use crate::tile::Block;
@@ -22,6 +22,8 @@ pub enum Description {
     Block(Block),
     /// Blocks side by side on shared straps.
     Floor(Floor),
+    /// One block of a floor, drawn at the floor's height.
+    FloorBlock(FloorBlock),
 }
 
 impl Description {
@@ -35,6 +37,7 @@ impl Description {
             Description::Stack(stack) => &stack.name,
             Description::Block(block) => &block.name,
             Description::Floor(floor) => &floor.name,
+            Description::FloorBlock(member) => &member.block().name,
         }
     }
 
@@ -49,6 +52,7 @@ impl Description {
             Description::Stack(stack) => stack,
             Description::Block(block) => block,
             Description::Floor(floor) => floor,
+            Description::FloorBlock(member) => member,
         }
     }
 }
@@ -71,7 +75,16 @@ pub const NAMES: &[&str] = &[
     "multa_afe",
 ];
 
+/// A cell of the list with the kit's sizes.
 pub fn description(name: &str) -> Result<Description> {
+    description_sized(name, &SizeSet::sg13g2()?)
+}
+
+/// A cell of the list, the blocks drawn with `sizes`. multa_ota and
+/// multa_bias are drawn at the height of multa_afe, so that each is the same
+/// cell alone as inside the floor.
+pub fn description_sized(name: &str, sizes: &SizeSet) -> Result<Description> {
+    let afe = || blocks::afe::floor(&sizes.ota, &sizes.bias);
     match name {
         "prim_nmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_nmos", "VSS")?)),
         "prim_pmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_pmos", "VDD")?)),
@@ -85,16 +98,9 @@ pub fn description(name: &str) -> Result<Description> {
         "prim_res_bulk" => Ok(Description::ResArray(prim_res_bulk())),
         "prim_stack" => Ok(Description::Stack(prim_stack()?)),
         "prim_kick" => Ok(Description::Stack(prim_kick()?)),
-        "multa_ota" => Ok(Description::Block(
-            blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.1,
-        )),
-        "multa_bias" => Ok(Description::Block(
-            blocks::afe::blocks(&OtaSizes::sg13g2()?, &BiasSizes::sg13g2()?)?.0,
-        )),
-        "multa_afe" => Ok(Description::Floor(blocks::afe::floor(
-            &OtaSizes::sg13g2()?,
-            &BiasSizes::sg13g2()?,
-        )?)),
+        "multa_ota" => Ok(Description::FloorBlock(FloorBlock::new(afe()?, "OTA")?)),
+        "multa_bias" => Ok(Description::FloorBlock(FloorBlock::new(afe()?, "BIAS")?)),
+        "multa_afe" => Ok(Description::Floor(afe()?)),
         _ => Err(Error::UnknownCell(name.to_string())),
     }
 }

@@ -22,10 +22,10 @@ pub struct Member {
     pub nets: Vec<String>,
 }
 
-/// Blocks in one row from left to right, equal in height, with their supply
-/// straps on one line and joined across each gap. A net between two
-/// neighbours crosses their gap on a shielded route; each of `labels` is
-/// named on its metal's text datatype and stays no port.
+/// Blocks in one row from left to right, each drawn at the height of the
+/// tallest, with their supply straps on one line and joined across each gap.
+/// A net between two neighbours crosses their gap on a shielded route; each
+/// of `labels` is named on its metal's text datatype and stays no port.
 #[derive(Clone, Debug)]
 pub struct Floor {
     pub name: String,
@@ -34,6 +34,48 @@ pub struct Floor {
     pub labels: Vec<String>,
     pub power: String,
     pub ground: String,
+}
+
+/// One member of a floor as a cell of its own, drawn at the floor's height.
+/// The floor holds the member under the block's own cell name, so a build of
+/// the block alone must be that same drawing. Two drawings under one name
+/// would clash wherever both GDS files are read together, and the block
+/// checked alone would not be the one inside the floor.
+#[derive(Clone, Debug)]
+pub struct FloorBlock {
+    pub floor: Floor,
+    index: usize,
+}
+
+impl FloorBlock {
+    pub fn new(floor: Floor, instance: &str) -> Result<FloorBlock> {
+        let index = floor
+            .members
+            .iter()
+            .position(|m| m.instance == instance)
+            .ok_or_else(|| Error::Description(format!("floor {} has no block {instance}", floor.name)))?;
+        Ok(FloorBlock { floor, index })
+    }
+
+    pub fn block(&self) -> &Block {
+        &self.floor.members[self.index].block
+    }
+}
+
+impl Primitive for FloorBlock {
+    fn circuit(&self) -> Result<Circuit> {
+        self.block().circuit()
+    }
+
+    /// The whole floor's leaves, since every member's height is needed.
+    fn leaf_requests(&self) -> Vec<LeafRequest> {
+        self.floor.leaf_requests()
+    }
+
+    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
+        let mut cells = self.floor.draw_members(leaves, leaf_names)?;
+        Ok(cells.swap_remove(self.index))
+    }
 }
 
 // ---------------------------------------------------------------- drawing rules
@@ -95,32 +137,12 @@ impl Primitive for Floor {
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
         self.validate()?;
 
-        // blocks side by side, each drawn with its peers' height
-        let mut names = leaf_names;
-        let mut cells = Vec::new();
-        for member in &self.members {
-            let count = member.block.leaf_requests().len();
-            if names.len() < count {
-                return Err(Error::Description(format!("no leaves for block {}", member.instance)));
-            }
-            cells.push(member.block.layout(leaves, &names[..count])?);
-            names = &names[count..];
-        }
+        // blocks side by side at the floor's height
+        let cells = self.draw_members(leaves, leaf_names)?;
         let mut origins = Vec::new();
         let mut x = 0;
-        let first = cells[0].bbox(leaves)?.height();
-        for (member, cell) in self.members.iter().zip(&cells) {
+        for cell in &cells {
             let bbox = cell.bbox(leaves)?;
-            if bbox.height() != first {
-                return Err(Error::Description(format!(
-                    "block {} of floor {} is {} nm high and block {} {} nm, so their straps miss each other",
-                    member.instance,
-                    self.name,
-                    bbox.height(),
-                    self.members[0].instance,
-                    first
-                )));
-            }
             origins.push(Point::new(x - bbox.x0, -bbox.y0));
             x += bbox.width() + GAP;
         }
@@ -239,6 +261,50 @@ impl Primitive for Floor {
 }
 
 impl Floor {
+    /// Every member drawn at the floor's height, that of its tallest member
+    /// drawn alone, the others with their channels made taller, so that
+    /// every strap lies on one line.
+    pub fn draw_members(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Vec<Cell>> {
+        self.validate()?;
+
+        // each member's own leaves, in the order of leaf_requests
+        let mut names = leaf_names;
+        let mut own = Vec::new();
+        for member in &self.members {
+            let count = member.block.leaf_requests().len();
+            if names.len() < count {
+                return Err(Error::Description(format!("no leaves for block {}", member.instance)));
+            }
+            own.push(&names[..count]);
+            names = &names[count..];
+        }
+
+        // natural heights, then the shorter members again with the difference
+        let mut cells = Vec::new();
+        let mut heights = Vec::new();
+        for (member, names) in self.members.iter().zip(&own) {
+            let cell = member.block.draw(leaves, names, 0)?;
+            heights.push(cell.bbox(leaves)?.height());
+            cells.push(cell);
+        }
+        let height = heights.iter().copied().max().unwrap_or(0);
+        for (index, member) in self.members.iter().enumerate() {
+            if heights[index] == height {
+                continue;
+            }
+            let cell = member.block.draw(leaves, own[index], height - heights[index])?;
+            let drawn = cell.bbox(leaves)?.height();
+            if drawn != height {
+                return Err(Error::Description(format!(
+                    "block {} of floor {} came out {drawn} nm high with its channel made taller, not the floor's {height} nm, so its straps miss those of the others",
+                    member.instance, self.name
+                )));
+            }
+            cells[index] = cell;
+        }
+        Ok(cells)
+    }
+
     /// A vertical shielded route in the gap between two neighbours, from the
     /// left one's pin on its right edge to the right one's pin on its left
     /// edge, its lower shield plate dropped to the ground strap.

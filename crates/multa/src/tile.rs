@@ -63,15 +63,39 @@ pub struct Block {
     pub edge_ports: Vec<(String, Edge)>,
     pub power: String,
     pub ground: String,
-    /// Blocks that stand beside this one with their straps on one line; the
-    /// tallest sets the height of each, its channel made taller.
-    pub peers: Vec<Block>,
+    /// Net pairs whose tracks never run side by side in the channel.
+    pub apart: Vec<Apart>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Edge {
     Left,
     Right,
+}
+
+/// Two nets whose tracks keep a track between them wherever they run
+/// alongside each other.
+#[derive(Clone, Debug)]
+pub struct Apart {
+    pub nets: (String, String),
+    pub between: Between,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Between {
+    /// An empty track.
+    Spare,
+    /// A track on the block's ground, joined to a ring of the lower row.
+    Shield,
+}
+
+impl Apart {
+    pub fn new(first: &str, second: &str, between: Between) -> Apart {
+        Apart {
+            nets: (first.into(), second.into()),
+            between,
+        }
+    }
 }
 
 // ---------------------------------------------------------------- drawing rules
@@ -100,7 +124,7 @@ impl Tile {
 
 impl Block {
     /// A block between the supplies VDD and VSS, with no symmetric nets,
-    /// edge ports or peers.
+    /// edge ports or nets kept apart.
     pub fn new(name: &str, ports: &[&str], upper: Vec<Tile>, lower: Vec<Tile>) -> Block {
         Block {
             name: name.into(),
@@ -111,7 +135,7 @@ impl Block {
             edge_ports: vec![],
             power: "VDD".into(),
             ground: "VSS".into(),
-            peers: vec![],
+            apart: vec![],
         }
     }
 
@@ -484,9 +508,10 @@ fn stubs(row: &[Placed], upper: bool) -> Vec<Stub> {
 }
 
 /// A stub from the channel side of a ring in `row`, for a supply net whose
-/// pin stands in the other row. It lands on the ring's Metal1 with a Via1,
-/// as near the pin as the tile's own Via1, Metal2 and the row's stubs allow.
-fn ring_stub(block: &Block, row: &[Placed], upper: bool, stubs: &[Stub], wanted: &Stub) -> Result<Stub> {
+/// pin stands in the other row or for a shield. It lands on the ring's Metal1
+/// with a Via1, as near the wanted place as the tile's own Via1 and Metal2
+/// allow, one track pitch from each of `blockers`.
+fn ring_stub(block: &Block, row: &[Placed], upper: bool, blockers: &[Stub], wanted: &Stub) -> Result<Stub> {
     const STEP: i64 = 50;
     let mut best: Option<Stub> = None;
     for tile in row {
@@ -516,10 +541,7 @@ fn ring_stub(block: &Block, row: &[Placed], upper: bool, stubs: &[Stub], wanted:
         let free = |x: i64| {
             let via = Rect::centred(Point::new(x, y), rule::V1_A, rule::V1_A);
             let metal = reach(x);
-            stubs
-                .iter()
-                .filter(|s| s.upper == upper)
-                .all(|s| (s.x - x).abs() >= LINE_PITCH)
+            blockers.iter().all(|s| (s.x - x).abs() >= LINE_PITCH)
                 && shapes.iter().all(|(layer, rect)| {
                     if *layer == VIA1 {
                         !rect.grown(rule::V1_B).overlaps(&via)
@@ -650,6 +672,149 @@ fn order_tracks(block: &Block, stubs: &[Stub], nets: &[String]) -> Result<BTreeM
     Ok(nets.iter().map(|n| (n.clone(), order[&group[n]])).collect())
 }
 
+/// A net's track along x, and the part that carries the port's pin.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Reach {
+    x0: i64,
+    x1: i64,
+    pin: Option<(i64, i64)>,
+}
+
+/// A ground track between two nets kept apart, with the first pair that asked for it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+struct Shield {
+    slot: usize,
+    x0: i64,
+    x1: i64,
+    nets: (String, String),
+}
+
+impl Block {
+    /// Each net's track along x over its stubs. A port's track runs on to the
+    /// block's edge or 1 um away from the axis, and a short track is
+    /// lengthened outwards to the Metal3 minimum area.
+    fn reaches(&self, spans: &BTreeMap<String, (i64, i64)>, (left, right): (i64, i64)) -> BTreeMap<String, Reach> {
+        let mut reaches = BTreeMap::new();
+        for (net, (x0, x1)) in spans {
+            let mut reach = Reach {
+                x0: *x0,
+                x1: *x1,
+                pin: None,
+            };
+            if self.ports.contains(net) && *net != self.power && *net != self.ground {
+                let edge = self.edge_ports.iter().find(|(n, _)| n == net).map(|(_, e)| *e);
+                let outwards_left = match edge {
+                    Some(Edge::Left) => {
+                        reach.x0 = left;
+                        true
+                    }
+                    Some(Edge::Right) => {
+                        reach.x1 = right;
+                        false
+                    }
+                    None if (reach.x0 + reach.x1) / 2 < 0 => {
+                        reach.x0 -= PORT_LENGTH;
+                        true
+                    }
+                    None => {
+                        reach.x1 += PORT_LENGTH;
+                        false
+                    }
+                };
+                reach.pin = Some(if outwards_left {
+                    (reach.x0, reach.x0 + PORT_LENGTH)
+                } else {
+                    (reach.x1 - PORT_LENGTH, reach.x1)
+                });
+            }
+
+            let short = crate::geom::snap_up((rule::area::MN_D + LINE_WIDTH - 1) / LINE_WIDTH) - (reach.x1 - reach.x0);
+            if short > 0 {
+                if (reach.x0 + reach.x1) / 2 < 0 {
+                    reach.x0 -= short;
+                } else {
+                    reach.x1 += short;
+                }
+            }
+            reaches.insert(net.clone(), reach);
+        }
+        reaches
+    }
+}
+
+/// Track slots of the nets, bottom first, and the shields, once each pair
+/// kept apart has a track between its two wherever they run alongside each
+/// other. A spare slot goes above the lower of two adjacent tracks, and a
+/// shield slot above the lower of two shielded tracks, adjacent or not. Pairs
+/// that need a slot at one place share it, a shield as wide as all of them.
+fn separate(
+    block: &Block,
+    order: &BTreeMap<String, usize>,
+    reaches: &BTreeMap<String, Reach>,
+) -> Result<(BTreeMap<String, usize>, Vec<Shield>)> {
+    let mut spare: BTreeSet<usize> = BTreeSet::new();
+    let mut shielded: BTreeMap<usize, Shield> = BTreeMap::new();
+    for apart in &block.apart {
+        let (a, b) = &apart.nets;
+        let failed = |cause: String| Error::Route { net: a.clone(), cause };
+        if a == b {
+            return Err(failed(format!("block {} keeps it apart from itself", block.name)));
+        }
+        let (Some(first), Some(second)) = (order.get(a), order.get(b)) else {
+            let missing = if order.contains_key(a) { b } else { a };
+            return Err(failed(format!(
+                "it is kept apart from {b}, and {missing} has no track in channel {}",
+                block.channel()
+            )));
+        };
+        if first == second {
+            return Err(failed(format!(
+                "it is kept apart from {b}, and the two share one track in channel {}",
+                block.channel()
+            )));
+        }
+        let (ra, rb) = (reaches[a], reaches[b]);
+        let (x0, x1) = (ra.x0.max(rb.x0), ra.x1.min(rb.x1));
+        if x0 >= x1 {
+            continue;
+        }
+        let (low, high) = (*first.min(second), *first.max(second));
+        match apart.between {
+            Between::Spare => {
+                if high - low == 1 {
+                    spare.insert(low);
+                }
+            }
+            Between::Shield => {
+                let shield = shielded.entry(low).or_insert(Shield {
+                    slot: 0,
+                    x0,
+                    x1,
+                    nets: (a.clone(), b.clone()),
+                });
+                shield.x0 = shield.x0.min(x0);
+                shield.x1 = shield.x1.max(x1);
+            }
+        }
+    }
+
+    // one new slot above each such track
+    let above: BTreeSet<usize> = spare.iter().chain(shielded.keys()).copied().collect();
+    let shifted = |index: usize| index + above.range(..index).count();
+    let slots = order
+        .iter()
+        .map(|(net, index)| (net.clone(), shifted(*index)))
+        .collect();
+    let shields = shielded
+        .into_iter()
+        .map(|(low, shield)| Shield {
+            slot: shifted(low) + 1,
+            ..shield
+        })
+        .collect();
+    Ok((slots, shields))
+}
+
 // ---------------------------------------------------------------- layout ----
 
 impl Primitive for Block {
@@ -704,61 +869,19 @@ impl Primitive for Block {
         Ok(circuit)
     }
 
-    /// The block's own leaves, then those of each peer in turn.
     fn leaf_requests(&self) -> Vec<LeafRequest> {
-        let mut requests = self.own_leaf_requests();
-        for peer in &self.peers {
-            requests.extend(peer.own_leaf_requests());
-        }
-        requests
+        self.tiles().flat_map(|t| t.part.primitive().leaf_requests()).collect()
     }
 
+    /// The block at the height its tiles and tracks need.
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
-        fn split<'a>(block: &Block, names: &'a [String]) -> Result<(&'a [String], &'a [String])> {
-            let count = block.own_leaf_requests().len();
-            if names.len() < count {
-                return Err(Error::Description(format!("no leaves for block {}", block.name)));
-            }
-            Ok(names.split_at(count))
-        }
-        let (own, mut rest) = split(self, leaf_names)?;
-        let cell = self.draw(leaves, own, 0)?;
-        if self.peers.is_empty() {
-            return Ok(cell);
-        }
-
-        // heights of the peers as drawn alone
-        let height = |cell: &Cell| cell.bbox(leaves).map(|b| b.height());
-        let natural = height(&cell)?;
-        let mut tallest = natural;
-        for peer in &self.peers {
-            let (names, next) = split(peer, rest)?;
-            rest = next;
-            tallest = tallest.max(height(&peer.draw(leaves, names, 0)?)?);
-        }
-        if tallest == natural {
-            return Ok(cell);
-        }
-        let cell = self.draw(leaves, own, tallest - natural)?;
-        if height(&cell)? != tallest {
-            return Err(Error::Description(format!(
-                "block {} came out {} nm high, not the {} nm of its tallest peer",
-                self.name,
-                height(&cell)?,
-                tallest
-            )));
-        }
-        Ok(cell)
+        self.draw(leaves, leaf_names, 0)
     }
 }
 
 impl Block {
-    fn own_leaf_requests(&self) -> Vec<LeafRequest> {
-        self.tiles().flat_map(|t| t.part.primitive().leaf_requests()).collect()
-    }
-
     /// The block with its channel `extra` taller than the tiles and tracks need.
-    fn draw(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String], extra: i64) -> Result<Cell> {
+    pub fn draw(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String], extra: i64) -> Result<Cell> {
         self.circuit()?;
 
         // tiles, turned to face the channel
@@ -794,7 +917,8 @@ impl Block {
         }
         for stub in crossing.values() {
             let row = if stub.upper { &lower } else { &upper };
-            let tap = ring_stub(self, row, !stub.upper, &all_stubs, stub)?;
+            let blockers: Vec<Stub> = all_stubs.iter().filter(|s| s.upper != stub.upper).cloned().collect();
+            let tap = ring_stub(self, row, !stub.upper, &blockers, stub)?;
             all_stubs.push(tap);
         }
         let mut pin_count: BTreeMap<String, usize> = BTreeMap::new();
@@ -814,7 +938,63 @@ impl Block {
         }
         let nets: Vec<String> = pin_count.keys().cloned().collect();
         let order = order_tracks(self, &all_stubs, &nets)?;
-        let tracks = order.values().max().map_or(0, |m| m + 1) as i64;
+
+        // each net's track along x, from its stubs and its port
+        let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+        for stub in &all_stubs {
+            let span = spans.entry(stub.net.clone()).or_insert((i64::MAX, i64::MIN));
+            span.0 = span.0.min(stub.x - LINE_WIDTH / 2);
+            span.1 = span.1.max(stub.x + LINE_WIDTH / 2);
+        }
+        let mut sides = Vec::new();
+        for tile in lower.iter().chain(upper.iter()) {
+            let bbox = tile.rect(&tile.cell.bbox(leaves)?);
+            sides.push((bbox.x0, bbox.x1));
+        }
+        let left = sides.iter().map(|s| s.0).min();
+        let right = sides.iter().map(|s| s.1).max();
+        let (Some(left), Some(right)) = (left, right) else {
+            return Err(Error::Description(format!("block {} has no tile", self.name)));
+        };
+        let reaches = self.reaches(&spans, (left, right));
+
+        // nets kept apart, and a ground stub from a lower ring to each shield
+        let (slots, mut shields) = separate(self, &order, &reaches)?;
+        let mut shield_stubs = Vec::new();
+        for shield in shields.iter_mut() {
+            let (a, b) = &shield.nets;
+            let wanted = Stub {
+                net: self.ground.clone(),
+                x: (shield.x0 + shield.x1) / 2,
+                from: 0,
+                level: 1,
+                upper: false,
+                tile: String::new(),
+            };
+            let blockers: Vec<Stub> = all_stubs.iter().chain(shield_stubs.iter()).cloned().collect();
+            let stub = ring_stub(self, &lower, false, &blockers, &wanted).map_err(|_| Error::Route {
+                net: a.clone(),
+                cause: format!(
+                    "it is kept apart from {b} by a shield on {}, and no ring edge of the lower row along channel {} has room for the shield's stub",
+                    self.ground,
+                    self.channel()
+                ),
+            })?;
+            shield.x0 = shield.x0.min(stub.x - PAD / 2);
+            shield.x1 = shield.x1.max(stub.x + PAD / 2);
+            let short =
+                crate::geom::snap_up((rule::area::MN_D + LINE_WIDTH - 1) / LINE_WIDTH) - (shield.x1 - shield.x0);
+            if short > 0 {
+                shield.x1 += short;
+            }
+            shield_stubs.push(stub);
+        }
+        let tracks = slots
+            .values()
+            .copied()
+            .chain(shields.iter().map(|s| s.slot))
+            .max()
+            .map_or(0, |m| m + 1) as i64;
 
         // channel height from the pins, the tracks and the rules across it
         let lower_top = lower
@@ -848,12 +1028,16 @@ impl Block {
         share_edges(&mut upper);
 
         let mut cell = Cell::new(&self.name);
-        let track_y = |net: &String| first_track + order[net] as i64 * LINE_PITCH;
+        let slot_y = |slot: usize| first_track + slot as i64 * LINE_PITCH;
 
         // stubs on Metal2, with a Via2 on each Metal3 pin and each track
-        let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-        for stub in &all_stubs {
-            let y = track_y(&stub.net);
+        let landings = all_stubs.iter().map(|stub| (stub, slot_y(slots[&stub.net]))).chain(
+            shield_stubs
+                .iter()
+                .zip(&shields)
+                .map(|(stub, shield)| (stub, slot_y(shield.slot))),
+        );
+        for (stub, y) in landings {
             cell.rect(
                 METAL2,
                 Rect::new(
@@ -875,62 +1059,27 @@ impl Block {
                 _ => {}
             }
             cell.rect(VIA2, Rect::centred(Point::new(stub.x, y), rule::VN_A, rule::VN_A));
-            let span = spans.entry(stub.net.clone()).or_insert((i64::MAX, i64::MIN));
-            span.0 = span.0.min(stub.x - LINE_WIDTH / 2);
-            span.1 = span.1.max(stub.x + LINE_WIDTH / 2);
         }
 
-        // block extent before the straps, for ports that run to an edge
-        let mut tile_boxes = Vec::new();
-        for tile in lower.iter().chain(upper.iter()) {
-            tile_boxes.push(tile.rect(&tile.cell.bbox(leaves)?));
-        }
-        let extent =
-            Rect::bounding(tile_boxes).ok_or_else(|| Error::Description(format!("block {} has no tile", self.name)))?;
-
-        // one Metal3 track per net, ports extended outwards and labelled
-        let mut track_rects: BTreeMap<String, Rect> = BTreeMap::new();
-        for (net, (x0, x1)) in &spans {
-            let y = track_y(net);
-            let mut rect = Rect::new(*x0, y - LINE_WIDTH / 2, *x1, y + LINE_WIDTH / 2);
-            if self.ports.contains(net) && *net != self.power && *net != self.ground {
-                let edge = self.edge_ports.iter().find(|(n, _)| n == net).map(|(_, e)| *e);
-                let pin = match edge {
-                    Some(Edge::Left) => {
-                        rect.x0 = extent.x0;
-                        Rect::new(rect.x0, rect.y0, rect.x0 + PORT_LENGTH, rect.y1)
-                    }
-                    Some(Edge::Right) => {
-                        rect.x1 = extent.x1;
-                        Rect::new(rect.x1 - PORT_LENGTH, rect.y0, rect.x1, rect.y1)
-                    }
-                    None if rect.centre().x < 0 => {
-                        rect.x0 -= PORT_LENGTH;
-                        Rect::new(rect.x0, rect.y0, rect.x0 + PORT_LENGTH, rect.y1)
-                    }
-                    None => {
-                        rect.x1 += PORT_LENGTH;
-                        Rect::new(rect.x1 - PORT_LENGTH, rect.y0, rect.x1, rect.y1)
-                    }
-                };
-                cell.pin(net, M3, pin, PortUse::Signal);
+        // one Metal3 track per net with the pin of a port, then the shields
+        let mut track_rects: Vec<(String, Rect)> = Vec::new();
+        for (net, reach) in &reaches {
+            let y = slot_y(slots[net]);
+            let rect = Rect::new(reach.x0, y - LINE_WIDTH / 2, reach.x1, y + LINE_WIDTH / 2);
+            if let Some((x0, x1)) = reach.pin {
+                cell.pin(net, M3, Rect::new(x0, rect.y0, x1, rect.y1), PortUse::Signal);
             }
-
-            // a track of one stub is lengthened outwards to the Metal3 minimum area
-            let short = crate::geom::snap_up((rule::area::MN_D + LINE_WIDTH - 1) / LINE_WIDTH) - rect.width();
-            if short > 0 {
-                if rect.centre().x < 0 {
-                    rect.x0 -= short;
-                } else {
-                    rect.x1 += short;
-                }
-            }
-            track_rects.insert(net.clone(), rect);
+            track_rects.push((net.clone(), rect));
             cell.rect(METAL3, rect);
         }
-        let rects: Vec<(&String, &Rect)> = track_rects.iter().collect();
-        for (i, (a, ra)) in rects.iter().enumerate() {
-            for (b, rb) in &rects[i + 1..] {
+        for shield in &shields {
+            let y = slot_y(shield.slot);
+            let rect = Rect::new(shield.x0, y - LINE_WIDTH / 2, shield.x1, y + LINE_WIDTH / 2);
+            track_rects.push((self.ground.clone(), rect));
+            cell.rect(METAL3, rect);
+        }
+        for (i, (a, ra)) in track_rects.iter().enumerate() {
+            for (b, rb) in &track_rects[i + 1..] {
                 let apart = ra.grown(rule::MN_B);
                 if ra.y0 == rb.y0 && apart.overlaps(rb) {
                     return Err(Error::Route {
@@ -1140,6 +1289,132 @@ mod tests {
         );
         let stubs = [stub("A", 0, false), stub("B", LINE_PITCH, false)];
         assert!(order_tracks(&block(&[]), &stubs, &names(&["A", "B"])).is_ok());
+    }
+
+    fn kept_apart(pairs: &[(&str, &str, Between)]) -> Block {
+        Block {
+            apart: pairs.iter().map(|(a, b, between)| Apart::new(a, b, *between)).collect(),
+            ..block(&[])
+        }
+    }
+
+    /// Track order and reach of each net from (net, track, x0, x1).
+    fn tracks(list: &[(&str, usize, i64, i64)]) -> (BTreeMap<String, usize>, BTreeMap<String, Reach>) {
+        let order = list
+            .iter()
+            .map(|(net, track, _, _)| (net.to_string(), *track))
+            .collect();
+        let reaches = list
+            .iter()
+            .map(|(net, _, x0, x1)| {
+                (
+                    net.to_string(),
+                    Reach {
+                        x0: *x0,
+                        x1: *x1,
+                        pin: None,
+                    },
+                )
+            })
+            .collect();
+        (order, reaches)
+    }
+
+    fn shield(slot: usize, x0: i64, x1: i64, nets: (&str, &str)) -> Shield {
+        Shield {
+            slot,
+            x0,
+            x1,
+            nets: (nets.0.into(), nets.1.into()),
+        }
+    }
+
+    #[test]
+    fn adjacent_tracks_alongside_get_a_spare_track_between() {
+        let (order, reaches) = tracks(&[("P", 0, 0, 10_000), ("Q", 1, 5_000, 20_000), ("R", 2, 0, 20_000)]);
+        for (a, b) in [("P", "Q"), ("Q", "P")] {
+            let (slots, shields) = separate(&kept_apart(&[(a, b, Between::Spare)]), &order, &reaches).unwrap();
+            assert_eq!((slots["P"], slots["Q"], slots["R"]), (0, 2, 3), "{a} apart from {b}");
+            assert!(shields.is_empty());
+        }
+
+        // a track between them already keeps P and R apart
+        let (slots, _) = separate(&kept_apart(&[("P", "R", Between::Spare)]), &order, &reaches).unwrap();
+        assert_eq!((slots["P"], slots["Q"], slots["R"]), (0, 1, 2));
+    }
+
+    #[test]
+    fn tracks_that_meet_end_to_end_stay_where_they_are() {
+        let (order, reaches) = tracks(&[("P", 0, 0, 10_000), ("Q", 1, 10_000, 20_000)]);
+        for between in [Between::Spare, Between::Shield] {
+            let (slots, shields) = separate(&kept_apart(&[("P", "Q", between)]), &order, &reaches).unwrap();
+            assert_eq!((slots["P"], slots["Q"]), (0, 1));
+            assert!(shields.is_empty());
+        }
+
+        // 5 nm alongside is alongside
+        let (order, reaches) = tracks(&[("P", 0, 0, 10_005), ("Q", 1, 10_000, 20_000)]);
+        let (slots, shields) = separate(&kept_apart(&[("P", "Q", Between::Shield)]), &order, &reaches).unwrap();
+        assert_eq!((slots["P"], slots["Q"]), (0, 2));
+        assert_eq!(shields, vec![shield(1, 10_000, 10_005, ("P", "Q"))]);
+    }
+
+    #[test]
+    fn shield_lies_over_the_common_stretch() {
+        // IBIAS and N2 have a short track between them, N2 and OUT none
+        let (order, reaches) = tracks(&[
+            ("IBIAS", 0, -5_000, 64_000),
+            ("INN", 1, 0, 3_000),
+            ("N2", 2, 1_000, 130_000),
+            ("OUT", 3, 50_000, 200_000),
+        ]);
+        let block = kept_apart(&[("N2", "OUT", Between::Shield), ("N2", "IBIAS", Between::Shield)]);
+        let (slots, shields) = separate(&block, &order, &reaches).unwrap();
+        assert_eq!((slots["IBIAS"], slots["INN"], slots["N2"], slots["OUT"]), (0, 2, 3, 5));
+        assert_eq!(
+            shields,
+            vec![
+                shield(1, 1_000, 64_000, ("N2", "IBIAS")),
+                shield(4, 50_000, 130_000, ("N2", "OUT"))
+            ]
+        );
+    }
+
+    #[test]
+    fn pairs_that_want_one_place_share_a_shield() {
+        let (order, reaches) = tracks(&[("A", 0, 0, 100_000), ("B", 1, 0, 30_000), ("C", 2, 60_000, 100_000)]);
+        let block = kept_apart(&[
+            ("A", "B", Between::Shield),
+            ("C", "A", Between::Shield),
+            ("A", "C", Between::Spare),
+        ]);
+        let (slots, shields) = separate(&block, &order, &reaches).unwrap();
+        assert_eq!((slots["A"], slots["B"], slots["C"]), (0, 2, 3));
+        assert_eq!(shields, vec![shield(1, 0, 100_000, ("A", "B"))]);
+    }
+
+    #[test]
+    fn nets_that_cannot_be_kept_apart_are_named() {
+        let (order, reaches) = tracks(&[("N1", 0, -9_000, 0), ("N2", 0, 0, 9_000), ("OUT", 1, 0, 9_000)]);
+        let error =
+            |pairs: &[(&str, &str, Between)]| separate(&kept_apart(pairs), &order, &reaches).unwrap_err().to_string();
+        let text = error(&[("N1", "N2", Between::Spare)]);
+        assert!(
+            text.contains("net N1 cannot be connected: it is kept apart from N2, and the two share one track"),
+            "{text}"
+        );
+        let text = error(&[("N2", "OUTX", Between::Shield)]);
+        assert!(
+            text.contains("net N2 cannot be connected: it is kept apart from OUTX, and OUTX has no track in channel test_block_channel"),
+            "{text}"
+        );
+        let text = error(&[("N3", "OUT", Between::Shield)]);
+        assert!(
+            text.contains("net N3") && text.contains("from OUT, and N3 has no track"),
+            "{text}"
+        );
+        let text = error(&[("OUT", "OUT", Between::Spare)]);
+        assert!(text.contains("keeps it apart from itself"), "{text}");
     }
 
     #[test]

@@ -6,10 +6,10 @@ mod common;
 
 use multa::build::{build, Options};
 use multa::cells::Description;
-use multa::floor::{Floor, Member};
+use multa::floor::{Floor, FloorBlock, Member};
 use multa::netlist::Mos;
 use multa::prim::{Stack, UnitArray};
-use multa::tile::{Block, Part, Tile};
+use multa::tile::{Apart, Between, Block, Part, Tile};
 
 use common::options;
 
@@ -194,26 +194,6 @@ fn lef_height(options: &Options, cell: &str) -> String {
     size.split_whitespace().nth(3).unwrap().to_string()
 }
 
-#[test]
-fn block_is_drawn_to_its_taller_peer() {
-    let options = options("tiler_peers");
-    let short = two_rows("test_block");
-    let mut tall = two_rows("tall_block");
-    if let Part::UnitArray(array) = &mut tall.lower[0].part {
-        (array.rows, array.drains) = (2, vec!["B".into(); 4]);
-    }
-    build(&Description::Block(tall.clone()), &options).unwrap();
-    let alone = lef_height(&options, "tall_block");
-
-    build(&Description::Block(short.clone()), &options).unwrap();
-    assert_ne!(lef_height(&options, "test_block"), alone);
-
-    let mut stretched = short;
-    stretched.peers = vec![tall];
-    build(&Description::Block(stretched), &options).unwrap();
-    assert_eq!(lef_height(&options, "test_block"), alone);
-}
-
 /// A PMOS row over an NMOS row, joined by A.
 fn two_rows(name: &str) -> Block {
     let mut two = block(
@@ -222,6 +202,14 @@ fn two_rows(name: &str) -> Block {
     );
     two.name = name.into();
     two
+}
+
+/// The block with its lower tile in two rows, which makes it taller.
+fn taller(mut block: Block) -> Block {
+    if let Part::UnitArray(array) = &mut block.lower[0].part {
+        (array.rows, array.drains) = (2, vec!["B".into(); 4]);
+    }
+    block
 }
 
 /// Two blocks side by side, A of the left one joined to A of the right one.
@@ -248,25 +236,131 @@ fn floor(left: Block, right: Block) -> Floor {
     }
 }
 
+/// Two blocks side by side that share only the supplies.
+fn apart(left: Block, right: Block) -> Floor {
+    let mut floor = floor(left, right);
+    floor.ports = ["LA", "LB", "RA", "RB", "VDD", "VSS"]
+        .iter()
+        .map(|p| p.to_string())
+        .collect();
+    floor.members[0].nets = ["LA", "LB", "VDD", "VSS"].iter().map(|p| p.to_string()).collect();
+    floor.members[1].nets = ["RA", "RB", "VDD", "VSS"].iter().map(|p| p.to_string()).collect();
+    floor
+}
+
+/// Elements of one cell of a GDS file.
+fn elements(path: &std::path::Path, cell: &str) -> Vec<gds21::GdsElement> {
+    let library = gds21::GdsLibrary::load(path).unwrap();
+    let found = library.structs.into_iter().find(|s| s.name == cell);
+    found
+        .unwrap_or_else(|| panic!("{} holds no cell {cell}", path.display()))
+        .elems
+}
+
 #[test]
-fn floor_of_unequal_heights_is_refused() {
-    let options = options("floor_heights");
-    let short = two_rows("test_block");
-    let mut tall = two_rows("tall_block");
-    if let Part::UnitArray(array) = &mut tall.lower[0].part {
-        (array.rows, array.drains) = (2, vec!["B".into(); 4]);
+fn floor_draws_every_block_at_the_taller_height() {
+    for (case, tall_left) in [("floor_left_taller", true), ("floor_right_taller", false)] {
+        let options = options(case);
+        let (short, tall) = (two_rows("short_block"), taller(two_rows("tall_block")));
+        build(&Description::Block(tall.clone()), &options).unwrap();
+        let height = lef_height(&options, "tall_block");
+        build(&Description::Block(short.clone()), &options).unwrap();
+        assert_ne!(lef_height(&options, "short_block"), height, "{case}");
+
+        let floor = if tall_left {
+            apart(tall, short)
+        } else {
+            apart(short, tall)
+        };
+        build(&Description::Floor(floor.clone()), &options).unwrap();
+        assert_eq!(lef_height(&options, "test_floor"), height, "{case}");
+
+        // each block alone is the cell of its name inside the floor
+        for instance in ["LEFT", "RIGHT"] {
+            let member = FloorBlock::new(floor.clone(), instance).unwrap();
+            let name = member.block().name.clone();
+            build(&Description::FloorBlock(member), &options).unwrap();
+            assert_eq!(lef_height(&options, &name), height, "{case}: {name}");
+            let alone = elements(&options.view_paths(&name)[2], &name);
+            let inside = elements(&options.view_paths("test_floor")[2], &name);
+            assert!(
+                alone == inside,
+                "{case}: {name} alone differs from {name} in test_floor"
+            );
+        }
     }
-    let text = refusal(Description::Floor(floor(short, tall)), &options, "test_floor");
-    assert!(text.contains("so their straps miss each other"), "{text}");
+}
+
+#[test]
+fn floor_block_that_cannot_grow_is_refused() {
+    // a block of one row has no channel between rows to make taller
+    let options = options("floor_cannot_grow");
+    let mut low = block(vec![], vec![tile("LOW", "sg13_hv_nmos", "A", "B", "VSS")]);
+    low.name = "low_block".into();
+    let text = refusal(
+        Description::Floor(apart(two_rows("left_block"), low)),
+        &options,
+        "test_floor",
+    );
+    assert!(
+        text.contains("block RIGHT of floor test_floor came out")
+            && text.contains("so its straps miss those of the others"),
+        "{text}"
+    );
+}
+
+#[test]
+fn floor_block_of_no_member_is_refused() {
+    let floor = apart(two_rows("left_block"), two_rows("right_block"));
+    let error = FloorBlock::new(floor, "MIDDLE").unwrap_err().to_string();
+    assert!(error.contains("floor test_floor has no block MIDDLE"), "{error}");
 }
 
 #[test]
 fn floor_net_without_a_facing_edge_is_refused() {
     // A leaves both blocks, but neither names an edge for it
     let options = options("floor_no_edge");
-    let (mut left, mut right) = (two_rows("left_block"), two_rows("right_block"));
-    left.peers = vec![right.clone()];
-    right.peers = vec![left.clone()];
+    let (left, right) = (two_rows("left_block"), two_rows("right_block"));
     let text = refusal(Description::Floor(floor(left, right)), &options, "test_floor");
     assert!(text.contains("net A cannot be connected"), "{text}");
+}
+
+#[test]
+fn shielded_nets_get_a_ground_track_between() {
+    let options = options("tiler_shield");
+    let mut block = two_rows("test_block");
+    build(&Description::Block(block.clone()), &options).unwrap();
+    let bare = lef_height(&options, "test_block");
+
+    // A runs from the upper tile's gate past B's port, so a shield adds one track
+    block.apart = vec![Apart::new("B", "A", Between::Shield)];
+    build(&Description::Block(block), &options).unwrap();
+    let shielded = lef_height(&options, "test_block");
+    let pitch = shielded.parse::<f64>().unwrap() - bare.parse::<f64>().unwrap();
+    assert!((pitch - 0.51).abs() < 1e-6, "{bare} um bare, {shielded} um shielded");
+}
+
+#[test]
+fn shield_without_a_ring_edge_of_room_names_both_nets() {
+    // the lower row's only ring is one narrow stack, whose own stubs and Metal2 take its edge
+    let options = options("tiler_shield_no_room");
+    let mut upper = tile("UP", "sg13_hv_pmos", "A", "A", "VDD");
+    upper.on_axis = true;
+    let narrow = Stack {
+        name: "NARROW".into(),
+        unit: Mos::new("sg13_hv_nmos", 300, 1_000).unwrap(),
+        units: 1,
+        gate: "A".into(),
+        ends: ["B".into(), "C".into()],
+        bulk: "VSS".into(),
+    };
+    let lower = Tile::new("NARROW", Part::Stack(narrow), true);
+    let mut block = block(vec![upper], vec![lower]);
+    block.ports.push("C".into());
+    block.apart = vec![Apart::new("A", "B", Between::Shield)];
+    let text = refusal(Description::Block(block), &options, "test_block");
+    assert!(
+        text.contains("net A cannot be connected: it is kept apart from B by a shield on VSS, and no ring edge of the lower row along channel test_block_channel has room for the shield's stub"),
+        "{text}"
+    );
 }

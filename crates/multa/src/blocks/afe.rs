@@ -8,25 +8,13 @@ use crate::error::Result;
 use crate::floor::{Floor, Member};
 use crate::netlist::{names, Circuit};
 use crate::prim::Primitive;
-use crate::tile::Block;
-
-/// multa_bias and multa_ota, each drawn to the height of the other so that
-/// their straps run on one line.
-pub fn blocks(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<(Block, Block)> {
-    let bias = bias::block(bias_sizes)?;
-    let ota = ota::block(ota_sizes)?;
-    let with = |block: &Block, peer: &Block| Block {
-        peers: vec![peer.clone()],
-        ..block.clone()
-    };
-    Ok((with(&bias, &ota), with(&ota, &bias)))
-}
 
 /// multa_afe: the reference left of the OTA, IBIAS shielded across the gap,
 /// and the reference's gate lines PGATE and NGATE labelled for the held
 /// start-up bench without being ports.
 pub fn floor(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<Floor> {
-    let (bias, ota) = blocks(ota_sizes, bias_sizes)?;
+    let bias = bias::block(bias_sizes)?;
+    let ota = ota::block(ota_sizes)?;
     Ok(Floor {
         name: "multa_afe".into(),
         ports: names(&["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"]),

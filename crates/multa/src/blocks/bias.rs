@@ -23,6 +23,10 @@ pub struct BiasSizes {
     pub charge_stack: usize,
     pub kick: Mos,
     pub sense_units: usize,
+    /// Rows of the core, the mirror tree and the IBN mirror, one or two.
+    pub core_rows: usize,
+    pub mirror_rows: usize,
+    pub sink_rows: usize,
 }
 
 impl BiasSizes {
@@ -41,6 +45,9 @@ impl BiasSizes {
             charge_stack: 6,
             kick: Mos::new("sg13_hv_nmos", 1_000, 1_000)?,
             sense_units: 1,
+            core_rows: 1,
+            mirror_rows: 1,
+            sink_rows: 1,
         })
     }
 }
@@ -60,7 +67,7 @@ pub fn block(sizes: &BiasSizes) -> Result<Block> {
         source: "VSS".into(),
         sources: vec![("PG".into(), "NS".into())],
         bulk: "VSS".into(),
-        rows: 1,
+        rows: s.core_rows,
     };
     let resistor = ResArray {
         name: "RS".into(),
@@ -83,7 +90,7 @@ pub fn block(sizes: &BiasSizes) -> Result<Block> {
         source: "VDD".into(),
         sources: vec![],
         bulk: "VDD".into(),
-        rows: 1,
+        rows: s.mirror_rows,
     };
     let sink = RatioMirror {
         name: "IBN".into(),
@@ -93,7 +100,7 @@ pub fn block(sizes: &BiasSizes) -> Result<Block> {
         source: "VSS".into(),
         sources: vec![],
         bulk: "VSS".into(),
-        rows: 1,
+        rows: s.sink_rows,
     };
 
     // start-up: a weak stack charges X, and the kick pulls PG while X is high

@@ -5,3 +5,4 @@
 pub mod afe;
 pub mod bias;
 pub mod ota;
+pub mod sizes;

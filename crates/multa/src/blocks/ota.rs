@@ -5,7 +5,7 @@
 use crate::error::Result;
 use crate::netlist::{Circuit, Mos};
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, UnitArray};
-use crate::tile::{Block, Edge, Part, Tile};
+use crate::tile::{Apart, Between, Block, Edge, Part, Tile};
 
 /// Unit devices and unit counts of multa_ota.
 #[derive(Clone, Debug)]
@@ -24,6 +24,9 @@ pub struct OtaSizes {
     pub miller_units: usize,
     pub nulling: (i64, i64),
     pub nulling_units: usize,
+    /// Rows of the load and bias mirrors, one or two.
+    pub load_rows: usize,
+    pub bias_rows: usize,
 }
 
 impl OtaSizes {
@@ -43,6 +46,8 @@ impl OtaSizes {
             miller_units: 10,
             nulling: (1_000, 5_000),
             nulling_units: 3,
+            load_rows: 1,
+            bias_rows: 1,
         })
     }
 }
@@ -73,7 +78,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         source: "VDD".into(),
         sources: Vec::new(),
         bulk: "VDD".into(),
-        rows: 1,
+        rows: s.load_rows,
     };
 
     // second stage and bias mirror
@@ -102,7 +107,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         source: "VSS".into(),
         sources: Vec::new(),
         bulk: "VSS".into(),
-        rows: 1,
+        rows: s.bias_rows,
     };
 
     // Miller capacitor, bottom plate on the low-impedance OUT, and its nulling resistor
@@ -139,6 +144,11 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
     Ok(Block {
         symmetric: vec![("INN".into(), "INP".into()), ("N1".into(), "N2".into())],
         edge_ports: vec![("IBIAS".into(), Edge::Left), ("OUT".into(), Edge::Right)],
+        // N2 beside OUT would bypass Rz, and IBIAS would couple into the high-impedance N2
+        apart: vec![
+            Apart::new("N2", "OUT", Between::Shield),
+            Apart::new("N2", "IBIAS", Between::Shield),
+        ],
         ..Block::new("multa_ota", &ports, upper, lower)
     })
 }

@@ -1,0 +1,4 @@
+# Cc at 12 units.
+
+[ota]
+miller_units = 12
