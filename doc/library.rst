@@ -543,10 +543,10 @@ are joined across each gap by Metal2. ``multa build multa_ota`` and ``multa
 build multa_bias`` draw their block the same way, from the whole floor,
 because multa_afe holds each block under the block's own cell name. Two
 drawings under one name would clash wherever both GDS files are read
-together, and a block checked alone would not be the one inside multa_afe. A net
-between two neighbours crosses the gap on a ShieldedRoute turned upright,
-from the left block's pin on its right edge to the right block's pin on its
-left edge, with its lower shield plate dropped to the VSS strap. In
+together, and a block checked alone would not be the one inside multa_afe.
+A net between two neighbours crosses the gap on a ShieldedRoute turned
+upright, from the left block's pin on its right edge to the right block's
+pin on its left edge, with its lower shield plate dropped to the VSS strap. In
 multa_afe this net is IBIAS, shielded by VSS. The ports of multa_afe are
 labelled on the pins of its blocks, and PGATE and NGATE, the nets of the
 reference's PG and NG ports, are named on the Metal3 text datatype without a
@@ -565,8 +565,8 @@ on the pair. A set that the tiler refuses must be refused by an error that
 names a tile. A set that fails is a miss when signoff/pending lists it as
 multa:size_set:NAME, which the target reports without failing, and any other
 failure fails the target, as does a listed set that passes. The table below
-gives the outcome of each set in the run of ``make size-sets`` on this
-version.
+gives the outcome of each set in the run of ``make size-sets`` of
+2026-12-26 that README section 4 times.
 
 .. list-table::
    :header-rows: 1

@@ -81,6 +81,6 @@ The CI run was measured on a clean clone of the commit that added the psrr, cmrr
 
 In the pinned CI run, signoff afe spent 954 s on the rows and 546 s on the faults. The rows grew by the slew bench, about 80 s a corner on one CPU, and the thd bench, about 40 s. The faults run each simulated fault's row at the seven corners on one CPU, and the range bench of second_stage_missized takes about 3 min a corner. signoff afe is over its line of the budget by about 4 min, and the total is within it.
 
-`make size-sets` came after that run. On 2026-12-26, pinned to one CPU by `taskset -c 7`, it took 431 s for its ten sets, about 45 s for each set that builds, of which `signoff run signoff/afe.toml --only drc,lvs` takes about 40 s, with the own checks taking the rest. `make regenerate`, which now builds the blocks from the size set m3_32 with the project's own `multa` instead of compiling a copy, took 25 s pinned to two CPUs by `taskset -c 2,3`.
+`make size-sets` came after that run. On 2026-12-26 it took 270 s for its ten sets pinned to two CPUs by `taskset -c 2,3`, between 26 s and 37 s for each set that builds, most of it in `signoff run signoff/afe.toml --only drc,lvs`, and 431 s pinned to one CPU by `taskset -c 7`. `make regenerate`, which now builds the blocks from the size set m3_32 with the project's own `multa` instead of compiling a copy, took 25 s pinned to two CPUs by `taskset -c 2,3`.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
