@@ -22,10 +22,10 @@ pub struct Member {
     pub nets: Vec<String>,
 }
 
-/// Blocks in one row from left to right, equal in height, with their supply
-/// straps on one line and joined across each gap. A net between two
-/// neighbours crosses their gap on a shielded route; each of `labels` is
-/// named on its metal's text datatype and stays no port.
+/// Blocks in one row from left to right, each drawn at the height of the
+/// tallest, with their supply straps on one line and joined across each gap.
+/// A net between two neighbours crosses their gap on a shielded route; each
+/// of `labels` is named on its metal's text datatype and stays no port.
 #[derive(Clone, Debug)]
 pub struct Floor {
     pub name: String,
@@ -34,6 +34,48 @@ pub struct Floor {
     pub labels: Vec<String>,
     pub power: String,
     pub ground: String,
+}
+
+/// One member of a floor as a cell of its own, drawn at the floor's height.
+/// The floor holds the member under the block's own cell name, so a build of
+/// the block alone must be that same drawing. Two drawings under one name
+/// would clash wherever both GDS files are read together, and the block
+/// checked alone would not be the one inside the floor.
+#[derive(Clone, Debug)]
+pub struct FloorBlock {
+    pub floor: Floor,
+    index: usize,
+}
+
+impl FloorBlock {
+    pub fn new(floor: Floor, instance: &str) -> Result<FloorBlock> {
+        let index = floor
+            .members
+            .iter()
+            .position(|m| m.instance == instance)
+            .ok_or_else(|| Error::Description(format!("floor {} has no block {instance}", floor.name)))?;
+        Ok(FloorBlock { floor, index })
+    }
+
+    pub fn block(&self) -> &Block {
+        &self.floor.members[self.index].block
+    }
+}
+
+impl Primitive for FloorBlock {
+    fn circuit(&self) -> Result<Circuit> {
+        self.block().circuit()
+    }
+
+    /// The whole floor's leaves, since every member's height is needed.
+    fn leaf_requests(&self) -> Vec<LeafRequest> {
+        self.floor.leaf_requests()
+    }
+
+    fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
+        let mut cells = self.floor.draw_members(leaves, leaf_names)?;
+        Ok(cells.swap_remove(self.index))
+    }
 }
 
 // ---------------------------------------------------------------- drawing rules
@@ -46,6 +88,8 @@ const ROUTE_SPACE: i64 = 500;
 const ROUTE_END: i64 = 1_000;
 /// Shortest shielded length between the two ends of a route.
 const ROUTE_LEAST: i64 = 2_000;
+/// Bare jog of a route across the gap, this far from the left block's edge.
+const JOG_SPACE: i64 = 300;
 
 impl Floor {
     fn validate(&self) -> Result<()> {
@@ -95,32 +139,12 @@ impl Primitive for Floor {
     fn layout(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Cell> {
         self.validate()?;
 
-        // blocks side by side, each drawn with its peers' height
-        let mut names = leaf_names;
-        let mut cells = Vec::new();
-        for member in &self.members {
-            let count = member.block.leaf_requests().len();
-            if names.len() < count {
-                return Err(Error::Description(format!("no leaves for block {}", member.instance)));
-            }
-            cells.push(member.block.layout(leaves, &names[..count])?);
-            names = &names[count..];
-        }
+        // blocks side by side at the floor's height
+        let cells = self.draw_members(leaves, leaf_names)?;
         let mut origins = Vec::new();
         let mut x = 0;
-        let first = cells[0].bbox(leaves)?.height();
-        for (member, cell) in self.members.iter().zip(&cells) {
+        for cell in &cells {
             let bbox = cell.bbox(leaves)?;
-            if bbox.height() != first {
-                return Err(Error::Description(format!(
-                    "block {} of floor {} is {} nm high and block {} {} nm, so their straps miss each other",
-                    member.instance,
-                    self.name,
-                    bbox.height(),
-                    self.members[0].instance,
-                    first
-                )));
-            }
             origins.push(Point::new(x - bbox.x0, -bbox.y0));
             x += bbox.width() + GAP;
         }
@@ -239,6 +263,50 @@ impl Primitive for Floor {
 }
 
 impl Floor {
+    /// Every member drawn at the floor's height, that of its tallest member
+    /// drawn alone, the others with their channels made taller, so that
+    /// every strap lies on one line.
+    pub fn draw_members(&self, leaves: &BTreeMap<String, Leaf>, leaf_names: &[String]) -> Result<Vec<Cell>> {
+        self.validate()?;
+
+        // each member's own leaves, in the order of leaf_requests
+        let mut names = leaf_names;
+        let mut own = Vec::new();
+        for member in &self.members {
+            let count = member.block.leaf_requests().len();
+            if names.len() < count {
+                return Err(Error::Description(format!("no leaves for block {}", member.instance)));
+            }
+            own.push(&names[..count]);
+            names = &names[count..];
+        }
+
+        // natural heights, then the shorter members again with the difference
+        let mut cells = Vec::new();
+        let mut heights = Vec::new();
+        for (member, names) in self.members.iter().zip(&own) {
+            let cell = member.block.draw(leaves, names, 0)?;
+            heights.push(cell.bbox(leaves)?.height());
+            cells.push(cell);
+        }
+        let height = heights.iter().copied().max().unwrap_or(0);
+        for (index, member) in self.members.iter().enumerate() {
+            if heights[index] == height {
+                continue;
+            }
+            let cell = member.block.draw(leaves, own[index], height - heights[index])?;
+            let drawn = cell.bbox(leaves)?.height();
+            if drawn != height {
+                return Err(Error::Description(format!(
+                    "block {} of floor {} came out {drawn} nm high with its channel made taller, not the floor's {height} nm, so its straps miss those of the others",
+                    member.instance, self.name
+                )));
+            }
+            cells[index] = cell;
+        }
+        Ok(cells)
+    }
+
     /// A vertical shielded route in the gap between two neighbours, from the
     /// left one's pin on its right edge to the right one's pin on its left
     /// edge, its lower shield plate dropped to the ground strap.
@@ -287,11 +355,7 @@ impl Floor {
         );
         let length = high - low - ROUTE_END;
         if length < ROUTE_LEAST {
-            return Err(failed(format!(
-                "its pins stand {} nm apart in height, under the {} nm that a shielded route across the gap needs",
-                high - low,
-                ROUTE_LEAST + ROUTE_END
-            )));
+            return self.route_across(floor, net, (left, right), bridges.get(&first), leaves);
         }
         let route = ShieldedRoute {
             name: format!("{}_{}", self.name, net.to_lowercase()),
@@ -331,6 +395,83 @@ impl Floor {
             origin.y + ROUTE_END,
             origin.x + bbox.width(),
             origin.y + ROUTE_END + length,
+        );
+        if bridge.y1 >= plate.y0 {
+            return Err(failed(format!(
+                "its route would meet the {} strap across the gap",
+                self.ground
+            )));
+        }
+        floor.rect(METAL2, Rect::new(plate.x0, bridge.y0, plate.x1, plate.y0 + rule::MN_A));
+        floor.place_cell(cell, Placement::at(origin));
+        Ok(())
+    }
+}
+
+impl Floor {
+    /// A horizontal shielded route across the gap at the height of the right
+    /// pin, for pins too close in height for a vertical one. The left pin
+    /// reaches the route's bare end through a short bare Metal3 jog beside the
+    /// left block, so about 2 um of the net stays unshielded.
+    fn route_across(
+        &self,
+        floor: &mut Cell,
+        net: &str,
+        (left, right): (Rect, Rect),
+        bridge: Option<&Rect>,
+        leaves: &BTreeMap<String, Leaf>,
+    ) -> Result<()> {
+        let failed = |cause: String| Error::Route {
+            net: net.to_string(),
+            cause,
+        };
+        let jog = left.x1 + JOG_SPACE;
+        let length = right.x0 - jog - 2 * ROUTE_END;
+        if length < ROUTE_LEAST {
+            return Err(failed(format!(
+                "its pins stand {} nm apart in height, and the gap leaves {length} nm for a route across it, under {ROUTE_LEAST} nm",
+                (left.centre().y - right.centre().y).abs()
+            )));
+        }
+        let route = ShieldedRoute {
+            name: format!("{}_{}", self.name, net.to_lowercase()),
+            signal: net.to_string(),
+            shield: self.ground.clone(),
+            length,
+            width: ROUTE_WIDTH,
+            space: ROUTE_SPACE,
+            load: None,
+        };
+        let cell = route.layout(leaves, &[])?;
+        let bbox = cell.bbox(leaves)?;
+        let y = right.centre().y;
+        let origin = Point::new(jog, y - bbox.height() / 2);
+
+        // right pin onto the bare end, left pin through the jog
+        let band = |rect: &Rect, y: i64, x0: i64, x1: i64| {
+            Rect::new(x0, y - rect.height() / 2, x1, y + rect.height() - rect.height() / 2)
+        };
+        floor.rect(METAL3, band(&right, y, right.x0 - ROUTE_END / 2, right.x0 + LINE_WIDTH));
+        let from = left.centre().y;
+        floor.rect(METAL3, band(&left, from, left.x1 - LINE_WIDTH, jog + LINE_WIDTH));
+        floor.rect(
+            METAL3,
+            Rect::new(
+                jog,
+                from.min(y) - left.height() / 2,
+                jog + LINE_WIDTH,
+                from.max(y) + left.height() - left.height() / 2,
+            ),
+        );
+        floor.rect(METAL3, band(&left, y, jog, jog + ROUTE_END / 2));
+
+        // the lower plate down to the ground strap
+        let bridge = bridge.ok_or_else(|| failed(format!("no {} strap crosses its gap", self.ground)))?;
+        let plate = Rect::new(
+            origin.x + ROUTE_END,
+            origin.y,
+            origin.x + ROUTE_END + length,
+            origin.y + bbox.height(),
         );
         if bridge.y1 >= plate.y0 {
             return Err(failed(format!(
