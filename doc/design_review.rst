@@ -130,7 +130,7 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
      - The netlister writes build/spice/CELL.spice and build/cdl/CELL.cdl, and
        taps and rings are drawn from layers without tap labels.
        ``make klvs`` runs the kit's run_lvs.py in deep mode on each of the
-       twelve prim_* cells, those with cap_cmim and rppd leaves among them,
+       sixteen prim_* cells, those with cap_cmim and rppd leaves among them,
        and each matches, and tests/test_klvs.sh shows that one wrong
        W in a copy of a CDL fails. Its leaf cases record that nmosHV and
        pmosHV become sg13_hv_nmos and sg13_hv_pmos with W and L, and that
@@ -425,10 +425,9 @@ phase, in the columns of section 2.
 ===============================================================
 
 The table below lists the findings R14 to R18 of the review of the steps
-after the first sign-off, in the columns of section 2. Of their fixes only
-LU.a in checks/rules.py and the tap rows of R14 are built, and each row names
-the step of the order of work in section 8 of the MULTA architecture that
-builds the rest.
+after the first sign-off, in the columns of section 2. The fix of R14 is
+built, and each other row names the step of the order of work in section 8
+of the MULTA architecture that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +461,13 @@ builds the rest.
        prim_mirror_two_rows pass the kit's DRC in ``signoff run
        signoff/prim.toml``. checks/rules.py holds LU.a, and
        tests/test_rules.sh holds its cases at 19.95 and 20.05 um from an
-       n-tap. ``make rules`` passes it on every cell. Step 8 regenerates a
-       fixed list of size sets, one and two rows of every array, DRC and LVS
-       clean in CI. Step 9 regenerates the blocks from the unit counts that a
-       changed specification yields.
-     - Partly covered, the tap rows and LU.a
-     - ``multa:sizing:ota``
+       n-tap. ``make rules`` passes it on every cell. ``make size-sets`` in
+       ``make test`` regenerates multa_ota, multa_bias and multa_afe from ten
+       size sets, one and two rows of every array and M3 at 44 units in two
+       PMOS rows among them, and each passes signoff's DRC and LVS and the
+       own checks (MULTA library document, section 11).
+     - Covered
+     -
    * - R15
      - A 10 % margin on out_high asks for 3.245 V. From the second stage
        alone at ff and 125 C, out_high moves from 2.998 V at 36 units of M3

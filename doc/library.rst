@@ -515,48 +515,54 @@ The table below lists the tiles of multa_ota.
      - UnitArray, one row
      - M3, 36 units of 10/1 um from OUT to VDD, in two rows above 40 units
 
-N2 is kept apart from OUT and from IBIAS by shields on VSS. Without them the
-track of N2 ran 75 um beside that of OUT at 0.21 um, a path around Rz, and
-the track of IBIAS ran two pitches from N2 over 64 um with no track between
-them over most of that length. The table below gives the wiring capacitance
-between N2 and three nets, summed over the capacitors between the two nets in
-the netlist that ``signoff extract signoff/afe.toml multa_afe`` wrote from the
-layouts without and with the shields.
+N2 is kept apart from OUT and from IBIAS by shields on VSS. Without them, in
+the floorplan before compaction, the track of N2 ran 75 um beside that of OUT
+at 0.21 um, a path around Rz, and the track of IBIAS ran two pitches from N2
+over 64 um with no track between them over most of that length. The table
+below gives the wiring capacitance between N2 and three nets, summed over the
+capacitors between the two nets in the extracted netlist of multa_afe. The
+first column comes from the pinned CI run of commit a27282d (README section
+4), before compaction and without shields. The second comes from ``signoff
+run signoff/afe.toml`` on the compacted floorplan with the shields, the run
+whose figures section 13 and doc/sizing.rst give.
 
 .. list-table::
    :header-rows: 1
 
    * - Nets
-     - Without shields (fF)
-     - With shields (fF)
+     - Before compaction (fF)
+     - Compacted, with shields (fF)
    * - N2 and OUT
      - 30.70
-     - 14.06
+     - 14.31
    * - N2 and IBIAS
      - 3.49
      - 0.03
    * - N2 and VSS
      - 5.88
-     - 26.25
+     - 14.89
 
-The 14.06 fF left between N2 and OUT are not in the channel. The subcell
-multa_ota_m3, cut out of multa_ota and extracted alone by signoff extract,
-has 13.92 fF between its gate lines on N2 and its drain spines on OUT, in
-parallel with the gate-drain capacitance of M3 itself. The shields add about
-20 fF from N2 to VSS and make multa_ota 1.02 um taller.
+Most of the capacitance left between N2 and OUT is not in the channel. In
+the floorplan before compaction, the subcell multa_ota_m3, cut out of
+multa_ota and extracted alone by signoff extract, held 13.92 fF between its
+gate lines on N2 and its drain spines on OUT, in parallel with the gate-drain
+capacitance of M3 itself. Each shield track makes the channel one pitch
+taller.
 
 The input pair and the load share the axis, so the pair's spines of N1 and
 N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
 column beside M3. Here they stand at the right end of the lower row instead,
 because the tiler holds p-tap tiles in the lower row only. That row sets the
-block's width of 139.54 um (``multa build multa_ota``), and the upper row
-leaves the part above Cc empty.
+block's size of 136.54 by 69.52 um (``multa build multa_ota``). The upper row
+ends above Rz, so about 40 by 15 um above Cc stays empty, and so do the
+parts of the lower row under Rz and under Cc, and Cc's two empty sites.
 ``make pictures`` renders every layout with the kit's layer properties into
 build/png.
 
-The table below lists the tiles of multa_bias. Its channel is stretched to
-the height of multa_ota, the taller block of multa_afe.
+The table below lists the tiles of multa_bias, which measures 84.61 by
+69.52 um. The floor draws it at the height of multa_ota. The field right of
+MIRROR over KICK and IBN, and the field under RS and KICK, stay empty.
 
 .. list-table::
    :header-rows: 1
@@ -606,10 +612,16 @@ build multa_bias`` draw their block the same way, from the whole floor,
 because multa_afe holds each block under the block's own cell name. Two
 drawings under one name would clash wherever both GDS files are read
 together, and a block checked alone would not be the one inside multa_afe.
-A net between two neighbours crosses the gap on a ShieldedRoute turned
-upright, from the left block's pin on its right edge to the right block's
-pin on its left edge, with its lower shield plate dropped to the VSS strap. In
-multa_afe this net is IBIAS, shielded by VSS. The ports of multa_afe are
+A net between two neighbours crosses the gap on a ShieldedRoute, from the
+left block's pin on its right edge to the right block's pin on its left edge,
+with its lower shield plate dropped to the VSS strap. Where the two pins
+stand 3 um or more apart in height, the route is turned upright on the gap's
+centre line. Where they stand closer, as the two IBIAS pins of multa_afe do
+(1.72 um), it runs across the gap at the height of the right pin, and the
+left pin reaches its bare end through a Metal3 jog 0.3 um beside the left
+block, so about 2 um of the net is unshielded. In multa_afe this net is
+IBIAS, shielded by VSS, and multa_afe measures 226.16 by 69.52 um
+(15,722 um2). The ports of multa_afe are
 labelled on the pins of its blocks, and PGATE and NGATE, the nets of the
 reference's PG and NG ports, are named on the Metal3 text datatype without a
 pin, so that they keep their names through extraction without being ports.
@@ -637,24 +649,25 @@ gives the outcome of each set in the run of ``make size-sets`` of
      - Sizes
      - Outcome
    * - one_row
-     - every array in one row, M3 at 36 units, each field written out
+     - every array in one row, the IBN mirror at 3, 3 and 3 units, M3 at 36
+       units, each field written out
      - passes
    * - m3_32
      - M3 at 32 units in one row (also the set of ``make regenerate``)
      - passes
    * - m3_44
-     - M3 at 44 units in two PMOS rows of 22
-     - miss, 8 LU.a items of the kit's DRC in multa_ota
+     - M3 at 44 units in two PMOS rows of 22, with an n-tap row between
+     - passes
    * - bias_two_rows
-     - the bias mirror of multa_ota in two rows
-     - miss, 22 LU.b items of checks/rules.py in multa_afe
+     - the bias mirror of multa_ota in two rows, as built
+     - passes
    * - core_two_rows
-     - the core and the IBN mirror of multa_bias in two rows
-     - miss, 18 LU.b items of checks/rules.py in multa_afe
+     - the core of multa_bias in two rows, and the IBN mirror in two rows at
+       2, 2 and 2 units
+     - passes
    * - ibn_three_units
-     - the IBN mirror at 3, 3 and 3 units in two rows
-     - miss, refused by RatioMirror IBN, whose two rows centre two odd
-       devices at most
+     - the IBN mirror at 3, 3 and 3 units in two rows, as built
+     - passes
    * - pmos_two_rows
      - the load of multa_ota and the mirror tree of multa_bias in two rows
      - passes

@@ -150,7 +150,7 @@ falls from 4063.8 ohm to 4052.2 ohm (-0.28 %) and RS from 5418.3 ohm to
 5413.9 ohm (-0.08 %). The reference current at tt on the schematic moved from
 9.3624 uA to 9.3709 uA (``signoff sim signoff/afe.toml startup --corner tt
 --schematic``). The figures of sections 3 and 4 come from runs made with the
-shorter units.
+long units.
 
 3. Results on the schematic
 ===========================
@@ -176,11 +176,11 @@ at every corner.
      - ff_hot_high
    * - ugf
      - at least 8 MHz
-     - 10.50 MHz
+     - 10.44 MHz
      - ss_hot_low
    * - phase_margin
      - at least 55 deg
-     - 64.2 deg
+     - 64.4 deg
      - ff_hot_high
    * - out_low
      - at most 0.35 V at 3.3 V
@@ -192,11 +192,11 @@ at every corner.
      - ff_hot_high
    * - offset_sigma
      - at most 2 mV
-     - 1.06 mV, 30 samples
+     - 1.17 mV, 30 samples
      - ss_cold
    * - supply_current
      - at most 300 uA
-     - 234.8 uA
+     - 234.9 uA
      - ff_hot_high
    * - startup_fast, startup_mid, startup_slow
      - at least 5 uA
@@ -220,38 +220,38 @@ The table below gives the loop figures at each corner from the same run.
    * - tt
      - 86.17
      - 13.37
-     - 70.6
-     - 162.9
+     - 70.8
+     - 163.0
    * - ss_hot_low
-     - 85.78
-     - 10.50
-     - 72.8
-     - 173.7
+     - 85.80
+     - 10.44
+     - 73.0
+     - 172.5
    * - ss_cold
      - 86.49
-     - 11.35
-     - 76.3
+     - 11.34
+     - 76.5
      - 122.6
    * - ff_cold_high
-     - 86.05
-     - 16.94
-     - 67.8
-     - 166.0
+     - 86.03
+     - 17.03
+     - 67.9
+     - 167.6
    * - ff_hot_high
      - 85.09
      - 15.65
-     - 64.2
-     - 234.8
+     - 64.4
+     - 234.9
    * - sf
-     - 86.32
+     - 86.31
      - 13.22
-     - 70.9
-     - 162.7
+     - 71.0
+     - 162.9
    * - fs
      - 86.01
      - 13.53
-     - 70.4
-     - 163.0
+     - 70.5
+     - 163.2
 
 The schematic of multa_ota is the netlist of its tiles, so it holds their
 dummy units as well, all with every terminal on a supply. The offset figure
@@ -271,9 +271,10 @@ needed two rows of RatioMirror, and two rows of 10 um NMOS broke LU.b before
 the arrays had a tap row, so it had 2 units per device in one row for a time.
 The ratio is 1:1 either way, so the currents stay. With that change and the
 netlist of multa_bias made from its tiles, the schematic runs were made again,
-and again after Cc was lowered to 10 units. The figures of this section come
-from those runs, with 2 units per device. The mirror is now drawn with 3 units
-per device in two rows, at the same ratio.
+and again after Cc was lowered to 10 units. Now that two-row arrays have a
+tap row, the mirror is drawn with 3 units per device in two rows, at the same
+ratio, and the figures of this section come from the runs made with it and
+with Rz and RS each drawn as one long rppd unit.
 The offset spread moved because the mismatch samples fall on a new list of
 devices. The start-up bench now integrates by Gear (section 4). Under the
 trapezoidal rule the held figure differed from the settled current of the
@@ -287,7 +288,7 @@ equals that current to four digits at every corner.
 row on the extracted netlist at the seven corners. Every binding row is met.
 report/extraction.md, made by ``make extraction-report``, sets each binding
 row's extracted worst figure beside its schematic worst figure. The unity-gain
-frequency is 10.67 MHz at ss_hot_low and the phase margin 64.4 degrees at
+frequency is 10.73 MHz at ss_hot_low and the phase margin 64.7 degrees at
 ff_hot_high, each a little above its schematic figure. In every held start the
 reference carried under 0.0003 uA at the release, so the hold held at every
 corner.
@@ -303,15 +304,15 @@ The table below gives the worst figure of each stretch row from the same run.
      - Corner
    * - slew_rise
      - at least 5 V/us
-     - 8.62 V/us
+     - 8.73 V/us
      - ss_cold
    * - slew_fall
      - at least 5 V/us
-     - 7.27 V/us
+     - 7.32 V/us
      - ss_cold
    * - psrr_vdd
      - at least 60 dB
-     - 60.74 dB
+     - 60.81 dB
      - ss_hot_low
    * - psrr_vss
      - at least 60 dB
@@ -319,11 +320,11 @@ The table below gives the worst figure of each stretch row from the same run.
      - ff_hot_high
    * - thd
      - at most -70 dB
-     - -103.74 dB
+     - -103.77 dB
      - ss_hot_low
    * - area
      - at most 30000 um2
-     - 35244 um2, missed
+     - 15722 um2
      - the bounding box of multa_afe
 
 The rejection of VDD ripple is the stretch row with the least margin. VDD

@@ -10,9 +10,7 @@ offset row there taken at tt as well.
 
 Most rows move by little, because the kit's device models add an estimate of
 the wiring around each schematic device (pre_layout = 1), where the extracted
-netlist sets pre_layout = 0 and gives the wiring as its own capacitances. The
-unity-gain frequency rises after extraction, as it did for multa_ota alone
-in report/ota_extraction.md.
+netlist sets pre_layout = 0 and gives the wiring as its own capacitances.
 
 ## 1. Worst figure of each binding row
 
@@ -22,13 +20,15 @@ its schematic worst figure, each with the corner where it occurs.
 | Row | Limit | Unit | Schematic | Corner | Extracted | Corner | Change |
 |---|---|---|---|---|---|---|---|
 | dc_gain | at least 66 | dB | 85.09 | ff_hot_high | 85.09 | ff_hot_high | +0.000 |
-| ugf | at least 8 | MHz | 10.5 | ss_hot_low | 10.67 | ss_hot_low | +0.165 |
-| phase_margin | at least 55 | deg | 64.17 | ff_hot_high | 64.45 | ff_hot_high | +0.280 |
+| ugf | at least 8 | MHz | 10.44 | ss_hot_low | 10.73 | ss_hot_low | +0.283 |
+| phase_margin | at least 55 | deg | 64.38 | ff_hot_high | 64.72 | ff_hot_high | +0.340 |
 | out_low | at most 0.35 | V | 0.2936 | ff_hot_high | 0.2936 | ff_hot_high | -0.000 |
 | out_high | at least 2.95 | V | 3.007 | ff_hot_high | 3.007 | ff_hot_high | -0.000 |
-| offset_sigma | at most 2 | mV | 1.057 | tt | 1.106 | tt | +0.050 |
-| supply_current | at most 300 | uA | 234.8 | ff_hot_high | 234.8 | ff_hot_high | -0.001 |
-| startup_fast | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
-| startup_mid | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
-| startup_slow | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | -0.000 |
-| startup_held | at least 5 | uA | 6.974 | ss_cold | 6.974 | ss_cold | +0.000 |
+| offset_sigma | at most 2 | mV | 1.158 | tt | 1.325 | tt | +0.168 |
+| supply_current | at most 300 | uA | 234.9 | ff_hot_high | 234.9 | ff_hot_high | -0.001 |
+| startup_fast | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | -0.000 |
+| startup_mid | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | +0.000 |
+| startup_slow | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | -0.000 |
+| startup_held | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | -0.000 |
+
+Extraction narrows the margin of offset_sigma, widens the margin of ugf, phase_margin and supply_current and leaves dc_gain, out_low, out_high, startup_fast, startup_mid, startup_slow and startup_held unchanged to the three decimals of the table.

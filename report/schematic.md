@@ -13,20 +13,20 @@ The tables below are those that signoff wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC loop gain of the unity-gain buffer, 2 pF load | at least 66 | 85.09 | dB | ff_hot_high | 85.09 | 86.492 | met on the schematic |
-| unity-gain frequency of the loop gain, 2 pF load | at least 8 | 10.501 | MHz | ss_hot_low | 10.501 | 16.941 | met on the schematic |
-| phase margin at unity gain, 2 pF load | at least 55 | 64.167 | deg | ff_hot_high | 64.167 | 76.312 | met on the schematic |
-| lowest output level with gain within 6 dB of its mid-rail value | at most 0.35 | 0.29362 | V | ff_hot_high vdd=3.3 | 0.1929 | 0.29362 | met on the schematic |
+| DC loop gain of the unity-gain buffer, 2 pF load | at least 66 | 85.089 | dB | ff_hot_high | 85.089 | 86.492 | met on the schematic |
+| unity-gain frequency of the loop gain, 2 pF load | at least 8 | 10.445 | MHz | ss_hot_low | 10.445 | 17.03 | met on the schematic |
+| phase margin at unity gain, 2 pF load | at least 55 | 64.377 | deg | ff_hot_high | 64.377 | 76.456 | met on the schematic |
+| lowest output level with gain within 6 dB of its mid-rail value | at most 0.35 | 0.29364 | V | ff_hot_high vdd=3.3 | 0.1929 | 0.29364 | met on the schematic |
 | highest output level with gain within 6 dB of its mid-rail value | at least 2.95 | 3.0073 | V | ff_hot_high vdd=3.3 | 3.0073 | 3.119 | met on the schematic |
-| total current from VDD, reference and bias outputs included | at most 300 | 234.82 | uA | ff_hot_high | 122.61 | 234.82 | met on the schematic |
-| reference current 20 us after a 1 us supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
-| reference current 20 us after a 100 us supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
-| reference current 20 us after a 10 ms supply ramp ends | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
-| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.9737 | uA | ss_cold | 6.9737 | 13.518 | met on the schematic |
+| total current from VDD, reference and bias outputs included | at most 300 | 234.9 | uA | ff_hot_high | 122.6 | 234.9 | met on the schematic |
+| reference current 20 us after a 1 us supply ramp ends | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
+| reference current 20 us after a 100 us supply ramp ends | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
+| reference current 20 us after a 10 ms supply ramp ends | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
+| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.0619 | mV | ss_cold, sigma of 30 samples | 1.0541 | 1.0619 | met on the schematic |
+| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.1744 | mV | ss_cold, sigma of 30 samples | 1.1422 | 1.1744 | met on the schematic |
 
 ## 2. Figures at each corner
 
@@ -34,20 +34,20 @@ The table below gives each row's figure at every corner of the corner runs.
 
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | dB | 86.17 | 85.78 | 86.49 | 86.05 | 85.09 | 86.32 | 86.01 |
-| ugf | MHz | 13.37 | 10.5 | 11.35 | 16.94 | 15.65 | 13.22 | 13.53 |
-| phase_margin | deg | 70.62 | 72.77 | 76.31 | 67.77 | 64.17 | 70.85 | 70.35 |
-| out_low | V | 0.2289 | 0.2833 | 0.1929 | 0.2032 | 0.2936 | 0.2303 | 0.2275 |
-| out_high | V | 3.075 | 3.016 | 3.119 | 3.111 | 3.007 | 3.075 | 3.074 |
-| supply_current | uA | 162.9 | 173.7 | 122.6 | 166 | 234.8 | 162.7 | 163 |
-| startup_fast | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
-| startup_mid | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
-| startup_slow | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
-| startup_held | uA | 9.362 | 10.27 | 6.974 | 9.199 | 13.52 | 9.385 | 9.341 |
+| dc_gain | dB | 86.17 | 85.8 | 86.49 | 86.03 | 85.09 | 86.31 | 86.01 |
+| ugf | MHz | 13.37 | 10.44 | 11.34 | 17.03 | 15.65 | 13.22 | 13.53 |
+| phase_margin | deg | 70.79 | 72.95 | 76.46 | 67.93 | 64.38 | 71.02 | 70.54 |
+| out_low | V | 0.229 | 0.2829 | 0.1929 | 0.2039 | 0.2936 | 0.2304 | 0.2276 |
+| out_high | V | 3.075 | 3.017 | 3.119 | 3.111 | 3.007 | 3.075 | 3.074 |
+| supply_current | uA | 163 | 172.5 | 122.6 | 167.6 | 234.9 | 162.9 | 163.2 |
+| startup_fast | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
+| startup_mid | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
+| startup_slow | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
+| startup_held | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
 
 The table below gives the offset spread at every corner, as the standard
 deviation of 30 mismatch samples.
 
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| offset_sigma | mV | 1.057 | 1.055 | 1.062 | 1.058 | 1.054 | 1.058 | 1.055 |
+| offset_sigma | mV | 1.158 | 1.154 | 1.174 | 1.164 | 1.142 | 1.163 | 1.152 |
