@@ -1090,12 +1090,12 @@ plants in a copy of the project. Each must be caught.
      - checks/rules.py, M1.e
 
 The table below lists the faults that ``signoff run signoff/afe.toml``
-plants in a copy of the project for the blocks. The figures of the first two
-are those that the run of ``make test`` printed for each faulty copy. The
-last three are simulated on the extracted multa_afe of the faulty copy, and
-their figures are those of the fault runs in the pinned CI run of ``make
-test`` (README section 4), beside the clean worst figure of
-report/extraction.md.
+plants in a copy of the project for the blocks. The figures are those of
+``signoff run signoff/afe.toml`` on the compacted floorplan, the run whose
+figures doc/sizing.rst gives. The last three faults are simulated on the
+extracted multa_afe of the faulty copy, and their figures stand beside the
+clean worst figure of report/extraction.md and the figure of the same fault
+on the floorplan before compaction (commit a27282d).
 
 .. list-table::
    :header-rows: 1
@@ -1110,19 +1110,20 @@ report/extraction.md.
        subcell multa_ota_pair fails with A and B 2890 nm apart
    * - guard_ring_removed
      - the tiler leaves out the Activ of the p-tap ring of every NMOS tile
-     - checks/rings.py, 0 of 195 NMOS in p-tap rings
+     - checks/rings.py, 0 of 148 NMOS in p-tap rings
    * - miller_halved
      - Cc of multa_ota drawn with 5 of its 10 units, Rz and every other size
        kept
-     - phase_margin, 34.5 degrees at ff_hot_high against at least 55 (64.4
-       clean), and under 55 at all seven corners
+     - phase_margin, 34.1 degrees at ff_hot_high against at least 55 (64.7
+       clean, 34.5 before compaction), and under 55 at all seven corners
    * - second_stage_missized
      - the M3 units of multa_ota 2.5 um wide instead of 10 um, in netlist and
        layout
-     - out_high, 2.888 V at ff_hot_high against at least 2.95 (3.007 clean),
-       under the limit at two of the seven corners
+     - out_high, 2.888 V at ff_hot_high against at least 2.95 (3.007 clean,
+       2.888 before compaction), under the limit at two of the seven corners
    * - startup_opened
      - the drain of MS1 in multa_bias on a net of its own, in netlist and
        layout, with the tiler routing a net of one pin
      - startup_held, 0.003 uA or less at every corner against at least 5
-       (6.97 clean), with the hold kept at every corner
+       (6.97 clean, 0.003 uA or less before compaction), with the hold kept
+       at every corner
