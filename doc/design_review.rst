@@ -244,15 +244,14 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        scaled to each ramp, a fixed THD record whose run time is measured, and
        fault builds that reuse target/ and build/leaf.
      - The CI run pinned to two CPUs with taskset (README section 4). With
-       steps 1 to 7 and the slew and range benches shortened, the pinned run
-       of ``.ci/run`` on a clean clone took 29 min 59 s, within the 45 min.
-       Of the steps run one group at a time, signoff afe on the extracted
-       multa_afe with its five faults took 23.3 min, over its line of
-       21 min. The start-up bench, about 2.6 min a corner on one CPU, sets
-       that time now. The lines of the klayout-pex venv and of the OpenVAF
-       build come with steps 10 and 11.
-     - Partly covered, signoff afe over its line
-     - ``multa:ci:two_core_budget``
+       steps 1 to 8 and the slew, range and start-up benches shortened, the
+       pinned run of ``.ci/run`` on a clean clone took 19 min 54 s, within
+       the 45 min. Of the steps run one group at a time, signoff afe on the
+       extracted multa_afe with its five faults took 9.5 min, within its line
+       of 21 min. The lines of the klayout-pex venv and of the OpenVAF build
+       are measured when steps 10 and 11 add them.
+     - Covered
+     -
 
 3. Findings of the second review
 ================================

@@ -63,24 +63,23 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone of commit a27282d, which shortened the slew and range benches, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 29 min 59 s in all, of which `make test` took 1796 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds and signoff runs of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
+The CI run was measured on a clean clone of commit 821250f, which signed off the compacted floorplan, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 19 min 54 s in all, of which `make test` took 1191 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
-| crate fetch with an empty HOME | 1.3 | 4 |
-| make and review-table tests, cargo build and tests | 65.7 | 6 |
-| layout build with leaf generation | 28.2 | 1 |
-| bench reference tests, wiring capacitance test, report tests and tech generator test | 9.5 | |
+| crate fetch with an empty HOME | 1.5 | 4 |
+| make and review-table tests, cargo build and tests | 79.6 | 6 |
+| layout build with leaf generation | 32.2 | 1 |
+| bench reference tests, wiring capacitance test, report tests and tech generator test | 7.5 | |
 | reference tests of the noise, psrr, cmrr, thd and slew benches | 8.7 | |
-| own checks and their tests, KLayout LVS on every primitive and block | 180.3 | 5 |
-| multa_ota rebuilt with 32 units of M3, with multa_bias and multa_afe, both LVS decks | 54.9 | |
-| fit test and worked-example study with its test | 6.5 | 2 |
-| signoff prim, with faults | 86.7 | 6 |
-| signoff afe, the extracted multa_afe at seven corners with its five faults | 1397.8 | 21 |
-| total | 1839.6 | 45 |
+| own checks and their tests, KLayout LVS on every primitive and block | 208.5 | 5 |
+| the blocks rebuilt from the size set m3_32, both LVS decks | 26.6 | |
+| the ten size sets of `make size-sets`, each with signoff's DRC and LVS and the own checks | 207.3 | |
+| fit test and worked-example study with its test | 5.9 | 2 |
+| signoff prim, with faults | 84.7 | 6 |
+| signoff afe, the extracted multa_afe at seven corners with its five faults | 567.9 | 21 |
+| total | 1230.4 | 45 |
 
-In the pinned CI run, signoff afe spent 674 s on the rows and 687 s on the faults, against 954 s and 546 s before the slew and range benches were shortened. The slew bench now takes about 25 s a corner on one CPU, and the run of second_stage_missized took 99 s for its seven corners. The start-up bench now sets the time of signoff afe. It takes about 2.6 min a corner on one CPU, clean and under startup_opened alike, and that fault's run took 556 s of the 687 s. signoff afe is over its line of the budget by about 2.3 min, and the total is within it.
-
-`make size-sets` came after that run. On 2026-12-26 it took 270 s for its ten sets pinned to two CPUs by `taskset -c 2,3`, between 26 s and 37 s for each set that builds, most of it in `signoff run signoff/afe.toml --only drc,lvs`, and 431 s pinned to one CPU by `taskset -c 7`. `make regenerate`, which now builds the blocks from the size set m3_32 with the project's own `multa` instead of compiling a copy, took 25 s pinned to two CPUs by `taskset -c 2,3`.
+In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the faults. Three benches were shortened for it. The slew bench steps at a quarter of the edge, the range bench places its AC probes from the slope of its DC sweep, and the start-up bench steps at 50 ns or more, which cut a corner of it from about 65 s to 10 s on one CPU. The compacted floorplan also extracts to a smaller netlist. signoff afe is within its line of the budget, and so is the total.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
