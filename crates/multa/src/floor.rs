@@ -396,15 +396,7 @@ impl Floor {
             origin.x + bbox.width(),
             origin.y + ROUTE_END + length,
         );
-        if bridge.y1 >= plate.y0 {
-            return Err(failed(format!(
-                "its route would meet the {} strap across the gap",
-                self.ground
-            )));
-        }
-        floor.rect(METAL2, Rect::new(plate.x0, bridge.y0, plate.x1, plate.y0 + rule::MN_A));
-        floor.place_cell(cell, Placement::at(origin));
-        Ok(())
+        self.place_route(floor, net, cell, origin, (plate, bridge))
     }
 }
 
@@ -473,11 +465,26 @@ impl Floor {
             origin.x + ROUTE_END + length,
             origin.y + bbox.height(),
         );
+        self.place_route(floor, net, cell, origin, (plate, bridge))
+    }
+}
+
+impl Floor {
+    /// The route's cell at `origin`, its lower plate dropped to the ground
+    /// strap that crosses the gap below it.
+    fn place_route(
+        &self,
+        floor: &mut Cell,
+        net: &str,
+        cell: Cell,
+        origin: Point,
+        (plate, bridge): (Rect, &Rect),
+    ) -> Result<()> {
         if bridge.y1 >= plate.y0 {
-            return Err(failed(format!(
-                "its route would meet the {} strap across the gap",
-                self.ground
-            )));
+            return Err(Error::Route {
+                net: net.to_string(),
+                cause: format!("its route would meet the {} strap across the gap", self.ground),
+            });
         }
         floor.rect(METAL2, Rect::new(plate.x0, bridge.y0, plate.x1, plate.y0 + rule::MN_A));
         floor.place_cell(cell, Placement::at(origin));
