@@ -387,3 +387,212 @@ ramp of the fault startup_opened stopped at ss_cold with a time step too small
 at the OTA's tail node, which floats while the reference stays off, and the
 run was void.
 
+
+5. Device tables
+================
+
+The sizing reads the figures of one unit of each device kind and length in
+use from device tables, one for each corner of signoff/afe.limits.toml.
+``make tables`` writes them into build/tables/CORNER/KIND_lLENGTH.tsv, with
+KIND nmos or pmos and LENGTH 1000 or 2000 nm, and ``make`` makes them before
+the layouts. The unit is 10 um wide, as in the blocks. The 28 tables take
+66 MB, so they are not committed.
+
+benches/tables/run_tables.sh reads the name, process and temperature of every
+corner from signoff/afe.limits.toml and runs benches/tables/hv_table.sp once
+for each corner, with the section mos_PROCESS of the kit's cornerMOShv.lib and
+the corner's temperature. Each run has its own folder under build/tables/runs
+with the kit's .spiceinit, and uses one ngspice thread. The corners run side by
+side, two at a time unless TABLE_JOBS says otherwise. In a run, one dc command
+steps VGS and VDS through PWL sources, and a loop steps VSB. The PMOS units
+see the same voltages through inverting VCVS, so every PMOS voltage and
+current is a magnitude (VSG, VSD, VBS and the drain current).
+
+Each file begins with the header lines kind, model, width_nm, length_nm,
+corner, process and temp, each after a '#', and the column line. Its rows run
+VGS fastest, then VDS, then VSB. The columns are given in the table below.
+The conductances and capacitances are operating-point figures of the PSP
+model instance inside the kit's subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Quantity
+     - Unit
+   * - vgs, vds, vsb
+     - bias, VSG, VSD and VBS for a PMOS
+     - V
+   * - id
+     - drain current, read by an ammeter in the drain
+     - A
+   * - gm, gds, gmb
+     - the model's gm, gds and gmb
+     - S
+   * - cgg
+     - the model's intrinsic cgg with both gate overlaps (cgsol, cgdol) and
+       the gate-bulk overlap (lp_cgbov)
+     - F
+   * - cgd
+     - the intrinsic cgd with the gate-drain overlap cgdol
+     - F
+   * - cdb
+     - the intrinsic cdb with the drain junction cjd, of the junction area the
+       subcircuit gives a unit of one finger
+     - F
+
+An AC run at the three check points of the table further below, made once by
+hand and not repeated by any test, found cgg and cgd equal to the imaginary
+gate current to four digits. cdb read 2.5 % to 3.4 % under the imaginary
+drain current from a signal on the bulk, so the sum of the intrinsic cdb and
+cjd misses a small part of the drain-bulk capacitance.
+
+The steps of the grid are given in the table below. nmos_l1000 has a fine
+grid, because it is also the unit of the reference core MN1 and MN2, which
+runs in weak inversion with the source of MN2 some tens of mV above the bulk.
+The other three units have the standard grid, whose 50 mV steps below 0.8 V
+are coarse for weak inversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Standard grid (nmos_l2000, pmos_l1000, pmos_l2000)
+     - Fine grid (nmos_l1000)
+   * - VGS
+     - 0 to 0.3 V in 0.1 V, to 0.8 V in 50 mV, to 1.6 V in 25 mV, to 2.0 V
+       in 0.1 V, to 3.6 V in 0.4 V (54 values)
+     - 0 to 0.3 V in 0.1 V, to 0.4 V in 50 mV, to 0.8 V in 10 mV, then as
+       the standard grid (86 values)
+   * - VDS
+     - 0 to 0.2 V in 0.1 V, to 0.8 V in 25 mV, to 1.2 V in 50 mV, to 2.0 V
+       in 0.1 V, to 3.6 V in 0.4 V (47 values)
+     - as the standard grid
+   * - VSB
+     - 0, 0.2, 0.4, 0.7, 1.0 and 1.5 V (6 values)
+     - 0 to 0.1 V in 25 mV, then 0.15, 0.2, 0.3, 0.4, 0.7, 1.0 and 1.5 V
+       (12 values)
+   * - Rows
+     - 15,228
+     - 48,504
+
+crates/multa/src/sizing/tables.rs reads a table. It refuses a missing or
+misplaced header line, a number that does not parse, a column line other than
+the one above and rows that do not form the full grid of their axes, and
+names the file and line of each. ``DeviceTable::at`` interpolates by a cubic
+through the four grid points around the bias on each axis, moved inward at
+the ends of an axis. It returns the grid values at grid points and meets any
+polynomial of degree three in each voltage, and it refuses a bias outside the
+grid. ``DeviceTable::vgs_at`` finds the VGS of a drain current by bisection in
+the highest grid step whose lower end carries no more than that current, so
+leakage at the foot of a sweep gives no second answer. ``Tables::read`` reads
+the 28 tables in 0.98 s in a debug build on one CPU.
+
+``make tables-test``, which ``make test`` runs, runs tests/test_tables.sh. It
+runs benches/tables/hv_op.sp, a separate deck that biases one unit directly
+with the PMOS source on a 3.3 V rail, with ``.op`` at three operating points,
+and the program table_check compares every figure with the interpolated one.
+The check fails when a figure lies more than 1 % off, when a table is missing
+and when a point lies off the grid, and the test confirms once that a missing
+corner fails it. Each point lies between grid points on every axis, where
+interpolation is least exact. The table below gives the deviations from the
+run of ``make tables-test`` on 2026-12-26, in percent of the .op figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Corner
+     - Unit
+     - VGS, VDS, VSB (V)
+     - id
+     - gm
+     - gds
+     - gmb
+     - cgg
+     - cgd
+     - cdb
+   * - input pair M1
+     - tt
+     - nmos_l2000
+     - 1.13, 1.45, 0.8
+     - -0.042
+     - -0.004
+     - -0.011
+     - -0.055
+     - +0.005
+     - -0.001
+     - -0.006
+   * - second stage M3
+     - ss_hot_low
+     - pmos_l1000
+     - 1.19, 0.3125, 0
+     - -0.000
+     - -0.001
+     - +0.007
+     - -0.001
+     - +0.000
+     - +0.004
+     - +0.000
+   * - load M1E
+     - ff_hot_high
+     - pmos_l2000
+     - 1.07, 0.925, 0
+     - +0.000
+     - +0.000
+     - -0.013
+     - +0.000
+     - -0.000
+     - -0.001
+     - -0.000
+
+``bash tests/test_tables.sh --survey``, which ``make test`` does not run,
+compares 114 points at each of the seven corners, 798 in all, with every
+voltage midway between grid points, in the regions of the table below. On
+2026-12-26 every figure lay within 0.30 % of its .op figure. The table gives
+the largest deviation in each region.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Unit
+     - VGS (V)
+     - VDS (V)
+     - VSB (V)
+     - Largest deviation
+   * - input pair M1, M2
+     - nmos_l2000
+     - 1.01 to 1.29
+     - 1.45, 1.55
+     - 0.55, 0.85
+     - 0.30 % (gmb, ss_cold)
+   * - tail and sink M0, M4
+     - nmos_l1000
+     - 0.91 to 1.19
+     - 0.3125 to 1.65
+     - 0
+     - 0.04 % (gds, ss_cold)
+   * - second stage M3
+     - pmos_l1000
+     - 1.01 to 1.29
+     - 0.3125 to 1.65
+     - 0
+     - 0.15 % (gds, ss_cold)
+   * - load M1E, M2E
+     - pmos_l2000
+     - 1.01 to 1.29
+     - 0.8625, 0.925
+     - 0
+     - 0.05 % (gds, ff_hot_high)
+   * - reference core MN1, MN2
+     - nmos_l1000
+     - 0.505 to 0.705
+     - 0.5125, 0.6375
+     - 0, 0.0375, 0.0625
+     - 0.07 % (id, ss_cold)
+
+On 2026-12-26 ``make`` wrote the 28 tables from an empty build/tables in
+28.1 s, pinned to two CPUs by ``taskset -c 4,5`` while other branches built on
+other CPUs, at 5 s to 10 s a corner. nmos_l1000 takes 5.1 MB and each other
+table 1.6 MB. The test took 3.9 s and the survey 39 s.

@@ -20,13 +20,14 @@ esac
 EOF
 chmod +x "$scratch/multa"
 
-# the layouts target in a scratch folder, over an old sizing report
+# the layouts target in a scratch folder, over an old sizing report, without
+# the device tables, which the scratch folder has no deck for
 layouts() {
     rm -rf "$scratch/work"
     mkdir -p "$scratch/work/build/report"
     echo "old report" > "$scratch/work/build/report/sizing.txt"
     FAIL_SIZE=$1 make -s -C "$scratch/work" -f "$root/Makefile" layouts \
-        CARGO=true MULTA="$scratch/multa" >"$scratch/log" 2>&1
+        CARGO=true MULTA="$scratch/multa" TABLE_STAMP= >"$scratch/log" 2>&1
 }
 
 expect_kept() {
@@ -59,3 +60,18 @@ if ! grep -q "whole ota report" "$report" || ! grep -q "whole bias report" "$rep
     exit 1
 fi
 echo "ok    both reports whole"
+
+# the device tables are made before the blocks, whose sizing reads them
+make -s -n -W benches/tables/hv_table.sp layouts CARGO=true MULTA=multa >"$scratch/order" 2>&1 || {
+    echo "FAIL: make -n layouts failed" >&2
+    cat "$scratch/order" >&2
+    exit 1
+}
+tables_line=$(grep -n -m 1 'run_tables.sh' "$scratch/order" | cut -d : -f 1)
+build_line=$(grep -n -m 1 'multa build all' "$scratch/order" | cut -d : -f 1)
+if [ -z "$tables_line" ] || [ -z "$build_line" ] || [ "$tables_line" -gt "$build_line" ]; then
+    echo "FAIL: make layouts does not make the tables before it builds the blocks" >&2
+    cat "$scratch/order" >&2
+    exit 1
+fi
+echo "ok    tables before the blocks"

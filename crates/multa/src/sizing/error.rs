@@ -44,6 +44,27 @@ pub enum SizingError {
         nanometres: f64,
         grid: i64,
     },
+    /// A device table that cannot be read or parsed, at its file and line;
+    /// line 0 stands for the whole file.
+    Table {
+        origin: String,
+        line: usize,
+        problem: String,
+    },
+    /// A bias or a current outside the range of a device table.
+    OffTable {
+        parameter: String,
+        value: f64,
+        low: f64,
+        high: f64,
+        origin: String,
+    },
+    /// No device table of a corner, model and length.
+    NoTable {
+        corner: String,
+        model: String,
+        length_nm: i64,
+    },
 }
 
 pub type Result<T> = std::result::Result<T, SizingError>;
@@ -57,11 +78,15 @@ impl SizingError {
             | SizingError::NotSaturated { parameter, .. }
             | SizingError::OverLimit { parameter, .. }
             | SizingError::RoundsToZero { parameter, .. }
-            | SizingError::OffGrid { parameter, .. } => parameter,
+            | SizingError::OffGrid { parameter, .. }
+            | SizingError::OffTable { parameter, .. } => parameter,
+            SizingError::Table { origin, .. } => origin,
+            SizingError::NoTable { model, .. } => model,
         }
     }
 
     /// The same error with the device appended to the parameter, "VDS" to "VDS(M3)".
+    /// A table error names a file or a model, so it is returned unchanged.
     pub fn of(mut self, device: &str) -> Self {
         let named = format!("{}({device})", self.parameter());
         match &mut self {
@@ -71,7 +96,9 @@ impl SizingError {
             | SizingError::NotSaturated { parameter, .. }
             | SizingError::OverLimit { parameter, .. }
             | SizingError::RoundsToZero { parameter, .. }
-            | SizingError::OffGrid { parameter, .. } => *parameter = named,
+            | SizingError::OffGrid { parameter, .. }
+            | SizingError::OffTable { parameter, .. } => *parameter = named,
+            SizingError::Table { .. } | SizingError::NoTable { .. } => {}
         }
         self
     }
@@ -132,6 +159,30 @@ impl fmt::Display for SizingError {
                 nanometres,
                 grid,
             } => write!(f, "parameter {parameter} = {nanometres} nm is off the {grid} nm grid"),
+            SizingError::Table {
+                origin,
+                line: 0,
+                problem,
+            } => write!(f, "{origin}: {problem}"),
+            SizingError::Table { origin, line, problem } => write!(f, "{origin}:{line}: {problem}"),
+            SizingError::OffTable {
+                parameter,
+                value,
+                low,
+                high,
+                origin,
+            } => write!(
+                f,
+                "{parameter} = {value:e} lies outside {low:e} to {high:e} of {origin}"
+            ),
+            SizingError::NoTable {
+                corner,
+                model,
+                length_nm,
+            } => write!(
+                f,
+                "no device table of {model} at L = {length_nm} nm for corner {corner}"
+            ),
         }
     }
 }
