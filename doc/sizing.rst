@@ -396,17 +396,21 @@ use from device tables, one for each corner of signoff/afe.limits.toml.
 ``make tables`` writes them into build/tables/CORNER/KIND_lLENGTH.tsv, with
 KIND nmos or pmos and LENGTH 1000 or 2000 nm, and ``make`` makes them before
 the layouts. The unit is 10 um wide, as in the blocks. The 28 tables take
-66 MB, so they are not committed.
+102 MB, so they are not committed.
 
 benches/tables/run_tables.sh reads the name, process and temperature of every
-corner from signoff/afe.limits.toml and runs benches/tables/hv_table.sp once
-for each corner, with the section mos_PROCESS of the kit's cornerMOShv.lib and
-the corner's temperature. Each run has its own folder under build/tables/runs
-with the kit's .spiceinit, and uses one ngspice thread. The corners run side by
-side, two at a time unless TABLE_JOBS says otherwise. In a run, one dc command
-steps VGS and VDS through PWL sources, and a loop steps VSB. The PMOS units
-see the same voltages through inverting VCVS, so every PMOS voltage and
-current is a magnitude (VSG, VSD, VBS and the drain current).
+corner from signoff/afe.limits.toml and runs benches/tables/hv_table.sp with
+the section mos_PROCESS of the kit's cornerMOShv.lib at the corner's
+temperature. It makes three runs for each corner, one for nmos_l1000, one for
+nmos_l2000 and one for the two PMOS units, so that each group has its own VSB
+values. Each run has its own folder under build/tables/runs with the kit's
+.spiceinit and uses one ngspice thread, and the runs go side by side, two at
+a time unless TABLE_JOBS says otherwise. In a run, one dc command steps VGS
+and VDS through PWL sources, and a loop steps VSB. The PMOS units see the
+same voltages through inverting VCVS, so every PMOS voltage and current is a
+magnitude (VSG, VSD, VBS and the drain current). The convergence tolerances
+are a hundred times tighter than ngspice's defaults, whose relative 0.1 %
+moved a drain current by 0.1 % between two runs of the same bias.
 
 Each file begins with the header lines kind, model, width_nm, length_nm,
 corner, process and temp, each after a '#', and the column line. Its rows run
@@ -441,40 +445,62 @@ model instance inside the kit's subcircuit.
        subcircuit gives a unit of one finger
      - F
 
-An AC run at the three check points of the table further below, made once by
-hand and not repeated by any test, found cgg and cgd equal to the imaginary
-gate current to four digits. cdb read 2.5 % to 3.4 % under the imaginary
-drain current from a signal on the bulk, so the sum of the intrinsic cdb and
-cjd misses a small part of the drain-bulk capacitance.
+An AC run at 1 kHz at the three check points of the table further below, made
+once by hand and not repeated by any test, found cgg and cgd equal to the
+imaginary gate current to seven digits. cdb read 0.9 % to 1.4 % under the
+imaginary drain current from a signal on the bulk there, and 3.1 % under it
+in nmos_l2000 at VGS 1.1 V, VDS 1.5 V and VSB 0.8 V at tt. The sum of the
+intrinsic cdb and cjd therefore misses a small part of the drain-bulk
+capacitance, which grows with the gate drive.
 
-The steps of the grid are given in the table below. nmos_l1000 has a fine
-grid, because it is also the unit of the reference core MN1 and MN2, which
-runs in weak inversion with the source of MN2 some tens of mV above the bulk.
-The other three units have the standard grid, whose 50 mV steps below 0.8 V
-are coarse for weak inversion.
+The grid was chosen for the operating points of the blocks at their design
+currents, which the survey at the end of this section places at every corner.
+There the units work below the 1.0 V to 1.3 V of strong inversion. The input
+pair works from 0.69 V to 1.05 V, the tail and sink from 0.47 V to 0.76 V, M3
+from 0.54 V to 0.88 V, the load from 0.73 V to 1.05 V and the reference core
+from 0.38 V to 0.72 V. Every unit has the VGS and VDS axes
+of the first table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Axis
-     - Standard grid (nmos_l2000, pmos_l1000, pmos_l2000)
-     - Fine grid (nmos_l1000)
+     - Values
+     - Count
    * - VGS
-     - 0 to 0.3 V in 0.1 V, to 0.8 V in 50 mV, to 1.6 V in 25 mV, to 2.0 V
-       in 0.1 V, to 3.6 V in 0.4 V (54 values)
-     - 0 to 0.3 V in 0.1 V, to 0.4 V in 50 mV, to 0.8 V in 10 mV, then as
-       the standard grid (86 values)
+     - 0 to 0.3 V in 0.1 V, to 0.8 V in 10 mV, to 1.6 V in 25 mV, to 2.0 V in
+       0.1 V, to 3.6 V in 0.4 V
+     - 94
    * - VDS
-     - 0 to 0.2 V in 0.1 V, to 0.8 V in 25 mV, to 1.2 V in 50 mV, to 2.0 V
-       in 0.1 V, to 3.6 V in 0.4 V (47 values)
-     - as the standard grid
-   * - VSB
-     - 0, 0.2, 0.4, 0.7, 1.0 and 1.5 V (6 values)
-     - 0 to 0.1 V in 25 mV, then 0.15, 0.2, 0.3, 0.4, 0.7, 1.0 and 1.5 V
-       (12 values)
-   * - Rows
-     - 15,228
-     - 48,504
+     - 0 to 0.2 V in 0.1 V, to 0.8 V in 25 mV, to 1.2 V in 50 mV, to 2.0 V in
+       0.1 V, to 3.6 V in 0.4 V
+     - 47
+
+The VSB values and the size of each table at tt are given in the table below.
+nmos_l1000 is also the unit of the reference core, whose MN2 has its source
+some tens of mV above the bulk, and nmos_l2000 that of the input pair, whose
+source sits 0.6 V to 1.05 V above the bulk. The PMOS units have their bulk on
+their source in the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - VSB values (V)
+     - Rows
+     - Size
+   * - nmos_l1000
+     - 0 to 0.1 in 25 mV, 0.15, 0.2, 0.3, 0.4, 0.7, 1.0, 1.5
+     - 53,016
+     - 5.5 MB
+   * - nmos_l2000
+     - 0, 0.2, 0.4 to 1.0 in 0.15 V, 1.2, 1.5
+     - 39,762
+     - 4.1 MB
+   * - pmos_l1000, pmos_l2000
+     - 0, 0.2, 0.4, 0.7, 1.0, 1.5
+     - 26,508
+     - 2.8 MB each
 
 crates/multa/src/sizing/tables.rs reads a table. It refuses a missing or
 misplaced header line, a number that does not parse, a column line other than
@@ -485,8 +511,9 @@ the ends of an axis. It returns the grid values at grid points and meets any
 polynomial of degree three in each voltage, and it refuses a bias outside the
 grid. ``DeviceTable::vgs_at`` finds the VGS of a drain current by bisection in
 the highest grid step whose lower end carries no more than that current, so
-leakage at the foot of a sweep gives no second answer. ``Tables::read`` reads
-the 28 tables in 0.98 s in a debug build on one CPU.
+leakage at the foot of a sweep gives no second answer. ``Tables::read`` parses
+the tables on every CPU the process may use, and a debug build read the 28 of
+them in 1.82 s on one CPU and 1.16 s on two.
 
 ``make tables-test``, which ``make test`` runs, runs tests/test_tables.sh. It
 runs benches/tables/hv_op.sp, a separate deck that biases one unit directly
@@ -494,9 +521,10 @@ with the PMOS source on a 3.3 V rail, with ``.op`` at three operating points,
 and the program table_check compares every figure with the interpolated one.
 The check fails when a figure lies more than 1 % off, when a table is missing
 and when a point lies off the grid, and the test confirms once that a missing
-corner fails it. Each point lies between grid points on every axis, where
-interpolation is least exact. The table below gives the deviations from the
-run of ``make tables-test`` on 2026-12-26, in percent of the .op figure.
+corner fails it. Each point lies near the unit's bias at its design current
+and between grid points on every axis, where interpolation is least exact.
+The table below gives the deviations from the run of ``make tables-test`` on
+2026-12-26, in percent of the .op figure.
 
 .. list-table::
    :header-rows: 1
@@ -515,84 +543,93 @@ run of ``make tables-test`` on 2026-12-26, in percent of the .op figure.
    * - input pair M1
      - tt
      - nmos_l2000
-     - 1.13, 1.45, 0.8
-     - -0.042
-     - -0.004
-     - -0.011
-     - -0.055
-     - +0.005
+     - 0.8775, 1.65, 0.775
+     - -0.013
+     - -0.009
+     - -0.012
+     - -0.018
      - -0.001
-     - -0.006
+     - -0.000
+     - -0.005
    * - second stage M3
      - ss_hot_low
      - pmos_l1000
-     - 1.19, 0.3125, 0
+     - 0.675, 0.3125, 0
+     - +0.000
+     - +0.000
+     - -0.079
+     - +0.000
      - -0.000
-     - -0.001
-     - +0.007
-     - -0.001
-     - +0.000
-     - +0.004
-     - +0.000
+     - -0.004
+     - -0.000
    * - load M1E
      - ff_hot_high
      - pmos_l2000
-     - 1.07, 0.925, 0
-     - +0.000
-     - +0.000
-     - -0.013
+     - 0.785, 0.925, 0
      - +0.000
      - -0.000
      - -0.001
      - -0.000
+     - -0.000
+     - -0.000
+     - +0.000
 
 ``bash tests/test_tables.sh --survey``, which ``make test`` does not run,
-compares 114 points at each of the seven corners, 798 in all, with every
-voltage midway between grid points, in the regions of the table below. On
-2026-12-26 every figure lay within 0.30 % of its .op figure. The table gives
-the largest deviation in each region.
+compares 99 points at each of the seven corners, 693 in all, in the regions
+of the table below. In the first five regions the survey asks the tables for
+the VGS of each unit's current at the design currents scaled by 0.75, 1 and
+1.45, the span of the reference current over the corners, at the listed VDS
+and VSB. The last region holds the ranges of strong inversion from 1.0 V to
+1.3 V at voltages between grid points. On 2026-12-26 every figure lay within
+0.15 % of its .op figure, and the table gives the largest deviation of any
+figure in each region.
 
 .. list-table::
    :header-rows: 1
 
    * - Region
      - Unit
-     - VGS (V)
+     - Current per unit (uA)
      - VDS (V)
      - VSB (V)
      - Largest deviation
    * - input pair M1, M2
      - nmos_l2000
-     - 1.01 to 1.29
-     - 1.45, 1.55
-     - 0.55, 0.85
-     - 0.30 % (gmb, ss_cold)
+     - 2.5
+     - 1.45, 1.65
+     - 0.625, 0.775, 1.05
+     - 0.067 % (gmb, ss_cold)
    * - tail and sink M0, M4
      - nmos_l1000
-     - 0.91 to 1.19
+     - 2.0
      - 0.3125 to 1.65
      - 0
-     - 0.04 % (gds, ss_cold)
+     - 0.016 % (gds, ss_hot_low)
    * - second stage M3
      - pmos_l1000
-     - 1.01 to 1.29
+     - 2.22
      - 0.3125 to 1.65
      - 0
-     - 0.15 % (gds, ss_cold)
+     - 0.090 % (gds, ss_hot_low)
    * - load M1E, M2E
      - pmos_l2000
-     - 1.01 to 1.29
+     - 5.0
      - 0.8625, 0.925
      - 0
-     - 0.05 % (gds, ff_hot_high)
+     - 0.003 % (gds, ss_hot_low)
    * - reference core MN1, MN2
      - nmos_l1000
-     - 0.505 to 0.705
+     - 1.0 at VSB 0, 0.25 above it
      - 0.5125, 0.6375
      - 0, 0.0375, 0.0625
-     - 0.07 % (id, ss_cold)
+     - 0.015 % (id, ff_cold_high)
+   * - strong inversion, every unit
+     - all four
+     - set by VGS 1.0125, 1.1375 and 1.2875 V
+     - 0.3125 to 1.65
+     - 0, 0.775
+     - 0.148 % (gds of pmos_l1000, ss_cold)
 
-On 2026-12-26 ``make`` wrote the 28 tables from an empty build/tables in
-28.1 s, pinned to two CPUs by ``taskset -c 4,5`` while other branches built on
-other CPUs, at 5 s to 10 s a corner. nmos_l1000 takes 5.1 MB and each other
-table 1.6 MB. The test took 3.9 s and the survey 39 s.
+On 2026-12-26 ``make tables`` wrote the 28 tables from an empty build/tables
+in 20.9 s, pinned to two CPUs by ``taskset -c 4,5`` while other branches
+built on other CPUs. The test took 3.4 s and the survey 33.6 s.

@@ -49,30 +49,55 @@ corners=$("$python" benches/tables/corners.py "$limits")
 # Points
 # ----------------------------------------------------------------------------
 
-# name corner kind length_nm vgs vds vsb, PMOS voltages as magnitudes, each
-# voltage between two grid points where interpolation is least exact
+check() {
+    "$cargo" run --locked --quiet -p multa --bin table_check -- "$@"
+}
+
+# name corner kind length_nm vgs vds vsb, PMOS voltages as magnitudes. The
+# three points of make test lie between grid points on every axis, where
+# interpolation is least exact.
 if [ "$survey" = 0 ]; then
-    points="pair tt nmos 2000 1.13 1.45 0.8
-m3 ss_hot_low pmos 1000 1.19 0.3125 0
-load ff_hot_high pmos 2000 1.07 0.925 0"
+    points="pair tt nmos 2000 0.8775 1.65 0.775
+m3 ss_hot_low pmos 1000 0.675 0.3125 0
+load ff_hot_high pmos 2000 0.785 0.925 0"
 else
-    points=$(echo "$corners" | while read -r corner _; do
-        for vgs in 1.01 1.07 1.13 1.19 1.25 1.29; do
-            for vds in 1.45 1.55; do
-                for vsb in 0.55 0.85; do echo "pair $corner nmos 2000 $vgs $vds $vsb"; done
+    # Each unit's design current at 0.75, 1 and 1.45 times, the span of the
+    # reference current over the corners, placed at its VGS by the tables'
+    # own search.
+    current() { awk -v unit="$1" -v scale="$2" 'BEGIN { printf "%.6e", unit * scale }'; }
+    echo "name corner kind length_nm id vds vsb" >"$scratch/requests.txt"
+    echo "$corners" | while read -r corner _; do
+        for scale in 0.75 1 1.45; do
+            for vds in 1.45 1.65; do
+                for vsb in 0.625 0.775 1.05; do
+                    echo "pair $corner nmos 2000 $(current 2.5e-6 $scale) $vds $vsb"
+                done
             done
-        done
-        for vgs in 0.91 0.99 1.05 1.11 1.19; do
-            for vds in 0.3125 0.5125 0.825 1.25 1.65; do echo "tail $corner nmos 1000 $vgs $vds 0"; done
-        done
-        for vgs in 0.505 0.555 0.605 0.655 0.705; do
+            for vds in 0.3125 0.5125 0.825 1.25 1.65; do
+                echo "tail $corner nmos 1000 $(current 2e-6 $scale) $vds 0"
+                echo "m3 $corner pmos 1000 $(current 2.2222e-6 $scale) $vds 0"
+            done
+            for vds in 0.8625 0.925; do echo "load $corner pmos 2000 $(current 5e-6 $scale) $vds 0"; done
             for vds in 0.5125 0.6375; do
-                for vsb in 0 0.0375 0.0625; do echo "core $corner nmos 1000 $vgs $vds $vsb"; done
+                echo "core $corner nmos 1000 $(current 1e-6 $scale) $vds 0"
+                for vsb in 0.0375 0.0625; do echo "core $corner nmos 1000 $(current 0.25e-6 $scale) $vds $vsb"; done
             done
         done
-        for vgs in 1.01 1.09 1.15 1.21 1.29; do
-            for vds in 0.3125 0.5125 0.825 1.25 1.65; do echo "m3 $corner pmos 1000 $vgs $vds 0"; done
-            for vds in 0.8625 0.925; do echo "load $corner pmos 2000 $vgs $vds 0"; done
+    done >>"$scratch/requests.txt"
+    placed=$(check --place "$tables" "$scratch/requests.txt") || {
+        echo "FAIL: the survey points could not be placed" >&2
+        exit 1
+    }
+
+    # the ranges of strong inversion around 1.0 V to 1.3 V
+    points=$(echo "$placed"; echo "$corners" | while read -r corner _; do
+        for vgs in 1.0125 1.1375 1.2875; do
+            for vds in 1.45 1.55; do echo "pair_strong $corner nmos 2000 $vgs $vds 0.775"; done
+            for vds in 0.3125 0.825 1.65; do
+                echo "tail_strong $corner nmos 1000 $vgs $vds 0"
+                echo "m3_strong $corner pmos 1000 $vgs $vds 0"
+            done
+            echo "load_strong $corner pmos 2000 $vgs 0.925 0"
         done
     done)
 fi
@@ -144,10 +169,6 @@ echo "ran $(echo "$points" | wc -l) operating points in $(($(date +%s) - start))
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
-
-check() {
-    "$cargo" run --locked --quiet -p multa --bin table_check -- "$@"
-}
 
 failures=0
 if ! check "$tables" "$scratch/points.txt"; then

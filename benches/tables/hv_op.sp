@@ -31,6 +31,9 @@ xp     pdx  pg   ps  pb  sg13_hv_pmos  w=10u l={length} ng=1 m=1
 .control
 set num_threads=1
 option numdgt=7
+* tolerances a hundred times tighter than the defaults, whose 0.1 % would
+* leave a converged current as far from the model as the check allows
+option reltol=1e-5 abstol=1e-14 vntol=1e-8
 op
 
 let nmos_id  = i(vn_id)

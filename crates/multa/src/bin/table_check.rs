@@ -8,7 +8,8 @@ use std::process::ExitCode;
 use multa::sizing::tables::{Operating, Tables};
 use multa::tech::MosKind;
 
-const USAGE: &str = "usage: table_check TABLES_DIR POINTS_FILE [--limit PERCENT]";
+const USAGE: &str =
+    "usage: table_check TABLES_DIR POINTS_FILE [--limit PERCENT]\n       table_check --place TABLES_DIR REQUESTS_FILE";
 
 /// Columns of a points file, one operating point of ngspice a row.
 const COLUMNS: [&str; 14] = [
@@ -27,6 +28,10 @@ const COLUMNS: [&str; 14] = [
     "cgd",
     "cdb",
 ];
+
+/// Columns of a requests file, one unit current a row, which --place turns
+/// into the lines of a points file up to the figures.
+const REQUEST_COLUMNS: [&str; 7] = ["name", "corner", "kind", "length_nm", "id", "vds", "vsb"];
 
 const FIGURES: [&str; 7] = ["id", "gm", "gds", "gmb", "cgg", "cgd", "cdb"];
 
@@ -58,8 +63,20 @@ fn figures(operating: &Operating) -> [f64; 7] {
     ]
 }
 
-/// The points of TEXT, after the line of COLUMNS; ORIGIN names it in errors.
-fn parse_points(text: &str, origin: &str) -> Result<Vec<Point>, String> {
+/// A unit current at a bias, to be turned into the VGS that carries it.
+#[derive(Clone, Debug, PartialEq)]
+struct Request {
+    name: String,
+    corner: String,
+    kind: MosKind,
+    length_nm: i64,
+    id: f64,
+    vds: f64,
+    vsb: f64,
+}
+
+/// Lines of TEXT that are not blank, after the column line, which must be COLUMNS.
+fn rows<'a>(text: &'a str, origin: &str, columns: &[&str]) -> Result<Vec<(usize, Vec<&'a str>)>, String> {
     let mut lines = text
         .lines()
         .enumerate()
@@ -68,45 +85,105 @@ fn parse_points(text: &str, origin: &str) -> Result<Vec<Point>, String> {
     let Some((line, header)) = lines.next() else {
         return Err(format!("{origin}: holds no column line"));
     };
-    let columns: Vec<&str> = header.split_whitespace().collect();
-    if columns != COLUMNS {
+    let found: Vec<&str> = header.split_whitespace().collect();
+    if found != columns {
         return Err(format!(
             "{origin}:{line}: columns '{}', expected '{}'",
-            columns.join(" "),
-            COLUMNS.join(" ")
+            found.join(" "),
+            columns.join(" ")
         ));
     }
-
-    let mut points = Vec::new();
+    let mut rows = Vec::new();
     for (line, content) in lines {
         let fields: Vec<&str> = content.split_whitespace().collect();
-        if fields.len() != COLUMNS.len() {
+        if fields.len() != columns.len() {
             return Err(format!(
                 "{origin}:{line}: {} fields, expected {}",
                 fields.len(),
-                COLUMNS.len()
+                columns.len()
             ));
         }
-        let kind = match fields[2] {
-            "nmos" => MosKind::HvNmos,
-            "pmos" => MosKind::HvPmos,
-            other => return Err(format!("{origin}:{line}: kind '{other}' is neither nmos nor pmos")),
+        rows.push((line, fields));
+    }
+    if rows.is_empty() {
+        return Err(format!("{origin}: holds no points"));
+    }
+    Ok(rows)
+}
+
+/// Kind and length of the fields name, corner, kind, length_nm.
+fn unit(origin: &str, line: usize, fields: &[&str]) -> Result<(MosKind, i64), String> {
+    let kind = match fields[2] {
+        "nmos" => MosKind::HvNmos,
+        "pmos" => MosKind::HvPmos,
+        other => return Err(format!("{origin}:{line}: kind '{other}' is neither nmos nor pmos")),
+    };
+    let length_nm = fields[3]
+        .parse::<i64>()
+        .map_err(|_| format!("{origin}:{line}: length_nm '{}' is not a length in nm", fields[3]))?;
+    Ok((kind, length_nm))
+}
+
+/// Field INDEX of FIELDS as a finite number, named by COLUMNS in errors.
+fn number(origin: &str, line: usize, fields: &[&str], columns: &[&str], index: usize) -> Result<f64, String> {
+    match fields[index].parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => Err(format!(
+            "{origin}:{line}: {} '{}' is not a number",
+            columns[index], fields[index]
+        )),
+    }
+}
+
+fn parse_requests(text: &str, origin: &str) -> Result<Vec<Request>, String> {
+    rows(text, origin, &REQUEST_COLUMNS)?
+        .into_iter()
+        .map(|(line, fields)| {
+            let (kind, length_nm) = unit(origin, line, &fields)?;
+            let value = |index| number(origin, line, &fields, &REQUEST_COLUMNS, index);
+            Ok(Request {
+                name: fields[0].to_string(),
+                corner: fields[1].to_string(),
+                kind,
+                length_nm,
+                id: value(4)?,
+                vds: value(5)?,
+                vsb: value(6)?,
+            })
+        })
+        .collect()
+}
+
+/// Lines "name corner kind length_nm vgs vds vsb", each with the VGS that
+/// carries its request's current.
+fn place(requests: &[Request], tables: &Tables) -> Result<String, String> {
+    let mut text = String::new();
+    for request in requests {
+        let vgs = tables
+            .device(&request.corner, request.kind, request.length_nm)
+            .and_then(|table| table.vgs_at(request.id, request.vds, request.vsb))
+            .map_err(|error| format!("{}: {error}", request.name))?;
+        let kind = if request.kind == MosKind::HvNmos {
+            "nmos"
+        } else {
+            "pmos"
         };
-        let length_nm = fields[3]
-            .parse::<i64>()
-            .map_err(|_| format!("{origin}:{line}: length_nm '{}' is not a length in nm", fields[3]))?;
+        text.push_str(&format!(
+            "{} {} {kind} {} {vgs:.6} {} {}\n",
+            request.name, request.corner, request.length_nm, request.vds, request.vsb
+        ));
+    }
+    Ok(text)
+}
+
+/// The points of TEXT, after the line of COLUMNS; ORIGIN names it in errors.
+fn parse_points(text: &str, origin: &str) -> Result<Vec<Point>, String> {
+    let mut points = Vec::new();
+    for (line, fields) in rows(text, origin, &COLUMNS)? {
+        let (kind, length_nm) = unit(origin, line, &fields)?;
         let mut numbers = [0.0; 10];
-        for (index, number) in numbers.iter_mut().enumerate() {
-            let field = fields[4 + index];
-            *number = match field.parse::<f64>() {
-                Ok(value) if value.is_finite() => value,
-                _ => {
-                    return Err(format!(
-                        "{origin}:{line}: {} '{field}' is not a number",
-                        COLUMNS[4 + index]
-                    ))
-                }
-            };
+        for (index, value) in numbers.iter_mut().enumerate() {
+            *value = number(origin, line, &fields, &COLUMNS, 4 + index)?;
         }
         let mut direct = [0.0; 7];
         direct.copy_from_slice(&numbers[3..]);
@@ -124,9 +201,6 @@ fn parse_points(text: &str, origin: &str) -> Result<Vec<Point>, String> {
             bias: [numbers[0], numbers[1], numbers[2]],
             direct,
         });
-    }
-    if points.is_empty() {
-        return Err(format!("{origin}: holds no points"));
     }
     Ok(points)
 }
@@ -202,6 +276,15 @@ fn report(points: &[Point], deviations: &[[f64; 7]], limit: f64) -> (String, boo
 // ---------------------------------------------------------------- main ------
 
 fn run(arguments: &[String]) -> Result<bool, String> {
+    if let [flag, dir, file] = arguments {
+        if flag == "--place" {
+            let text = std::fs::read_to_string(file).map_err(|cause| format!("{file}: cannot read: {cause}"))?;
+            let requests = parse_requests(&text, file)?;
+            let tables = Tables::read(Path::new(dir)).map_err(|error| error.to_string())?;
+            print!("{}", place(&requests, &tables)?);
+            return Ok(true);
+        }
+    }
     let (dir, file, limit) = match arguments {
         [dir, file] => (dir, file, DEFAULT_LIMIT),
         [dir, file, flag, value] if flag == "--limit" => match value.parse::<f64>() {
@@ -385,6 +468,31 @@ mod tests {
     fn figure_that_is_not_positive_fails() {
         let text = format!("{HEADER}{}", line("pair", [1.1, 1.5, 0.8], 5, -1.0));
         assert!(checked(&text).unwrap_err().contains("cgd"));
+    }
+
+    #[test]
+    fn place_finds_the_vgs_of_each_current() {
+        let text = "name corner kind length_nm id vds vsb\npair tt nmos 2000 2.5e-5 1.0 0.4\n";
+        let requests = parse_requests(text, "requests.txt").unwrap();
+        let placed = place(&requests, &tables()).unwrap();
+        // 1e-5 (1 + vgs + 0.5 vds + 0.25 vsb) = 2.5e-5 at vgs = 0.9
+        assert_eq!(placed, "pair tt nmos 2000 0.900000 1 0.4\n");
+    }
+
+    #[test]
+    fn place_refuses_a_missing_table_and_garbled_requests() {
+        let text = "name corner kind length_nm id vds vsb\ncore fs nmos 1000 1e-6 0.6 0\n";
+        let error = place(&parse_requests(text, "requests.txt").unwrap(), &tables()).unwrap_err();
+        assert!(error.starts_with("core: no device table"), "{error}");
+        let text = "name corner kind length_nm id vds vsb\npair tt nmos 2000 lots 1.0 0.4\n";
+        assert!(parse_requests(text, "requests.txt")
+            .unwrap_err()
+            .contains("id 'lots' is not a number"));
+        let text = "name corner kind length_nm id vds\npair tt nmos 2000 1e-6 1.0\n";
+        assert!(parse_requests(text, "requests.txt").unwrap_err().contains("columns"));
+        let text = "name corner kind length_nm id vds vsb\npair tt nmos 2000 1.0 1.0 0.4\n";
+        let error = place(&parse_requests(text, "requests.txt").unwrap(), &tables()).unwrap_err();
+        assert!(error.contains("ID = 1e0 lies outside"), "{error}");
     }
 
     #[test]

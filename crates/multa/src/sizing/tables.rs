@@ -493,9 +493,24 @@ impl Tables {
                 "holds no *.tsv device table, run make tables".to_string(),
             ));
         }
+        // Parse on every CPU this process may use, since a debug build
+        // takes about 2 s for the tables of seven corners on one.
+        let workers = std::thread::available_parallelism().map_or(1, |count| count.get());
+        let chunk = paths.len().div_ceil(workers);
+        let parsed: Vec<Result<DeviceTable>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = paths
+                .chunks(chunk)
+                .map(|part| scope.spawn(move || part.iter().map(|path| DeviceTable::read(path)).collect::<Vec<_>>()))
+                .collect();
+            handles
+                .into_iter()
+                .flat_map(|handle| handle.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic)))
+                .collect()
+        });
+
         let mut tables: Vec<DeviceTable> = Vec::new();
-        for path in paths {
-            let table = DeviceTable::read(&path)?;
+        for table in parsed {
+            let table = table?;
             if let Some(earlier) = tables.iter().find(|earlier| {
                 earlier.corner == table.corner && earlier.kind == table.kind && earlier.length_nm == table.length_nm
             }) {
