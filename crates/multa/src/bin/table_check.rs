@@ -176,7 +176,7 @@ fn place(requests: &[Request], tables: &Tables) -> Result<String, String> {
     Ok(text)
 }
 
-/// The points of TEXT, after the line of COLUMNS; ORIGIN names it in errors.
+/// The points of TEXT after the line of COLUMNS, with ORIGIN named in errors.
 fn parse_points(text: &str, origin: &str) -> Result<Vec<Point>, String> {
     let mut points = Vec::new();
     for (line, fields) in rows(text, origin, &COLUMNS)? {
@@ -208,7 +208,7 @@ fn parse_points(text: &str, origin: &str) -> Result<Vec<Point>, String> {
 // ---------------------------------------------------------------- check -----
 
 /// Relative deviation in percent of every figure of every point, in the
-/// order of the points; a missing table or a bias off the grid is an error.
+/// order of the points. A missing table or a bias off the grid is an error.
 fn deviations(points: &[Point], tables: &Tables) -> Result<Vec<[f64; 7]>, String> {
     points
         .iter()

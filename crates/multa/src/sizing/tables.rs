@@ -27,7 +27,7 @@ const VGS_RESOLUTION: f64 = 1e-9;
 // ---------------------------------------------------------------- tables ----
 
 /// Small-signal figures of one unit at one bias, in SI units. For a PMOS the
-/// current is a magnitude; every figure is positive where the unit conducts.
+/// current is a magnitude, so every figure is positive where the unit conducts.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Operating {
     pub id: f64,
@@ -55,7 +55,7 @@ impl Operating {
 
 /// One unit of one kind and length at one corner, sampled on a regular grid
 /// of VGS, VDS and VSB (VSG, VSD and VBS for a PMOS). The steps of an axis
-/// may differ along it; every combination of the three axes is present.
+/// may differ along it, and every combination of the three axes is present.
 #[derive(Clone, Debug, PartialEq)]
 pub struct DeviceTable {
     origin: String,
@@ -335,7 +335,7 @@ fn regular_grid(origin: &str, rows: &[(usize, [f64; 10])]) -> Result<(Vec<f64>, 
 // ------------------------------------------------------------ interpolation -
 
 /// First index and Lagrange weights of the cubic through the four points of
-/// AXIS around X, moved inward at the ends; an axis of fewer points gives a
+/// AXIS around X, moved inward at the ends. An axis of fewer points gives a
 /// polynomial through all of them.
 fn stencil(axis: &[f64], x: f64) -> (usize, usize, [f64; 4]) {
     let count = axis.len().min(4);
@@ -392,7 +392,7 @@ impl DeviceTable {
     }
 
     /// Cubic interpolation in each of VGS, VDS and VSB, so a polynomial of
-    /// degree three in each is met exactly; a bias outside the grid is refused.
+    /// degree three in each is met exactly. A bias outside the grid is refused.
     pub fn at(&self, vgs: f64, vds: f64, vsb: f64) -> Result<Operating> {
         let names = self.names();
         let vgs = self.within(names[0], &self.vgs, vgs)?;
