@@ -6,10 +6,9 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::blocks::bias::BiasSizes;
-use crate::blocks::ota::OtaSizes;
 use crate::error::{Error, Result};
 use crate::netlist::Mos;
+use crate::sizing::sizes::{BiasSizes, OtaSizes};
 
 /// The sizes of multa_ota and multa_bias that one build draws.
 #[derive(Clone, Debug)]

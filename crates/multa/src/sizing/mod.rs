@@ -11,6 +11,7 @@ pub mod notes;
 pub mod ota;
 pub mod report;
 pub mod sg13g2;
+pub mod sizes;
 pub mod widths;
 
 pub use allocation::Allocation;

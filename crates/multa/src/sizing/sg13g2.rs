@@ -6,11 +6,10 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::blocks::bias::BiasSizes;
-use crate::blocks::ota::OtaSizes;
 use crate::error::{Error, Result};
 use crate::netlist::Mos;
 use crate::sizing::fit::{fit_file, Bias, Level1Fit};
+use crate::sizing::sizes::{BiasSizes, OtaSizes};
 use crate::tech::{passive, MosKind};
 
 pub const REFERENCE_CURRENT: f64 = 10e-6;
