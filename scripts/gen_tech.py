@@ -126,9 +126,13 @@ M_PER_UM     = decimal.Decimal("1e-6")
 CAP_CORNERS  = "cornerCAP.lib"
 CAP_CARDS    = "capacitors_mod.lib"
 CAP_TYPICAL  = "cap_typ"
+CAP_BEST     = "cap_bcs"
+CAP_WORST    = "cap_wcs"
 RES_CORNERS  = "cornerRES.lib"
 RES_CARDS    = "resistors_mod.lib"
 RES_TYPICAL  = "res_typ"
+RES_BEST     = "res_bcs"
+RES_WORST    = "res_wcs"
 
 
 class KitError(Exception):
@@ -349,6 +353,27 @@ def number(name, text, path):
     return decimal.Decimal(text)
 
 
+def product(name, text, path):
+    """A plain number, or a product of plain numbers such as 0.9*1.5E-15."""
+    if text is None:
+        raise KitError(f"{path} gives no {name}")
+    factors = text.split("*")
+    if not all(NUMBER.fullmatch(factor) for factor in factors):
+        raise KitError(f"{path} gives {name} = {text}, not a plain number or a product of plain numbers")
+    value = decimal.Decimal(1)
+    for factor in factors:
+        value *= decimal.Decimal(factor)
+    return value
+
+
+def corner_parameter(corners, path, section, name):
+    """A parameter that one corner section of a corner library sets."""
+    values = parameters(block(corners, ".lib", ".endl", section, path))
+    if name not in values:
+        raise KitError(f"{section} of {path} does not set {name}")
+    return product(f"{name} of {section}", values[name], path)
+
+
 def corner_number(name, text, corner, path):
     """A card value, or the parameter of the typical corner that the card names."""
     values, section, corner_path = corner
@@ -376,9 +401,18 @@ def cmim_figures(folder):
     _, core = model(cards, "cmim_core", cards_path)
     area = corner_number("CJ of cmim_core", core.get("cj"), corner, cards_path)
     side = number("CJSW of cmim_core", core.get("cjsw"), cards_path)
+
+    # the corners scale the parameter that CJ names
+    corners = spice_cards(corners_path)
+    best    = corner_parameter(corners, corners_path, CAP_BEST, core.get("cj").lower())
+    worst   = corner_parameter(corners, corners_path, CAP_WORST, core.get("cj").lower())
     return (
         ("CMIM_AREA_CAPACITANCE", area / scale / scale, "F/m2",
          f"CJ of cmim_core at {CAP_TYPICAL}"),
+        ("CMIM_AREA_CAPACITANCE_BCS", best / scale / scale, "F/m2",
+         f"CJ of cmim_core at {CAP_BEST}"),
+        ("CMIM_AREA_CAPACITANCE_WCS", worst / scale / scale, "F/m2",
+         f"CJ of cmim_core at {CAP_WORST}"),
         ("CMIM_SIDE_CAPACITANCE", side / scale, "F/m",
          "CJSW of cmim_core"),
     )
@@ -397,6 +431,16 @@ def rppd_figures(folder):
         raise KitError(f"{cards_path} gives res_rppd as {kind}, not r3_cmc, whose xw is in um")
     sheet = corner_number("rsh of res_rppd", card.get("rsh"), corner, cards_path)
 
+    # the corners set the parameter that rsh names
+    corners = spice_cards(corners_path)
+    best    = corner_parameter(corners, corners_path, RES_BEST, card.get("rsh").lower())
+    worst   = corner_parameter(corners, corners_path, RES_WORST, card.get("rsh").lower())
+
+    # r3_cmc scales rsh by 1 + tc1 dT + tc2 dT2 and the heads by 1 + tc1rc dT
+    linear    = number("tc1 of res_rppd", card.get("tc1"), cards_path)
+    square    = number("tc2 of res_rppd", card.get("tc2"), cards_path)
+    head_rate = number("tc1rc of res_rppd", card.get("tc1rc"), cards_path)
+
     # r3_cmc takes xw in um, where the subcircuit gives its lengths in m
     model_widening = number("xw of res_rppd", card.get("xw"), cards_path) * M_PER_UM
 
@@ -409,6 +453,16 @@ def rppd_figures(folder):
     return (
         ("RPPD_SHEET_RESISTANCE", sheet, "ohm",
          f"rsh of res_rppd at {RES_TYPICAL}"),
+        ("RPPD_SHEET_RESISTANCE_BCS", best, "ohm",
+         f"rsh of res_rppd at {RES_BEST}"),
+        ("RPPD_SHEET_RESISTANCE_WCS", worst, "ohm",
+         f"rsh of res_rppd at {RES_WORST}"),
+        ("RPPD_TC1", linear, "1/K",
+         "tc1 of res_rppd"),
+        ("RPPD_TC2", square, "1/K2",
+         "tc2 of res_rppd"),
+        ("RPPD_HEAD_TC1", head_rate, "1/K",
+         "tc1rc of res_rppd"),
         ("RPPD_HEAD_RESISTANCE", head, "ohm m",
          "rzspec of rppd"),
         ("RPPD_SUBCIRCUIT_WIDENING", circuit_widening, "m",

@@ -115,6 +115,18 @@ expect_failure 2 "CJ of cmim_core = cap_carea, which cap_typ of $models/cornerCA
 echo "ok: a typical corner without cap_carea fails naming it"
 
 reset_models
+sed -i '/^\.LIB res_wcs$/,/^\.ENDL res_wcs$/{/rsh_rppd/d}' "$models/cornerRES.lib"
+expect_failure 2 "res_wcs of $models/cornerRES.lib does not set rsh_rppd" \
+    python3 scripts/gen_tech.py --models "$models" --out "$scratch/bad.json"
+echo "ok: a worst-case corner without rsh_rppd fails naming it"
+
+reset_models
+sed -i 's/^\.param cap_carea = 0\.9\*1\.5E-15/.param cap_carea = 0.9*cap_typ/' "$models/cornerCAP.lib"
+expect_failure 2 "gives cap_carea of cap_bcs = 0.9.cap_typ, not a plain number" \
+    python3 scripts/gen_tech.py --models "$models" --out "$scratch/bad.json"
+echo "ok: a best-case capacitance that is no product of numbers fails"
+
+reset_models
 sed -i 's/^\.model res_rppd r3_cmc/.model res_rppd r/' "$models/resistors_mod.lib"
 expect_failure 2 "res_rppd as r, not r3_cmc" \
     python3 scripts/gen_tech.py --models "$models" --out "$scratch/bad.json"
