@@ -44,6 +44,25 @@ pub enum SizingError {
         nanometres: f64,
         grid: i64,
     },
+    /// A file or text that cannot be used, with the field or line it fails at.
+    Input {
+        origin: String,
+        parameter: String,
+        cause: String,
+    },
+    /// An operating point whose iteration does not settle.
+    Unsettled {
+        parameter: String,
+        value: f64,
+    },
+    /// A specification row that no unit count holds with its margin.
+    Unmet {
+        parameter: String,
+        corner: String,
+        best: f64,
+        needed: f64,
+        unit: String,
+    },
 }
 
 pub type Result<T> = std::result::Result<T, SizingError>;
@@ -57,7 +76,10 @@ impl SizingError {
             | SizingError::NotSaturated { parameter, .. }
             | SizingError::OverLimit { parameter, .. }
             | SizingError::RoundsToZero { parameter, .. }
-            | SizingError::OffGrid { parameter, .. } => parameter,
+            | SizingError::OffGrid { parameter, .. }
+            | SizingError::Input { parameter, .. }
+            | SizingError::Unsettled { parameter, .. }
+            | SizingError::Unmet { parameter, .. } => parameter,
         }
     }
 
@@ -71,9 +93,21 @@ impl SizingError {
             | SizingError::NotSaturated { parameter, .. }
             | SizingError::OverLimit { parameter, .. }
             | SizingError::RoundsToZero { parameter, .. }
-            | SizingError::OffGrid { parameter, .. } => *parameter = named,
+            | SizingError::OffGrid { parameter, .. }
+            | SizingError::Input { parameter, .. }
+            | SizingError::Unsettled { parameter, .. }
+            | SizingError::Unmet { parameter, .. } => *parameter = named,
         }
         self
+    }
+}
+
+/// An input error of ORIGIN at PARAMETER.
+pub(crate) fn input(origin: &str, parameter: &str, cause: impl fmt::Display) -> SizingError {
+    SizingError::Input {
+        origin: origin.to_string(),
+        parameter: parameter.to_string(),
+        cause: cause.to_string(),
     }
 }
 
@@ -132,6 +166,25 @@ impl fmt::Display for SizingError {
                 nanometres,
                 grid,
             } => write!(f, "parameter {parameter} = {nanometres} nm is off the {grid} nm grid"),
+            SizingError::Input {
+                origin,
+                parameter,
+                cause,
+            } => write!(f, "{origin}: {parameter}: {cause}"),
+            SizingError::Unsettled { parameter, value } => {
+                write!(f, "parameter {parameter} does not settle, last at {value} V")
+            }
+            SizingError::Unmet {
+                parameter,
+                corner,
+                best,
+                needed,
+                unit,
+            } => write!(
+                f,
+                "no unit count meets row {parameter}: the best figure reached is {best:.4} {unit} at {corner}, \
+                 against {needed:.4} {unit} with its margin"
+            ),
         }
     }
 }

@@ -12,6 +12,7 @@ pub mod ota;
 pub mod report;
 pub mod sg13g2;
 pub mod sizes;
+pub mod spec;
 pub mod widths;
 
 pub use allocation::Allocation;
