@@ -13,6 +13,7 @@ pub mod report;
 pub mod sg13g2;
 pub mod sizes;
 pub mod spec;
+pub mod tables;
 pub mod widths;
 
 pub use allocation::Allocation;
