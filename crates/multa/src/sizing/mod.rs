@@ -1,8 +1,9 @@
 // ----------------------------------------------------------------------------
-// mod.rs    hand sizing of the OTA
+// mod.rs    sizing of the OTA and the reference
 // ----------------------------------------------------------------------------
 
 pub mod allocation;
+pub mod design;
 pub mod equations;
 pub mod error;
 pub mod fit;
