@@ -1137,9 +1137,10 @@ fn source_length(limits: &Limits, tables: &Tables, ota: &OtaSizes, bias: &BiasSi
     Ok(nearer * SOURCE_STEP)
 }
 
-/// Sizes for LIMITS: today's unit devices with RS set for the reference
-/// current at the typical corner and the smallest counts of M3, M4, M0 and
-/// Cc that hold every predicted row with its margin at every corner.
+/// Sizes for LIMITS with the unit devices and MB of the SG13G2 sizes, RS
+/// set for the reference current at the typical corner, and the smallest
+/// counts of M3, M4, M0 and Cc that hold every predicted row with its margin
+/// at every corner. The search starts from the SG13G2 counts.
 pub fn size(limits: &Limits, tables: &Tables) -> Result<Sized> {
     let start = OtaSizes::sg13g2().map_err(|error| input("sizes", "sg13g2", error))?;
     let mut bias = BiasSizes::sg13g2().map_err(|error| input("sizes", "sg13g2", error))?;
@@ -1278,7 +1279,7 @@ cap     = "wcs"
         format!("[[spec]]\nname = \"{name}\"\nfigure = \"{figure}\"\n{bound} = {value}\nunit = \"{unit}\"\n\n")
     }
 
-    fn today() -> (OtaSizes, BiasSizes) {
+    fn drawn() -> (OtaSizes, BiasSizes) {
         (OtaSizes::sg13g2().unwrap(), BiasSizes::sg13g2().unwrap())
     }
 
@@ -1304,7 +1305,7 @@ cap     = "wcs"
     fn reference_closes_its_loop() {
         let tables = both();
         let limits = limits(&row("ugf", "loop.ugf_mhz", "min", 8.0, "MHz"));
-        let (ota, bias) = today();
+        let (ota, bias) = drawn();
         let devices = Devices::new(tables, "tt", &ota, &bias).unwrap();
         let rs = 5_000.0;
         let core = reference(&devices, &bias, rs, limits.corners[0].vdd).unwrap();
@@ -1373,16 +1374,16 @@ cap     = "wcs"
 
     // ------------------------------------------------------------- margins ---
 
-    /// Figures of today's counts at both test corners.
-    fn figures_today(tables: &Tables, limits: &Limits) -> Vec<Figures> {
-        let (ota, bias) = today();
+    /// Figures of the SG13G2 counts at both test corners.
+    fn figures_drawn(tables: &Tables, limits: &Limits) -> Vec<Figures> {
+        let (ota, bias) = drawn();
         evaluate(limits, tables, &ota, &bias).unwrap()
     }
 
     #[test]
     fn margins_are_held_just_past_ten_percent() {
         let tables = both();
-        let all = figures_today(tables, &limits(&row("ugf", "loop.ugf_mhz", "min", 8.0, "MHz")));
+        let all = figures_drawn(tables, &limits(&row("ugf", "loop.ugf_mhz", "min", 8.0, "MHz")));
         let least = |value: fn(&Figures) -> f64| all.iter().map(value).fold(f64::INFINITY, f64::min);
         let most = |value: fn(&Figures) -> f64| all.iter().map(value).fold(f64::NEG_INFINITY, f64::max);
 
@@ -1431,7 +1432,7 @@ cap     = "wcs"
     #[test]
     fn stretch_rows_keep_no_margin() {
         let tables = both();
-        let all = figures_today(tables, &limits(&row("ugf", "loop.ugf_mhz", "min", 8.0, "MHz")));
+        let all = figures_drawn(tables, &limits(&row("ugf", "loop.ugf_mhz", "min", 8.0, "MHz")));
         let rejection = all.iter().map(|f| f.rejection).fold(f64::INFINITY, f64::min);
         let stretch = |limit: f64| {
             limits(&format!(
@@ -1457,7 +1458,7 @@ cap     = "wcs"
     fn missed_row_names_its_worst_corner_in_either_order() {
         let tables = both();
         let limits = limits(&row("ugf", "loop.ugf_mhz", "min", 1000.0, "MHz"));
-        let all = figures_today(tables, &limits);
+        let all = figures_drawn(tables, &limits);
         assert_ne!(all[0].ugf, all[1].ugf);
         let slowest = if all[0].ugf < all[1].ugf { &all[0] } else { &all[1] };
         let swapped = [all[1].clone(), all[0].clone()];
@@ -1475,7 +1476,7 @@ cap     = "wcs"
     fn row_in_another_unit_is_refused() {
         let tables = both();
         let limits = limits(&row("ugf", "loop.ugf_mhz", "min", 8000.0, "kHz"));
-        let all = figures_today(tables, &limits);
+        let all = figures_drawn(tables, &limits);
         let error = shortfall(&limits, &all).unwrap_err();
         assert!(
             error.to_string().contains("spec ugf.unit: kHz in place of MHz"),
@@ -1565,7 +1566,7 @@ cap     = "wcs"
 
         // the tail rises to its ceiling and the best ugf of the climb is named
         let fast = limits(&row("ugf", "loop.ugf_mhz", "min", 1000.0, "MHz"));
-        let (ota, bias) = today();
+        let (ota, bias) = drawn();
         let mut survey = Survey::new(&fast, tables, &ota, &bias).unwrap();
         survey.ceiling = ota.tail_units + 2;
         let error = survey.search(Counts::of(&ota)).unwrap_err();
