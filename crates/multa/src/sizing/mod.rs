@@ -1,8 +1,9 @@
 // ----------------------------------------------------------------------------
-// mod.rs    hand sizing of the OTA
+// mod.rs    sizing of the OTA and the reference
 // ----------------------------------------------------------------------------
 
 pub mod allocation;
+pub mod design;
 pub mod equations;
 pub mod error;
 pub mod fit;
@@ -11,6 +12,8 @@ pub mod notes;
 pub mod ota;
 pub mod report;
 pub mod sg13g2;
+pub mod sizes;
+pub mod spec;
 pub mod tables;
 pub mod widths;
 
