@@ -23,11 +23,13 @@ fail() {
 # ----------------------------------------------------------------------------
 
 [ -x "$multa" ] || fail "no $multa; run make tool first"
+[ -d build/tables ] || fail "no build/tables; run make tables first"
 grep -q '^driver_units = 32$' "$set" || fail "$set does not give M3 32 units"
 mkdir -p "$copy"
 git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
 mkdir -p "$copy/build"
 [ -d build/leaf ] && cp -r build/leaf "$copy/build/"
+ln -s "$root/build/tables" "$copy/build/tables"
 
 for cell in multa_ota multa_bias multa_afe; do
     (cd "$copy" && "$multa" build $cell --sizes "$root/$set" >"$scratch/build.log" 2>&1) || { cat "$scratch/build.log" >&2; fail "multa build $cell --sizes $set failed in the copy"; }

@@ -21,6 +21,7 @@ fail() {
 }
 
 [ -x "$multa" ] || fail "no $multa; run make tool first"
+[ -d build/tables ] || fail "no build/tables; run make tables first"
 set -- "$sets"/*.toml
 [ -f "$1" ] || fail "no size set in $sets"
 
@@ -32,6 +33,7 @@ mkdir -p "$copy"
 git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
 mkdir -p "$copy/build"
 [ -d build/leaf ] && cp -r build/leaf "$copy/build/"
+ln -s "$root/build/tables" "$copy/build/tables"
 
 # unit counts that a set gives, as lines of a pattern for grep on the OTA's netlist, a tab and the count
 counts() {

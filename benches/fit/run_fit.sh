@@ -6,7 +6,7 @@ set -eu
 
 cd "$(dirname "$0")/../.."
 deck=benches/fit/hv_mos.sp
-fixtures=tests/fixtures/fit
+sweeps=benches/fit
 pdk_root=${PDK_ROOT:-/opt/pdk}
 kit_spiceinit=$pdk_root/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 width=10u
@@ -78,15 +78,15 @@ for length in $lengths; do
 
     case $mode in
         write)
-            mkdir -p "$fixtures"
-            cp "$run/$name.txt" "$fixtures/$name.txt"
-            printf 'wrote %s in %s s\n' "$fixtures/$name.txt" "$seconds"
+            mkdir -p "$sweeps"
+            cp "$run/$name.txt" "$sweeps/$name.txt"
+            printf 'wrote %s in %s s\n' "$sweeps/$name.txt" "$seconds"
             ;;
         check)
-            if cmp -s "$run/$name.txt" "$fixtures/$name.txt"; then
-                printf 'ok    %s matches the kit run of %s s\n' "$fixtures/$name.txt" "$seconds"
+            if cmp -s "$run/$name.txt" "$sweeps/$name.txt"; then
+                printf 'ok    %s matches the kit run of %s s\n' "$sweeps/$name.txt" "$seconds"
             else
-                echo "FAIL: $fixtures/$name.txt differs from a new run, rerun bash benches/fit/run_fit.sh" >&2
+                echo "FAIL: $sweeps/$name.txt differs from a new run, rerun bash benches/fit/run_fit.sh" >&2
                 failures=$((failures + 1))
             fi
             ;;

@@ -5,29 +5,34 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use multa::blocks::{bias::BiasSizes, ota::OtaSizes};
-use multa::build::{build_all, build_named, Options};
-use multa::cells::NAMES;
+use multa::build::{build_all, build_named, Options, LIMITS};
+use multa::cells::{self, NAMES};
 use multa::sizing::{design, notes_example, report, sg13g2};
 
-const USAGE: &str =
-    "usage: multa build CELL|all [--root DIR] [--sizes FILE]\n       multa list\n       multa size notes-example [--values]\n       multa size ota [--root DIR]\n       multa size bias";
+const USAGE: &str = "usage: multa build CELL|all [--root DIR] [--sizes FILE] [--limits FILE]
+       multa list
+       multa size notes-example [--values]
+       multa size ota [--root DIR] [--limits FILE] [--csv]
+       multa size bias [--root DIR] [--limits FILE]";
 
 fn main() -> ExitCode {
-    // the root and the size set may be any path, the other words must be text
+    // the root, the size set and the limits may be any path, the other words must be text
     let mut root = PathBuf::from(".");
     let mut sizes = None;
+    let mut limits = None;
     let mut words = Vec::new();
     let mut arguments = std::env::args_os().skip(1);
     while let Some(word) = arguments.next() {
-        if word == "--root" || word == "--sizes" {
+        if word == "--root" || word == "--sizes" || word == "--limits" {
             let Some(path) = arguments.next() else {
                 return usage();
             };
             if word == "--root" {
                 root = PathBuf::from(path);
-            } else {
+            } else if word == "--sizes" {
                 sizes = Some(PathBuf::from(path));
+            } else {
+                limits = Some(PathBuf::from(path));
             }
         } else {
             match word.into_string() {
@@ -37,13 +42,23 @@ fn main() -> ExitCode {
         }
     }
     let words: Vec<&str> = words.iter().map(String::as_str).collect();
+    let defaults = Options::from_env(&root);
     let options = || Options {
         sizes: sizes.clone(),
-        ..Options::from_env(&root)
+        limits: limits.clone().unwrap_or_else(|| defaults.limits.clone()),
+        ..defaults.clone()
     };
     if sizes.is_some() && !matches!(words.as_slice(), ["build", _]) {
         return usage();
     }
+    if limits.is_some() && !matches!(words.as_slice(), ["build", _] | ["size", "ota" | "bias", ..]) {
+        return usage();
+    }
+    // the limits file as given, or as the project names it, for the report
+    let origin = match &limits {
+        Some(path) => path.display().to_string(),
+        None => LIMITS.to_string(),
+    };
 
     match words.as_slice() {
         ["list"] => {
@@ -84,11 +99,19 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
-        ["size", block @ ("ota" | "bias")] => {
-            let report = match *block {
-                "ota" => OtaSizes::sg13g2().and_then(|sizes| sg13g2::ota_report(&root, &sizes)),
-                _ => BiasSizes::sg13g2().and_then(|sizes| sg13g2::bias_report(&sizes)),
+        ["size", block @ ("ota" | "bias"), flags @ ..] => {
+            let csv = match (*block, flags) {
+                (_, []) => false,
+                ("ota", ["--csv"]) => true,
+                _ => return usage(),
             };
+            let options = options();
+            let report = cells::sized(&options.limits, &options.tables).and_then(|(limits, sized)| match *block {
+                "ota" if csv => Ok(sg13g2::predicted_csv(&sized.predicted)),
+                "ota" => sg13g2::ota_report(&root, &sized.ota)
+                    .map(|text| text + "\n" + &sg13g2::predicted_table(&limits, &sized.predicted, &origin)),
+                _ => sg13g2::bias_report(&sized.bias),
+            });
             match report {
                 Ok(text) => print!("{text}"),
                 Err(error) => {

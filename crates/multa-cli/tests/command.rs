@@ -9,6 +9,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const VIEWS: [(&str, &str); 4] = [("spice", "spice"), ("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")];
+const BLOCKS: [&str; 3] = ["multa_ota", "multa_bias", "multa_afe"];
 
 /// An empty project root of the test's own, with the leaf script of this checkout.
 fn root(test: &str) -> PathBuf {
@@ -107,7 +108,8 @@ fn build_all_tries_every_cell_and_leaves_no_old_view() {
         fs::write(path, "old\n").unwrap();
     }
 
-    // no leaf is cached and klayout is missing, so every cell fails
+    // no leaf is cached and klayout is missing, so every primitive fails, and
+    // the root has no device tables, so every block fails before its leaves
     let output = multa(&[
         OsStr::new("build"),
         OsStr::new("all"),
@@ -117,10 +119,15 @@ fn build_all_tries_every_cell_and_leaves_no_old_view() {
     let stderr = text(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{stderr}");
     for name in &names {
-        assert!(
-            stderr.contains(&format!("multa: {name}: klayout binary")),
-            "{name}: {stderr}"
-        );
+        let says = if BLOCKS.contains(&name.as_str()) {
+            format!(
+                "multa: {name}: device tables {}: no such folder; run `make tables`",
+                root.join("build/tables").display()
+            )
+        } else {
+            format!("multa: {name}: klayout binary")
+        };
+        assert!(stderr.contains(&says), "{name}: {stderr}");
     }
     assert!(
         stderr.contains(&format!("multa: {0} of {0} cells failed", names.len())),
@@ -168,4 +175,57 @@ fn size_set_that_does_not_read_leaves_no_view() {
     // only a build takes a size set
     let output = multa(&[OsStr::new("list"), OsStr::new("--sizes"), OsStr::new("set.toml")]);
     assert_eq!(output.status.code(), Some(2), "{}", text(&output.stderr));
+}
+
+#[test]
+fn sizing_needs_the_tables_and_reads_the_limits_given() {
+    let root = root("sizing_inputs");
+    let size = |extra: &[&OsStr]| {
+        let mut arguments = vec![
+            OsStr::new("size"),
+            OsStr::new("ota"),
+            OsStr::new("--root"),
+            root.as_os_str(),
+        ];
+        arguments.extend_from_slice(extra);
+        multa(&arguments)
+    };
+
+    let output = size(&[]);
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("no such folder; run `make tables`"), "{stderr}");
+
+    fs::create_dir_all(root.join("build/tables")).unwrap();
+    let output = size(&[]);
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("signoff/afe.limits.toml"), "{stderr}");
+
+    let garbled = root.join("garbled.limits.toml");
+    fs::write(&garbled, "[[corner]\n").unwrap();
+    for command in ["size", "build"] {
+        let output = if command == "size" {
+            size(&[OsStr::new("--limits"), garbled.as_os_str()])
+        } else {
+            multa(&[
+                OsStr::new("build"),
+                OsStr::new("multa_afe"),
+                OsStr::new("--limits"),
+                garbled.as_os_str(),
+                OsStr::new("--root"),
+                root.as_os_str(),
+            ])
+        };
+        let stderr = text(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{command}: {stderr}");
+        assert!(stderr.contains("garbled.limits.toml"), "{command}: {stderr}");
+    }
+
+    // only a build and the sizes take limits, and only multa size ota gives CSV
+    for words in [["list", "--limits", "x.toml"], ["size", "bias", "--csv"]] {
+        let arguments: Vec<&OsStr> = words.iter().map(OsStr::new).collect();
+        let output = multa(&arguments);
+        assert_eq!(output.status.code(), Some(2), "{words:?}: {}", text(&output.stderr));
+    }
 }

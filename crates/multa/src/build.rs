@@ -2,6 +2,7 @@
 // build.rs    every view of a cell from its description
 // ----------------------------------------------------------------------------
 
+use std::cell::OnceCell;
 use std::fs;
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
@@ -17,12 +18,22 @@ pub struct Options {
     pub build: PathBuf,
     pub klayout: PathBuf,
     pub kit_klayout: PathBuf,
-    /// Size set of the blocks, the kit's sizes when none.
+    /// Limits file that the blocks are sized for.
+    pub limits: PathBuf,
+    /// Folder of the device tables that sizing reads.
+    pub tables: PathBuf,
+    /// Size set whose fields replace the sizes that sizing returns.
     pub sizes: Option<PathBuf>,
 }
 
+/// Limits file of the blocks, under the project root.
+pub const LIMITS: &str = "signoff/afe.limits.toml";
+/// Device tables written by `make tables`, under the project root.
+pub const TABLES: &str = "build/tables";
+
 impl Options {
     /// Paths under the project root; MULTA_KLAYOUT and PDK_ROOT override the tools.
+    /// The tables stay under the root when a test moves the build folder.
     pub fn from_env(root: &Path) -> Options {
         let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
         Options {
@@ -32,8 +43,15 @@ impl Options {
                 .unwrap_or_else(|_| "klayout".into())
                 .into(),
             kit_klayout: Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/klayout"),
+            limits: root.join(LIMITS),
+            tables: root.join(TABLES),
             sizes: None,
         }
+    }
+
+    /// The sizes that the blocks draw.
+    pub fn block_sizes(&self) -> Result<SizeSet> {
+        cells::sizes(&self.limits, &self.tables, self.sizes.as_deref())
     }
 
     fn factory(&self) -> LeafFactory {
@@ -58,28 +76,36 @@ impl Options {
 
 /// A cell of the list, by name. Any other name is refused before a file is touched.
 pub fn build_named(name: &str, options: &Options) -> Result<Vec<PathBuf>> {
-    build_listed(name, options, &options.factory())
+    build_listed(name, options, &options.factory(), &OnceCell::new())
 }
 
 /// Every cell of the list, each tried even after another has failed, with
-/// one factory so that the kit is read once.
+/// one factory so that the kit is read once, and the blocks sized once.
 pub fn build_all(options: &Options) -> Vec<(&'static str, Result<Vec<PathBuf>>)> {
     let factory = options.factory();
+    let sizes = OnceCell::new();
     cells::NAMES
         .iter()
-        .map(|name| (*name, build_listed(name, options, &factory)))
+        .map(|name| (*name, build_listed(name, options, &factory, &sizes)))
         .collect()
 }
 
-fn build_listed(name: &str, options: &Options, factory: &LeafFactory) -> Result<Vec<PathBuf>> {
+fn build_listed(
+    name: &str,
+    options: &Options,
+    factory: &LeafFactory,
+    sizes: &OnceCell<Result<SizeSet>>,
+) -> Result<Vec<PathBuf>> {
     if !cells::NAMES.contains(&name) {
         return Err(Error::UnknownCell(name.to_string()));
     }
-    let sizes = match &options.sizes {
-        Some(path) => SizeSet::read(path),
-        None => SizeSet::sg13g2(),
+    let description = if cells::BLOCKS.contains(&name) {
+        let sizes = sizes.get_or_init(|| options.block_sizes()).clone();
+        sizes.and_then(|sizes| cells::description_sized(name, &sizes))
+    } else {
+        cells::description(name)
     };
-    match sizes.and_then(|sizes| cells::description_sized(name, &sizes)) {
+    match description {
         Ok(description) => build_with(&description, options, factory),
         Err(error) => Err(with_stale(remove_views(name, options), error)),
     }

@@ -2,11 +2,19 @@
 // cells.rs    named cells of the library
 // ----------------------------------------------------------------------------
 
-use crate::blocks::{self, sizes::SizeSet};
+use std::path::Path;
+
+use crate::blocks::{
+    self,
+    sizes::{SizeFile, SizeSet},
+};
 use crate::error::{Error, Result};
 use crate::floor::{Floor, FloorBlock};
 use crate::netlist::{names, Mos};
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, ShieldedRoute, Stack, UnitArray};
+use crate::sizing::design::{self, Sized};
+use crate::sizing::spec::Limits;
+use crate::sizing::tables::Tables;
 use crate::tile::Block;
 
 /// One description from which every view of a cell is made.
@@ -79,16 +87,47 @@ pub const NAMES: &[&str] = &[
     "multa_afe",
 ];
 
-/// A cell of the list with the kit's sizes.
-pub fn description(name: &str) -> Result<Description> {
-    description_sized(name, &SizeSet::sg13g2()?)
+/// The cells of the list that are drawn from the sizes of sizing.
+pub const BLOCKS: &[&str] = &["multa_ota", "multa_bias", "multa_afe"];
+
+// ---------------------------------------------------------------- sizes -----
+
+/// The limits file and what sizing returns for it with the device tables
+/// of `tables`.
+pub fn sized(limits: &Path, tables: &Path) -> Result<(Limits, Sized)> {
+    let folder = |cause: String| Error::Tables {
+        folder: tables.to_path_buf(),
+        cause,
+    };
+    if !tables.is_dir() {
+        return Err(folder("no such folder".into()));
+    }
+    let limits = Limits::read(limits).map_err(|e| Error::Sizing(e.to_string()))?;
+    let tables = Tables::read(tables).map_err(|e| folder(e.to_string()))?;
+    let sized = design::size(&limits, &tables).map_err(|e| Error::Sizing(e.to_string()))?;
+    Ok((limits, sized))
 }
 
-/// A cell of the list, the blocks drawn with `sizes`. multa_ota and
-/// multa_bias are drawn at the height of multa_afe, so that each is the same
-/// cell alone as inside the floor.
-pub fn description_sized(name: &str, sizes: &SizeSet) -> Result<Description> {
-    let afe = || blocks::afe::floor(&sizes.ota, &sizes.bias);
+/// The sizes that the blocks draw: those that sizing returns, with every
+/// field that the size set `set` gives in their place. The set is read
+/// first, so that a broken set is named before the tables are read.
+pub fn sizes(limits: &Path, tables: &Path, set: Option<&Path>) -> Result<SizeSet> {
+    let set = set.map(SizeFile::read).transpose()?;
+    let (_, sized) = sized(limits, tables)?;
+    let base = SizeSet {
+        ota: sized.ota,
+        bias: sized.bias,
+    };
+    match set {
+        Some(set) => set.apply(&base),
+        None => Ok(base),
+    }
+}
+
+// ---------------------------------------------------------------- list ------
+
+/// A primitive cell of the list. A block needs sizes and is refused here.
+pub fn description(name: &str) -> Result<Description> {
     match name {
         "prim_nmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_nmos", "VSS", 2)?)),
         "prim_pmos_array" => Ok(Description::UnitArray(unit_array(name, "sg13_hv_pmos", "VDD", 2)?)),
@@ -106,10 +145,21 @@ pub fn description_sized(name: &str, sizes: &SizeSet) -> Result<Description> {
         "prim_res_bulk" => Ok(Description::ResArray(prim_res_bulk())),
         "prim_stack" => Ok(Description::Stack(prim_stack()?)),
         "prim_kick" => Ok(Description::Stack(prim_kick()?)),
+        _ if BLOCKS.contains(&name) => Err(Error::Description(format!("{name} is drawn from sizes"))),
+        _ => Err(Error::UnknownCell(name.to_string())),
+    }
+}
+
+/// A cell of the list, the blocks drawn with `sizes`. multa_ota and
+/// multa_bias are drawn at the height of multa_afe, so that each is the same
+/// cell alone as inside the floor.
+pub fn description_sized(name: &str, sizes: &SizeSet) -> Result<Description> {
+    let afe = || blocks::afe::floor(&sizes.ota, &sizes.bias);
+    match name {
         "multa_ota" => Ok(Description::FloorBlock(FloorBlock::new(afe()?, "OTA")?)),
         "multa_bias" => Ok(Description::FloorBlock(FloorBlock::new(afe()?, "BIAS")?)),
         "multa_afe" => Ok(Description::Floor(afe()?)),
-        _ => Err(Error::UnknownCell(name.to_string())),
+        _ => description(name),
     }
 }
 

@@ -5,7 +5,7 @@
 use std::fmt;
 use std::path::PathBuf;
 
-#[derive(Debug)]
+#[derive(Clone, Debug)]
 pub enum Error {
     OffGrid {
         parameter: String,
@@ -63,6 +63,13 @@ pub enum Error {
         net: String,
         cause: String,
     },
+    /// A folder of device tables that is missing or does not read.
+    Tables {
+        folder: PathBuf,
+        cause: String,
+    },
+    /// A limits file that does not read, or a specification that sizing refuses.
+    Sizing(String),
     Io {
         path: PathBuf,
         cause: String,
@@ -141,6 +148,12 @@ impl fmt::Display for Error {
                 write!(f, "{}", lines.join("\n"))
             }
             Error::Route { net, cause } => write!(f, "net {net} cannot be connected: {cause}"),
+            Error::Tables { folder, cause } => write!(
+                f,
+                "device tables {}: {cause}; run `make tables` to write them",
+                folder.display()
+            ),
+            Error::Sizing(text) => write!(f, "sizing: {text}"),
             Error::Io { path, cause } => write!(f, "{}: {cause}", path.display()),
             Error::Gds(text) => write!(f, "GDS: {text}"),
             Error::Lef(text) => write!(f, "LEF: {text}"),

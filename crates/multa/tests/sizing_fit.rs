@@ -298,11 +298,11 @@ fn missing_column_fails() {
 #[test]
 fn kit_fit_is_plausible() {
     let mut fits: Vec<Level1Fit> = Vec::new();
-    for (fixture, length) in [("hv_mos_l1u.txt", 1e-6), ("hv_mos_l2u.txt", 2e-6)] {
-        let sweeps = Sweeps::read(&root().join("tests/fixtures/fit").join(fixture)).unwrap();
-        assert_eq!(sweeps.width, 10e-6, "{fixture}");
-        assert_eq!(sweeps.length, length, "{fixture}");
-        assert_eq!(sweeps.transfer.fixed, 1.65, "{fixture}");
+    for (sweep, length) in [("hv_mos_l1u.txt", 1e-6), ("hv_mos_l2u.txt", 2e-6)] {
+        let sweeps = Sweeps::read(&root().join("benches/fit").join(sweep)).unwrap();
+        assert_eq!(sweeps.width, 10e-6, "{sweep}");
+        assert_eq!(sweeps.length, length, "{sweep}");
+        assert_eq!(sweeps.transfer.fixed, 1.65, "{sweep}");
         for vgs in OUTPUT_VGS {
             for kind in [MosKind::HvNmos, MosKind::HvPmos] {
                 fits.push(sweeps.fit(kind, Bias { vgs, vds: 1.65 }).unwrap());

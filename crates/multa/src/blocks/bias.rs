@@ -3,54 +3,11 @@
 // ----------------------------------------------------------------------------
 
 use crate::error::Result;
-use crate::netlist::{Circuit, Mos};
+use crate::netlist::Circuit;
 use crate::prim::{Primitive, RatioMirror, ResArray, Stack};
 use crate::tile::{Block, Edge, Part, Tile};
 
-/// Unit devices and unit counts of multa_bias.
-#[derive(Clone, Debug)]
-pub struct BiasSizes {
-    pub core: Mos,
-    pub core_units: usize,
-    pub ratio: usize,
-    pub source: (i64, i64),
-    pub source_units: usize,
-    pub mirror: Mos,
-    pub mirror_units: usize,
-    pub sink: Mos,
-    pub sink_units: usize,
-    pub charge: Mos,
-    pub charge_stack: usize,
-    pub kick: Mos,
-    pub sense_units: usize,
-    /// Rows of the core, the mirror tree and the IBN mirror, one or two.
-    pub core_rows: usize,
-    pub mirror_rows: usize,
-    pub sink_rows: usize,
-}
-
-impl BiasSizes {
-    pub fn sg13g2() -> Result<BiasSizes> {
-        Ok(BiasSizes {
-            core: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
-            core_units: 10,
-            ratio: 4,
-            source: (1_000, 20_800),
-            source_units: 1,
-            mirror: Mos::new("sg13_hv_pmos", 10_000, 2_000)?,
-            mirror_units: 2,
-            sink: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
-            sink_units: 3,
-            charge: Mos::new("sg13_hv_pmos", 300, 10_000)?,
-            charge_stack: 6,
-            kick: Mos::new("sg13_hv_nmos", 1_000, 1_000)?,
-            sense_units: 1,
-            core_rows: 2,
-            mirror_rows: 1,
-            sink_rows: 2,
-        })
-    }
-}
+pub use crate::sizing::sizes::{BiasSizes, OtaSizes};
 
 /// multa_bias as two rows of tiles: the PMOS mirror tree on the axis over the
 /// core pair, the start-up stack beside the mirror, and RS, the kick and the

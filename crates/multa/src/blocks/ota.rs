@@ -3,54 +3,11 @@
 // ----------------------------------------------------------------------------
 
 use crate::error::Result;
-use crate::netlist::{Circuit, Mos};
+use crate::netlist::Circuit;
 use crate::prim::{CapArray, CentroidPair, Primitive, RatioMirror, ResArray, UnitArray};
 use crate::tile::{Apart, Between, Block, Edge, Part, Tile};
 
-/// Unit devices and unit counts of multa_ota.
-#[derive(Clone, Debug)]
-pub struct OtaSizes {
-    pub pair: Mos,
-    pub pair_units: usize,
-    pub load: Mos,
-    pub load_units: usize,
-    pub driver: Mos,
-    pub driver_units: usize,
-    pub sink: Mos,
-    pub bias_units: usize,
-    pub tail_units: usize,
-    pub sink_units: usize,
-    pub miller: (i64, i64),
-    pub miller_units: usize,
-    pub nulling: (i64, i64),
-    pub nulling_units: usize,
-    /// Rows of the load and bias mirrors, one or two.
-    pub load_rows: usize,
-    pub bias_rows: usize,
-}
-
-impl OtaSizes {
-    pub fn sg13g2() -> Result<OtaSizes> {
-        Ok(OtaSizes {
-            pair: Mos::new("sg13_hv_nmos", 10_000, 2_000)?,
-            pair_units: 4,
-            load: Mos::new("sg13_hv_pmos", 10_000, 2_000)?,
-            load_units: 2,
-            driver: Mos::new("sg13_hv_pmos", 10_000, 1_000)?,
-            driver_units: 36,
-            sink: Mos::new("sg13_hv_nmos", 10_000, 1_000)?,
-            bias_units: 5,
-            tail_units: 10,
-            sink_units: 40,
-            miller: (10_000, 10_000),
-            miller_units: 10,
-            nulling: (1_000, 15_500),
-            nulling_units: 1,
-            load_rows: 1,
-            bias_rows: 2,
-        })
-    }
-}
+pub use crate::sizing::sizes::{BiasSizes, OtaSizes};
 
 /// multa_ota as tiles about the pair's axis: the PMOS load over the input
 /// pair, M3 beside the load, the bias mirror, Rz and Cc beside the pair.

@@ -6,16 +6,22 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::blocks::bias::BiasSizes;
-use crate::blocks::ota::OtaSizes;
 use crate::error::{Error, Result};
 use crate::netlist::Mos;
+use crate::sizing::sizes::{BiasSizes, OtaSizes};
 
 /// The sizes of multa_ota and multa_bias that one build draws.
 #[derive(Clone, Debug)]
 pub struct SizeSet {
     pub ota: OtaSizes,
     pub bias: BiasSizes,
+}
+
+/// A size set as read from its file, whose fields replace those of the
+/// sizes that sizing returns.
+pub struct SizeFile {
+    file: SetFile,
+    origin: String,
 }
 
 // ---------------------------------------------------------------- file ------
@@ -88,28 +94,29 @@ struct SetFile {
 
 // ---------------------------------------------------------------- reading ---
 
-impl SizeSet {
-    /// The default sizes, as `multa size` prints them.
-    pub fn sg13g2() -> Result<SizeSet> {
-        Ok(SizeSet {
-            ota: OtaSizes::sg13g2()?,
-            bias: BiasSizes::sg13g2()?,
+impl SizeFile {
+    pub fn read(path: &Path) -> Result<SizeFile> {
+        let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
+        SizeFile::parse(&text, &path.display().to_string())
+    }
+
+    /// A set from TOML text; `origin` names the text in errors.
+    pub fn parse(text: &str, origin: &str) -> Result<SizeFile> {
+        let file: SetFile = toml::from_str(text).map_err(|e| Error::Description(format!("size set {origin}: {e}")))?;
+        Ok(SizeFile {
+            file,
+            origin: origin.to_string(),
         })
     }
 
-    pub fn read(path: &Path) -> Result<SizeSet> {
-        let text = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
-        SizeSet::parse(&text, &path.display().to_string())
-    }
-
-    /// A set from TOML text, every field left out keeping its default size.
-    /// `origin` names the text in errors.
-    pub fn parse(text: &str, origin: &str) -> Result<SizeSet> {
+    /// The sizes of `base` with every field that the set gives replaced.
+    pub fn apply(&self, base: &SizeSet) -> Result<SizeSet> {
+        let origin = &self.origin;
         let failed = |key: &str, cause: String| Error::Description(format!("size set {origin}: {key}: {cause}"));
-        let file: SetFile = toml::from_str(text).map_err(|e| Error::Description(format!("size set {origin}: {e}")))?;
-        let mut set = SizeSet::sg13g2()?;
+        let mut set = base.clone();
 
-        let ota = file.ota.unwrap_or_default();
+        let none = OtaFile::default();
+        let ota = self.file.ota.as_ref().unwrap_or(&none);
         let sizes = &mut set.ota;
         let devices = [
             ("ota.pair", &ota.pair, &mut sizes.pair),
@@ -148,7 +155,8 @@ impl SizeSet {
             }
         }
 
-        let bias = file.bias.unwrap_or_default();
+        let none = BiasFile::default();
+        let bias = self.file.bias.as_ref().unwrap_or(&none);
         let sizes = &mut set.bias;
         let devices = [
             ("bias.core", &bias.core, &mut sizes.core),
@@ -214,20 +222,29 @@ impl Unit {
 mod tests {
     use super::*;
 
+    fn base() -> SizeSet {
+        SizeSet {
+            ota: OtaSizes::sg13g2().unwrap(),
+            bias: BiasSizes::sg13g2().unwrap(),
+        }
+    }
+
     fn parse(text: &str) -> Result<SizeSet> {
-        SizeSet::parse(text, "test.toml")
+        SizeFile::parse(text, "test.toml")?.apply(&base())
     }
 
     #[test]
-    fn empty_set_keeps_the_kit_sizes() {
-        let set = parse("").unwrap();
-        let kit = SizeSet::sg13g2().unwrap();
-        assert_eq!(set.ota.driver_units, kit.ota.driver_units);
-        assert_eq!(set.bias.core_units, kit.bias.core_units);
+    fn empty_set_keeps_the_sizes_it_is_applied_to() {
+        let mut sized = base();
+        sized.ota.driver_units = 44;
+        sized.bias.core_units = 12;
+        let set = SizeFile::parse("", "test.toml").unwrap().apply(&sized).unwrap();
+        assert_eq!(set.ota.driver_units, 44);
+        assert_eq!(set.bias.core_units, 12);
     }
 
     #[test]
-    fn given_fields_replace_the_kit_sizes() {
+    fn given_fields_replace_the_sizes() {
         let set = parse(
             "[ota]\ndriver_units = 44\ndriver = { w = 5, l = 1.5 }\nmiller = { w = 8, l = 8 }\nbias_rows = 2\n\
              [bias]\nsink_units = 3\nsink_rows = 2\nsource = { w = 1, l = 7.5 }\n",

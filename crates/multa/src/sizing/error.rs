@@ -44,6 +44,11 @@ pub enum SizingError {
         nanometres: f64,
         grid: i64,
     },
+    /// A file or folder that the sizing reads, with what is wrong in it.
+    Input {
+        origin: String,
+        cause: String,
+    },
 }
 
 pub type Result<T> = std::result::Result<T, SizingError>;
@@ -58,6 +63,7 @@ impl SizingError {
             | SizingError::OverLimit { parameter, .. }
             | SizingError::RoundsToZero { parameter, .. }
             | SizingError::OffGrid { parameter, .. } => parameter,
+            SizingError::Input { origin, .. } => origin,
         }
     }
 
@@ -72,6 +78,7 @@ impl SizingError {
             | SizingError::OverLimit { parameter, .. }
             | SizingError::RoundsToZero { parameter, .. }
             | SizingError::OffGrid { parameter, .. } => *parameter = named,
+            SizingError::Input { origin, .. } => *origin = named,
         }
         self
     }
@@ -132,6 +139,7 @@ impl fmt::Display for SizingError {
                 nanometres,
                 grid,
             } => write!(f, "parameter {parameter} = {nanometres} nm is off the {grid} nm grid"),
+            SizingError::Input { origin, cause } => write!(f, "{origin}: {cause}"),
         }
     }
 }

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 pub mod allocation;
+pub mod design;
 pub mod equations;
 pub mod error;
 pub mod fit;
@@ -11,6 +12,9 @@ pub mod notes;
 pub mod ota;
 pub mod report;
 pub mod sg13g2;
+pub mod sizes;
+pub mod spec;
+pub mod tables;
 pub mod widths;
 
 pub use allocation::Allocation;

@@ -6,14 +6,17 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::blocks::bias::BiasSizes;
-use crate::blocks::ota::OtaSizes;
 use crate::error::{Error, Result};
 use crate::netlist::Mos;
+use crate::sizing::design::Predicted;
 use crate::sizing::fit::{fit_file, Bias, Level1Fit};
+use crate::sizing::sizes::{BiasSizes, OtaSizes};
+use crate::sizing::spec::Limits;
 use crate::tech::{passive, MosKind};
 
 pub const REFERENCE_CURRENT: f64 = 10e-6;
+/// Folder of the kit sweeps that the Level 1 fit reads, under the project root.
+pub const FIT_SWEEPS: &str = "benches/fit";
 const FIT_BIAS: Bias = Bias { vgs: 1.0, vds: 1.65 };
 /// Typical subthreshold slope factor of the hv NMOS, for the bias estimate only.
 const SLOPE: f64 = 1.4;
@@ -40,7 +43,7 @@ fn fitted(root: &Path, mos: &Mos) -> Result<Level1Fit> {
         2_000 => "hv_mos_l2u.txt",
         other => return Err(Error::Description(format!("no kit sweep at L = {other} nm"))),
     };
-    fit_file(&root.join("tests/fixtures/fit").join(file), mos.kind, FIT_BIAS)
+    fit_file(&root.join(FIT_SWEEPS).join(file), mos.kind, FIT_BIAS)
 }
 
 fn ratio(mos: &Mos, units: usize) -> f64 {
@@ -88,7 +91,7 @@ pub fn ota_report(root: &Path, s: &OtaSizes) -> Result<String> {
     let ft = gm1 / (2.0 * PI * cc);
     let slew = iss / cc;
 
-    text.push_str("\nLevel 1 fit of the kit sweeps (tests/fixtures/fit)\n");
+    let _ = writeln!(text, "\nLevel 1 fit of the kit sweeps ({FIT_SWEEPS})");
     let _ = writeln!(text, "  {pair}");
     let _ = writeln!(text, "  {driver}");
 
@@ -147,6 +150,85 @@ pub fn bias_report(s: &BiasSizes) -> Result<String> {
     Ok(text)
 }
 
+// ---------------------------------------------------------------- predicted -
+
+/// Names in the order of `listed`, then the others in the order first met.
+fn ordered<'a>(listed: impl Iterator<Item = &'a str>, found: impl Iterator<Item = &'a str>) -> Vec<&'a str> {
+    let mut names: Vec<&str> = Vec::new();
+    let found: Vec<&str> = found.collect();
+    for name in listed.filter(|name| found.contains(name)).chain(found.iter().copied()) {
+        if !names.contains(&name) {
+            names.push(name);
+        }
+    }
+    names
+}
+
+/// The predicted figure of every row at every corner, a row a line and a
+/// corner a column, "-" where the sizing predicts none. `origin` names the
+/// limits file.
+pub fn predicted_table(limits: &Limits, predicted: &[Predicted], origin: &str) -> String {
+    if predicted.is_empty() {
+        return format!("The sizing predicts no figure of any row of {origin}.\n");
+    }
+    let rows = ordered(
+        limits.rows.iter().map(|row| row.name.as_str()),
+        predicted.iter().map(|p| p.row.as_str()),
+    );
+    let corners = ordered(
+        limits.corners.iter().map(|corner| corner.name.as_str()),
+        predicted.iter().map(|p| p.corner.as_str()),
+    );
+
+    let mut lines = vec![["row", "unit"]
+        .iter()
+        .chain(corners.iter())
+        .map(|s| s.to_string())
+        .collect::<Vec<_>>()];
+    for row in &rows {
+        let found: Vec<&Predicted> = predicted.iter().filter(|p| p.row == *row).collect();
+        let mut line = vec![row.to_string(), found[0].unit.clone()];
+        for corner in &corners {
+            line.push(match found.iter().find(|p| p.corner == *corner) {
+                Some(p) => format!("{:.4}", p.value),
+                None => "-".into(),
+            });
+        }
+        lines.push(line);
+    }
+
+    let columns = lines[0].len();
+    let widths: Vec<usize> = (0..columns)
+        .map(|column| lines.iter().map(|line| line[column].len()).max().unwrap_or(0))
+        .collect();
+    let mut text = format!("predicted figures for {origin}, in the unit of each row\n\n");
+    for line in &lines {
+        let cells: Vec<String> = line
+            .iter()
+            .zip(&widths)
+            .enumerate()
+            .map(|(column, (cell, width))| {
+                if column < 2 {
+                    format!("{cell:<width$}")
+                } else {
+                    format!("{cell:>width$}")
+                }
+            })
+            .collect();
+        let _ = writeln!(text, "{}", cells.join("  ").trim_end());
+    }
+    text
+}
+
+/// The predicted figures as CSV with the columns row, corner, value, unit.
+pub fn predicted_csv(predicted: &[Predicted]) -> String {
+    let mut text = String::from("row,corner,value,unit\n");
+    for p in predicted {
+        let _ = writeln!(text, "{},{},{},{}", p.row, p.corner, p.value, p.unit);
+    }
+    text
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -157,5 +239,47 @@ mod tests {
         assert!((mim(10_000, 10_000) - 151.6e-15).abs() < 1e-18);
         // hand value, 260 x 5 / 1.012 + 2 x 35 = 1354.58 ohm
         assert!((rppd(1_000, 5_000) - 1354.58).abs() < 0.01);
+    }
+
+    fn limits() -> Limits {
+        let text = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 27\n\
+                    [[corner]]\nname = \"ss_hot_low\"\nprocess = \"ss\"\nvdd = 3.0\ntemp = 125\n\
+                    [[spec]]\nname = \"dc_gain\"\nfigure = \"loop.dc_gain_db\"\nmin = 66\nunit = \"dB\"\n\
+                    [[spec]]\nname = \"ugf\"\nfigure = \"loop.ugf_mhz\"\nmin = 8\nunit = \"MHz\"\n";
+        Limits::parse(text, "test.toml").unwrap()
+    }
+
+    fn predicted(row: &str, corner: &str, value: f64, unit: &str) -> Predicted {
+        Predicted {
+            corner: corner.into(),
+            row: row.into(),
+            value,
+            unit: unit.into(),
+        }
+    }
+
+    #[test]
+    fn predicted_figures_stand_in_the_order_of_the_limits() {
+        let figures = [
+            predicted("ugf", "ss_hot_low", 9.5, "MHz"),
+            predicted("dc_gain", "tt", 84.25, "dB"),
+            predicted("ugf", "tt", 12.0, "MHz"),
+        ];
+        let table = predicted_table(&limits(), &figures, "test.toml");
+        let lines: Vec<&str> = table.lines().skip(2).collect();
+        assert_eq!(lines[0], "row      unit       tt  ss_hot_low");
+        assert_eq!(lines[1], "dc_gain  dB    84.2500           -");
+        assert_eq!(lines[2], "ugf      MHz   12.0000      9.5000");
+        assert_eq!(
+            predicted_csv(&figures[..1]),
+            "row,corner,value,unit\nugf,ss_hot_low,9.5,MHz\n"
+        );
+    }
+
+    #[test]
+    fn no_predicted_figure_is_said_and_none_made_up() {
+        let table = predicted_table(&limits(), &[], "test.toml");
+        assert_eq!(table, "The sizing predicts no figure of any row of test.toml.\n");
+        assert_eq!(predicted_csv(&[]), "row,corner,value,unit\n");
     }
 }
