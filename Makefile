@@ -24,7 +24,7 @@ publish = mv $(1).part $(1)
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets \
         fit-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap schematic-report ota-schematic \
         ota-extraction extraction-report extraction-report-test psrr-bench thd-bench slew-bench bench-report \
-        bench-report-test make-test review-test pending clean
+        bench-report-test make-test review-test pending clean tables sizing-report sizing-report-test limits-cases
 
 # ---------------------------------------------------------------- build -----
 
@@ -89,8 +89,8 @@ vss-metal: layouts
 
 test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
       rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test study study-test afe-benches noise-bench \
-      psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
-      signoff-prim signoff-afe pending
+      psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test sizing-report-test \
+      limits-cases signoff-prim signoff-afe pending
 
 unit:
 	$(CARGO) test --locked
@@ -136,6 +136,9 @@ extraction-report-test:
 bench-report-test:
 	bash tests/test_bench_report.sh
 
+sizing-report-test:
+	bash tests/test_sizing_report.sh
+
 klvs-test: layouts
 	bash tests/test_klvs.sh
 
@@ -162,6 +165,12 @@ regenerate: layouts
 # a set listed in signoff/pending reported as a miss
 size-sets: layouts
 	bash tests/test_size_sets.sh
+
+# the blocks sized again from each copy of the limits in tests/cases/limits with one row tightened, rebuilt in a
+# copy, signed off for DRC and LVS and run on the schematic at the seven corners, a case listed in signoff/pending
+# reported as a miss
+limits-cases: layouts
+	bash tests/test_limits_cases.sh
 
 # the committed kit sweeps against a fresh run
 fit-test:
@@ -190,6 +199,15 @@ schematic-report: layouts
 	    > build/report/schematic.md.part
 	$(call publish,build/report/schematic.md)
 	cp build/report/schematic.md report/schematic.md
+
+# predicted figures of the sizing beside the schematic runs of make schematic-report at every corner
+sizing-report: layouts
+	$(MULTA) size ota --csv > build/report/predicted.csv.part
+	$(call publish,build/report/predicted.csv)
+	$(PYTHON) scripts/sizing_report.py signoff/afe.limits.toml build/report/predicted.csv \
+	    build/signoff/schematic_corners/spec signoff/pending > build/report/sizing.md.part
+	$(call publish,build/report/sizing.md)
+	cp build/report/sizing.md report/sizing.md
 
 # worst figures of the last signoff run of afe.toml beside those of make schematic-report
 extraction-report:
