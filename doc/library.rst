@@ -38,13 +38,18 @@ multa_ota and multa_bias are laid out by the tiler and router of section 11,
 which make each block's netlist and its layout from one list of tiles.
 multa_afe is a floor of the two blocks side by side, described in the same
 section. The devices and sizes of the blocks are given in doc/sizing.rst.
+The blocks are drawn with the sizes that the sizing returns for
+signoff/afe.limits.toml with the device tables of build/tables, and
+``multa build CELL --limits FILE`` sizes them for another limits file. A
+missing tables folder stops the build of a block with an error that names
+``make tables``. The primitive cells take no sizes from the sizing.
 
 ``multa build CELL --sizes FILE`` draws multa_ota, multa_bias and multa_afe
-with the sizes of a size set instead of those of doc/sizing.rst. A size set
-is a TOML file with a table [ota] of the fields of OtaSizes and a table
-[bias] of those of BiasSizes, with W and L in um. A field left out keeps the
-size of doc/sizing.rst, and tests/cases/size_sets/one_row.toml writes every
-field out. The fields load_rows and bias_rows of [ota] and core_rows,
+with the sizes of a size set in place of some of those that the sizing
+returns. A size set is a TOML file with a table [ota] of the fields of
+OtaSizes and a table [bias] of those of BiasSizes, with W and L in um. A
+field left out keeps the size that the sizing returns, and
+tests/cases/size_sets/one_row.toml writes every field out. The fields load_rows and bias_rows of [ota] and core_rows,
 mirror_rows and sink_rows of [bias] set the rows of each current mirror, one
 or two. M3 takes two rows at an even count above 40 units. A field of another
 name, a text that is no TOML, a length that is no whole number of nm and a

@@ -9,12 +9,13 @@ multa_ota is the two-stage Miller OTA of section 12.2 of "Internal
 Architectures of Operational Amplifiers" in its NMOS-input form, and
 multa_bias is a beta-multiplier reference on rppd with a start-up circuit and
 a mirror tree. multa_afe joins them, with the reference feeding IBIAS of the
-OTA. The device sizes below are those of the circuit descriptions in
-crates/multa/src/blocks, and ``multa size ota`` and ``multa size bias`` print
-them with their Level 1 figures into report/sizing.txt, which ``make views``
-copies from the build. The test sizing_doc of the multa crate, which
+OTA. The device sizes below are those that the sizing returns for the
+specification (section 5), and ``multa size ota`` and ``multa size bias``
+print them with their Level 1 figures into report/sizing.txt, which ``make
+views`` copies from the build. The test sizing_doc of the multa crate, which
 ``cargo test`` runs, compares the type, unit size and unit counts of each row
-of the two tables below with those sizes.
+of the two tables below with the sizes of OtaSizes::sg13g2 and
+BiasSizes::sg13g2, which are those of the first sign-off.
 
 The table below lists the devices of multa_ota. Every device is made of
 repeated units, and the currents are those at tt with IBIAS at 10 uA.
@@ -160,7 +161,7 @@ corners of the specification. It comes from the runs of ``make
 schematic-report``, which are ``signoff sim signoff/afe.toml loop range supply
 startup --schematic`` and ``signoff sim signoff/afe.toml offset --schematic
 --samples 30`` with all seven corners named. That target writes the figures of
-every row at every corner into report/schematic.md. Every binding row is met
+each row at each corner into report/schematic.md. Every binding row is met
 at every corner.
 
 .. list-table::
@@ -387,3 +388,118 @@ ramp of the fault startup_opened stopped at ss_cold with a time step too small
 at the OTA's tail node, which floats while the reference stays off, and the
 run was void.
 
+
+5. Flow of sizes
+================
+
+Sizes flow one way, from the specification through the sizing to the blocks.
+The function ``size`` of the sizing module reads a limits file and the device
+tables of the seven corners, and returns the sizes of multa_ota and multa_bias
+with the figure that it predicts for each row of the specification at each
+corner. The library's list of cells builds multa_ota, multa_bias and
+multa_afe from those sizes, so a changed specification gives a new netlist
+and a new layout without a hand edit. No block file holds a unit count. The
+table below lists what the sizing reads and where each input is found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Path
+     - Found from
+   * - Limits file
+     - signoff/afe.limits.toml
+     - the project root, or ``--limits FILE`` of ``multa build`` and
+       ``multa size``
+   * - Device tables
+     - build/tables
+     - the project root, written by ``make tables``, which ``make`` runs
+       before it draws the blocks
+   * - Kit sweeps of the Level 1 fit
+     - benches/fit
+     - the project root, written by benches/fit/run_fit.sh and checked
+       against a fresh run by ``make fit-test``
+
+A build of a block without the tables folder stops with an error that names
+``make tables``, and so does ``multa size``. No production code reads a file
+under tests/. The primitive cells take no sizes from the sizing. A size set
+given by ``multa build CELL --sizes FILE`` replaces the fields that it names
+and keeps the other sizes that the sizing returns, as the size sets of
+``make size-sets`` do.
+
+The table below lists the outputs that show the sizes and their predicted
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Made by
+     - Contents
+   * - report/sizing.txt
+     - ``make views``, from ``multa size ota`` and ``multa size bias``
+     - the unit counts, the Level 1 figures, and the predicted figure of
+       each row at each corner
+   * - build/report/predicted.csv
+     - ``multa size ota --csv``
+     - the predicted figures alone, one row and corner a line
+   * - report/sizing.md
+     - ``make sizing-report``
+     - the predicted figures beside those of the schematic runs of ``make
+       schematic-report`` at all seven corners
+
+A predicted figure holds when it lies within 15 % of the simulated one, or
+within 30 mV for out_low and out_high. The report marks each predicted row
+met or missed at its worst corner, the corner where the error is largest
+against the error allowed, and a corner that the sizing leaves out is a miss.
+A row that misses must stand in signoff/pending as multa:sizing_report:ROW
+with its reason, and a listed row that holds must leave the list, or the
+target fails. ``make sizing-report-test`` checks these rules on small inputs
+in tests/cases/sizing_report.
+
+The sizing of this version returns the sizes of the first sign-off for any
+limits file and predicts no figure. report/sizing.txt says so, and ``make
+sizing-report`` stops because there is no predicted figure to set beside the
+runs, so report/sizing.md is not made yet.
+
+The test of a changed specification, ``make limits-cases``, uses three copies
+of the limits file in tests/cases/limits, each with one row tightened. The
+table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Row
+     - Locked limit
+     - Tightened limit
+   * - ugf_10mhz
+     - ugf
+     - at least 8 MHz
+     - at least 10 MHz
+   * - out_high_3v00
+     - out_high
+     - at least 2.95 V
+     - at least 3.00 V
+   * - supply_250ua
+     - supply_current
+     - at most 300 uA
+     - at most 250 uA
+
+For each case the test checks that the copy differs from the locked limits in
+that one row and is tighter there. In a copy of the project it builds the
+three blocks with ``multa build CELL --limits FILE`` and requires the netlist
+of multa_afe to differ from the one built for the locked limits. It runs
+``signoff run signoff/afe.toml --only drc,lvs`` and the own checks on the new
+layout, and ``signoff sim CONFIG loop range supply --schematic`` at the seven
+corners with a configuration that includes the tightened copy, where each
+row must be met and the tightened row must be judged against its new limit.
+A case that fails is a miss only while it stands in signoff/pending as
+multa:limits_case:NAME.
+
+With the sizing of this version each case gives the netlist of the locked
+limits, so all three are listed misses. In the run of ``make limits-cases``
+on 2026-12-26 their layouts passed DRC, LVS and the own checks, and their
+schematic runs met all rows, the tightened one included, because the sizes
+of the first sign-off already reach 10.44 MHz, 3.007 V and 234.9 uA at the
+worst corners, as in section 3.

@@ -11,13 +11,19 @@ The project has two commands.
 | `make` | builds every layout, netlist and LEF under build/ from source |
 | `make test` | runs every test, the own checks and the sign-off runs, then prints signoff/pending |
 
+`make` sizes multa_ota and multa_bias from the specification before it draws them. `multa build` takes the unit counts that the sizing returns for signoff/afe.limits.toml with the device tables of build/tables, which `make tables` writes and `make` runs first, and a build without those tables stops with a message that names `make tables`. `multa build CELL --limits FILE` sizes the blocks for another limits file. `multa size ota` prints the sizes of multa_ota with the figure that the sizing predicts for each row of the specification at each corner, and `multa size ota --csv` prints those figures alone as CSV.
+
 `make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
 
 `make extraction-report` sets the worst figure of each binding row from the last `signoff run signoff/afe.toml`, on the extracted multa_afe, beside its worst figure from `make schematic-report`, and writes report/extraction.md. It needs both runs.
 
+`make sizing-report` sets the figures that `multa size ota` predicts beside those of the last `make schematic-report` at all seven corners and writes report/sizing.md. A predicted figure holds when it lies within 15% of the simulated one, or within 30 mV for out_low and out_high, and a row that misses must be listed in signoff/pending as multa:sizing_report:ROW with its reason, or the target fails. It needs the schematic runs and predicted figures, and it is not part of `make test`.
+
 `make bench-report` runs the cmrr and noise benches, which no row of the specification reads and `signoff run` therefore leaves out, on the extracted multa_afe at all seven corners, and writes report/benches.md.
 
-`make size-sets` builds multa_ota, multa_bias and multa_afe from each size set in tests/cases/size_sets, in a copy of the project, and runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks on each. A size set is a TOML file of block sizes that `multa build CELL --sizes FILE` takes in place of the sizes in the source, and doc/library.rst section 1 describes it. A set that fails and is listed in signoff/pending is reported as a miss without failing the target. `make test` runs it.
+`make size-sets` builds multa_ota, multa_bias and multa_afe from each size set in tests/cases/size_sets, in a copy of the project, and runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks on each. A size set is a TOML file of block sizes that `multa build CELL --sizes FILE` takes in place of some of the sizes that the sizing returns, and doc/library.rst section 1 describes it. A set that fails and is listed in signoff/pending is reported as a miss without failing the target. `make test` runs it.
+
+`make limits-cases` sizes the blocks again for each copy of the limits file in tests/cases/limits, each with one row tightened (ugf at least 10 MHz, out_high at least 3.00 V, supply_current at most 250 uA). In a copy of the project it builds multa_ota, multa_bias and multa_afe with `multa build CELL --limits FILE`, requires their netlist to differ from that of signoff/afe.limits.toml, runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks, and runs `signoff sim CONFIG loop range supply --schematic` at the seven corners with a configuration that includes the tightened copy, where each row must be met. A case that fails and is listed in signoff/pending as multa:limits_case:NAME is reported as a miss. `make test` runs it.
 
 `make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
@@ -48,18 +54,18 @@ The folders are listed below.
 | folder | contents |
 |---|---|
 | crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, and the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled |
-| crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE]`, `multa list`, `multa size notes-example\|ota\|bias`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
+| crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
 | tech/ | sg13g2.json, the kit's layer numbers, rules, PCell limits and typical cap_cmim and rppd figures, generated by scripts/gen_tech.py and read by the library, the checks and the tests |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS, resistor and MIM capacitor), rules.py (the latch-up rules LU.a and LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
-| benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), and the Level 1 fit deck in benches/fit |
+| benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), and in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads |
 | signoff/ | prim.toml, afe.toml, the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, and report/ota_extraction.md, made by `make ota-extraction` |
+| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, and report/ota_extraction.md, made by `make ota-extraction` |
 | studies/ | the worked example of the notes' sizing method |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
-| tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets, and the planted faults in tests/faults |
+| tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets and the tightened limits files in tests/cases/limits, and the planted faults in tests/faults; no production code reads a file under tests/ |
 
-Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef), and leaves are cached in build/leaf by a hash of their parameters, of scripts/leaf.py and of the kit's SG13_dev PCell sources.
+Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef), and leaves are cached in build/leaf by a hash of their parameters, of scripts/leaf.py and of the kit's SG13_dev PCell sources. The device tables that the sizing reads are written into build/tables.
 
 ## 4. Build time
 
@@ -82,5 +88,7 @@ The CI run was measured on a clean clone of commit a27282d, which shortened the 
 In the pinned CI run, signoff afe spent 674 s on the rows and 687 s on the faults, against 954 s and 546 s before the slew and range benches were shortened. The slew bench now takes about 25 s a corner on one CPU, and the run of second_stage_missized took 99 s for its seven corners. The start-up bench now sets the time of signoff afe. It takes about 2.6 min a corner on one CPU, clean and under startup_opened alike, and that fault's run took 556 s of the 687 s. signoff afe is over its line of the budget by about 2.3 min, and the total is within it.
 
 `make size-sets` came after that run. On 2026-12-26 it took 270 s for its ten sets pinned to two CPUs by `taskset -c 2,3`, between 26 s and 37 s for each set that builds, most of it in `signoff run signoff/afe.toml --only drc,lvs`, and 431 s pinned to one CPU by `taskset -c 7`. `make regenerate`, which now builds the blocks from the size set m3_32 with the project's own `multa` instead of compiling a copy, took 25 s pinned to two CPUs by `taskset -c 2,3`.
+
+`make limits-cases` came after that run as well. On 2026-12-26 it took 232 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 73 s and 81 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 52 s to 56 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 21 s, the own checks 3 s to 4 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
