@@ -488,8 +488,8 @@ table below lists them.
 
 For each case the test checks that the copy differs from the locked limits in
 that one row and is tighter there. In a copy of the project it builds the
-three blocks with ``multa build CELL --limits FILE`` and requires the netlist
-of multa_afe to differ from the one built for the locked limits. It runs
+three blocks with ``multa build CELL --limits FILE`` and requires the netlists
+of multa_ota and multa_bias to differ from those built for the locked limits. It runs
 ``signoff run signoff/afe.toml --only drc,lvs`` and the own checks on the new
 layout, and ``signoff sim CONFIG loop range supply --schematic`` at the seven
 corners with a configuration that includes the tightened copy, where each
@@ -497,7 +497,7 @@ row must be met and the tightened row must be judged against its new limit.
 A case that fails is a miss only while it stands in signoff/pending as
 multa:limits_case:NAME.
 
-With the sizing of this version each case gives the netlist of the locked
+With the sizing of this version each case gives the netlists of the locked
 limits, so all three are listed misses. In the run of ``make limits-cases``
 on 2026-12-26 their layouts passed DRC, LVS and the own checks, and their
 schematic runs met all rows, the tightened one included, because the sizes

@@ -14,7 +14,9 @@ python_exe=${PYTHON_EXE:-/opt/eda/bin/python3}
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 copy=$scratch/copy
-base=$root/build/spice/multa_afe.spice
+# the subcircuits of multa_afe, whose own netlist holds only the two instances
+base=$scratch/base.spice
+blocks="multa_ota multa_bias"
 
 fail() {
     echo "FAIL: $*" >&2
@@ -23,7 +25,10 @@ fail() {
 
 [ -x "$multa" ] || fail "no $multa; run make tool first"
 [ -d build/tables ] || fail "no build/tables; run make tables first"
-[ -f "$base" ] || fail "no $base; run make first"
+for cell in $blocks; do
+    [ -f "build/spice/$cell.spice" ] || fail "no build/spice/$cell.spice; run make first"
+    cat "build/spice/$cell.spice"
+done >"$base"
 set -- "$cases"/*.toml
 [ -f "$1" ] || fail "no limits case in $cases"
 
@@ -72,7 +77,7 @@ print(name, bound, f"{limit:g}")
 EOF
 }
 
-# instances of the rebuilt netlist whose count differs from the build of
+# instances of the rebuilt netlists whose count differs from the build of
 # the locked limits, one line each
 changes() {
     python3 - "$base" "$1" <<'EOF'
@@ -120,11 +125,14 @@ run_case() {
             return
         fi
     done
-    if cmp -s "$base" "$copy/build/spice/multa_afe.spice"; then
-        failures+=("the sizes equal those of $locked, so the netlist of multa_afe is unchanged")
+    for cell in $blocks; do
+        cat "$copy/build/spice/$cell.spice"
+    done >"$scratch/case.spice"
+    if cmp -s "$base" "$scratch/case.spice"; then
+        failures+=("the sizes equal those of $locked, so the netlists of multa_ota and multa_bias are unchanged")
     else
         echo "      units changed from the sizes of $locked:"
-        changes "$copy/build/spice/multa_afe.spice"
+        changes "$scratch/case.spice"
     fi
     echo "      sizes and blocks ($((SECONDS - start)) s)"
 

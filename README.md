@@ -23,7 +23,7 @@ The project has two commands.
 
 `make size-sets` builds multa_ota, multa_bias and multa_afe from each size set in tests/cases/size_sets, in a copy of the project, and runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks on each. A size set is a TOML file of block sizes that `multa build CELL --sizes FILE` takes in place of some of the sizes that the sizing returns, and doc/library.rst section 1 describes it. A set that fails and is listed in signoff/pending is reported as a miss without failing the target. `make test` runs it.
 
-`make limits-cases` sizes the blocks again for each copy of the limits file in tests/cases/limits, each with one row tightened (ugf at least 10 MHz, out_high at least 3.00 V, supply_current at most 250 uA). In a copy of the project it builds multa_ota, multa_bias and multa_afe with `multa build CELL --limits FILE`, requires their netlist to differ from that of signoff/afe.limits.toml, runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks, and runs `signoff sim CONFIG loop range supply --schematic` at the seven corners with a configuration that includes the tightened copy, where each row must be met. A case that fails and is listed in signoff/pending as multa:limits_case:NAME is reported as a miss. `make test` runs it.
+`make limits-cases` sizes the blocks again for each copy of the limits file in tests/cases/limits, each with one row tightened (ugf at least 10 MHz, out_high at least 3.00 V, supply_current at most 250 uA). In a copy of the project it builds multa_ota, multa_bias and multa_afe with `multa build CELL --limits FILE`, requires the netlists of multa_ota and multa_bias to differ from those built for signoff/afe.limits.toml, runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks, and runs `signoff sim CONFIG loop range supply --schematic` at the seven corners with a configuration that includes the tightened copy, where each row must be met. A case that fails and is listed in signoff/pending as multa:limits_case:NAME is reported as a miss. `make test` runs it.
 
 `make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
@@ -89,6 +89,6 @@ In the pinned CI run, signoff afe spent 674 s on the rows and 687 s on the fault
 
 `make size-sets` came after that run. On 2026-12-26 it took 270 s for its ten sets pinned to two CPUs by `taskset -c 2,3`, between 26 s and 37 s for each set that builds, most of it in `signoff run signoff/afe.toml --only drc,lvs`, and 431 s pinned to one CPU by `taskset -c 7`. `make regenerate`, which now builds the blocks from the size set m3_32 with the project's own `multa` instead of compiling a copy, took 25 s pinned to two CPUs by `taskset -c 2,3`.
 
-`make limits-cases` came after that run as well. On 2026-12-26 it took 232 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 73 s and 81 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 52 s to 56 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 21 s, the own checks 3 s to 4 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
+`make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
