@@ -103,7 +103,7 @@ test: make-test review-test unit tech benches hand klvs klvs-test centroid centr
       afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
       sizing-report-test limits-cases signoff-prim signoff-afe pending
 
-unit:
+unit: tables
 	$(CARGO) test --locked
 
 make-test:

@@ -14,8 +14,8 @@ specification (section 5), and ``multa size ota`` and ``multa size bias``
 print them with their Level 1 figures into report/sizing.txt, which ``make
 views`` copies from the build. The test sizing_doc of the multa crate, which
 ``cargo test`` runs, compares the type, unit size and unit counts of each row
-of the two tables below with the sizes of OtaSizes::sg13g2 and
-BiasSizes::sg13g2, which are those of the first sign-off.
+of the two tables below with the sizes that the sizing returns for
+signoff/afe.limits.toml, those that the blocks are built with (section 6).
 
 The table below lists the devices of multa_ota. Every device is made of
 repeated units, and the currents are those at tt with IBIAS at 10 uA.
@@ -34,25 +34,25 @@ repeated units, and the currents are those at tt with IBIAS at 10 uA.
      - sg13_hv_nmos
      - 10/2
      - 4 each
-     - 10 each
+     - 8 each
    * - M1E, M2E
      - mirror load
      - sg13_hv_pmos
      - 10/2
      - 2 each
-     - 10 each
+     - 8 each
    * - M3
      - second stage
      - sg13_hv_pmos
      - 10/1
-     - 36
-     - 80
+     - 20
+     - 56
    * - MB, M0, M4
      - bias diode, tail, second-stage sink
      - sg13_hv_nmos
      - 10/1
-     - 5, 10, 40
-     - 10, 20, 80
+     - 5, 8, 28
+     - 10, 16, 56
    * - Cc
      - Miller capacitor, top plate on the resistor side
      - cap_cmim
@@ -84,7 +84,7 @@ The table below lists the devices of multa_bias.
    * - RS
      - source resistor of MN2
      - rppd
-     - 1 by 20.8
+     - 1 by 19.6
      - 1
    * - MP1, MP2, MP copies
      - core mirror and the outputs IBIAS, IBP1, IBP2 and the feed of ND

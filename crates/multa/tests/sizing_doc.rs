@@ -4,9 +4,11 @@
 
 use std::fmt;
 use std::path::Path;
+use std::sync::OnceLock;
 
 use multa::blocks::bias::BiasSizes;
 use multa::blocks::ota::OtaSizes;
+use multa::cells::sized;
 use multa::netlist::Mos;
 
 const DOCUMENT: &str = "doc/sizing.rst";
@@ -207,7 +209,7 @@ fn unit_size(cell: &str) -> Result<(i64, i64), String> {
     Ok((nanometres(w)?, nanometres(l)?))
 }
 
-/// "4 each", "3 in series", "5, 10, 40", "10 and 40" or one count.
+/// "4 each", "3 in series", "5, 8, 28", "10 and 40" or one count.
 fn unit_counts(cell: &str) -> Result<Units, String> {
     let count = |text: &str| {
         if text.is_empty() || !text.bytes().all(|byte| byte.is_ascii_digit()) {
@@ -322,14 +324,26 @@ fn compare(block: &str, listed: &[Listed], drawn: &[Drawn]) -> Vec<String> {
     problems
 }
 
+/// The sizes that the blocks are built with, those the sizing returns for
+/// signoff/afe.limits.toml with the tables of build/tables, so `make tables`
+/// runs before this test.
+fn built() -> &'static (OtaSizes, BiasSizes) {
+    static SIZES: OnceLock<(OtaSizes, BiasSizes)> = OnceLock::new();
+    SIZES.get_or_init(|| {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let (_, sizes) = sized(&root.join("signoff/afe.limits.toml"), &root.join("build/tables"))
+            .unwrap_or_else(|error| panic!("the sizing of signoff/afe.limits.toml failed: {error}"));
+        (sizes.ota, sizes.bias)
+    })
+}
+
 /// Every disagreement between the two device tables of `text` and the code.
 fn check(text: &str) -> Vec<String> {
-    let ota = OtaSizes::sg13g2().unwrap();
-    let bias = BiasSizes::sg13g2().unwrap();
+    let (ota, bias) = built();
     let mut problems = Vec::new();
     for (block, intro, drawn) in [
-        ("multa_ota", OTA_TABLE, ota_devices(&ota)),
-        ("multa_bias", BIAS_TABLE, bias_devices(&bias)),
+        ("multa_ota", OTA_TABLE, ota_devices(ota)),
+        ("multa_bias", BIAS_TABLE, bias_devices(bias)),
     ] {
         match device_rows(text, intro) {
             Ok(listed) => problems.extend(compare(block, &listed, &drawn)),
@@ -397,10 +411,10 @@ fn unit_one_nanometre_wide_fails() {
 
 #[test]
 fn counts_in_another_order_fail() {
-    let text = edited("     - 5, 10, 40\n", "     - 10, 5, 40\n");
+    let text = edited("     - 5, 8, 28\n", "     - 8, 5, 28\n");
     assert_fails(
         &text,
-        "MB, M0, M4 has [10, 5, 40] units in the table, [5, 10, 40] in the code",
+        "MB, M0, M4 has [8, 5, 28] units in the table, [5, 8, 28] in the code",
     );
 }
 
