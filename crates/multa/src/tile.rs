@@ -815,6 +815,29 @@ fn separate(
     Ok((slots, shields))
 }
 
+/// The Via2 of a stub on its track at (x, y), or, where a Via2 of the same
+/// track stands within a via pitch, a Metal2 bar over both stubs instead.
+fn land(landed: &mut Vec<(i64, i64)>, x: i64, y: i64) -> (Layer, Rect) {
+    let near = landed
+        .iter()
+        .find(|(other, at)| *at == y && (x - other).abs() < rule::VN_A + rule::VN_B);
+    match near {
+        Some((other, _)) => (
+            METAL2,
+            Rect::new(
+                x.min(*other) - LINE_WIDTH / 2,
+                y - PAD / 2,
+                x.max(*other) + LINE_WIDTH / 2,
+                y + PAD / 2,
+            ),
+        ),
+        None => {
+            landed.push((x, y));
+            (VIA2, Rect::centred(Point::new(x, y), rule::VN_A, rule::VN_A))
+        }
+    }
+}
+
 // ---------------------------------------------------------------- layout ----
 
 impl Primitive for Block {
@@ -1037,6 +1060,9 @@ impl Block {
                 .zip(&shields)
                 .map(|(stub, shield)| (stub, slot_y(shield.slot))),
         );
+        // a stub of the same net within a via pitch of one already landed shares its Via2,
+        // because two Via2 closer than that overlap or break Vn.b
+        let mut landed: Vec<(i64, i64)> = Vec::new();
         for (stub, y) in landings {
             cell.rect(
                 METAL2,
@@ -1058,7 +1084,8 @@ impl Block {
                 ),
                 _ => {}
             }
-            cell.rect(VIA2, Rect::centred(Point::new(stub.x, y), rule::VN_A, rule::VN_A));
+            let (layer, rect) = land(&mut landed, stub.x, y);
+            cell.rect(layer, rect);
         }
 
         // one Metal3 track per net with the pin of a port, then the shields
@@ -1218,6 +1245,27 @@ mod tests {
             upper,
             tile: if upper { "T_UP".into() } else { "T_LOW".into() },
         }
+    }
+
+    #[test]
+    fn stubs_within_a_via_pitch_share_one_via_in_either_order() {
+        for (first, second) in [(43_795, 43_805), (43_805, 43_795)] {
+            let mut landed = Vec::new();
+            assert_eq!(land(&mut landed, first, 53_710).0, VIA2);
+            let (layer, bar) = land(&mut landed, second, 53_710);
+            assert_eq!(layer, METAL2);
+            assert_eq!((bar.x0, bar.x1), (43_795 - LINE_WIDTH / 2, 43_805 + LINE_WIDTH / 2));
+        }
+    }
+
+    #[test]
+    fn stubs_a_via_pitch_apart_or_on_other_tracks_get_their_own_vias() {
+        let pitch = rule::VN_A + rule::VN_B;
+        let mut landed = Vec::new();
+        assert_eq!(land(&mut landed, 0, 0).0, VIA2);
+        assert_eq!(land(&mut landed, pitch, 0).0, VIA2);
+        assert_eq!(land(&mut landed, 2 * pitch - 5, 0).0, METAL2);
+        assert_eq!(land(&mut landed, 0, LINE_PITCH).0, VIA2);
     }
 
     #[test]
