@@ -208,7 +208,7 @@ signoff-afe: layouts
 CORNERS := tt,ss_hot_low,ss_cold,ff_cold_high,ff_hot_high,sf,fs
 
 schematic-report: layouts
-	signoff sim signoff/afe.toml loop range supply startup --schematic --out build/signoff/schematic_corners
+	signoff sim signoff/afe.toml loop range supply startup psrr --schematic --out build/signoff/schematic_corners
 	signoff sim signoff/afe.toml offset --schematic --samples 30 --corner $(CORNERS) --out build/signoff/schematic_offset
 	$(PYTHON) scripts/schematic_report.py build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec \
 	    > build/report/schematic.md.part

@@ -28,6 +28,11 @@ eibn2    ibn2  0  vdd 0  0.5
 * from every node to ground. 1 Tohm draws 3.6 pA at full supply.
 .option rshunt=1e12
 
+* 1 fF from every node to ground, because without it the 10 ms ramp stopped
+* with a time step too small at OUT at ss_cold when the start-up kick was
+* opened and OUT floated with the OTA unbiased.
+.option cshunt=1e-15
+
 * Gear integration, because the trapezoidal rule stopped with a time step too
 * small on the 10 ms ramp at ss_cold when the reference stayed off and the
 * OTA's tail node floated.

@@ -502,7 +502,7 @@ The table below lists the tiles of multa_ota.
    * - BIAS
      - lower
      - RatioMirror, two rows
-     - MB, M0 and M4 of 5, 10 and 40 units of 10/1 um
+     - MB, M0 and M4 of 5, 8 and 28 units of 10/1 um
    * - RZ
      - lower
      - ResArray
@@ -518,7 +518,7 @@ The table below lists the tiles of multa_ota.
    * - M3
      - upper
      - UnitArray, one row
-     - M3, 36 units of 10/1 um from OUT to VDD, in two rows above 40 units
+     - M3, 20 units of 10/1 um from OUT to VDD, in two rows above 40 units
 
 N2 is kept apart from OUT and from IBIAS by shields on VSS. Without them, in
 the floorplan before compaction, the track of N2 ran 75 um beside that of OUT
@@ -559,7 +559,7 @@ N2 lie under the load's. IBIAS runs out to the block's left edge and OUT to
 its right edge. The MULTA architecture, section 3.1, puts Cc and Rz in a
 column beside M3. Here they stand at the right end of the lower row instead,
 because the tiler holds p-tap tiles in the lower row only. That row sets the
-block's size of 136.54 by 69.52 um (``multa build multa_ota``). The upper row
+block's size of 121.42 by 69.52 um (``multa build multa_ota``). The upper row
 ends above Rz, so about 40 by 15 um above Cc stays empty, and so do the
 parts of the lower row under Rz and under Cc, and Cc's two empty sites.
 ``make pictures`` renders every layout with the kit's layer properties into
@@ -625,8 +625,8 @@ centre line. Where they stand closer, as the two IBIAS pins of multa_afe do
 (1.72 um), it runs across the gap at the height of the right pin, and the
 left pin reaches its bare end through a Metal3 jog 0.3 um beside the left
 block, so about 2 um of the net is unshielded. In multa_afe this net is
-IBIAS, shielded by VSS, and multa_afe measures 226.16 by 69.52 um
-(15,722 um2). The ports of multa_afe are
+IBIAS, shielded by VSS, and multa_afe measures 211.03 by 69.52 um
+(14,671 um2). The ports of multa_afe are
 labelled on the pins of its blocks, and PGATE and NGATE, the nets of the
 reference's PG and NG ports, are named on the Metal3 text datatype without a
 pin, so that they keep their names through extraction without being ports.

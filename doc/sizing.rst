@@ -121,37 +121,97 @@ name.
 2. Method
 =========
 
-The notes' method was applied with the Level 1 fit of the kit devices, and
-``multa size ota`` prints its figures. Level 1 does not describe the pair,
-which works near weak inversion, nor the output stage at 125 C, so the three
-corner constraints were met by schematic runs. The unit counts of M3 and M4
-were raised from 24 to 36 and 40, with MB and M0 raised in proportion, until
-the output range held with 50 mV to spare at 125 C. Cc was then set to
-11 units, which held the unity-gain frequency at ss_hot_low about 20 % above
-8 MHz, so extraction had room. Rz was taken from 1 / gm3 upward to three rppd
-units, which kept the phase margin at ff_hot_high near 68 degrees.
+The sizing keeps the method of the notes. The drain-source voltages are
+allocated as in section 12.2 of "Internal Architectures of Operational
+Amplifiers", the pair and the load are sized for ISS at the tail, and the
+second stage for IOQ. Equations 12.2 and 12.3 give the first estimates of the
+unity-gain frequency and the phase margin, which ``multa size ota`` prints
+beside the figures of the full method. The Level 1 fit of the kit sweeps is
+kept for that comparison only.
 
-Extraction raised the unity-gain frequency a little instead of lowering it,
-and the supply rejection bench then showed where the spare loop gain was
-needed. VDD ripple reaches OUT through M3, whose gate Cc ties to OUT above the
-dominant pole, so the rejection of VDD ripple at 10 kHz is about the loop gain
-there, the unity-gain frequency over 10 kHz. With 11 units it read 59.95 dB at
-ss_hot_low, under the 60 dB of its stretch row. Cc was therefore lowered to
-10 units (1.52 pF), which raises the unity-gain frequency by about 8 % and
-costs about 4 degrees of phase margin at ff_hot_high, with Rz kept. RS was
-set to four rppd units for about 9.4 uA at tt.
+The full method works at every corner of the specification with the device
+tables of section 5, read at the operating point of each device. For each
+corner it computes the following figures.
 
-Rz and RS were first drawn as three and four rppd units of 1 by 5 um. The
-contact heads of so short a unit add 5.4 % to its resistance, which put the
-res_value row of the primitives over its limit at ss_hot_low. Rz is now one
-unit of 1 by 15.5 um and RS one unit of 1 by 20.8 um. The kit's rppd model at
-tt, heads included, gives 260 ohm x l / 1.012 um + 70 ohm for a unit of 1 um
-width, and an .op run of each string at 10 uA agrees with it to 0.1 ohm. Rz
-falls from 4063.8 ohm to 4052.2 ohm (-0.28 %) and RS from 5418.3 ohm to
-5413.9 ohm (-0.08 %). The reference current at tt on the schematic moved from
-9.3624 uA to 9.3709 uA (``signoff sim signoff/afe.toml startup --corner tt
---schematic``). The figures of sections 3 and 4 come from runs made with the
-long units.
+#. The reference current, solved from the loop of the beta multiplier, where
+   VGS of MN1 equals VGS of MN2 plus the drop on RS. RS is taken at its res
+   corner, from the kit's rppd figures of the technology data. The current
+   is the first crossing of the loop gain through one from low current, as
+   the circuit starts there.
+#. The copies of the reference into IBIAS, the tail, the sink M4 and the
+   outputs, each at the drain voltage it sees.
+#. gm1 of the pair at ISS/2, the gain of both stages, and the capacitance on
+   N2 and on OUT with the 2 pF load. The loop of the unity-gain buffer is
+   then solved numerically from the two poles, the zero of Rz in series
+   with Cc, the right half-plane zero of the gate-drain transcapacitance,
+   and the pole of the mirror node, which gives the unity-gain frequency and
+   the phase margin.
+#. The output range at 3.3 V, taken where the gain of the second stage has
+   fallen 6 dB from its value at mid-rail, at the saturation limits of M3 and
+   M4.
+#. The supply current, the sum of every branch from VDD.
+#. The rejection of VDD ripple at 10 kHz, the magnitude of one plus the loop
+   gain there.
+#. The systematic input offset, from the VSG of M3 that carries IOQ against
+   the VSG of the load, divided by the gain of the first stage.
+
+A row is met when its worst figure over the corners keeps a margin to its
+limit. The margin is 10 % of the limit for gain, frequency, phase and
+current, and 10 % of the headroom to the 3.3 V rail for out_low and
+out_high, which asks at most 0.315 V and at least 2.985 V. A stretch row
+keeps no margin. A unit test holds each margin with a case just past it.
+
+The search starts from the counts of the first sign-off. A missed row raises
+the count that serves it: the tail M0 for the unity-gain frequency and the
+VDD rejection, Cc for the phase margin, and M3 for out_high and the gain. A
+missed row that no raise serves, such as the supply current, lowers the
+first of M4, M0, Cc and M3 that brings it nearer its bound. Once every row
+holds, each count is lowered by one unit in turn while every row still
+holds. The length of RS is then chosen in steps of 0.1 um so that the
+reference current at tt lies nearest 10 uA. A specification that no count
+can meet fails with the missed row and the best figure that any count
+reached. The unit devices, the pair, the load, MB and Rz are not searched.
+
+For signoff/afe.limits.toml the counts fall from those of the first sign-off,
+which were set by schematic runs with room to spare. The table below lists
+the change and the row that holds each count where it is. The binding rows
+were found by sizing copies of the limits file with one row removed, outside
+CI, where the count then fell further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First sign-off
+     - Sized
+     - Row that holds it
+   * - M3
+     - 36 units
+     - 20 units
+     - out_high, 2.9875 V predicted at ff_hot_high against 2.985 V
+   * - M4
+     - 40 units
+     - 28 units
+     - phase_margin, 61.0 degrees predicted at ff_hot_high against
+       60.5 degrees, as gm3 sets the second pole
+   * - M0
+     - 10 units
+     - 8 units
+     - psrr_vdd, 60.07 dB predicted at ss_hot_low against 60 dB, a stretch
+       row without margin
+   * - Cc
+     - 10 units
+     - 10 units
+     - phase_margin with psrr_vdd, Cc falls to 9 units without the psrr_vdd
+       row
+   * - RS
+     - 1 by 20.8 um
+     - 1 by 19.6 um
+     - the reference current at tt nearest 10 uA
+
+The smaller M3 and M4 lower the supply current at ff_hot_high and shrink
+multa_ota. The tail at 8 units lowers ISS from 20 uA to 16 uA, so the slew
+rates fall with it (section 4).
 
 3. Results on the schematic
 ===========================
@@ -390,7 +450,7 @@ run was void.
 
 
 5. Device tables
-=========
+================
 .. list-table::
    :header-rows: 1
 
@@ -676,11 +736,6 @@ with its reason, and a listed row that holds must leave the list, or the
 target fails. ``make sizing-report-test`` checks these rules on small inputs
 in tests/cases/sizing_report.
 
-The sizing of this version returns the sizes of the first sign-off for any
-limits file and predicts no figure. report/sizing.txt says so, and ``make
-sizing-report`` stops because there is no predicted figure to set beside the
-runs, so report/sizing.md is not made yet.
-
 The test of a changed specification, ``make limits-cases``, uses three copies
 of the limits file in tests/cases/limits, each with one row tightened. The
 table below lists them.
@@ -716,9 +771,44 @@ row must be met and the tightened row must be judged against its new limit.
 A case that fails is a miss only while it stands in signoff/pending as
 multa:limits_case:NAME.
 
-With the sizing of this version each case gives the netlists of the locked
-limits, so all three are listed misses. In the run of ``make limits-cases``
-on 2026-12-26 their layouts passed DRC, LVS and the own checks, and their
-schematic runs met all rows, the tightened one included, because the sizes
-of the first sign-off already reach 10.44 MHz, 3.007 V and 234.9 uA at the
-worst corners, as in section 3.
+Each case gives new unit counts, and each passed in the run of ``make
+limits-cases`` of 2026-12-26 that README section 4 times. The table below
+gives the counts that ``multa size ota --limits FILE`` returns for each case
+and the worst schematic figure of the tightened row in that run. The case
+supply_250ua needed the lowering step of section 2, as the counts of the
+first sign-off draw more than 225 uA at ff_hot_high and no raise lowers the
+supply current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - M3
+     - M4
+     - M0
+     - Cc
+     - Tightened row, worst schematic figure
+   * - locked limits
+     - 20
+     - 28
+     - 8
+     - 10
+     - 
+   * - ugf_10mhz
+     - 22
+     - 32
+     - 10
+     - 10
+     - 10.93 MHz at ss_hot_low
+   * - out_high_3v00
+     - 42, two rows
+     - 29
+     - 10
+     - 11
+     - 3.030 V at ff_hot_high
+   * - supply_250ua
+     - 18
+     - 26
+     - 10
+     - 11
+     - 203.9 uA at ff_hot_high

@@ -108,8 +108,11 @@ fn main() -> ExitCode {
             let options = options();
             let report = cells::sized(&options.limits, &options.tables).and_then(|(limits, sized)| match *block {
                 "ota" if csv => Ok(sg13g2::predicted_csv(&sized.predicted)),
-                "ota" => sg13g2::ota_report(&root, &sized.ota)
-                    .map(|text| text + "\n" + &sg13g2::predicted_table(&limits, &sized.predicted, &origin)),
+                "ota" => sg13g2::ota_report(&root, &sized.ota).map(|text| {
+                    text + "\n"
+                        + &sg13g2::predicted_table(&limits, &sized.predicted, &origin)
+                        + &sg13g2::offset_table(&sized.offsets)
+                }),
                 _ => sg13g2::bias_report(&sized.bias),
             });
             match report {

@@ -45,6 +45,8 @@ pub struct Sized {
     pub ota: OtaSizes,
     pub bias: BiasSizes,
     pub predicted: Vec<Predicted>,
+    /// systematic input offset at each corner, in V, which no row reads
+    pub offsets: Vec<(String, f64)>,
 }
 
 // ----------------------------------------------------------------------------
@@ -1040,16 +1042,69 @@ impl Survey<'_> {
         })
     }
 
-    /// Raises the count that serves each missed row until every row holds,
+    /// The worst figure of ROW over the corners for COUNTS, or none where the
+    /// counts give no figures.
+    fn worst_of(&mut self, row: &Row, counts: Counts) -> Result<Option<f64>> {
+        let Some(measure) = measure(row)? else {
+            return Ok(None);
+        };
+        let (_, is_min) = needed(row);
+        Ok(self.figures(counts).ok().map(|all| {
+            let values: Vec<(String, f64)> = all
+                .iter()
+                .map(|figures| (figures.corner.clone(), (measure.value)(figures)))
+                .collect();
+            worst(&values, is_min).1
+        }))
+    }
+
+    /// COUNTS with one count lowered by a unit, the first of LOWERED that
+    /// brings the worst figure of a missed row nearer its bound, or none.
+    fn relieve(&mut self, missed: &SizingError, counts: Counts) -> Result<Option<Counts>> {
+        let Some(row) = self.limits.row(missed.parameter()).cloned() else {
+            return Ok(None);
+        };
+        let (_, is_min) = needed(&row);
+        let Some(now) = self.worst_of(&row, counts)? else {
+            return Ok(None);
+        };
+        for count in LOWERED {
+            let mut trial = counts;
+            if *count(&mut trial) <= 1 {
+                continue;
+            }
+            *count(&mut trial) -= 1;
+            if let Some(then) = self.worst_of(&row, trial)? {
+                if (is_min && then > now) || (!is_min && then < now) {
+                    return Ok(Some(trial));
+                }
+            }
+        }
+        Ok(None)
+    }
+
+    /// Raises the count that serves each missed row, or lowers one for a row
+    /// that no count serves (the supply current), until every row holds,
     /// then lowers each count in turn by one unit while every row still
     /// holds, until none can be lowered.
     fn search(&mut self, start: Counts) -> Result<Counts> {
         let mut counts = start;
+        // a raise and a lowering may undo each other, so a count set seen before ends the climb
+        let mut tried = std::collections::HashSet::from([counts]);
         while let Some(missed) = self.unmet(counts)? {
             let figure = self.limits.row(missed.parameter()).map(|row| row.figure.clone());
             let raise = figure.as_deref().and_then(serving);
-            match raise {
-                Some(raise) if *raise(&mut counts) < self.ceiling => *raise(&mut counts) += 1,
+            let next = match raise {
+                Some(raise) if *raise(&mut counts) < self.ceiling => {
+                    let mut next = counts;
+                    *raise(&mut next) += 1;
+                    Some(next)
+                }
+                Some(_) => None,
+                None => self.relieve(&missed, counts)?,
+            };
+            match next {
+                Some(next) if tried.insert(next) => counts = next,
                 _ => return Err(self.best_of(missed)?),
             }
         }
@@ -1152,6 +1207,10 @@ pub fn size(limits: &Limits, tables: &Tables) -> Result<Sized> {
     let all = survey.figures(counts)?;
     Ok(Sized {
         predicted: predict(limits, &all)?,
+        offsets: all
+            .iter()
+            .map(|figures| (figures.corner.clone(), figures.point.offset))
+            .collect(),
         ota,
         bias,
     })
@@ -1542,6 +1601,38 @@ cap     = "wcs"
             quicker.ota.miller_units,
             sized.ota.tail_units,
             sized.ota.miller_units
+        );
+    }
+
+    #[test]
+    fn supply_row_under_the_start_counts_lowers_them() {
+        let tables = both();
+        let rows = |supply: f64| {
+            [
+                row("dc_gain", "loop.dc_gain_db", "min", 40.0, "dB"),
+                row("phase_margin", "loop.pm_deg", "min", 45.0, "deg"),
+                row("supply_current", "supply.idd_ua", "max", supply, "uA"),
+            ]
+            .concat()
+        };
+        let (ota, mut bias) = drawn();
+        let loose = limits(&rows(1e6));
+        bias.source.1 = source_length(&loose, tables, &ota, &bias).unwrap();
+        let mut survey = Survey::new(&loose, tables, &ota, &bias).unwrap();
+        let start = survey.figures(Counts::of(&ota)).unwrap();
+        let drawn_supply = start.iter().map(|f| f.supply * 1e6).fold(0.0, f64::max);
+
+        // the bound with its margin lies 5 % under the start counts' current
+        let tight = limits(&rows(drawn_supply * 0.95 / 0.9));
+        let sized = size(&tight, tables).unwrap();
+        assert!(holds(&tight, &sized.predicted));
+        assert!(
+            sized.ota.sink_units < ota.sink_units || sized.ota.tail_units < ota.tail_units,
+            "M4 {} and tail {} against {} and {}",
+            sized.ota.sink_units,
+            sized.ota.tail_units,
+            ota.sink_units,
+            ota.tail_units
         );
     }
 

@@ -144,8 +144,9 @@ pub fn bias_report(s: &BiasSizes) -> Result<String> {
     }
     text.push_str(
         "\nThe pair works near weak inversion with body effect on the K side, so its\n\
-         slope factor n is not known by hand, and RS was set from schematic runs on\n\
-         the kit models (doc/sizing.rst, section 2).\n",
+         slope factor n is not known by hand. The length of RS is that at which the\n\
+         loop solved on the device tables gives 10 uA at tt, and the startup rows of\n\
+         the multa_ota sizing give the reference current at every corner.\n",
     );
     Ok(text)
 }
@@ -162,6 +163,21 @@ fn ordered<'a>(listed: impl Iterator<Item = &'a str>, found: impl Iterator<Item 
         }
     }
     names
+}
+
+/// The systematic input offset of the sizes at each corner, a corner a column.
+pub fn offset_table(offsets: &[(String, f64)]) -> String {
+    let mut text = String::from("\nsystematic input offset, OUT less INP in a buffer, from the current ratio of\nM3 and M4 against the load, which no row reads\n\n");
+    let _ = write!(text, "{:<15} {:<5}", "figure", "unit");
+    for (corner, _) in offsets {
+        let _ = write!(text, " {corner:>w$}", w = corner.len().max(9));
+    }
+    let _ = write!(text, "\n{:<15} {:<5}", "offset", "mV");
+    for (corner, value) in offsets {
+        let _ = write!(text, " {:>w$.4}", value * 1e3, w = corner.len().max(9));
+    }
+    text.push('\n');
+    text
 }
 
 /// The predicted figure of every row at every corner, a row a line and a
