@@ -79,18 +79,20 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        constraints on the current density and L of M3 and M4. M3 and M4 at
        240/1 and 80 uA gave 0.33 V and 2.97 V at ss and 125 C in the review.
        The larger gate capacitance of M3 enters the phase-margin check.
-     - M3 and M4 were raised to 36 and 40 units of 10/1 at 80 uA by
-       schematic runs, not by the sizing code. On the extracted multa_afe the
-       range bench gave 0.294 V and 3.007 V at ff_hot_high, the worst of the
-       seven corners, as on the schematic, and the phase margin with the
-       larger gate of M3 was 64.4 degrees there (report/extraction.md). The
-       fault second_stage_missized of signoff/afe.toml draws M3 at a quarter
-       of its width and is caught by out_high at 2.888 V at ff_hot_high, in
-       the pinned CI run of ``make test`` (MULTA library document, section
-       17). The sizing code takes out_low and out_high as constraints at
-       step 9.
-     - Partly covered, M3 and M4 sized by schematic runs
-     - ``multa:sizing:ota``
+     - The sizing code takes out_low and out_high at 3.3 V as rows of every
+       corner, with the saturation limits of M3 and M4 read from the device
+       tables, and sizes M3 at 20 and M4 at 28 units of 10/1 at 56 uA. On
+       the extracted multa_afe the range bench gave 0.296 V and 2.987 V at
+       ff_hot_high, the worst of the seven corners, in ``signoff run
+       signoff/afe.toml`` (report/extraction.md), and the sizing predicted
+       0.296 V and 2.987 V there (report/sizing.md). The fault
+       second_stage_missized draws M3 at a quarter of its width and is
+       caught by out_high at 2.848 V at ff_hot_high in the same run. The
+       case out_high_3v00 of ``make limits-cases`` tightens out_high to
+       3.00 V, gets 42 units of M3 in two rows, and meets it on the
+       schematic at 3.030 V.
+     - Covered
+     -
    * - R2
      - The unity-gain frequency is 6.9 to 7.8 MHz at ss_hot_low with the start
        sizes, against at least 8 MHz. Cc and RS are both 10% high there, and
@@ -102,19 +104,18 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        1.9 pF and tt near 11 MHz. Phase margin is rechecked at ff_hot_high
        (65 degrees at 1.9 pF in the review). The claim that the reference
        holds the UGF over temperature was removed.
-     - Cc is 10 cap_cmim units of 10 by 10 um, about 1.52 pF, with the
-       reference of multa_afe feeding IBIAS. It was 11 units until the psrr
-       bench asked for more loop gain at 10 kHz (MULTA sizing document,
-       section 2). On the extracted multa_afe the unity-gain frequency is
-       10.67 MHz at ss_hot_low, 33 % above 8 MHz, and the phase margin
-       64.4 degrees at ff_hot_high, its worst corner (report/extraction.md).
-       multa_ota alone, with 10 uA fed into IBIAS by the bench, gave
-       10.42 MHz at ss_hot_low after extraction against 10.27 MHz on its
-       schematic (report/ota_extraction.md, made by ``make
-       ota-extraction``). Cc was set by schematic runs, and the sizing code
-       sizes Cc and gm1 at ss_hot_low at step 9.
-     - Partly covered, Cc sized by schematic runs
-     - ``multa:sizing:ota``
+     - The sizing code computes the unity-gain frequency and the phase
+       margin at every corner from the loop of the buffer with the reference
+       current of that corner, and raises the tail or Cc for a missed row.
+       Cc stays at 10 cap_cmim units of 10 by 10 um, about 1.52 pF, and the
+       tail falls to 8 units. On the extracted multa_afe the unity-gain
+       frequency is 9.49 MHz at ss_hot_low and the phase margin 62.1 degrees at
+       ff_hot_high, its worst corner, in ``signoff run signoff/afe.toml``
+       (report/extraction.md), against 9.75 MHz and 61.0 degrees predicted
+       (report/sizing.md). The case ugf_10mhz of ``make limits-cases`` asks
+       for 10 MHz and meets it on the schematic at 10.93 MHz.
+     - Covered
+     -
    * - R3
      - One SPICE view cannot serve both LVS decks. ngspice and signoff need X
        calls to the kit's subcircuits, while the kit's KLayout deck reads only
@@ -477,11 +478,18 @@ of the MULTA architecture that builds it.
        frequency, phase and current, and 10 % of the headroom to the rail
        for the range rows (out_high at least 2.985 V, out_low at most
        0.315 V), with a unit test just past each.
-     - Step 9 puts the corner constraints and their margins into the sizing
-       code, with a unit test just past each margin. The sizing code holds no
-       corner constraint and no margin yet.
-     - Not built
-     - ``multa:sizing:ota``
+     - The sizing code holds the margins row by row, 10 % of the limit for
+       gain, frequency, phase and current and 10 % of the headroom to
+       3.3 V for the range rows. The unit test
+       margins_are_held_just_past_ten_percent in
+       crates/multa/src/sizing/design.rs holds each margin with cases at
+       9.9 % and 10.1 %, and stretch_rows_keep_no_margin holds the stretch
+       rows. For signoff/afe.limits.toml the sizing asks out_high at least
+       2.985 V and reaches 2.9875 V at ff_hot_high with 20 units of M3. The
+       three cases of ``make limits-cases`` each size, build and meet their
+       tightened row (MULTA sizing document, section 6).
+     - Covered
+     -
    * - R16
      - klayout-pex's 2.5D engine removes every cap_cmim as a whiteboxed
        device and writes a plain 152.4 fF capacitor per unit. signoff then

@@ -37,7 +37,8 @@ current views or none.
 multa_ota and multa_bias are laid out by the tiler and router of section 11,
 which make each block's netlist and its layout from one list of tiles.
 multa_afe is a floor of the two blocks side by side, described in the same
-section. The devices and sizes of the blocks are given in doc/sizing.rst.
+section. The devices and sizes of the blocks are given in the MULTA sizing
+document.
 The blocks are drawn with the sizes that the sizing returns for
 signoff/afe.limits.toml with the device tables of build/tables, and
 ``multa build CELL --limits FILE`` sizes them for another limits file. A
@@ -528,8 +529,10 @@ below gives the wiring capacitance between N2 and three nets, summed over the
 capacitors between the two nets in the extracted netlist of multa_afe. The
 first column comes from the pinned CI run of commit a27282d (README section
 4), before compaction and without shields. The second comes from ``signoff
-run signoff/afe.toml`` on the compacted floorplan with the shields, the run
-whose figures section 13 and doc/sizing.rst give.
+run signoff/afe.toml`` on the compacted floorplan with the shields and the
+counts of the first sign-off, M3 at 36 units. The third comes from the same
+command on the sized blocks, M3 at 20 units, the run whose figures section 13
+and the MULTA sizing document give.
 
 .. list-table::
    :header-rows: 1
@@ -537,15 +540,19 @@ whose figures section 13 and doc/sizing.rst give.
    * - Nets
      - Before compaction (fF)
      - Compacted, with shields (fF)
+     - Sized (fF)
    * - N2 and OUT
      - 30.70
      - 14.31
+     - 8.06
    * - N2 and IBIAS
      - 3.49
      - 0.03
+     - 0.04
    * - N2 and VSS
      - 5.88
      - 14.89
+     - 11.97
 
 Most of the capacitance left between N2 and OUT is not in the channel. In
 the floorplan before compaction, the subcell multa_ota_m3, cut out of
@@ -1096,11 +1103,12 @@ plants in a copy of the project. Each must be caught.
 
 The table below lists the faults that ``signoff run signoff/afe.toml``
 plants in a copy of the project for the blocks. The figures are those of
-``signoff run signoff/afe.toml`` on the compacted floorplan, the run whose
-figures doc/sizing.rst gives. The last three faults are simulated on the
+``signoff run signoff/afe.toml`` on the sized blocks, the run whose figures
+the MULTA sizing document gives. The last three faults are simulated on the
 extracted multa_afe of the faulty copy, and their figures stand beside the
-clean worst figure of report/extraction.md and the figure of the same fault
-on the floorplan before compaction (commit a27282d).
+clean worst figure of report/extraction.md, the figure of the same fault on
+the compacted floorplan with the counts of the first sign-off (commit
+821250f), and that on the floorplan before compaction (commit a27282d).
 
 .. list-table::
    :header-rows: 1
@@ -1115,20 +1123,22 @@ on the floorplan before compaction (commit a27282d).
        subcell multa_ota_pair fails with A and B 2890 nm apart
    * - guard_ring_removed
      - the tiler leaves out the Activ of the p-tap ring of every NMOS tile
-     - checks/rings.py, 0 of 148 NMOS in p-tap rings
+     - checks/rings.py, 0 of 116 NMOS of multa_ota in p-tap rings
    * - miller_halved
      - Cc of multa_ota drawn with 5 of its 10 units, Rz and every other size
        kept
-     - phase_margin, 34.1 degrees at ff_hot_high against at least 55 (64.7
-       clean, 34.5 before compaction), and under 55 at all seven corners
+     - phase_margin, 32.96 degrees at ff_hot_high against at least 55
+       (62.1 clean, 34.1 with the first counts, 34.5 before compaction), and
+       under 55 at all seven corners
    * - second_stage_missized
      - the M3 units of multa_ota 2.5 um wide instead of 10 um, in netlist and
        layout
-     - out_high, 2.888 V at ff_hot_high against at least 2.95 (3.007 clean,
-       2.888 before compaction), under the limit at two of the seven corners
+     - out_high, 2.848 V at ff_hot_high against at least 2.95 (2.987 clean,
+       2.888 with the first counts and before compaction), under the limit
+       at two of the seven corners
    * - startup_opened
      - the drain of MS1 in multa_bias on a net of its own, in netlist and
        layout, with the tiler routing a net of one pin
      - startup_held, 0.003 uA or less at every corner against at least 5
-       (6.97 clean, 0.003 uA or less before compaction), with the hold kept
-       at every corner
+       (7.45 clean, 0.003 uA or less with the first counts and before
+       compaction), with the hold kept at every corner

@@ -219,10 +219,10 @@ rates fall with it (section 4).
 The table below gives the worst figure of each binding row over the seven
 corners of the specification. It comes from the runs of ``make
 schematic-report``, which are ``signoff sim signoff/afe.toml loop range supply
-startup --schematic`` and ``signoff sim signoff/afe.toml offset --schematic
---samples 30`` with all seven corners named. That target writes the figures of
-each row at each corner into report/schematic.md. Every binding row is met
-at every corner.
+startup psrr --schematic`` and ``signoff sim signoff/afe.toml offset
+--schematic --samples 30`` with all seven corners named. That target writes
+the figures of each row at each corner into report/schematic.md. Every
+binding row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -233,39 +233,39 @@ at every corner.
      - Corner
    * - dc_gain
      - at least 66 dB
-     - 85.09 dB
+     - 84.74 dB
      - ff_hot_high
    * - ugf
      - at least 8 MHz
-     - 10.44 MHz
+     - 9.44 MHz
      - ss_hot_low
    * - phase_margin
      - at least 55 deg
-     - 64.4 deg
+     - 61.9 deg
      - ff_hot_high
    * - out_low
      - at most 0.35 V at 3.3 V
-     - 0.294 V
+     - 0.296 V
      - ff_hot_high
    * - out_high
      - at least 2.95 V at 3.3 V
-     - 3.007 V
+     - 2.987 V
      - ff_hot_high
    * - offset_sigma
      - at most 2 mV
-     - 1.17 mV, 30 samples
+     - 1.20 mV, 30 samples
      - ss_cold
    * - supply_current
      - at most 300 uA
-     - 234.9 uA
+     - 204.5 uA
      - ff_hot_high
    * - startup_fast, startup_mid, startup_slow
      - at least 5 uA
-     - 6.97 uA
+     - 7.45 uA
      - ss_cold
    * - startup_held
      - at least 5 uA
-     - 6.97 uA
+     - 7.45 uA
      - ss_cold
 
 The table below gives the loop figures at each corner from the same run.
@@ -279,80 +279,75 @@ The table below gives the loop figures at each corner from the same run.
      - Phase margin (deg)
      - Supply (uA)
    * - tt
-     - 86.17
-     - 13.37
-     - 70.8
-     - 163.0
+     - 85.58
+     - 12.14
+     - 68.2
+     - 141.9
    * - ss_hot_low
-     - 85.80
-     - 10.44
-     - 73.0
-     - 172.5
+     - 85.32
+     - 9.44
+     - 70.1
+     - 150.6
    * - ss_cold
-     - 86.49
-     - 11.34
-     - 76.5
-     - 122.6
+     - 85.87
+     - 10.26
+     - 73.7
+     - 106.6
    * - ff_cold_high
-     - 86.03
-     - 17.03
-     - 67.9
-     - 167.6
+     - 85.39
+     - 15.59
+     - 65.6
+     - 145.3
    * - ff_hot_high
-     - 85.09
-     - 15.65
-     - 64.4
-     - 234.9
+     - 84.74
+     - 14.33
+     - 61.9
+     - 204.5
    * - sf
-     - 86.31
-     - 13.22
-     - 71.0
-     - 162.9
+     - 85.74
+     - 12.02
+     - 68.5
+     - 141.8
    * - fs
-     - 86.01
-     - 13.53
-     - 70.5
-     - 163.2
+     - 85.41
+     - 12.28
+     - 67.9
+     - 141.9
+
+report/sizing.md, made by ``make sizing-report``, sets the figure that the
+sizing predicts for each row at each corner beside these runs. Every predicted
+row lies within 15 % of the simulated one, or within 30 mV for the range
+rows, except out_high at ss_cold, which the sizing puts 40 mV high and which
+is listed in signoff/pending. The systematic offset that ``multa size ota``
+prints lies within 0.02 mV of the nominal offset of ``signoff sim
+signoff/afe.toml offset --schematic --samples 0`` at every corner, 0.498 mV
+against 0.499 mV at tt and 0.766 mV against 0.753 mV at ff_hot_high.
 
 The schematic of multa_ota is the netlist of its tiles, so it holds their
 dummy units as well, all with every terminal on a supply. The offset figure
 above comes from that netlist, whose mismatch samples fall on more devices
-than those of the earlier device list.
+than those of the device list.
 
 These are schematic figures. report/ota_extraction.md, made by ``make
 ota-extraction``, sets the loop figures of multa_ota alone after extraction
 beside those of its schematic, at tt and ss_hot_low with 10 uA fed into IBIAS
-by the bench. The sign-off figures are those of the extracted multa_afe in
+by the bench. It was made before the sizing of section 2 and describes the
+earlier counts. The sign-off figures are those of the extracted multa_afe in
 ``signoff run signoff/afe.toml``, and report/extraction.md, made by ``make
 extraction-report``, sets each binding row's extracted worst figure beside
 its schematic worst figure.
-
-The IBN mirror was drawn with 3 units per device at first. Three odd counts
-needed two rows of RatioMirror, and two rows of 10 um NMOS broke LU.b before
-the arrays had a tap row, so it had 2 units per device in one row for a time.
-The ratio is 1:1 either way, so the currents stay. With that change and the
-netlist of multa_bias made from its tiles, the schematic runs were made again,
-and again after Cc was lowered to 10 units. Now that two-row arrays have a
-tap row, the mirror is drawn with 3 units per device in two rows, at the same
-ratio, and the figures of this section come from the runs made with it and
-with Rz and RS each drawn as one long rppd unit.
-The offset spread moved because the mismatch samples fall on a new list of
-devices. The start-up bench now integrates by Gear (section 4). Under the
-trapezoidal rule the held figure differed from the settled current of the
-ramps by up to 0.5 uA, 9.05 uA against 9.34 uA at fs, while under Gear it
-equals that current to four digits at every corner.
 
 4. Results after extraction
 ===========================
 
 ``signoff run signoff/afe.toml`` extracts multa_afe with Magic and runs every
-row on the extracted netlist at the seven corners. Every binding row is met.
+row on the extracted netlist at the seven corners. Every binding row is met,
+and the run ends SIGNOFF PASS with its five faults caught.
 report/extraction.md, made by ``make extraction-report``, sets each binding
-row's extracted worst figure beside its schematic worst figure. The unity-gain
-frequency is 10.73 MHz at ss_hot_low and the phase margin 64.7 degrees at
-ff_hot_high, each a little above its schematic figure. In every held start the
-reference carried under 0.0003 uA at the release, so the hold held at every
-corner.
+row's extracted worst figure beside its schematic worst figure. The
+unity-gain frequency is 9.49 MHz at ss_hot_low and the phase margin
+62.1 degrees at ff_hot_high, each a little above its schematic figure. The
+offset sigma of 30 samples at tt is 1.42 mV.
 
 The table below gives the worst figure of each stretch row from the same run.
 
@@ -365,50 +360,53 @@ The table below gives the worst figure of each stretch row from the same run.
      - Corner
    * - slew_rise
      - at least 5 V/us
-     - 8.73 V/us
+     - 7.18 V/us
      - ss_cold
    * - slew_fall
      - at least 5 V/us
-     - 7.32 V/us
+     - 6.58 V/us
      - ss_cold
    * - psrr_vdd
      - at least 60 dB
-     - 60.81 dB
+     - 60.03 dB
      - ss_hot_low
    * - psrr_vss
      - at least 60 dB
-     - 74.92 dB
+     - 78.07 dB
      - ff_hot_high
    * - thd
      - at most -70 dB
-     - -103.77 dB
-     - ss_hot_low
+     - -101.15 dB
+     - ss_cold
    * - area
      - at most 30000 um2
-     - 15722 um2
+     - 14671 um2
      - the bounding box of multa_afe
 
-The rejection of VDD ripple is the stretch row with the least margin. VDD
-ripple reaches OUT through M3, whose source is on VDD and whose gate Cc holds
-at OUT above the dominant pole, so OUT follows VDD with the loop open and the
-rejection at 10 kHz is the loop gain there. A larger margin would need more
-unity-gain frequency, which costs phase margin at ff_hot_high, or a cascode in
-the compensation path, which costs a device pair and headroom at the output.
-The falling slew rate is 16 % to 21 % under the rising one, least at ss_cold
-and most at ff_hot_high, in the slew rows of ``signoff run signoff/afe.toml``.
-Both edges are set by the tail current into Cc, but OUT couples through the
-gate-drain capacitance of the 40-unit sink M4 into the IBIAS line, which is
-also the gate of the tail source M0. The tail current therefore rises with OUT
-and falls with it. At ss_cold it is 14.0 uA at rest, 15.5 uA on the rising
-edge and 13.4 uA on the falling edge. With IBIAS held by a 1 nF capacitor the
-rising edge is 7.76 V/us and the falling edge 8.16 V/us at ss_cold. A cascode
-on M4 or an RC filter on the gate of M0 would part the two gates, at the cost
-of swing at the low end or of area, and would raise the worst edge by at most
-about 0.5 V/us. Neither is built, as the falling edge meets its row. These
-figures come from trace runs of the slew bench outside CI, at ss_cold on the
-extracted netlist, with the currents probed in copies of the decks that
-``signoff sim`` composed. The area row misses because of the floorplan
-(signoff/pending).
+The rejection of VDD ripple is the stretch row with the least margin, and the
+sizing holds it with none, as a stretch row keeps no margin. VDD ripple
+reaches OUT through M3, whose source is on VDD and whose gate Cc holds at OUT
+above the dominant pole, so OUT follows VDD with the loop open and the
+rejection at 10 kHz is the loop gain there. The sizing lowers the tail until
+the predicted rejection at ss_hot_low would fall under 60 dB, so the row is
+met by 0.03 dB after extraction. A larger margin would need more unity-gain
+frequency, which costs phase margin at ff_hot_high, or a cascode in the
+compensation path, which costs a device pair and headroom at the output.
+
+The falling slew rate lies under the rising one at every corner, by 8 % at
+ss_cold and 13 % at ff_hot_high in the slew rows of ``signoff run
+signoff/afe.toml``. Both edges are set by the tail current into Cc, but OUT
+couples through the gate-drain capacitance of the sink M4 into the IBIAS
+line, which is also the gate of the tail source M0, so the tail current rises
+with OUT and falls with it. On the earlier layout with M4 at 40 units, trace
+runs of the slew bench outside CI at ss_cold, with the currents probed in
+copies of the decks that ``signoff sim`` composed, found the tail at 14.0 uA
+at rest, 15.5 uA on the rising edge and 13.4 uA on the falling edge. With
+IBIAS held by a 1 nF capacitor the two edges there were 7.76 V/us and
+8.16 V/us. Those runs were not repeated on the sized layout. A cascode on M4
+or an RC filter on the gate of M0 would part the two gates, at the cost of
+swing at the low end or of area. Neither is built, as the falling edge meets
+its row.
 
 The cmrr and noise benches have no row, so ``signoff run`` leaves them out.
 ``make bench-report`` runs them on the extracted multa_afe at the seven
@@ -423,30 +421,32 @@ and at the worst corner of that run.
      - Worst
      - Corner
    * - cmrr_dc_db
-     - 71.79 dB
-     - 69.75 dB
+     - 74.15 dB
+     - 72.36 dB
      - ss_hot_low
    * - cmrr_10k_db
-     - 71.79 dB
-     - 69.75 dB
+     - 74.15 dB
+     - 72.36 dB
      - ss_hot_low
    * - vn_1k_nv
-     - 122.6 nV/rtHz
-     - 151.3 nV/rtHz
+     - 121.7 nV/rtHz
+     - 150.1 nV/rtHz
      - ss_hot_low
    * - vn_int_uv
-     - 21.21 uV
-     - 26.56 uV
+     - 21.85 uV
+     - 27.45 uV
      - ss_hot_low
 
-At tt a white density of 122.6 nV/rtHz over the band would integrate to
-122.6 uV, about six times the figure, so the density at 1 kHz lies well
+At tt a white density of 121.7 nV/rtHz over the band would integrate to
+121.7 uV, about six times the figure, so the density at 1 kHz lies well
 above its level over most of the band, as flicker noise does.
 
-The start-up bench integrates by Gear. Under the trapezoidal rule the 10 ms
-ramp of the fault startup_opened stopped at ss_cold with a time step too small
-at the OTA's tail node, which floats while the reference stays off, and the
-run was void.
+The start-up bench integrates by Gear and puts 1 fF from every node to
+ground. Under the trapezoidal rule the 10 ms ramp of the fault startup_opened
+stopped at ss_cold with a time step too small at the OTA's tail node, which
+floats while the reference stays off. With the sized counts it stopped again
+under Gear at 5.9 ms, at OUT, so the fault was not caught until the 1 fF
+was added.
 
 
 5. Device tables

@@ -55,9 +55,9 @@ copy "$pending" '/^multa:view:verilog_a /d' "$scratch/pending_short"
 expect_failure "a pending file without a key of an open row" "$document" "$scratch/pending_short" \
     "R18 names multa:view:verilog_a, which is not in"
 
-copy "$document" '/^   \* - R5$/,/^   \* - R6$/s/^     -$/     - ``multa:sizing:ota``/' "$scratch/covered_pending.rst"
+copy "$document" '/^   \* - R5$/,/^   \* - R6$/s/^     -$/     - ``multa:next:folded_cascode``/' "$scratch/covered_pending.rst"
 expect_failure "a covered row with a pending key" "$scratch/covered_pending.rst" "$pending" \
-    "R5 is Covered but names multa:sizing:ota"
+    "R5 is Covered but names multa:next:folded_cascode"
 
 copy "$document" '/^   \* - R3$/,/^   \* - R4$/s/^     -$/     - ``multa:klvs:blocks``/' "$scratch/covered_closed.rst"
 expect_failure "a covered row with a key no longer pending" "$scratch/covered_closed.rst" "$pending" \
@@ -105,7 +105,7 @@ expect_failure "a line that is no part of a table" "$scratch/unread.rst" "$pendi
 copy "$document" '/^2\. Findings of the design review$/,$d' "$scratch/no_table.rst"
 expect_failure "a document without tables" "$scratch/no_table.rst" "$pending" "holds no list-table"
 
-copy "$pending" 's/^multa:sizing:ota /multa sizing ota /' "$scratch/pending_garbled"
+copy "$pending" 's/^multa:next:folded_cascode /multa next folded_cascode /' "$scratch/pending_garbled"
 expect_failure "a pending line without a key" "$document" "$scratch/pending_garbled" "does not begin with a key"
 
 expect_failure "a missing document" "$scratch/absent.rst" "$pending" "No such file"

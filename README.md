@@ -15,7 +15,7 @@ The project has two commands.
 
 `make tables` writes the device tables that the sizing reads into build/tables. They are ngspice sweeps of one 10 um wide unit of sg13_hv_nmos and sg13_hv_pmos at L = 1 um and 2 um, at the process and temperature of every corner of signoff/afe.limits.toml. `make` makes them before the layouts, and again only when the deck, its scripts, the limits file or the kit's hv MOS models change. `make tables-test`, which `make test` runs, checks them against direct .op runs of ngspice at three operating points. "MULTA OTA and reference sizing for SG13G2", section 5, describes the deck, the grid and the check.
 
-`make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
+`make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml and the stretch rows of the psrr bench on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
 
 `make extraction-report` sets the worst figure of each binding row from the last `signoff run signoff/afe.toml`, on the extracted multa_afe, beside its worst figure from `make schematic-report`, and writes report/extraction.md. It needs both runs.
 
@@ -23,7 +23,7 @@ The project has two commands.
 
 `make bench-report` runs the cmrr and noise benches, which no row of the specification reads and `signoff run` therefore leaves out, on the extracted multa_afe at all seven corners, and writes report/benches.md.
 
-`make size-sets` builds multa_ota, multa_bias and multa_afe from each size set in tests/cases/size_sets, in a copy of the project, and runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks on each. A size set is a TOML file of block sizes that `multa build CELL --sizes FILE` takes in place of some of the sizes that the sizing returns, and doc/library.rst section 1 describes it. A set that fails and is listed in signoff/pending is reported as a miss without failing the target. `make test` runs it.
+`make size-sets` builds multa_ota, multa_bias and multa_afe from each size set in tests/cases/size_sets, in a copy of the project, and runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks on each. A size set is a TOML file of block sizes that `multa build CELL --sizes FILE` takes in place of some of the sizes that the sizing returns, and the MULTA library document, section 1, describes it. A set that fails and is listed in signoff/pending is reported as a miss without failing the target. `make test` runs it.
 
 `make limits-cases` sizes the blocks again for each copy of the limits file in tests/cases/limits, each with one row tightened (ugf at least 10 MHz, out_high at least 3.00 V, supply_current at most 250 uA). In a copy of the project it builds multa_ota, multa_bias and multa_afe with `multa build CELL --limits FILE`, requires the netlists of multa_ota and multa_bias to differ from those built for signoff/afe.limits.toml, runs `signoff run signoff/afe.toml --only drc,lvs` and the own checks, and runs `signoff sim CONFIG loop range supply --schematic` at the seven corners with a configuration that includes the tightened copy, where each row must be met. A case that fails and is listed in signoff/pending as multa:limits_case:NAME is reported as a miss. `make test` runs it.
 

@@ -19,16 +19,16 @@ its schematic worst figure, each with the corner where it occurs.
 
 | Row | Limit | Unit | Schematic | Corner | Extracted | Corner | Change |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 66 | dB | 85.09 | ff_hot_high | 85.09 | ff_hot_high | +0.000 |
-| ugf | at least 8 | MHz | 10.44 | ss_hot_low | 10.73 | ss_hot_low | +0.283 |
-| phase_margin | at least 55 | deg | 64.38 | ff_hot_high | 64.72 | ff_hot_high | +0.340 |
-| out_low | at most 0.35 | V | 0.2936 | ff_hot_high | 0.2936 | ff_hot_high | -0.000 |
-| out_high | at least 2.95 | V | 3.007 | ff_hot_high | 3.007 | ff_hot_high | -0.000 |
-| offset_sigma | at most 2 | mV | 1.158 | tt | 1.325 | tt | +0.168 |
-| supply_current | at most 300 | uA | 234.9 | ff_hot_high | 234.9 | ff_hot_high | -0.001 |
-| startup_fast | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | -0.000 |
-| startup_mid | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | +0.000 |
-| startup_slow | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | -0.000 |
-| startup_held | at least 5 | uA | 6.973 | ss_cold | 6.973 | ss_cold | -0.000 |
+| dc_gain | at least 66 | dB | 84.74 | ff_hot_high | 84.74 | ff_hot_high | +0.000 |
+| ugf | at least 8 | MHz | 9.438 | ss_hot_low | 9.49 | ss_hot_low | +0.051 |
+| phase_margin | at least 55 | deg | 61.91 | ff_hot_high | 62.1 | ff_hot_high | +0.196 |
+| out_low | at most 0.35 | V | 0.2965 | ff_hot_high | 0.2964 | ff_hot_high | -0.000 |
+| out_high | at least 2.95 | V | 2.987 | ff_hot_high | 2.987 | ff_hot_high | -0.000 |
+| offset_sigma | at most 2 | mV | 1.18 | tt | 1.424 | tt | +0.244 |
+| supply_current | at most 300 | uA | 204.5 | ff_hot_high | 204.5 | ff_hot_high | -0.001 |
+| startup_fast | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
+| startup_mid | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | +0.000 |
+| startup_slow | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
+| startup_held | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
 
 Extraction narrows the margin of offset_sigma, widens the margin of ugf, phase_margin and supply_current and leaves dc_gain, out_low, out_high, startup_fast, startup_mid, startup_slow and startup_held unchanged to the three decimals of the table.

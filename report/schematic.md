@@ -13,20 +13,22 @@ The tables below are those that signoff wrote.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC loop gain of the unity-gain buffer, 2 pF load | at least 66 | 85.089 | dB | ff_hot_high | 85.089 | 86.492 | met on the schematic |
-| unity-gain frequency of the loop gain, 2 pF load | at least 8 | 10.445 | MHz | ss_hot_low | 10.445 | 17.03 | met on the schematic |
-| phase margin at unity gain, 2 pF load | at least 55 | 64.377 | deg | ff_hot_high | 64.377 | 76.456 | met on the schematic |
-| lowest output level with gain within 6 dB of its mid-rail value | at most 0.35 | 0.29364 | V | ff_hot_high vdd=3.3 | 0.1929 | 0.29364 | met on the schematic |
-| highest output level with gain within 6 dB of its mid-rail value | at least 2.95 | 3.0073 | V | ff_hot_high vdd=3.3 | 3.0073 | 3.119 | met on the schematic |
-| total current from VDD, reference and bias outputs included | at most 300 | 234.9 | uA | ff_hot_high | 122.6 | 234.9 | met on the schematic |
-| reference current 20 us after a 1 us supply ramp ends | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
-| reference current 20 us after a 100 us supply ramp ends | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
-| reference current 20 us after a 10 ms supply ramp ends | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
-| reference current 20 us after release from its zero state held at full supply | at least 5 | 6.973 | uA | ss_cold | 6.973 | 13.523 | met on the schematic |
+| DC loop gain of the unity-gain buffer, 2 pF load | at least 66 | 84.743 | dB | ff_hot_high | 84.743 | 85.875 | met on the schematic |
+| unity-gain frequency of the loop gain, 2 pF load | at least 8 | 9.4384 | MHz | ss_hot_low | 9.4384 | 15.591 | met on the schematic |
+| phase margin at unity gain, 2 pF load | at least 55 | 61.905 | deg | ff_hot_high | 61.905 | 73.716 | met on the schematic |
+| lowest output level with gain within 6 dB of its mid-rail value | at most 0.35 | 0.29646 | V | ff_hot_high vdd=3.3 | 0.19626 | 0.29646 | met on the schematic |
+| highest output level with gain within 6 dB of its mid-rail value | at least 2.95 | 2.9871 | V | ff_hot_high vdd=3.3 | 2.9871 | 3.1058 | met on the schematic |
+| total current from VDD, reference and bias outputs included | at most 300 | 204.46 | uA | ff_hot_high | 106.6 | 204.46 | met on the schematic |
+| reference current 20 us after a 1 us supply ramp ends | at least 5 | 7.4474 | uA | ss_cold | 7.4474 | 14.429 | met on the schematic |
+| reference current 20 us after a 100 us supply ramp ends | at least 5 | 7.4474 | uA | ss_cold | 7.4474 | 14.429 | met on the schematic |
+| reference current 20 us after a 10 ms supply ramp ends | at least 5 | 7.4474 | uA | ss_cold | 7.4474 | 14.429 | met on the schematic |
+| reference current 20 us after release from its zero state held at full supply | at least 5 | 7.4474 | uA | ss_cold | 7.4474 | 14.429 | met on the schematic |
+| rejection of VDD ripple at 10 kHz | at least 60 | 60.166 | dB | ss_hot_low | 60.166 | 64.728 | met on the schematic (stretch) |
+| rejection of VSS ripple at 10 kHz | at least 60 | 78.014 | dB | ff_hot_high | 78.014 | 81.719 | met on the schematic (stretch) |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.1744 | mV | ss_cold, sigma of 30 samples | 1.1422 | 1.1744 | met on the schematic |
+| input offset, standard deviation over fixed-seed mismatch samples | at most 2 | 1.1969 | mV | ss_cold, sigma of 30 samples | 1.1651 | 1.1969 | met on the schematic |
 
 ## 2. Figures at each corner
 
@@ -34,20 +36,22 @@ The table below gives each row's figure at every corner of the corner runs.
 
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | dB | 86.17 | 85.8 | 86.49 | 86.03 | 85.09 | 86.31 | 86.01 |
-| ugf | MHz | 13.37 | 10.44 | 11.34 | 17.03 | 15.65 | 13.22 | 13.53 |
-| phase_margin | deg | 70.79 | 72.95 | 76.46 | 67.93 | 64.38 | 71.02 | 70.54 |
-| out_low | V | 0.229 | 0.2829 | 0.1929 | 0.2039 | 0.2936 | 0.2304 | 0.2276 |
-| out_high | V | 3.075 | 3.017 | 3.119 | 3.111 | 3.007 | 3.075 | 3.074 |
-| supply_current | uA | 163 | 172.5 | 122.6 | 167.6 | 234.9 | 162.9 | 163.2 |
-| startup_fast | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
-| startup_mid | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
-| startup_slow | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
-| startup_held | uA | 9.371 | 10.19 | 6.973 | 9.285 | 13.52 | 9.394 | 9.349 |
+| dc_gain | dB | 85.58 | 85.32 | 85.87 | 85.39 | 84.74 | 85.74 | 85.41 |
+| ugf | MHz | 12.14 | 9.438 | 10.26 | 15.59 | 14.33 | 12.02 | 12.28 |
+| phase_margin | deg | 68.22 | 70.13 | 73.72 | 65.6 | 61.91 | 68.54 | 67.87 |
+| out_low | V | 0.2322 | 0.2861 | 0.1963 | 0.2075 | 0.2965 | 0.2338 | 0.2307 |
+| out_high | V | 3.059 | 2.999 | 3.106 | 3.096 | 2.987 | 3.06 | 3.058 |
+| supply_current | uA | 141.9 | 150.6 | 106.6 | 145.3 | 204.5 | 141.8 | 141.9 |
+| startup_fast | uA | 10 | 10.87 | 7.447 | 9.923 | 14.43 | 10.03 | 9.976 |
+| startup_mid | uA | 10 | 10.87 | 7.447 | 9.923 | 14.43 | 10.03 | 9.976 |
+| startup_slow | uA | 10 | 10.87 | 7.447 | 9.923 | 14.43 | 10.03 | 9.976 |
+| startup_held | uA | 10 | 10.87 | 7.447 | 9.923 | 14.43 | 10.03 | 9.976 |
+| psrr_vdd | dB | 62.44 | 60.17 | 60.71 | 64.73 | 64.25 | 62.33 | 62.56 |
+| psrr_vss | dB | 80.48 | 79.9 | 81.72 | 80.46 | 78.01 | 80.53 | 80.42 |
 
 The table below gives the offset spread at every corner, as the standard
 deviation of 30 mismatch samples.
 
 | Row | Unit | tt | ss_hot_low | ss_cold | ff_cold_high | ff_hot_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| offset_sigma | mV | 1.158 | 1.154 | 1.174 | 1.164 | 1.142 | 1.163 | 1.152 |
+| offset_sigma | mV | 1.18 | 1.174 | 1.197 | 1.188 | 1.165 | 1.185 | 1.175 |
