@@ -40,7 +40,8 @@ publish = mv $(1).part $(1)
         fit-test tables-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap \
         schematic-report ota-schematic ota-extraction extraction-report extraction-report-test psrr-bench thd-bench \
         slew-bench bench-report bench-report-test make-test review-test pending clean sizing-report \
-        sizing-report-test limits-cases kpex-venv kpex pex-compare pex-test pex-hand kpex-report
+        sizing-report-test limits-cases kpex-venv kpex pex-compare pex-test pex-hand kpex-report \
+        kpex-report-test
 
 # ---------------------------------------------------------------- build -----
 
@@ -118,8 +119,9 @@ vss-metal: layouts
 
 test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
       rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test tables-test study study-test \
-      afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
-      sizing-report-test limits-cases signoff-prim signoff-afe pending
+      afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap pex-test pex-compare pex-hand \
+      kpex-report-test extraction-report-test bench-report-test sizing-report-test limits-cases signoff-prim \
+      signoff-afe pending
 
 unit: tables
 	$(CARGO) test --locked
@@ -222,19 +224,22 @@ signoff-prim: layouts
 signoff-afe: layouts
 	signoff run signoff/afe.toml
 
-# ---------------------------------------------------------------- extraction -
+# ------------------------------------------------------------ extraction ----
 
-# klayout-pex on a flat copy of each cell; the names of its netlist mean nothing unless its own LVS matches
+# klayout-pex on a flat copy of each cell, whose net names mean nothing unless the LVS of klayout-pex matches
 kpex: layouts kpex-venv
 	for cell in $(PEX_CELLS); do \
 	    rm -rf build/pex/$$cell; \
 	    $(PYTHON_EXE) scripts/pex_flatten.py build/gds/$$cell.gds --cell $$cell --schematic build/spice \
 	        --cdl build/cdl --out build/pex/$$cell; \
+	    command="$(KPEX) extract $(KPEX_FLAGS) --gds build/pex/$$cell/$$cell.gds \
+	        --schematic build/pex/$$cell/$$cell.cdl --cell $$cell --out-dir build/pex/$$cell/run \
+	        -o build/pex/$$cell/kpex.spice"; \
+	    echo "$$ $$command" | tr -s ' ' > build/pex/$$cell/kpex.cmd; \
 	    start=$$(date +%s.%N); \
-	    $(KPEX) extract $(KPEX_FLAGS) --gds build/pex/$$cell/$$cell.gds --schematic build/pex/$$cell/$$cell.cdl \
-	        --cell $$cell --out-dir build/pex/$$cell/run -o build/pex/$$cell/kpex.spice \
-	        > build/pex/$$cell/kpex.log 2>&1 || { tail -n 40 build/pex/$$cell/kpex.log; exit 1; }; \
-	    echo "kpex: $$cell extracted in $$(awk -v start=$$start -v stop=$$(date +%s.%N) 'BEGIN { printf "%.1f", stop - start }') s"; \
+	    $$command > build/pex/$$cell/kpex.log 2>&1 || { tail -n 40 build/pex/$$cell/kpex.log; exit 1; }; \
+	    echo "kpex: $$cell extracted in $$(awk -v start=$$start -v stop=$$(date +%s.%N) \
+	        'BEGIN { printf "%.1f", stop - start }') s"; \
 	    grep -q 'Congratulations! Netlists match' build/pex/$$cell/run/*/$${cell}_lvs.log || \
 	        { echo "kpex: the LVS of klayout-pex does not match $$cell (build/pex/$$cell/run)" >&2; exit 1; }; \
 	    $(PYTHON) scripts/pex_netlist.py build/pex/$$cell/kpex.spice --cell $$cell --schematic build/spice \
@@ -242,24 +247,57 @@ kpex: layouts kpex-venv
 	    $(call publish,build/pex/$$cell.spice); \
 	done
 
-# Magic's netlists by signoff extract, which runs the LVS match, beside those of klayout-pex
+# Magic's netlists by signoff extract, which runs the LVS match, and each record begins with its commands
 PEX_MAGIC := signoff extract signoff/afe.toml $(PEX_CELLS) --out build/signoff/pex_magic
 
 pex-compare: kpex
 	$(PEX_MAGIC)
 	for cell in $(PEX_CELLS); do \
-	    $(PYTHON) scripts/pex_compare.py build/pex/$$cell/kpex.spice build/extracted/$$cell.spice --cell $$cell \
-	        --schematic build/spice > build/pex/$$cell.compare.part || { cat build/pex/$$cell.compare.part; exit 1; }; \
+	    command="$(PYTHON) scripts/pex_compare.py build/pex/$$cell/kpex.spice build/extracted/$$cell.spice \
+	        --cell $$cell --schematic build/spice"; \
+	    { cat build/pex/$$cell/kpex.cmd; echo '$$ $(PEX_MAGIC)'; echo "$$ $$command" | tr -s ' '; \
+	      $$command; } > build/pex/$$cell.compare.part || { cat build/pex/$$cell.compare.part; exit 1; }; \
 	    $(call publish,build/pex/$$cell.compare); \
-	    echo "---- $$cell"; cat build/pex/$$cell.compare; \
+	    cat build/pex/$$cell.compare; \
 	done
 
 pex-test:
 	bash tests/test_pex.sh
 
+kpex-report-test:
+	bash tests/test_kpex_report.sh
+
 # one Metal3 track over substrate, by hand from the kit's table and by both extractions
 pex-hand: kpex-venv
 	bash tests/test_pex_hand.sh
+
+# signoff's answer on the klayout-pex netlists and the loop on both extractions, outside make test
+KPEX_CORNERS    := tt,ss_hot_low
+KPEX_SIGNOFF    := signoff run signoff/afe_kpex.toml --only pex -v
+KPEX_LOOP_MAGIC := signoff sim signoff/afe.toml loop --corner $(KPEX_CORNERS) --out build/signoff/kpex_loop_magic
+KPEX_LOOP_KPEX  := signoff sim signoff/afe_kpex.toml loop --corner $(KPEX_CORNERS) --out build/signoff/kpex_loop_kpex
+KPEX_RECORDS    := build/report/kpex
+# a layout built from uncommitted sources is not that of HEAD
+LAYOUT_SOURCES  := crates tech Cargo.lock scripts/leaf.py signoff/afe.limits.toml benches/tables
+
+kpex-report: pex-compare pex-hand
+	mkdir -p $(KPEX_RECORDS)
+	{ echo '$$ git rev-parse --short HEAD'; git rev-parse --short HEAD; \
+	  echo '$$ git status --porcelain -- $(LAYOUT_SOURCES)'; git status --porcelain -- $(LAYOUT_SOURCES); \
+	} > $(KPEX_RECORDS)/commit.txt
+	{ echo '$$ $(KPEX_SIGNOFF)'; $(KPEX_SIGNOFF) || true; } > $(KPEX_RECORDS)/signoff.txt
+	cat $(KPEX_RECORDS)/signoff.txt
+	{ echo '$$ $(KPEX_LOOP_MAGIC)'; $(KPEX_LOOP_MAGIC); } > $(KPEX_RECORDS)/loop_magic.txt || \
+	    { cat $(KPEX_RECORDS)/loop_magic.txt; exit 1; }
+	{ echo '$$ $(KPEX_LOOP_KPEX)'; $(KPEX_LOOP_KPEX); } > $(KPEX_RECORDS)/loop_kpex.txt || \
+	    { cat $(KPEX_RECORDS)/loop_kpex.txt; exit 1; }
+	cat $(KPEX_RECORDS)/loop_magic.txt $(KPEX_RECORDS)/loop_kpex.txt
+	$(PYTHON) scripts/kpex_report.py --commit $(KPEX_RECORDS)/commit.txt --signoff $(KPEX_RECORDS)/signoff.txt \
+	    --compare build/pex/multa_ota.compare --compare build/pex/multa_afe.compare --hand build/pex/hand/hand.txt \
+	    --loop-magic $(KPEX_RECORDS)/loop_magic.txt --loop-kpex $(KPEX_RECORDS)/loop_kpex.txt \
+	    > build/report/kpex.md.part
+	$(call publish,build/report/kpex.md)
+	cp build/report/kpex.md report/kpex.md
 
 # every binding row on the schematics at all seven corners, outside make test
 CORNERS := tt,ss_hot_low,ss_cold,ff_cold_high,ff_hot_high,sf,fs

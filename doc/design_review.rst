@@ -248,8 +248,9 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        pinned run of ``.ci/run`` on a clean clone took 19 min 54 s, within
        the 45 min. Of the steps run one group at a time, signoff afe on the
        extracted multa_afe with its five faults took 9.5 min, within its line
-       of 21 min. The lines of the klayout-pex venv and of the OpenVAF build
-       are measured when steps 10 and 11 add them.
+       of 21 min. The klayout-pex venv and the klayout-pex runs of step 10
+       are measured in README section 4, and the OpenVAF build is measured
+       when step 11 adds it.
      - Covered
      -
 
@@ -493,12 +494,20 @@ of the MULTA architecture that builds it.
        than the schematic is refused before any comparison, hierarchical net
        names are mapped back to N1, N2 and CZ, and device capacitance stays
        out of the wiring sums.
-     - Step 10, the extraction decision, runs klayout-pex on multa_ota and
-       multa_afe and compares the wiring capacitance of OUT, N1, N2 and CZ
-       with that of Magic, net by net. The project has no klayout-pex run
-       yet.
-     - Not built
-     - ``multa:extraction:klayout_pex``
+     - ``make kpex`` runs klayout-pex 0.6.12 with ``--blackbox true`` on
+       flat copies of multa_ota and multa_afe, whose inner labels read
+       XOTA.N2, and scripts/pex_netlist.py maps those names back to the
+       schematic's. ``make pex-compare`` in ``make test`` refuses a netlist
+       with fewer cap_cmim units than the schematic, sums only C lines and
+       compares N1, N2, CZ and OUT with Magic net by net, and
+       tests/test_pex.sh holds the refusal, an unmapped hierarchical name,
+       both orders of the worst net and a case just past a factor of 2.
+       ``signoff run signoff/afe_kpex.toml --only pex`` accepts the
+       klayout-pex netlists, and report/kpex.md, made by ``make
+       kpex-report``, gives the comparison, the hand calculation and the
+       loop figures on both extractions.
+     - Covered
+     -
    * - R17
      - The extraction comparison, the crossings and the 300-sample Monte
        Carlo were ordered before the compaction and the resizing, which
@@ -510,10 +519,11 @@ of the MULTA architecture that builds it.
        report names the commit of the layout it ran on.
      - Step 10 runs the extraction comparison, the crossings study and the
        300-sample Monte Carlo on the layout of steps 8 and 9, and each report
-       names the commit of that layout. None of the three has run yet.
+       names the commit of that layout. The extraction comparison has run,
+       and report/kpex.md names the commit of its layout. The crossings study
+       and the Monte Carlo have not run yet.
      - Not built
-     - ``multa:extraction:klayout_pex``, ``multa:study:crossings``,
-       ``multa:study:mc300``
+     - ``multa:study:crossings``, ``multa:study:mc300``
    * - R18
      - The Verilog-A model's supply current from the tt sign-off run
        (162.9 uA) covers the reference and the bias outputs, while the OTA

@@ -29,11 +29,13 @@ The project has two commands.
 
 `make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
-`.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and takes the toolchain from RUSTUP_HOME (default /root/.rustup).
+`make kpex` extracts multa_ota and multa_afe a second time, with klayout-pex 0.6.12 and its 2.5D engine, with `--blackbox true` so that each cap_cmim unit stays a device of its own model. klayout-pex runs on a flat copy of each cell that scripts/pex_flatten.py writes, because on the hierarchical layout its LVS extracts no cap_cmim and names the inner nets of the tiles $N. In the flat copy a label of an inner net of a block instance reads INSTANCE.NET, such as XOTA.N2. scripts/pex_netlist.py writes each netlist in the schematic's names, with pre_layout=0 on every MOS, to build/pex/CELL.spice. `make pex-compare` sets the wiring capacitance of N1, N2, CZ and OUT and the total beside those of Magic's netlists from `signoff extract` with scripts/pex_compare.py, which refuses a klayout-pex netlist with fewer cap_cmim units than the schematic and fails when a net's ratio lies beyond a factor of 2 either way. `make pex-hand` holds one Metal3 track over substrate, computed by hand from the kit's capacitance table, against both extractions. `make test` runs both. `make kpex-report` adds signoff's answer on the klayout-pex netlists through signoff/afe_kpex.toml and the loop bench at tt and ss_hot_low on both extractions, and writes report/kpex.md, which names the commit of the layout it ran on. klayout-pex runs in target/kpex-venv, which `make kpex-venv` installs from requirements-kpex.txt, where every dependency is pinned.
+
+`.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and pip's cache in target/pip-cache, and takes the toolchain from RUSTUP_HOME (default /root/.rustup). It makes the klayout-pex venv before `make test`, and a failed install fails the run.
 
 ## 2. Tools
 
-The tools below must be on PATH. None of them but NumPy is installed by the project, and none of their files is copied into it.
+The tools below must be on PATH, but for Python 3.12. None of them but NumPy and klayout-pex is installed by the project, and none of their files is copied into it.
 
 | tool | used for |
 |---|---|
@@ -43,7 +45,9 @@ The tools below must be on PATH. None of them but NumPy is installed by the proj
 | magic, netgen, ngspice | run by signoff, and ngspice also by `make tables` and the fit and table tests |
 | python3 | the tech generator, scripts/klvs.py and the tests |
 | NumPy for python3 (Debian's python3-numpy, which .ci/run installs) | the FFT of benches/thd.py |
-| $PYTHON_EXE (default /opt/eda/bin/python3) | the checks in checks/ and the kit's run_lvs.py, which need the klayout module |
+| $PYTHON_EXE (default /opt/eda/bin/python3) | the checks in checks/, the kit's run_lvs.py and the flat copies and hand calculation of the klayout-pex runs, which need the klayout module |
+| Python 3.12, $KPEX_PYTHON (default /root/.pyenv/versions/3.12.1/bin/python) | the venv of klayout-pex, which PyPI offers for Python 3.12 alone |
+| klayout-pex 0.6.12 in target/kpex-venv, installed by `make kpex-venv` from requirements-kpex.txt | the second extraction; it runs the klayout on PATH for its own LVS |
 
 The kit is read from PDK_ROOT (default /opt/pdk). MULTA_KLAYOUT names another klayout binary.
 
@@ -57,12 +61,12 @@ The folders are listed below.
 |---|---|
 | crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled, and the program table_check of the device-table test |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist) and ota_extraction_report.py (report/ota_extraction.md) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions) and kpex_report.py (report/kpex.md) |
 | tech/ | sg13g2.json, the kit's layer numbers, rules, PCell limits and typical cap_cmim and rppd figures, generated by scripts/gen_tech.py and read by the library, the checks and the tests |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS, resistor and MIM capacitor), rules.py (the latch-up rules LU.a and LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
 | benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads, and in benches/tables the device-table deck hv_table.sp, its runner run_tables.sh with corners.py, which reads the corners of a limits file, and the .op deck hv_op.sp of the table test |
-| signoff/ | prim.toml, afe.toml, the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, and report/ota_extraction.md, made by `make ota-extraction` |
+| signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), the locked limits copies and pending |
+| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, and report/kpex.md, made by `make kpex-report` |
 | studies/ | the worked example of the notes' sizing method |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets and the tightened limits files in tests/cases/limits, and the planted faults in tests/faults; no production code reads a file under tests/ |
@@ -71,7 +75,7 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone of commit 821250f, which signed off the compacted floorplan, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 19 min 54 s in all, of which `make test` took 1191 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets. The klayout-pex venv and the OpenVAF build of the budget do not exist yet and are not listed.
+The CI run was measured on a clean clone of commit 821250f, which signed off the compacted floorplan, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 19 min 54 s in all, of which `make test` took 1191 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets. The klayout-pex venv came later and is given below, and the OpenVAF build of the budget does not exist yet.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
@@ -95,3 +99,5 @@ In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the fault
 `make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
+
+The klayout-pex steps came after that run as well. On 2026-12-26, pinned to two CPUs by `taskset -c 2,3` while other branches built on other CPUs, `make kpex-venv` took 21.9 s from an empty target/kpex-venv and pip cache, downloads included. `make kpex` took 69.6 s, of which klayout-pex took 17.6 s on multa_ota and 37.0 s on multa_afe and the check of the built layouts about 14 s. `make pex-test` took 6.5 s, `make pex-hand` 8.9 s with both extractions of its track, and `make pex-compare` 75.8 s with its own runs of klayout-pex. `make test` runs klayout-pex once on each cell, through `make pex-compare`, so the three targets add about 1.5 min to it.
