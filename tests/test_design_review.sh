@@ -63,9 +63,9 @@ copy "$document" '/^   \* - R3$/,/^   \* - R4$/s/^     -$/     - ``multa:klvs:bl
 expect_failure "a covered row with a key no longer pending" "$scratch/covered_closed.rst" "$pending" \
     "R3 is Covered but names multa:klvs:blocks"
 
-copy "$document" '/^   \* - R15$/,/^   \* - R16$/s/^     - ``multa:sizing:ota``$/     -/' "$scratch/open_without_key.rst"
+copy "$document" 's/^     - ``multa:view:verilog_a``$/     -/' "$scratch/open_without_key.rst"
 expect_failure "an open row without a key" "$scratch/open_without_key.rst" "$pending" \
-    "R15 is Not built but names no pending key"
+    "R18 is Not built but names no pending key"
 
 # ----------------------------------------------------------------------------
 # States and order
