@@ -27,12 +27,19 @@ SHELL       := /bin/bash
 # a report is written beside its place and moved in only when whole
 publish = mv $(1).part $(1)
 
+# A study's report is published with a miss that signoff/pending does not
+# list too, when its script exits 1, and the target then fails. A broken run
+# (exit 2) keeps the old report.
+study_report = status=0; $(2) > build/report/$(1).part || status=$$?; \
+               if [ $$status -le 1 ]; then $(call publish,build/report/$(1)); cp build/report/$(1) report/$(1); fi; \
+               exit $$status
+
 .PHONY: all tool tables layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets \
         fit-test tables-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap \
         schematic-report ota-schematic ota-extraction extraction-report extraction-report-test psrr-bench thd-bench \
         slew-bench bench-report bench-report-test make-test review-test pending clean sizing-report \
-        sizing-report-test limits-cases
+        sizing-report-test limits-cases crossings crossings-report-test mc300 mc300-report-test
 
 # ---------------------------------------------------------------- build -----
 
@@ -101,7 +108,7 @@ vss-metal: layouts
 test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
       rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test tables-test study study-test \
       afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap extraction-report-test bench-report-test \
-      sizing-report-test limits-cases signoff-prim signoff-afe pending
+      sizing-report-test crossings-report-test mc300-report-test limits-cases signoff-prim signoff-afe pending
 
 unit: tables
 	$(CARGO) test --locked
@@ -149,6 +156,12 @@ bench-report-test:
 
 sizing-report-test:
 	bash tests/test_sizing_report.sh
+
+crossings-report-test:
+	bash tests/test_crossings_report.sh
+
+mc300-report-test:
+	bash tests/test_mc300_report.sh
 
 klvs-test: layouts
 	bash tests/test_klvs.sh
@@ -271,6 +284,25 @@ ota-extraction: ota-schematic
 	    --extracted $(OTA_RECORDS)/extracted.txt --wiring $(OTA_RECORDS)/wiring.txt > build/report/ota_extraction.md.part
 	$(call publish,build/report/ota_extraction.md)
 	cp build/report/ota_extraction.md report/ota_extraction.md
+
+# every row of the extracted multa_afe at the crossings of signoff/crossings.toml, outside make test
+CROSSINGS_RUN    := bash studies/crossings.sh
+CROSSINGS_REPORT := $(PYTHON) scripts/crossings_report.py signoff/crossings.toml signoff/afe.limits.toml \
+                    build/report/crossings signoff/pending
+
+crossings: layouts
+	$(CROSSINGS_RUN)
+	mkdir -p build/report
+	$(call study_report,crossings.md,$(CROSSINGS_REPORT))
+
+# offset of the extracted multa_afe over 300 samples at three corners, outside make test
+MC300_RUN    := bash studies/mc300.sh
+MC300_REPORT := $(PYTHON) scripts/mc300_report.py signoff/afe.limits.toml build/report/mc300 signoff/pending
+
+mc300: layouts
+	$(MC300_RUN)
+	mkdir -p build/report
+	$(call study_report,mc300.md,$(MC300_REPORT))
 
 pending:
 	@echo "---- signoff/pending: items not yet built or met ----"

@@ -75,3 +75,40 @@ if [ -z "$tables_line" ] || [ -z "$build_line" ] || [ "$tables_line" -gt "$build
     exit 1
 fi
 echo "ok    tables before the blocks"
+
+# ----------------------------------------------------------------------------
+# Study reports
+# ----------------------------------------------------------------------------
+
+# a report script that writes a new report and exits with STUDY_EXIT
+cat > "$scratch/study_report" <<'SCRIPT'
+#!/usr/bin/env bash
+echo "new report"
+exit "$STUDY_EXIT"
+SCRIPT
+chmod +x "$scratch/study_report"
+
+# the crossings target in a scratch folder over an old report, with no runs
+study() {
+    rm -rf "$scratch/work"
+    mkdir -p "$scratch/work/build/report" "$scratch/work/report"
+    echo "old report" > "$scratch/work/report/crossings.md"
+    STUDY_EXIT=$1 FAIL_SIZE=none make -s -C "$scratch/work" -f "$root/Makefile" crossings \
+        CARGO=true MULTA="$scratch/multa" TABLE_STAMP= CROSSINGS_RUN=true CROSSINGS_REPORT="$scratch/study_report" \
+        >"$scratch/log" 2>&1
+}
+
+expect_study() {
+    local name=$1 status=$2 passes=$3 kept=$4 result
+    if study "$status"; then result=pass; else result=fail; fi
+    if [ "$result" != "$passes" ] || [ "$(cat "$scratch/work/report/crossings.md")" != "$kept" ]; then
+        echo "FAIL: $name: make crossings gave $result with the report '$(cat "$scratch/work/report/crossings.md")'" >&2
+        cat "$scratch/log" >&2
+        exit 1
+    fi
+    echo "ok    $name"
+}
+
+expect_study "a study report without misses" 0 pass "new report"
+expect_study "a study report with an unlisted miss" 1 fail "new report"
+expect_study "a broken study run" 2 fail "old report"
