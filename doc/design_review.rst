@@ -508,10 +508,17 @@ of the MULTA architecture that builds it.
      - Medium
      - The studies move after the floorplan and sizing steps, and each
        report names the commit of the layout it ran on.
-     - Step 10 runs the extraction comparison, the crossings study and the
-       300-sample Monte Carlo on the layout of steps 8 and 9, and each report
-       names the commit of that layout. None of the three has run yet.
-     - Not built
+     - ``make crossings`` ran the loop, range, supply and start-up benches
+       on the extracted multa_afe of commit 36cb3d3 at the twelve crossings
+       of signoff/crossings.toml, and every row held at every crossing,
+       out_high at 2.983 V and ugf at 9.79 MHz at their worst
+       (report/crossings.md). ``make mc300`` ran the offset bench over 300
+       samples with seed 22 on the same layout. The sigma was 1.203 mV at tt
+       and 1.207 mV at ff_cold_high, and 86.6 mV at ss_hot_low, where the
+       sample of seed 220110 gave -1499 mV (report/mc300.md). Both reports
+       name the commit of the layout. The extraction comparison has not run
+       yet.
+     - Partly covered, the extraction comparison not run
      - ``multa:extraction:klayout_pex``, ``multa:study:crossings``,
        ``multa:study:mc300``
    * - R18

@@ -98,4 +98,6 @@ In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the fault
 
 `make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
 
+`make crossings` and `make mc300` came after that run as well, and neither is part of `make test`. On 2026-12-26, pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, `make crossings` took 195 s, of which each of the twelve crossings took 12 s to 23 s, and `make mc300` took 651 s, of which each corner's 300 samples took 196 s to 223 s.
+
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
