@@ -35,13 +35,20 @@ SHELL       := /bin/bash
 # a report is written beside its place and moved in only when whole
 publish = mv $(1).part $(1)
 
+# A study's report is published with a miss that signoff/pending does not
+# list too, when its script exits 1, and the target then fails. A broken run
+# (exit 2) keeps the old report.
+study_report = status=0; $(2) > build/report/$(1).part || status=$$?; \
+               if [ $$status -le 1 ]; then $(call publish,build/report/$(1)); cp build/report/$(1) report/$(1); fi; \
+               exit $$status
+
 .PHONY: all tool tables layouts views pictures test unit tech benches hand klvs klvs-test centroid centroid-ota \
         centroid-test rings rings-test rules rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets \
         fit-test tables-test study study-test signoff-prim signoff-afe afe-benches noise-bench wiring-cap \
         schematic-report ota-schematic ota-extraction extraction-report extraction-report-test psrr-bench thd-bench \
         slew-bench bench-report bench-report-test make-test review-test pending clean sizing-report \
         sizing-report-test limits-cases kpex-venv kpex pex-compare pex-test pex-hand kpex-report \
-        kpex-report-test
+        kpex-report-test crossings crossings-report-test mc300 mc300-report-test signoff-afe-kpex
 
 # ---------------------------------------------------------------- build -----
 
@@ -120,8 +127,8 @@ vss-metal: layouts
 test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
       rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test tables-test study study-test \
       afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap pex-test pex-compare pex-hand \
-      kpex-report-test extraction-report-test bench-report-test sizing-report-test limits-cases signoff-prim \
-      signoff-afe pending
+      kpex-report-test extraction-report-test bench-report-test sizing-report-test crossings-report-test \
+      mc300-report-test limits-cases signoff-prim signoff-afe signoff-afe-kpex pending
 
 unit: tables
 	$(CARGO) test --locked
@@ -169,6 +176,12 @@ bench-report-test:
 
 sizing-report-test:
 	bash tests/test_sizing_report.sh
+
+crossings-report-test:
+	bash tests/test_crossings_report.sh
+
+mc300-report-test:
+	bash tests/test_mc300_report.sh
 
 klvs-test: layouts
 	bash tests/test_klvs.sh
@@ -223,6 +236,11 @@ signoff-prim: layouts
 
 signoff-afe: layouts
 	signoff run signoff/afe.toml
+
+# every row again on the klayout-pex netlists, whose faults signoff-afe holds, since a faulty copy is
+# extracted again by Magic only
+signoff-afe-kpex: kpex
+	signoff run signoff/afe_kpex.toml --only pex,spec
 
 # ------------------------------------------------------------ extraction ----
 
@@ -319,11 +337,13 @@ sizing-report: layouts
 	$(call publish,build/report/sizing.md)
 	cp build/report/sizing.md report/sizing.md
 
-# worst figures of the last signoff run of afe.toml beside those of make schematic-report
+# worst figures of the last signoff run of afe.toml beside those of make schematic-report, and those of
+# afe_kpex.toml beside them
 extraction-report:
 	mkdir -p build/report
 	$(PYTHON) scripts/extraction_report.py signoff/afe.limits.toml build/signoff/afe/spec \
-	    build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec > build/report/extraction.md.part
+	    build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec \
+	    --second build/signoff/afe_kpex/spec > build/report/extraction.md.part
 	$(call publish,build/report/extraction.md)
 	cp build/report/extraction.md report/extraction.md
 
@@ -366,6 +386,25 @@ ota-extraction: ota-schematic
 	    --extracted $(OTA_RECORDS)/extracted.txt --wiring $(OTA_RECORDS)/wiring.txt > build/report/ota_extraction.md.part
 	$(call publish,build/report/ota_extraction.md)
 	cp build/report/ota_extraction.md report/ota_extraction.md
+
+# every row of the extracted multa_afe at the crossings of signoff/crossings.toml, outside make test
+CROSSINGS_RUN    := bash studies/crossings.sh
+CROSSINGS_REPORT := $(PYTHON) scripts/crossings_report.py signoff/crossings.toml signoff/afe.limits.toml \
+                    build/report/crossings signoff/pending
+
+crossings: layouts
+	$(CROSSINGS_RUN)
+	mkdir -p build/report
+	$(call study_report,crossings.md,$(CROSSINGS_REPORT))
+
+# offset of the extracted multa_afe over 300 samples at three corners, outside make test
+MC300_RUN    := bash studies/mc300.sh
+MC300_REPORT := $(PYTHON) scripts/mc300_report.py signoff/afe.limits.toml build/report/mc300 signoff/pending
+
+mc300: layouts
+	$(MC300_RUN)
+	mkdir -p build/report
+	$(call study_report,mc300.md,$(MC300_REPORT))
 
 pending:
 	@echo "---- signoff/pending: items not yet built or met ----"

@@ -525,12 +525,18 @@ of the MULTA architecture that builds it.
      - Medium
      - The studies move after the floorplan and sizing steps, and each
        report names the commit of the layout it ran on.
-     - Step 10 runs the extraction comparison, the crossings study and the
-       300-sample Monte Carlo on the layout of steps 8 and 9, and each report
-       names the commit of that layout. The extraction comparison has run,
-       and report/kpex.md names the commit of its layout. The crossings study
-       and the Monte Carlo have not run yet.
-     - Not built
+     - The extraction comparison ran on the layout of commit 93f902b,
+       which report/kpex.md names. ``make crossings`` ran the loop, range,
+       supply and start-up benches on the extracted multa_afe of commit
+       36cb3d3 at the twelve crossings of signoff/crossings.toml, and every
+       row held at every crossing, out_high at 2.983 V and ugf at 9.79 MHz
+       at their worst (report/crossings.md). ``make mc300`` ran the offset
+       bench over 300 samples with seed 22 on the same layout. The sigma was
+       1.203 mV at tt and 1.207 mV at ff_cold_high, and 86.6 mV at
+       ss_hot_low, where the sample of seed 220110 settled on a false
+       operating point and gave -1499 mV (report/mc300.md).
+     - Partly covered, the Monte Carlo at ss_hot_low voided by a false
+       operating point
      - ``multa:study:crossings``, ``multa:study:mc300``
    * - R18
      - The Verilog-A model's supply current from the tt sign-off run

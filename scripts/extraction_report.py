@@ -106,10 +106,52 @@ def margin_sentence(changes):
     return f"Extraction {listed(parts)}."
 
 
+SECOND = """\
+## 2. Second extraction
+
+signoff accepts the klayout-pex netlists of multa_ota and multa_afe as
+extracted netlists, and `signoff run signoff/afe_kpex.toml --only pex,spec`
+runs every binding row on them at the seven corners, with Magic's netlist of
+multa_bias. The table below sets its worst figures beside those of Magic.
+
+Magic's netlist stays the sign-off one. Its faults are built again in a copy
+and extracted by signoff with Magic, which would leave a klayout-pex netlist
+of the clean layout in place, and klayout-pex finds 0.56 to 0.94 of Magic's
+wiring capacitance on N1, N2, CZ and OUT (report/kpex.md), so Magic's
+netlist is the one with the larger load. klayout-pex is the second
+extraction, and `make test` runs both.
+"""
+
+
+def second_section(rows, magic, second, second_folder):
+    """Worst figures of the second extraction beside those of Magic."""
+    for name, found in second.items():
+        if any(netlist != "layout" for _, _, netlist in found):
+            fail(f"the run in {second_folder} holds a figure of row {name} that is not from an extracted netlist")
+    lines = ["", SECOND,
+             "| Row | Limit | Unit | Magic | Corner | klayout-pex | Corner | Change |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        sign = "at least" if row["bound"] == "min" else "at most"
+        m_corner, m_value = magic[row["name"]]
+        k_corner, k_value = worst(row, second, second_folder)
+        lines.append(f"| {row['name']} | {sign} {row['limit']:g} | {row['unit']} | {m_value:.4g} | {m_corner} "
+                     f"| {k_value:.4g} | {k_corner} | {k_value - m_value:+.3f} |")
+    return lines
+
+
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: extraction_report.py LIMITS EXTRACTED_RUN SCHEMATIC_RUN SCHEMATIC_OFFSET_RUN")
-    limits, extracted_folder, schematic_folder, offset_folder = sys.argv[1:]
+    arguments = sys.argv[1:]
+    second_folder = None
+    if "--second" in arguments:
+        at = arguments.index("--second")
+        if at + 1 >= len(arguments):
+            fail("--second needs the folder of a run")
+        second_folder = arguments[at + 1]
+        del arguments[at:at + 2]
+    if len(arguments) != 4:
+        fail("usage: extraction_report.py LIMITS EXTRACTED_RUN SCHEMATIC_RUN SCHEMATIC_OFFSET_RUN [--second RUN]")
+    limits, extracted_folder, schematic_folder, offset_folder = arguments
     rows = read_limits(limits)
     wanted = {row["name"] for row in rows}
     extracted = read_values(extracted_folder, wanted)
@@ -126,14 +168,18 @@ def main():
              "| Row | Limit | Unit | Schematic | Corner | Extracted | Corner | Change |",
              "|---|---|---|---|---|---|---|---|"]
     changes = []
+    magic = {}
     for row in rows:
         sign = "at least" if row["bound"] == "min" else "at most"
         s_corner, s_value = worst(row, schematic, schematic_folder)
         e_corner, e_value = worst(row, extracted, extracted_folder)
+        magic[row["name"]] = (e_corner, e_value)
         lines.append(f"| {row['name']} | {sign} {row['limit']:g} | {row['unit']} | {s_value:.4g} | {s_corner} "
                      f"| {e_value:.4g} | {e_corner} | {e_value - s_value:+.3f} |")
         changes.append((row["name"], row["bound"], e_value - s_value))
     lines += ["", margin_sentence(changes)]
+    if second_folder is not None:
+        lines += second_section(rows, magic, read_values(second_folder, wanted), second_folder)
     sys.stdout.write("\n".join(lines) + "\n")
 
 

@@ -62,6 +62,8 @@ ROWS
 expect_rows "$offset" vos_mv <<'ROWS'
 offset_plus_1p5m.spice      1.5     0.01
 offset_minus_1p5m.spice     -1.5    0.01
+# 9 mA from the supply, under the bound that voids a run
+offset_9ma.spice            1.5     0.01
 ROWS
 
 expect_rows "$supply" idd_ua <<'ROWS'
@@ -92,6 +94,9 @@ startup_leak_pgate.spice    10      0.01    10      0.01    10      0.01    0   
 # 0.09 uA at the release is under the 0.1 uA limit, so the start is held
 startup_release_0p09u.spice 10.09   0.01    10.09   0.01    10.09   0.01    0.09    0.001   10.09   0.01
 ROWS
+
+# an operating point that draws 11 mA voids the offset run, with the reason
+expect_void "$offset" offset_false_point.spice '^offset: the operating point draws .* mA from the supply' vos_mv
 
 # a reference that runs at the release voids the held start, with the reason
 reason='^startup: the reference carried .* at release'

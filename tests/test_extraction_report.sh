@@ -119,6 +119,48 @@ fresh
 sed -i 's/^gain,ss_hot_low,/gain,nocorner,/' "$scratch/runs/extracted/values.csv"
 expect_failure "an unknown corner" "names no known corner"
 
+# a second extraction, its worst figures beside Magic's in either order of its lines
+fresh
+cp -r "$scratch/runs/extracted" "$scratch/runs/second"
+sed -i -e 's/^gain,ss_hot_low,65,/gain,ss_hot_low,64.5,/' -e 's/^current,ff_hot_high,230,/current,ff_hot_high,231,/' \
+    "$scratch/runs/second/values.csv"
+for order in as-written reversed; do
+    if [ $order = reversed ]; then
+        file=$scratch/runs/second/values.csv
+        { head -n 1 "$file"; tail -n +2 "$file" | tac; } >"$file.new"
+        mv "$file.new" "$file"
+    fi
+    output=$(python3 $report $(runs) --second "$scratch/runs/second" | sed -n '/^## 2/,$p' | grep '^| [a-z]')
+    want='| gain | at least 60 | dB | 65 | ss_hot_low | 64.5 | ss_hot_low | -0.500 |
+| current | at most 300 | uA | 230 | ff_hot_high | 231 | ff_hot_high | +1.000 |
+| offset | at most 2 | mV | 1.1 | tt | 1.1 | tt | +0.000 |'
+    if [ "$output" != "$want" ]; then
+        echo "FAIL: the second extraction, lines $order, gave the rows" >&2
+        echo "$output" >&2
+        exit 1
+    fi
+    echo "ok    second extraction, lines $order"
+done
+
+# a second run without a row, with a schematic figure, or not named
+for broken in missing schematic unnamed; do
+    fresh
+    cp -r "$scratch/runs/extracted" "$scratch/runs/second"
+    case $broken in
+        missing) sed -i '/^gain,/d' "$scratch/runs/second/values.csv"; pattern="has no figure of row gain" ;;
+        schematic) sed -i 's/^current,tt,150,uA,layout/current,tt,150,uA,schematic/' "$scratch/runs/second/values.csv"
+                   pattern="not from an extracted netlist" ;;
+        unnamed) pattern="--second needs the folder of a run" ;;
+    esac
+    if [ $broken = unnamed ]; then set -- --second; else set -- --second "$scratch/runs/second"; fi
+    if python3 $report $(runs) "$@" >"$scratch/log" 2>&1 || ! grep -q -- "$pattern" "$scratch/log"; then
+        echo "FAIL: a second run $broken was not refused with '$pattern'" >&2
+        cat "$scratch/log" >&2
+        exit 1
+    fi
+    echo "ok    a second run $broken fails"
+done
+
 printf '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 60\nmax = 90\n' >"$scratch/limits.toml"
 if python3 $report "$scratch/limits.toml" "$cases/extracted" "$cases/schematic" "$cases/offset" >/dev/null 2>"$scratch/log" \
         || ! grep -q "has no single bound" "$scratch/log"; then

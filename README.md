@@ -31,6 +31,10 @@ The project has two commands.
 
 `make kpex` extracts multa_ota and multa_afe a second time, with klayout-pex 0.6.12 and its 2.5D engine, with `--blackbox true` so that each cap_cmim unit stays a device of its own model. klayout-pex runs on a flat copy of each cell that scripts/pex_flatten.py writes, because on the hierarchical layout its LVS extracts no cap_cmim and names the inner nets of the tiles $N. In the flat copy a label of an inner net of a block instance reads INSTANCE.NET, such as XOTA.N2. scripts/pex_netlist.py writes each netlist in the schematic's names, with pre_layout=0 on every MOS, to build/pex/CELL.spice. `make pex-compare` sets the wiring capacitance of N1, N2, CZ and OUT and the total beside those of Magic's netlists from `signoff extract` with scripts/pex_compare.py, which refuses a klayout-pex netlist with fewer cap_cmim units than the schematic and fails when a net's ratio lies beyond a factor of 2 either way. `make pex-hand` holds one Metal3 track over substrate, computed by hand from the kit's capacitance table, against both extractions. `make test` runs both. `make kpex-report` adds signoff's answer on the klayout-pex netlists through signoff/afe_kpex.toml and the loop bench at tt and ss_hot_low on both extractions, and writes report/kpex.md, which names the commit of the layout it ran on. klayout-pex runs in target/kpex-venv, which `make kpex-venv` installs from requirements-kpex.txt, where every dependency is pinned.
 
+`make crossings` runs the loop, range, supply and start-up benches on the extracted multa_afe at each crossing of signoff/crossings.toml and writes report/crossings.md. signoff/crossings.toml includes signoff/afe.toml and adds twelve corners, which pair the processes with supplies and temperatures that no corner of the specification pairs, and ss with the passives at bcs and ff with them at wcs. studies/crossings.sh runs `signoff extract` for the LVS match and then `signoff sim` once for each crossing, and scripts/crossings_report.py sets every figure against its limit. A row that misses at any crossing must be listed in signoff/pending as multa:crossings:ROW with its reason, or the target fails after it has written the report.
+
+`make mc300` runs the offset bench on the extracted multa_afe with 300 mismatch samples drawn with `--seed 22` at tt, ss_hot_low and ff_cold_high, where CI draws 30 samples without a seed, and writes report/mc300.md. scripts/mc300_report.py computes the mean, the sigma with its 95% chi-square interval and the worst sample of each corner from the logs of the samples, and fails when its sigma differs from the one that signoff wrote or printed. A corner whose sigma misses the offset_sigma row must be listed in signoff/pending as multa:mc300:CORNER. Neither study is part of `make test`, which runs the tests of both report scripts.
+
 `.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and pip's cache in target/pip-cache, and takes the toolchain from RUSTUP_HOME (default /root/.rustup). It makes the klayout-pex venv before `make test`, and a failed install fails the run.
 
 ## 2. Tools
@@ -61,13 +65,13 @@ The folders are listed below.
 |---|---|
 | crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled, and the program table_check of the device-table test |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions) and kpex_report.py (report/kpex.md) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions), kpex_report.py (report/kpex.md), crossings_report.py (report/crossings.md), mc300_report.py (report/mc300.md) and study_records.py (the recorded commands of a study, read by the last two) |
 | tech/ | sg13g2.json, the kit's layer numbers, rules, PCell limits and typical cap_cmim and rppd figures, generated by scripts/gen_tech.py and read by the library, the checks and the tests |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS, resistor and MIM capacitor), rules.py (the latch-up rules LU.a and LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
 | benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads, and in benches/tables the device-table deck hv_table.sp, its runner run_tables.sh with corners.py, which reads the corners of a limits file, and the .op deck hv_op.sp of the table test |
-| signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, and report/kpex.md, made by `make kpex-report` |
-| studies/ | the worked example of the notes' sizing method |
+| signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), crossings.toml (the crossings of `make crossings`), the locked limits copies and pending |
+| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, report/kpex.md, made by `make kpex-report`, report/crossings.md, made by `make crossings`, and report/mc300.md, made by `make mc300` |
+| studies/ | the worked example of the notes' sizing method, and crossings.sh and mc300.sh, which run the studies of `make crossings` and `make mc300` and record each command with its time through record.sh |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets and the tightened limits files in tests/cases/limits, and the planted faults in tests/faults; no production code reads a file under tests/ |
 
@@ -97,6 +101,8 @@ In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the fault
 `make tables` came after that run as well. On 2026-12-26, from an empty build/tables and pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, it took 20.9 s for its 21 ngspice runs, three for each corner, two at a time, and `make tables-test` took 3.4 s.
 
 `make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
+
+`make crossings` and `make mc300` came after that run as well, and neither is part of `make test`. On 2026-12-26, pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, `make crossings` took 195 s, of which each of the twelve crossings took 12 s to 23 s, and `make mc300` took 651 s, of which each corner's 300 samples took 196 s to 223 s.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
 
