@@ -29,7 +29,7 @@ The project has two commands.
 
 `make ota-extraction` runs multa_ota alone through benches/ota_loop.sp at tt and ss_hot_low, on its schematic and on its extracted netlist, sums the wiring capacitance of N1, N2, CZ and OUT with scripts/wiring_cap.py, and writes report/ota_extraction.md. It needs the layout of multa_ota. `make ota-schematic` writes the report with the schematic column alone.
 
-`make kpex` extracts multa_ota and multa_afe a second time, with klayout-pex 0.6.12 and its 2.5D engine, with `--blackbox true` so that each cap_cmim unit stays a device of its own model. klayout-pex runs on a flat copy of each cell that scripts/pex_flatten.py writes, because on the hierarchical layout its LVS extracts no cap_cmim and names the inner nets of the tiles $N. In the flat copy a label of an inner net of a block instance reads INSTANCE.NET, such as XOTA.N2. scripts/pex_netlist.py writes each netlist in the schematic's names, with pre_layout=0 on every MOS, to build/pex/CELL.spice. `make pex-compare` sets the wiring capacitance of N1, N2, CZ and OUT and the total beside those of Magic's netlists from `signoff extract` with scripts/pex_compare.py, which refuses a klayout-pex netlist with fewer cap_cmim units than the schematic and fails when a net's ratio lies beyond a factor of 2 either way. `make pex-hand` holds one Metal3 track over substrate, computed by hand from the kit's capacitance table, against both extractions. `make test` runs both. `make kpex-report` adds signoff's answer on the klayout-pex netlists through signoff/afe_kpex.toml and the loop bench at tt and ss_hot_low on both extractions, and writes report/kpex.md, which names the commit of the layout it ran on. klayout-pex runs in target/kpex-venv, which `make kpex-venv` installs from requirements-kpex.txt, where every dependency is pinned.
+`make kpex` extracts multa_ota and multa_afe a second time, with klayout-pex 0.6.12 and its 2.5D engine, with `--blackbox true` so that each cap_cmim unit stays a device of its own model. klayout-pex runs on a flat copy of each cell that scripts/pex_flatten.py writes, because on the hierarchical layout its LVS extracts no cap_cmim and names the inner nets of the tiles $N. In the flat copy a label of an inner net of a block instance reads INSTANCE.NET, such as XOTA.N2. scripts/pex_netlist.py writes each netlist in the schematic's names, with pre_layout=0 on every MOS, to build/pex/CELL.spice. `make pex-compare` sets the wiring capacitance of N1, N2, CZ and OUT and the total beside those of Magic's netlists from `signoff extract` with scripts/pex_compare.py, which refuses a klayout-pex netlist with fewer cap_cmim units than the schematic and fails when a net's ratio lies beyond a factor of 2 either way. `make pex-hand` holds one Metal3 track over substrate, computed by hand from the kit's capacitance table, against both extractions. `make test` runs both. `make kpex-report` adds signoff's answer on the klayout-pex netlists through signoff/afe_kpex.toml and the loop bench at tt and ss_hot_low on both extractions, and writes report/kpex.md, which names the commit of the layout it ran on. klayout-pex runs in target/kpex-venv, which `make kpex-venv` installs from requirements-kpex.txt, where every dependency is pinned. signoff accepts the klayout-pex netlists, and `make signoff-afe-kpex`, part of `make test`, runs every row of signoff/afe.toml on them at the seven corners with `signoff run signoff/afe_kpex.toml --only pex,spec`. Magic's netlist stays the sign-off one, because signoff extracts each faulty copy of the faults of signoff/afe.toml again with Magic only, and because it holds the larger wiring capacitance. `make extraction-report` sets the worst figures of both runs side by side in report/extraction.md.
 
 `make crossings` runs the loop, range, supply and start-up benches on the extracted multa_afe at each crossing of signoff/crossings.toml and writes report/crossings.md. signoff/crossings.toml includes signoff/afe.toml and adds twelve corners, which pair the processes with supplies and temperatures that no corner of the specification pairs, and ss with the passives at bcs and ff with them at wcs. studies/crossings.sh runs `signoff extract` for the LVS match and then `signoff sim` once for each crossing, and scripts/crossings_report.py sets every figure against its limit. A row that misses at any crossing must be listed in signoff/pending as multa:crossings:ROW with its reason, or the target fails after it has written the report.
 
