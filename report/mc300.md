@@ -4,7 +4,7 @@
 
 The figures below come from the extracted multa_afe, run outside CI by
 `signoff sim` with the offset bench and 300 mismatch samples at each
-corner, after `signoff extract` matched the layout to its schematic. The runs were made on the layout of commit 36cb3d3.
+corner, after `signoff extract` matched the layout to its schematic. The runs were made on the layout of commit 688396c.
 
 The samples were drawn with `--seed 22`, which gives seeds 220001 to 220300,
 where CI draws without a seed. The sigma is the sample standard deviation of
@@ -21,11 +21,11 @@ at most 2 mV. All figures are in mV.
 
 | Corner | Mean | Sigma | 95% interval | signoff's sigma | Printed | Worst | Worst seed | Limit | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.4984 | 1.2030 | 1.1138 to 1.3078 | 1.2030 | 1.2 | 3.9203 | 220222 | at most 2 | met |
-| ss_hot_low | -4.3537 | 86.5983 | 80.1790 to 94.1437 | 86.5983 | 86.6 | -1499.1368 | 220110 | at most 2 | missed |
-| ff_cold_high | 0.4400 | 1.2071 | 1.1177 to 1.3123 | 1.2071 | 1.21 | 3.8207 | 220222 | at most 2 | met |
+| tt | 0.4990 | 1.2030 | 1.1138 to 1.3078 | 1.2030 | 1.2 | 3.9208 | 220222 | at most 2 | met |
+| ss_hot_low | 0.6474 | 1.2029 | 1.1138 to 1.3077 | 1.2029 | 1.2 | 4.1440 | 220222 | at most 2 | met |
+| ff_cold_high | 0.4405 | 1.2071 | 1.1177 to 1.3123 | 1.2071 | 1.21 | 3.8213 | 220222 | at most 2 | met |
 
-The upper end of the interval lies above the limit at ss_hot_low.
+The upper end of the interval lies within the limit at every corner.
 
 ## 2. Runs
 
@@ -33,8 +33,8 @@ The table below gives each command of the study with its exit status and its tim
 
 | Run | Command | Exit | Time (s) |
 |---|---|---|---|
-| extract | `signoff extract signoff/afe.toml multa_afe -j 2 --out build/signoff/mc300/extract` | 0 | 2.2 |
-| tt | `signoff sim signoff/afe.toml offset --corner tt --samples 300 --seed 22 -j 2 --out build/signoff/mc300/tt` | 0 | 223.4 |
-| ss_hot_low | `signoff sim signoff/afe.toml offset --corner ss_hot_low --samples 300 --seed 22 -j 2 --out build/signoff/mc300/ss_hot_low` | 1 | 213.8 |
-| ff_cold_high | `signoff sim signoff/afe.toml offset --corner ff_cold_high --samples 300 --seed 22 -j 2 --out build/signoff/mc300/ff_cold_high` | 0 | 196.2 |
-| total | | | 635.6 |
+| extract | `signoff extract signoff/afe.toml multa_afe -j 2 --out build/signoff/mc300/extract` | 0 | 2.7 |
+| tt | `signoff sim signoff/afe.toml offset --corner tt --samples 300 --seed 22 -j 2 --out build/signoff/mc300/tt` | 0 | 234.2 |
+| ss_hot_low | `signoff sim signoff/afe.toml offset --corner ss_hot_low --samples 300 --seed 22 -j 2 --out build/signoff/mc300/ss_hot_low` | 0 | 227.8 |
+| ff_cold_high | `signoff sim signoff/afe.toml offset --corner ff_cold_high --samples 300 --seed 22 -j 2 --out build/signoff/mc300/ff_cold_high` | 0 | 202.0 |
+| total | | | 666.7 |
