@@ -32,3 +32,31 @@ its schematic worst figure, each with the corner where it occurs.
 | startup_held | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
 
 Extraction narrows the margin of offset_sigma, widens the margin of ugf, phase_margin and supply_current and leaves dc_gain, out_low, out_high, startup_fast, startup_mid, startup_slow and startup_held unchanged to the three decimals of the table.
+
+## 2. Second extraction
+
+signoff accepts the klayout-pex netlists of multa_ota and multa_afe as
+extracted netlists, and `signoff run signoff/afe_kpex.toml --only pex,spec`
+runs every binding row on them at the seven corners, with Magic's netlist of
+multa_bias. The table below sets its worst figures beside those of Magic.
+
+Magic's netlist stays the sign-off one. Its faults are built again in a copy
+and extracted by signoff with Magic, which would leave a klayout-pex netlist
+of the clean layout in place, and klayout-pex finds 0.56 to 0.94 of Magic's
+wiring capacitance on N1, N2, CZ and OUT (report/kpex.md), so Magic's
+netlist is the one with the larger load. klayout-pex is the second
+extraction, and `make test` runs both.
+
+| Row | Limit | Unit | Magic | Corner | klayout-pex | Corner | Change |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 66 | dB | 84.74 | ff_hot_high | 84.74 | ff_hot_high | -0.000 |
+| ugf | at least 8 | MHz | 9.49 | ss_hot_low | 9.536 | ss_hot_low | +0.046 |
+| phase_margin | at least 55 | deg | 62.1 | ff_hot_high | 63.63 | ff_hot_high | +1.525 |
+| out_low | at most 0.35 | V | 0.2964 | ff_hot_high | 0.2964 | ff_hot_high | -0.000 |
+| out_high | at least 2.95 | V | 2.987 | ff_hot_high | 2.987 | ff_hot_high | +0.000 |
+| offset_sigma | at most 2 | mV | 1.424 | tt | 1.466 | tt | +0.042 |
+| supply_current | at most 300 | uA | 204.5 | ff_hot_high | 204.5 | ff_hot_high | +0.000 |
+| startup_fast | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
+| startup_mid | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
+| startup_slow | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | +0.000 |
+| startup_held | at least 5 | uA | 7.447 | ss_cold | 7.447 | ss_cold | -0.000 |
