@@ -8,9 +8,11 @@ use std::process::ExitCode;
 use multa::build::{build_all, build_named, Options, LIMITS};
 use multa::cells::{self, NAMES};
 use multa::sizing::{design, notes_example, report, sg13g2};
+use multa::symbol;
 
 const USAGE: &str = "usage: multa build CELL|all [--root DIR] [--sizes FILE] [--limits FILE]
        multa list
+       multa symbol CELL [--root DIR]
        multa size notes-example [--values]
        multa size ota [--root DIR] [--limits FILE] [--csv]
        multa size bias [--root DIR] [--limits FILE]";
@@ -96,6 +98,16 @@ fn main() -> ExitCode {
             }
             Err(error) => {
                 eprintln!("multa: {name}: {error}");
+                ExitCode::FAILURE
+            }
+        },
+        ["symbol", name] => match symbol::write(name, &defaults) {
+            Ok(path) => {
+                wrote(&[path]);
+                ExitCode::SUCCESS
+            }
+            Err(error) => {
+                eprintln!("multa: symbol {name}: {error}");
                 ExitCode::FAILURE
             }
         },

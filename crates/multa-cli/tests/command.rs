@@ -229,3 +229,70 @@ fn sizing_needs_the_tables_and_reads_the_limits_given() {
         assert_eq!(output.status.code(), Some(2), "{words:?}: {}", text(&output.stderr));
     }
 }
+
+#[test]
+fn symbol_of_a_cell_without_one_touches_no_file() {
+    let root = root("symbol_refused");
+    for (cell, says) in [
+        (
+            "nokit_cell",
+            "multa: symbol nokit_cell: unknown cell 'nokit_cell'; only multa_ota and multa_afe have a symbol",
+        ),
+        (
+            "prim_pair",
+            "multa: symbol prim_pair: prim_pair has no symbol; only multa_ota and multa_afe have one",
+        ),
+        ("multa_bias", "multa: symbol multa_bias: multa_bias has no symbol"),
+        ("../../netlist/multa_afe", "unknown cell '../../netlist/multa_afe'"),
+    ] {
+        let output = multa(&[
+            OsStr::new("symbol"),
+            OsStr::new(cell),
+            OsStr::new("--root"),
+            root.as_os_str(),
+        ]);
+        let stderr = text(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{cell}: {stderr}");
+        assert!(stderr.contains(says), "{cell}: {stderr}");
+        assert!(output.stdout.is_empty(), "{cell}: {}", text(&output.stdout));
+    }
+    assert!(!root.join("build").exists(), "a refused symbol made build/");
+
+    // a symbol takes neither sizes nor limits
+    for flag in ["--sizes", "--limits"] {
+        let output = multa(&[
+            OsStr::new("symbol"),
+            OsStr::new("multa_afe"),
+            OsStr::new(flag),
+            OsStr::new("x.toml"),
+        ]);
+        assert_eq!(output.status.code(), Some(2), "{flag}: {}", text(&output.stderr));
+    }
+}
+
+#[test]
+fn symbol_is_written_without_tables_or_leaves() {
+    let root = root("symbol_written");
+    let symbols = root.join("build/symbols");
+    fs::create_dir_all(&symbols).unwrap();
+    fs::write(symbols.join("multa_ota.sym"), "old\n").unwrap();
+    for cell in ["multa_ota", "multa_afe"] {
+        let output = multa(&[
+            OsStr::new("symbol"),
+            OsStr::new(cell),
+            OsStr::new("--root"),
+            root.as_os_str(),
+        ]);
+        assert_eq!(output.status.code(), Some(0), "{cell}: {}", text(&output.stderr));
+        let path = symbols.join(format!("{cell}.sym"));
+        assert_eq!(text(&output.stdout), format!("wrote {}\n", path.display()));
+        let written = fs::read_to_string(&path).unwrap();
+        assert!(written.starts_with("v {xschem version="), "{cell}: {written}");
+        assert!(written.contains(&format!("`multa symbol {cell}`")), "{cell}: {written}");
+    }
+    let names: Vec<String> = fs::read_dir(&symbols)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    assert_eq!(names.len(), 2, "{names:?}");
+}

@@ -72,6 +72,11 @@ impl Options {
             self.build.join("lef").join(format!("{cell}.lef")),
         ]
     }
+
+    /// The xschem symbol, which `multa symbol` writes for the cells that have one.
+    pub fn symbol_path(&self, cell: &str) -> PathBuf {
+        self.build.join("symbols").join(format!("{cell}.sym"))
+    }
 }
 
 /// A cell of the list, by name. Any other name is refused before a file is touched.

@@ -26,6 +26,12 @@ pub enum Error {
     },
     UnknownDevice(String),
     UnknownCell(String),
+    /// A name that `multa symbol` refuses, listed or not, with the cells that have one.
+    NoSymbol {
+        cell: String,
+        listed: bool,
+        cells: String,
+    },
     Description(String),
     KlayoutMissing {
         program: PathBuf,
@@ -115,6 +121,13 @@ impl fmt::Display for Error {
             ),
             Error::UnknownDevice(name) => write!(f, "unknown device '{name}'"),
             Error::UnknownCell(name) => write!(f, "unknown cell '{name}'"),
+            Error::NoSymbol { cell, listed, cells } => {
+                if *listed {
+                    write!(f, "{cell} has no symbol; only {cells} have one")
+                } else {
+                    write!(f, "unknown cell '{cell}'; only {cells} have a symbol")
+                }
+            }
             Error::Description(text) => write!(f, "bad description: {text}"),
             Error::KlayoutMissing { program, cause } => write!(
                 f,

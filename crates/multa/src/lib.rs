@@ -13,6 +13,7 @@ pub mod leaf;
 pub mod netlist;
 pub mod prim;
 pub mod sizing;
+pub mod symbol;
 pub mod tech;
 pub mod tile;
 

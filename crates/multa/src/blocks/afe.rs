@@ -9,6 +9,9 @@ use crate::floor::{Floor, Member};
 use crate::netlist::{names, Circuit};
 use crate::prim::Primitive;
 
+/// Ports of multa_afe in the order of its .subckt line and its symbol.
+pub const PORTS: &[&str] = &["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"];
+
 /// multa_afe: the reference left of the OTA, IBIAS shielded across the gap,
 /// and the reference's gate lines PGATE and NGATE labelled for the held
 /// start-up bench without being ports.
@@ -17,7 +20,7 @@ pub fn floor(ota_sizes: &OtaSizes, bias_sizes: &BiasSizes) -> Result<Floor> {
     let ota = ota::block(ota_sizes)?;
     Ok(Floor {
         name: "multa_afe".into(),
-        ports: names(&["INP", "INN", "OUT", "IBP1", "IBP2", "IBN1", "IBN2", "VDD", "VSS"]),
+        ports: names(PORTS),
         members: vec![
             Member {
                 instance: "BIAS".into(),

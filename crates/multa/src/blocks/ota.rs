@@ -9,6 +9,9 @@ use crate::tile::{Apart, Between, Block, Edge, Part, Tile};
 
 pub use crate::sizing::sizes::OtaSizes;
 
+/// Ports of multa_ota in the order of its .subckt line and its symbol.
+pub const PORTS: &[&str] = &["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"];
+
 /// multa_ota as tiles about the pair's axis: the PMOS load over the input
 /// pair, M3 beside the load, the bias mirror, Rz and Cc beside the pair.
 /// INP drives the side whose drain is the first-stage output N2, so INP is
@@ -97,7 +100,6 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
         Tile::new("RZ", Part::ResArray(nulling), false),
         Tile::new("CC", Part::CapArray(miller), false),
     ];
-    let ports = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"];
     Ok(Block {
         symmetric: vec![("INN".into(), "INP".into()), ("N1".into(), "N2".into())],
         edge_ports: vec![("IBIAS".into(), Edge::Left), ("OUT".into(), Edge::Right)],
@@ -106,7 +108,7 @@ pub fn block(sizes: &OtaSizes) -> Result<Block> {
             Apart::new("N2", "OUT", Between::Shield),
             Apart::new("N2", "IBIAS", Between::Shield),
         ],
-        ..Block::new("multa_ota", &ports, upper, lower)
+        ..Block::new("multa_ota", PORTS, upper, lower)
     })
 }
 

@@ -1,0 +1,376 @@
+// ----------------------------------------------------------------------------
+// symbol.rs    xschem symbols of the blocks from their ports
+// ----------------------------------------------------------------------------
+
+use std::fmt::Write;
+use std::fs;
+use std::io::ErrorKind;
+use std::path::PathBuf;
+
+use crate::blocks::{afe, ota};
+use crate::build::Options;
+use crate::cells::NAMES;
+use crate::error::{Error, Result};
+
+/// The cells that have a symbol, each with the port list that also writes
+/// the .subckt line of its SPICE view.
+pub const CELLS: &[(&str, &[&str])] = &[("multa_ota", ota::PORTS), ("multa_afe", afe::PORTS)];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    Right,
+    Top,
+    Bottom,
+}
+
+/// Inputs left, outputs right, supplies on top and at the bottom.
+#[rustfmt::skip]
+const SIDES: &[(&str, Side)] = &[
+    ("INP",   Side::Left),
+    ("INN",   Side::Left),
+    ("IBIAS", Side::Left),
+    ("OUT",   Side::Right),
+    ("IBP1",  Side::Right),
+    ("IBP2",  Side::Right),
+    ("IBN1",  Side::Right),
+    ("IBN2",  Side::Right),
+    ("VDD",   Side::Top),
+    ("VSS",   Side::Bottom),
+];
+
+/// One pin at the outer end of its stub, in xschem units with y downwards.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub side: Side,
+    pub x: i64,
+    pub y: i64,
+}
+
+// ---------------------------------------------------------------- drawing ---
+
+/// Pitch of the pins along a side, twice xschem's snap of 10.
+const PITCH: i64 = 20;
+const STUB: i64 = 20;
+const HALF_WIDTH: i64 = 100;
+/// Pin names stand this far inside the body from its edge.
+const INSET: i64 = 5;
+const PIN_BOX: f64 = 2.5;
+
+// ---------------------------------------------------------------- ports -----
+
+/// The port list of a cell that has a symbol. Any other name is refused.
+pub fn ports(cell: &str) -> Result<&'static [&'static str]> {
+    match CELLS.iter().find(|(name, _)| *name == cell) {
+        Some((_, ports)) => Ok(ports),
+        None => Err(Error::NoSymbol {
+            cell: cell.to_string(),
+            listed: NAMES.contains(&cell),
+            cells: CELLS.iter().map(|(name, _)| *name).collect::<Vec<_>>().join(" and "),
+        }),
+    }
+}
+
+fn side_of(port: &str) -> Option<Side> {
+    SIDES.iter().find(|(name, _)| *name == port).map(|(_, side)| *side)
+}
+
+/// The pins of `ports` in their order, each side's pins in that order from
+/// the top or from the left, each side's group centred on the body.
+pub fn pins(ports: &[&str]) -> Result<Vec<Pin>> {
+    place(ports).map(|(pins, _)| pins)
+}
+
+/// The pins and the half height of the body.
+fn place(ports: &[&str]) -> Result<(Vec<Pin>, i64)> {
+    let mut sides = Vec::with_capacity(ports.len());
+    for port in ports {
+        let side = side_of(port).ok_or_else(|| {
+            Error::Description(format!(
+                "port {port} has no side on a symbol, which takes only {}",
+                known()
+            ))
+        })?;
+        sides.push(side);
+    }
+    let count = |side: Side| sides.iter().filter(|s| **s == side).count() as i64;
+    let rows = count(Side::Left).max(count(Side::Right)).max(1);
+    let columns = count(Side::Top).max(count(Side::Bottom)).max(1);
+    let half_height = PITCH * (rows + 1) / 2;
+
+    let mut placed = [0_i64; 4];
+    let mut pins = Vec::with_capacity(ports.len());
+    for (port, &side) in ports.iter().zip(&sides) {
+        let index = placed[side as usize];
+        placed[side as usize] += 1;
+        let (x, y) = match side {
+            Side::Left => (-HALF_WIDTH - STUB, centred(index, count(side), rows)),
+            Side::Right => (HALF_WIDTH + STUB, centred(index, count(side), rows)),
+            Side::Top => (centred(index, count(side), columns), -half_height - STUB),
+            Side::Bottom => (centred(index, count(side), columns), half_height + STUB),
+        };
+        pins.push(Pin {
+            name: port.to_string(),
+            side,
+            x,
+            y,
+        });
+    }
+    Ok((pins, half_height))
+}
+
+/// Place of the `index`th of `count` pins on a side of `slots` places.
+fn centred(index: i64, count: i64, slots: i64) -> i64 {
+    -PITCH * (slots - 1) / 2 + PITCH * ((slots - count) / 2 + index)
+}
+
+fn known() -> String {
+    SIDES.iter().map(|(name, _)| *name).collect::<Vec<_>>().join(" ")
+}
+
+// ---------------------------------------------------------------- text ------
+
+/// The symbol of `cell` with one pin for each of `ports`. xschem's @pinlist
+/// follows sim_pinnumber, which counts the ports in their order, and the
+/// pin boxes are written in the same order for any reader that ignores it.
+pub fn text(cell: &str, ports: &[&str]) -> Result<String> {
+    let (pins, half_height) = place(ports)?;
+
+    let mut text = String::new();
+    text.push_str("v {xschem version=3.4.7 file_version=1.2\n");
+    text.push_str(&format!(
+        "* generated by `multa symbol {cell}` and copied by `make views`, not edited by hand\n}}\n"
+    ));
+    text.push_str("G {}\n");
+    // default_schematic=ignore keeps xschem from writing an empty .subckt, so
+    // the including deck's netlist/CELL.spice stays the only definition
+    text.push_str(
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\ndefault_schematic=ignore\n}\n",
+    );
+    text.push_str("V {}\nS {}\nE {}\n");
+
+    // body
+    let (left, right, top, bottom) = (-HALF_WIDTH, HALF_WIDTH, -half_height, half_height);
+    for (x1, y1, x2, y2) in [
+        (left, top, right, top),
+        (left, bottom, right, bottom),
+        (left, top, left, bottom),
+        (right, top, right, bottom),
+    ] {
+        writeln!(text, "L 4 {x1} {y1} {x2} {y2} {{}}").unwrap();
+    }
+
+    // stubs, pins and their names
+    for pin in &pins {
+        let (edge_x, edge_y) = match pin.side {
+            Side::Left => (left, pin.y),
+            Side::Right => (right, pin.y),
+            Side::Top => (pin.x, top),
+            Side::Bottom => (pin.x, bottom),
+        };
+        writeln!(text, "L 4 {} {} {edge_x} {edge_y} {{}}", pin.x, pin.y).unwrap();
+    }
+    for (number, pin) in pins.iter().enumerate() {
+        let direction = match pin.side {
+            Side::Left => "in",
+            Side::Right => "out",
+            Side::Top | Side::Bottom => "inout",
+        };
+        let (x, y) = (pin.x as f64, pin.y as f64);
+        writeln!(
+            text,
+            "B 5 {} {} {} {} {{name={} dir={direction} sim_pinnumber={}}}",
+            x - PIN_BOX,
+            y - PIN_BOX,
+            x + PIN_BOX,
+            y + PIN_BOX,
+            pin.name,
+            number + 1
+        )
+        .unwrap();
+    }
+    for pin in &pins {
+        let (x, y, flip, centre) = match pin.side {
+            Side::Left => (left + INSET, pin.y, 0, "vcenter=true"),
+            Side::Right => (right - INSET, pin.y, 1, "vcenter=true"),
+            Side::Top => (pin.x, top + PITCH / 2, 0, "hcenter=true vcenter=true"),
+            Side::Bottom => (pin.x, bottom - PITCH / 2, 0, "hcenter=true vcenter=true"),
+        };
+        writeln!(text, "T {{{}}} {x} {y} 0 {flip} 0.2 0.2 {{{centre}}}", pin.name).unwrap();
+    }
+    writeln!(text, "T {{@symname}} 0 0 0 0 0.25 0.25 {{hcenter=true vcenter=true}}").unwrap();
+    writeln!(text, "T {{@name}} {} {} 0 0 0.2 0.2 {{}}", left, top - PITCH).unwrap();
+    Ok(text)
+}
+
+// ---------------------------------------------------------------- file ------
+
+/// Writes build/symbols/CELL.sym. A name without a symbol is refused before
+/// a file is touched, and a symbol that cannot be drawn removes the old one.
+pub fn write(cell: &str, options: &Options) -> Result<PathBuf> {
+    let ports = ports(cell)?;
+    let path = options.symbol_path(cell);
+    let text = match text(cell, ports) {
+        Ok(text) => text,
+        Err(error) => {
+            return match fs::remove_file(&path) {
+                Err(cause) if cause.kind() != ErrorKind::NotFound => Err(Error::StaleViews {
+                    views: vec![(path, cause.to_string())],
+                    after: Some(Box::new(error)),
+                }),
+                _ => Err(error),
+            };
+        }
+    };
+    let folder = path.parent().unwrap();
+    fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
+    let partial = path.with_extension("part");
+    fs::write(&partial, text).map_err(|e| Error::io(&partial, e))?;
+    fs::rename(&partial, &path).map_err(|e| Error::io(&path, e))?;
+    Ok(path)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::blocks::bias::BiasSizes;
+    use crate::blocks::ota::OtaSizes;
+
+    fn names_on(pins: &[Pin], side: Side) -> Vec<&str> {
+        pins.iter()
+            .filter(|p| p.side == side)
+            .map(|p| p.name.as_str())
+            .collect()
+    }
+
+    /// Names of the pin boxes of a symbol's text, in the order written, with
+    /// their sim_pinnumber.
+    fn boxes(text: &str) -> Vec<(String, usize)> {
+        text.lines()
+            .filter(|line| line.starts_with("B 5 "))
+            .map(|line| {
+                let field = |key: &str| {
+                    line.split(|c| c == '{' || c == '}' || c == ' ')
+                        .find_map(|word| word.strip_prefix(key))
+                        .unwrap()
+                        .to_string()
+                };
+                (field("name="), field("sim_pinnumber=").parse().unwrap())
+            })
+            .collect()
+    }
+
+    fn check_sides(cell: &str, left: &[&str], right: &[&str]) {
+        let pins = pins(ports(cell).unwrap()).unwrap();
+        assert_eq!(names_on(&pins, Side::Left), left, "{cell}");
+        assert_eq!(names_on(&pins, Side::Right), right, "{cell}");
+        assert_eq!(names_on(&pins, Side::Top), ["VDD"], "{cell}");
+        assert_eq!(names_on(&pins, Side::Bottom), ["VSS"], "{cell}");
+
+        // each side from the top or the left, every pin on the snap grid and on a place of its own
+        for side in [Side::Left, Side::Right] {
+            let ys: Vec<i64> = pins.iter().filter(|p| p.side == side).map(|p| p.y).collect();
+            assert!(ys.windows(2).all(|w| w[1] - w[0] == PITCH), "{cell} {side:?}: {ys:?}");
+        }
+        for (index, pin) in pins.iter().enumerate() {
+            assert!(pin.x % 10 == 0 && pin.y % 10 == 0, "{cell}: {pin:?}");
+            assert!(
+                !pins[..index].iter().any(|p| (p.x, p.y) == (pin.x, pin.y)),
+                "{cell}: {pin:?}"
+            );
+        }
+        let x = |side| pins.iter().find(|p| p.side == side).unwrap().x;
+        let y = |side| pins.iter().find(|p| p.side == side).unwrap().y;
+        assert!(x(Side::Left) < -HALF_WIDTH && x(Side::Right) > HALF_WIDTH, "{cell}");
+        assert!(
+            y(Side::Top) < y(Side::Left) && y(Side::Bottom) > y(Side::Left),
+            "{cell}"
+        );
+    }
+
+    #[test]
+    fn ota_pins_take_their_sides() {
+        check_sides("multa_ota", &["INP", "INN", "IBIAS"], &["OUT"]);
+    }
+
+    #[test]
+    fn afe_pins_take_their_sides() {
+        check_sides("multa_afe", &["INP", "INN"], &["OUT", "IBP1", "IBP2", "IBN1", "IBN2"]);
+    }
+
+    #[test]
+    fn pin_order_is_that_of_the_subckt_line() {
+        let ota_sizes = OtaSizes::sg13g2().unwrap();
+        let bias_sizes = BiasSizes::sg13g2().unwrap();
+        for (cell, circuit) in [
+            ("multa_ota", ota::circuit(&ota_sizes).unwrap()),
+            ("multa_afe", afe::circuit(&ota_sizes, &bias_sizes).unwrap()),
+        ] {
+            let ports = ports(cell).unwrap();
+            assert_eq!(circuit.ports, ports, "{cell}");
+            let subckt = circuit.spice().lines().nth(1).unwrap().to_string();
+            assert_eq!(subckt, format!(".subckt {cell} {}", ports.join(" ")));
+
+            let text = text(cell, ports).unwrap();
+            let written = boxes(&text);
+            let names: Vec<&str> = written.iter().map(|(name, _)| name.as_str()).collect();
+            assert_eq!(names, ports, "{cell}");
+            let numbers: Vec<usize> = written.iter().map(|(_, number)| *number).collect();
+            assert_eq!(numbers, (1..=ports.len()).collect::<Vec<_>>(), "{cell}");
+            assert!(
+                text.contains("type=subcircuit\nformat=\"@name @pinlist @symname\"\n"),
+                "{text}"
+            );
+            assert!(text.contains("default_schematic=ignore\n"), "{text}");
+            assert!(text.contains(&format!("`multa symbol {cell}`")), "{text}");
+        }
+    }
+
+    #[test]
+    fn ports_in_another_order_keep_it() {
+        let text = text("reordered", &["VSS", "OUT", "INN", "VDD", "INP"]).unwrap();
+        let names: Vec<String> = boxes(&text).into_iter().map(|(name, _)| name).collect();
+        assert_eq!(names, ["VSS", "OUT", "INN", "VDD", "INP"]);
+        let pins = pins(&["VSS", "OUT", "INN", "VDD", "INP"]).unwrap();
+        assert_eq!(names_on(&pins, Side::Left), ["INN", "INP"]);
+    }
+
+    #[test]
+    fn port_without_a_side_is_named() {
+        let error = text("multa_ota", &["INP", "TRIM", "VSS"]).unwrap_err().to_string();
+        assert!(error.contains("port TRIM has no side"), "{error}");
+    }
+
+    #[test]
+    fn cell_without_a_symbol_is_refused() {
+        let error = ports("nokit_cell").unwrap_err().to_string();
+        assert!(error.contains("unknown cell 'nokit_cell'"), "{error}");
+        let error = ports("prim_pair").unwrap_err().to_string();
+        assert!(
+            error.contains("prim_pair has no symbol; only multa_ota and multa_afe have one"),
+            "{error}"
+        );
+        let error = ports("multa_bias").unwrap_err().to_string();
+        assert!(error.contains("multa_bias has no symbol"), "{error}");
+    }
+
+    #[test]
+    fn refused_cell_touches_no_file() {
+        let root = std::env::temp_dir().join(format!("multa_symbol_refused_{}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        fs::create_dir_all(&root).unwrap();
+        let options = Options::from_env(&root);
+        for cell in ["nokit_cell", "prim_pair"] {
+            assert!(write(cell, &options).is_err(), "{cell}");
+        }
+        assert!(!root.join("build").exists());
+
+        let path = write("multa_afe", &options).unwrap();
+        assert_eq!(path, root.join("build/symbols/multa_afe.sym"));
+        let written = fs::read_to_string(&path).unwrap();
+        assert_eq!(written, text("multa_afe", afe::PORTS).unwrap());
+        assert!(!path.with_extension("part").exists());
+        fs::remove_dir_all(&root).unwrap();
+    }
+}
