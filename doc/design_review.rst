@@ -152,9 +152,15 @@ sections 3, 4, 6 and 7 of the MULTA architecture, and no limit was eased.
        stale_netlist_view, a committed netlist with one wrong W, is caught by
        rebuilt in ``signoff run signoff/prim.toml``, and signoff/afe.toml
        compares the views of the blocks and report/sizing.txt the same way.
-       The symbol view and its committed copy in symbols/ come with step 11.
-     - Partly covered, no symbol view yet
-     - ``multa:view:symbol``
+       ``multa symbol`` writes the xschem symbols of multa_ota and multa_afe
+       into build/symbols from the port lists that write their .subckt
+       lines, ``make views`` copies them into symbols/, and signoff/afe.toml
+       compares them the same way. tests/test_symbol.sh, run by ``make
+       symbol-test`` in ``make test``, netlists each symbol with xschem as a
+       unity-gain buffer and runs it in ngspice, and a copy of the symbol of
+       multa_afe with two pins swapped fails it.
+     - Covered
+     -
    * - R5
      - The beta multiplier starts by itself in ngspice on every ramp at every
        corner, because its zero state has a loop gain of about K. The three

@@ -57,11 +57,87 @@ name, a text that is no TOML, a length that is no whole number of nm and a
 size outside the kit's limits stop the build with an error that names the
 file and the field.
 
-The SPICE, CDL and LEF views are small, so ``make views`` copies them into
-netlist/ and lef/ to be committed. Their first line names the command that
-made them and the one that copies them. Each sign-off run compares every
-committed copy with the view just built, so a stale copy fails CI. The GDS is
-never committed.
+multa_ota and multa_afe have a fifth view, an xschem symbol, which ``multa
+symbol CELL`` writes to build/symbols/CELL.sym and ``make`` writes for both.
+The symbol is drawn from the block's port list, the same list that writes the
+.subckt line of its SPICE view, and needs neither the device tables nor a
+leaf. Each pin box carries sim_pinnumber, its place in the .subckt line, and
+the boxes are written in that order. The symbol is of type subcircuit with
+the format ``@name @pinlist @symname``, so xschem writes an X line whose nets
+follow the .subckt line. It sets default_schematic=ignore, so xschem writes
+no .subckt of its own for the cell, and a deck that places the symbol
+includes netlist/CELL.spice, and for multa_afe netlist/multa_ota.spice and
+netlist/multa_bias.spice as well. ``multa symbol`` refuses every other name,
+a primitive or multa_bias among them, with exit status 1 before a file is
+touched.
+
+The pins lie on the sides given below, each side in the order of the .subckt
+line from the top or from the left. They stand 20 units apart, twice xschem's
+snap, at the ends of stubs of 20 units from a body 200 units wide, and each
+side's group is centred on the body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - multa_ota
+     - multa_afe
+   * - Left, inputs
+     - INP, INN, IBIAS
+     - INP, INN
+   * - Right, outputs
+     - OUT
+     - OUT, IBP1, IBP2, IBN1, IBN2
+   * - Top
+     - VDD
+     - VDD
+   * - Bottom
+     - VSS
+     - VSS
+
+tests/test_symbol.sh, which ``make symbol-test`` runs in ``make test``,
+places each symbol in an xschem testbench as a unity-gain buffer, with OUT
+wired to INN, a 2 pF load, a 3.3 V supply and INP at mid-rail. The bias
+outputs of multa_afe sit at mid-rail as in the offset bench, each on a source
+of its own, and 10 uA flows into IBIAS of multa_ota as in the ota_loop bench.
+xschem netlists the testbench in batch mode with the settings of
+tests/cases/symbol/xschemrc and a HOME of its own, and ngspice runs the
+netlist in one thread with the kit's models at tt and 27 C against the views
+in build/spice. The X line must name the nets in the order of the .subckt
+line, OUT must lie within 10 mV of mid-rail, and the supply current within
+the bounds below, which lie 30% either side of the figures that ``bash
+tests/test_symbol.sh`` printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - OUT less mid-rail (mV)
+     - Supply current (uA)
+     - Bounds (uA)
+   * - multa_ota
+     - 0.50
+     - 91.04
+     - 64 to 118
+   * - multa_afe
+     - 0.50
+     - 141.86
+     - 99 to 184
+
+A copy of the symbol of multa_afe with the names of INP and INN exchanged
+fails on its X line and on OUT at the rail. A copy with the pin numbers of
+IBN1 and IBN2 exchanged fails on its X line alone, since both outputs sit at
+mid-rail. A missing symbol file, a symbol removed after it was placed, a pin
+box without a name and an xschem that does not start fail too, and so do
+figures just past each bound and a log without a figure. Without xschem or
+ngspice on PATH the test fails before its first case.
+
+The SPICE, CDL and LEF views and the symbols are small, so ``make views``
+copies them into netlist/, lef/ and symbols/ to be committed. Their first
+line names the command that made them and the one that copies them, and in a
+symbol that line follows xschem's version line. Each sign-off run compares
+every committed copy with the view just built, so a stale copy fails CI. The
+GDS is never committed.
 
 Every port is drawn on metal in the top cell, with a pin shape (datatype 2)
 and a text label (datatype 25) on that metal. Coordinates are integers in

@@ -71,9 +71,9 @@ expect_failure "an open row without a key" "$scratch/open_without_key.rst" "$pen
 # States and order
 # ----------------------------------------------------------------------------
 
-copy "$document" 's/^     - Partly covered, no symbol view yet$/     - Covered for the primitives/' "$scratch/state.rst"
+copy "$document" 's/^     - Not built$/     - Covered for the primitives/' "$scratch/state.rst"
 expect_failure "a state of no known kind" "$scratch/state.rst" "$pending" \
-    "R4: state 'Covered for the primitives' is none of"
+    "R18: state 'Covered for the primitives' is none of"
 
 copy "$document" 's/^   \* - R12$/   * - R19/' "$scratch/order.rst"
 expect_failure "an Id out of order" "$scratch/order.rst" "$pending" "R13 stands after R19"

@@ -8,14 +8,16 @@ The project has two commands.
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout, netlist and LEF under build/ from source |
+| `make` | builds every layout, netlist, LEF and symbol under build/ from source |
 | `make test` | runs every test, the own checks and the sign-off runs, then prints signoff/pending |
 
 `make` sizes multa_ota and multa_bias from the specification before it draws them. `multa build` takes the unit counts that the sizing returns for signoff/afe.limits.toml with the device tables of build/tables, which `make tables` writes and `make` runs first, and a build without those tables stops with a message that names `make tables`. `multa build CELL --limits FILE` sizes the blocks for another limits file. `multa size ota` prints the sizes of multa_ota with the figure that the sizing predicts for each row of the specification at each corner, and `multa size ota --csv` prints those figures alone as CSV.
 
+`multa symbol CELL` writes the xschem symbol of multa_ota or multa_afe to build/symbols/CELL.sym from the port list that writes the .subckt line of its SPICE view, and `make` writes both. It refuses any other cell with exit status 1 and touches no file. `make symbol-test`, which `make test` runs, places each symbol in an xschem testbench as a unity-gain buffer with a 2 pF load, netlists it with xschem in batch mode and runs it in ngspice with the kit's models. It fails when the X line does not follow the .subckt line, when OUT lies more than 10 mV from mid-rail or when the supply current lies outside its bounds, and its cases include a copy of the symbol with two pins swapped and a missing symbol file. The MULTA library document, section 1, describes the symbol and the test.
+
 `make tables` writes the device tables that the sizing reads into build/tables. They are ngspice sweeps of one 10 um wide unit of sg13_hv_nmos and sg13_hv_pmos at L = 1 um and 2 um, at the process and temperature of every corner of signoff/afe.limits.toml. `make` makes them before the layouts, and again only when the deck, its scripts, the limits file or the kit's hv MOS models change. `make tables-test`, which `make test` runs, checks them against direct .op runs of ngspice at three operating points. "MULTA OTA and reference sizing for SG13G2", section 5, describes the deck, the grid and the check.
 
-`make views` refreshes the committed copies of the netlists, the LEF abstracts and the sizing report in netlist/, lef/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml and the stretch rows of the psrr bench on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
+`make views` refreshes the committed copies of the netlists, the LEF abstracts, the symbols and the sizing report in netlist/, lef/, symbols/ and report/ after a change that alters them. `make pictures` renders every layout with the kit's layer properties into build/png, for looking at. `make schematic-report` runs every binding row of signoff/afe.toml and the stretch rows of the psrr bench on the schematics at all seven corners and writes report/schematic.md. It is not part of `make test`, which runs the same rows through `signoff run signoff/afe.toml` at each row's own corners.
 
 `make extraction-report` sets the worst figure of each binding row from the last `signoff run signoff/afe.toml`, on the extracted multa_afe, beside its worst figure from `make schematic-report`, and writes report/extraction.md. It needs both runs.
 
@@ -48,6 +50,7 @@ The tools below must be on PATH, but for Python 3.12. None of them but NumPy and
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults |
 | magic, netgen, ngspice | run by signoff, and ngspice also by `make tables` and the fit and table tests |
 | python3 | the tech generator, scripts/klvs.py and the tests |
+| xschem | the netlists of the symbol test's testbenches, run with `-n -s -q -x -r` and tests/cases/symbol/xschemrc, without X or the caller's HOME |
 | NumPy for python3 (Debian's python3-numpy, which .ci/run installs) | the FFT of benches/thd.py |
 | $PYTHON_EXE (default /opt/eda/bin/python3) | the checks in checks/, the kit's run_lvs.py and the flat copies and hand calculation of the klayout-pex runs, which need the klayout module |
 | Python 3.12, $KPEX_PYTHON (default /root/.pyenv/versions/3.12.1/bin/python) | the venv of klayout-pex, which PyPI offers for Python 3.12 alone |
@@ -63,19 +66,19 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled, and the program table_check of the device-table test |
-| crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`) |
+| crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, symbol (the xschem symbols of the blocks), the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled, and the program table_check of the device-table test |
+| crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`, `multa symbol CELL`) |
 | scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions), kpex_report.py (report/kpex.md), crossings_report.py (report/crossings.md), mc300_report.py (report/mc300.md) and study_records.py (the recorded commands of a study, read by the last two) |
 | tech/ | sg13g2.json, the kit's layer numbers, rules, PCell limits and typical cap_cmim and rppd figures, generated by scripts/gen_tech.py and read by the library, the checks and the tests |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS, resistor and MIM capacitor), rules.py (the latch-up rules LU.a and LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
 | benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads, and in benches/tables the device-table deck hv_table.sp, its runner run_tables.sh with corners.py, which reads the corners of a limits file, and the .op deck hv_op.sp of the table test |
 | signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), crossings.toml (the crossings of `make crossings`), the locked limits copies and pending |
-| netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, report/kpex.md, made by `make kpex-report`, report/crossings.md, made by `make crossings`, and report/mc300.md, made by `make mc300` |
+| netlist/, lef/, symbols/, report/ | committed copies of the SPICE, CDL and LEF views, of the xschem symbols of multa_ota and multa_afe and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, report/kpex.md, made by `make kpex-report`, report/crossings.md, made by `make crossings`, and report/mc300.md, made by `make mc300` |
 | studies/ | the worked example of the notes' sizing method, and crossings.sh and mc300.sh, which run the studies of `make crossings` and `make mc300` and record each command with its time through record.sh |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
-| tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets and the tightened limits files in tests/cases/limits, and the planted faults in tests/faults; no production code reads a file under tests/ |
+| tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets and the tightened limits files in tests/cases/limits, the xschem settings of the symbol test in tests/cases/symbol, and the planted faults in tests/faults; no production code reads a file under tests/ |
 
-Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef), and leaves are cached in build/leaf by a hash of their parameters, of scripts/leaf.py and of the kit's SG13_dev PCell sources. The device tables are written to build/tables/CORNER/KIND_lLENGTH.tsv, such as build/tables/tt/nmos_l2000.tsv, and each corner's ngspice run keeps its deck and log in build/tables/runs/CORNER. They take 102 MB, so they are never committed.
+Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef, build/symbols), and leaves are cached in build/leaf by a hash of their parameters, of scripts/leaf.py and of the kit's SG13_dev PCell sources. The device tables are written to build/tables/CORNER/KIND_lLENGTH.tsv, such as build/tables/tt/nmos_l2000.tsv, and each corner's ngspice run keeps its deck and log in build/tables/runs/CORNER. They take 102 MB, so they are never committed.
 
 ## 4. Build time
 
@@ -103,6 +106,8 @@ In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the fault
 `make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
 
 `make crossings` and `make mc300` came after that run as well, and neither is part of `make test`. On 2026-12-26, pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, `make crossings` took 195 s, of which each of the twelve crossings took 12 s to 23 s, and `make mc300` took 651 s, of which each corner's 300 samples took 196 s to 223 s.
+
+`make symbol-test` came after that run as well. On 2026-12-26, pinned to one CPU by `taskset -c 6` while other branches built on other CPUs, `bash tests/test_symbol.sh` took 4.6 s for its seven xschem netlists and four ngspice operating points, and `make symbol-test` took 19.2 s with the layouts target that it depends on, which `make test` runs once for every target. `multa symbol` reads no device table, so it adds well under a second to `make`.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
 
