@@ -48,7 +48,8 @@ study_report = status=0; $(2) > build/report/$(1).part || status=$$?; \
         schematic-report ota-schematic ota-extraction extraction-report extraction-report-test psrr-bench thd-bench \
         slew-bench bench-report bench-report-test make-test review-test pending clean sizing-report \
         sizing-report-test limits-cases kpex-venv kpex pex-compare pex-test pex-hand kpex-report \
-        kpex-report-test crossings crossings-report-test mc300 mc300-report-test signoff-afe-kpex
+        kpex-report-test crossings crossings-report-test mc300 mc300-report-test signoff-afe-kpex datasheet \
+        datasheet-spec datasheet-spec-test datasheet-tables-test datasheet-curves-test
 
 # ---------------------------------------------------------------- build -----
 
@@ -128,7 +129,8 @@ test: make-test review-test unit tech benches hand klvs klvs-test centroid centr
       rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test tables-test study study-test \
       afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap pex-test pex-compare pex-hand \
       kpex-report-test extraction-report-test bench-report-test sizing-report-test crossings-report-test \
-      mc300-report-test limits-cases signoff-prim signoff-afe signoff-afe-kpex pending
+      mc300-report-test datasheet-tables-test datasheet-curves-test limits-cases signoff-prim signoff-afe \
+      datasheet-spec-test signoff-afe-kpex pending
 
 unit: tables
 	$(CARGO) test --locked
@@ -182,6 +184,12 @@ crossings-report-test:
 
 mc300-report-test:
 	bash tests/test_mc300_report.sh
+
+datasheet-tables-test:
+	bash tests/test_datasheet_tables.sh
+
+datasheet-curves-test:
+	bash tests/test_datasheet_curves.sh
 
 klvs-test: layouts
 	bash tests/test_klvs.sh
@@ -405,6 +413,48 @@ mc300: layouts
 	$(MC300_RUN)
 	mkdir -p build/report
 	$(call study_report,mc300.md,$(MC300_REPORT))
+
+# ------------------------------------------------------------- datasheet ----
+
+# the specification tables of doc/datasheet.rst from the last run of signoff-afe
+DATASHEET_TABLES := $(PYTHON) scripts/datasheet_tables.py signoff/afe.limits.toml build/signoff/afe/spec
+
+datasheet-spec:
+	mkdir -p build/doc
+	$(DATASHEET_TABLES) > build/doc/datasheet_spec.rst.part
+	$(call publish,build/doc/datasheet_spec.rst)
+	cp build/doc/datasheet_spec.rst doc/datasheet_spec.rst
+
+# listed after signoff-afe in make test, so the committed tables must be those of its run
+datasheet-spec-test:
+	mkdir -p build/doc
+	$(DATASHEET_TABLES) > build/doc/datasheet_spec.rst.part
+	$(call publish,build/doc/datasheet_spec.rst)
+	diff -u doc/datasheet_spec.rst build/doc/datasheet_spec.rst || \
+	    { echo "datasheet-spec-test: doc/datasheet_spec.rst differs from the run in build/signoff/afe," \
+	        "which make datasheet-spec copies" >&2; exit 1; }
+
+# Debian's python3, for which python3-matplotlib is installed
+PLOT_PYTHON       ?= /usr/bin/python3
+DATASHEET_JOBS    ?= 2
+DATASHEET_EXTRACT := signoff extract signoff/afe.toml multa_afe --out build/signoff/datasheet_extract
+DATASHEET_CURVES  := signoff sim signoff/datasheet.toml loop_curve range_curve startup_curve --corner tt \
+                     -j $(DATASHEET_JOBS) --out build/signoff/datasheet
+DATASHEET_OFFSET  := signoff sim signoff/afe.toml offset --samples 0 --corner $(CORNERS) -j $(DATASHEET_JOBS) \
+                     --out build/signoff/datasheet_offset
+
+# typical curves at tt, the layout picture and the nominal offset of the datasheet, outside make test;
+# signoff extract first, as it runs the LVS match and signoff sim does not
+datasheet: layouts
+	mkdir -p build/doc doc/datasheet
+	$(DATASHEET_EXTRACT)
+	$(DATASHEET_CURVES)
+	$(KLAYOUT) -zz -r scripts/render.py -rd gds=build/gds/multa_afe.gds -rd png=doc/datasheet/layout.png \
+	    -rd width=1000
+	$(PLOT_PYTHON) scripts/datasheet_curves.py signoff/afe.limits.toml build/signoff/datasheet/spec doc/datasheet
+	{ echo '$$ $(DATASHEET_OFFSET)'; $(DATASHEET_OFFSET); } > build/doc/offset.txt || \
+	    { cat build/doc/offset.txt; exit 1; }
+	cat build/doc/offset.txt
 
 pending:
 	@echo "---- signoff/pending: items not yet built or met ----"

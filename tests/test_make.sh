@@ -76,6 +76,20 @@ if [ -z "$tables_line" ] || [ -z "$build_line" ] || [ "$tables_line" -gt "$build
 fi
 echo "ok    tables before the blocks"
 
+# the datasheet's tables are compared with the run that make test has just made
+make -s -n test CARGO=true MULTA=multa >"$scratch/order" 2>&1 || {
+    echo "FAIL: make -n test failed" >&2
+    cat "$scratch/order" >&2
+    exit 1
+}
+signoff_line=$(grep -n -m 1 '^signoff run signoff/afe.toml$' "$scratch/order" | cut -d : -f 1)
+tables_line=$(grep -n -m 1 'scripts/datasheet_tables.py' "$scratch/order" | cut -d : -f 1)
+if [ -z "$signoff_line" ] || [ -z "$tables_line" ] || [ "$signoff_line" -gt "$tables_line" ]; then
+    echo "FAIL: make test does not compare the datasheet's tables after signoff run signoff/afe.toml" >&2
+    exit 1
+fi
+echo "ok    datasheet tables after the sign-off"
+
 # ----------------------------------------------------------------------------
 # Study reports
 # ----------------------------------------------------------------------------
