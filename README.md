@@ -35,11 +35,13 @@ The project has two commands.
 
 `make mc300` runs the offset bench on the extracted multa_afe with 300 mismatch samples drawn with `--seed 22` at tt, ss_hot_low and ff_cold_high, where CI draws 30 samples without a seed, and writes report/mc300.md. scripts/mc300_report.py computes the mean, the sigma with its 95% chi-square interval and the worst sample of each corner from the logs of the samples, and fails when its sigma differs from the one that signoff wrote or printed. A corner whose sigma misses the offset_sigma row must be listed in signoff/pending as multa:mc300:CORNER. Neither study is part of `make test`, which runs the tests of both report scripts.
 
+`make datasheet` makes the pictures of the datasheet of multa_afe, doc/datasheet.rst, outside `make test`. It runs `signoff extract` for the LVS match, then the benches of signoff/datasheet.toml, copies of the loop, range and start-up benches that write their curves with wrdata, on the extracted multa_afe at tt, and scripts/datasheet_curves.py draws the loop gain, the output range and the start-up into doc/datasheet with Debian's python3 and python3-matplotlib. It renders the layout of multa_afe there with scripts/render.py, refuses any picture over 100 kB, and runs the offset bench without mismatch at the seven corners for the nominal offset. The pictures are committed. `make datasheet-spec` writes the specification tables of the datasheet, doc/datasheet_spec.rst, with scripts/datasheet_tables.py from the values.csv of the last `signoff run signoff/afe.toml`, and `make datasheet-spec-test`, which `make test` runs after that run, fails when the committed tables differ from the ones it generates. `make test` also runs the tests of both scripts.
+
 `.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and pip's cache in target/pip-cache, and takes the toolchain from RUSTUP_HOME (default /root/.rustup). It makes the klayout-pex venv before `make test`, and a failed install fails the run.
 
 ## 2. Tools
 
-The tools below must be on PATH, but for Python 3.12. None of them but NumPy and klayout-pex is installed by the project, and none of their files is copied into it.
+The tools below must be on PATH, but for Python 3.12 and Debian's python3. None of them but NumPy and klayout-pex is installed by the project, and none of their files is copied into it.
 
 | tool | used for |
 |---|---|
@@ -52,6 +54,7 @@ The tools below must be on PATH, but for Python 3.12. None of them but NumPy and
 | $PYTHON_EXE (default /opt/eda/bin/python3) | the checks in checks/, the kit's run_lvs.py and the flat copies and hand calculation of the klayout-pex runs, which need the klayout module |
 | Python 3.12, $KPEX_PYTHON (default /root/.pyenv/versions/3.12.1/bin/python) | the venv of klayout-pex, which PyPI offers for Python 3.12 alone |
 | klayout-pex 0.6.12 in target/kpex-venv, installed by `make kpex-venv` from requirements-kpex.txt | the second extraction; it runs the klayout on PATH for its own LVS |
+| matplotlib for Debian's python3, $PLOT_PYTHON (default /usr/bin/python3), from `apt-get install python3-matplotlib` | the curves of `make datasheet`, which CI does not run |
 
 The kit is read from PDK_ROOT (default /opt/pdk). MULTA_KLAYOUT names another klayout binary.
 
@@ -65,14 +68,14 @@ The folders are listed below.
 |---|---|
 | crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled, and the program table_check of the device-table test |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions), kpex_report.py (report/kpex.md), crossings_report.py (report/crossings.md), mc300_report.py (report/mc300.md) and study_records.py (the recorded commands of a study, read by the last two) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions), kpex_report.py (report/kpex.md), crossings_report.py (report/crossings.md), mc300_report.py (report/mc300.md), study_records.py (the recorded commands of a study, read by the last two), datasheet_tables.py (the specification tables of the datasheet) and datasheet_curves.py (its curves) |
 | tech/ | sg13g2.json, the kit's layer numbers, rules, PCell limits and typical cap_cmim and rppd figures, generated by scripts/gen_tech.py and read by the library, the checks and the tests |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS, resistor and MIM capacitor), rules.py (the latch-up rules LU.a and LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
-| benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads, and in benches/tables the device-table deck hv_table.sp, its runner run_tables.sh with corners.py, which reads the corners of a limits file, and the .op deck hv_op.sp of the table test |
-| signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), crossings.toml (the crossings of `make crossings`), the locked limits copies and pending |
+| benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads, in benches/tables the device-table deck hv_table.sp, its runner run_tables.sh with corners.py, which reads the corners of a limits file, and the .op deck hv_op.sp of the table test, and in benches/datasheet the curve benches of the datasheet |
+| signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), crossings.toml (the crossings of `make crossings`), datasheet.toml (the curve benches of `make datasheet`), the locked limits copies and pending |
 | netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, report/kpex.md, made by `make kpex-report`, report/crossings.md, made by `make crossings`, and report/mc300.md, made by `make mc300` |
 | studies/ | the worked example of the notes' sizing method, and crossings.sh and mc300.sh, which run the studies of `make crossings` and `make mc300` and record each command with its time through record.sh |
-| doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
+| doc/ | library.rst, design_review.rst, sizing.rst, worked_example.rst, and datasheet.rst with its tables datasheet_spec.rst, made by `make datasheet-spec`, and its pictures in doc/datasheet, made by `make datasheet` |
 | tests/ | tests that are not Rust tests, own inputs in tests/cases with the size sets in tests/cases/size_sets and the tightened limits files in tests/cases/limits, and the planted faults in tests/faults; no production code reads a file under tests/ |
 
 Every generated view is written under build/ (build/gds, build/spice, build/cdl, build/lef), and leaves are cached in build/leaf by a hash of their parameters, of scripts/leaf.py and of the kit's SG13_dev PCell sources. The device tables are written to build/tables/CORNER/KIND_lLENGTH.tsv, such as build/tables/tt/nmos_l2000.tsv, and each corner's ngspice run keeps its deck and log in build/tables/runs/CORNER. They take 102 MB, so they are never committed.
@@ -103,6 +106,8 @@ In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the fault
 `make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
 
 `make crossings` and `make mc300` came after that run as well, and neither is part of `make test`. On 2026-12-26, pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, `make crossings` took 195 s, of which each of the twelve crossings took 12 s to 23 s, and `make mc300` took 651 s, of which each corner's 300 samples took 196 s to 223 s.
+
+`make datasheet` and the datasheet's tests came after that run as well. On 2026-12-26, pinned to one CPU by `taskset -c 6`, which another build shared, `make datasheet` took 150 s from an empty build/signoff/datasheet, and 190 s in a second run while the other build was busier. Timed one at a time on the same CPU, the layouts step took about 31 s with its leaves cached, the curve benches at tt 81 s, the nominal offset at the seven corners 11 s, `signoff extract` 3 s, the layout picture 2 s and the curves 1.3 s. `make datasheet-spec-test` took 0.4 s, `make datasheet-tables-test` 5.9 s and `make datasheet-curves-test` 3.7 s, so the three add about 10 s to `make test`.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
 
