@@ -28,6 +28,22 @@ KPEX        := $(KPEX_VENV)/bin/kpex
 KPEX_FLAGS  := --pdk ihp-sg13g2 --2.5D --blackbox true --threads 2
 PEX_CELLS   := multa_ota multa_afe
 
+# the Verilog-A model of multa_ota and the runs of its generator and comparison bench
+OPENVAF        ?= openvaf
+VA_MODEL       := models/multa_ota.va
+VA_OSDI        := build/va/multa_ota.osdi
+VA_BENCHES     := benches/ota_loop.sp benches/ota_op.sp benches/ota_slew.sp benches/ota_range.sp
+VA_RUNS        := build/signoff/va_model
+VA_RECORDS     := build/report/va
+VA_EXTRACT     := signoff extract signoff/afe.toml multa_ota multa_afe --out $(VA_RUNS)/extract
+VA_OTA         := signoff sim signoff/afe.toml ota_loop ota_op ota_slew ota_range --corner tt --out $(VA_RUNS)/ota
+VA_OFFSET      := signoff sim signoff/afe.toml offset --corner tt --samples 0 --out $(VA_RUNS)/offset
+VA_SIGMA       := signoff sim signoff/afe.toml offset --corner tt --samples 30 --out $(VA_RUNS)/sigma
+VA_COMPARE     := build/va/compare
+VA_EXTRACT_OTA := signoff extract signoff/afe.toml multa_ota --out $(VA_COMPARE)/extract
+VA_EXTRACTED   := signoff sim signoff/afe.toml ota_loop ota_op ota_slew ota_range --corner tt --out $(VA_COMPARE)/extracted
+VA_BENCH       := $(PYTHON) scripts/va_bench.py $(VA_OSDI) $(VA_BENCHES) --out $(VA_COMPARE)/model
+
 # stop a recipe at its first failing command, inside a pipe or a group too
 SHELL       := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -48,7 +64,8 @@ study_report = status=0; $(2) > build/report/$(1).part || status=$$?; \
         schematic-report ota-schematic ota-extraction extraction-report extraction-report-test psrr-bench thd-bench \
         slew-bench bench-report bench-report-test make-test review-test pending clean sizing-report \
         sizing-report-test limits-cases kpex-venv kpex pex-compare pex-test pex-hand kpex-report \
-        kpex-report-test crossings crossings-report-test mc300 mc300-report-test signoff-afe-kpex
+        kpex-report-test crossings crossings-report-test mc300 mc300-report-test signoff-afe-kpex va-build va-test \
+        va-compare va-model
 
 # ---------------------------------------------------------------- build -----
 
@@ -126,9 +143,9 @@ vss-metal: layouts
 
 test: make-test review-test unit tech benches hand klvs klvs-test centroid centroid-test rings rings-test rules \
       rules-test rules-kit-test vss-metal vss-metal-test regenerate size-sets fit-test tables-test study study-test \
-      afe-benches noise-bench psrr-bench thd-bench slew-bench wiring-cap pex-test pex-compare pex-hand \
-      kpex-report-test extraction-report-test bench-report-test sizing-report-test crossings-report-test \
-      mc300-report-test limits-cases signoff-prim signoff-afe signoff-afe-kpex pending
+      afe-benches noise-bench psrr-bench thd-bench slew-bench va-build va-test va-compare wiring-cap pex-test \
+      pex-compare pex-hand kpex-report-test extraction-report-test bench-report-test sizing-report-test \
+      crossings-report-test mc300-report-test limits-cases signoff-prim signoff-afe signoff-afe-kpex pending
 
 unit: tables
 	$(CARGO) test --locked
@@ -405,6 +422,44 @@ mc300: layouts
 	$(MC300_RUN)
 	mkdir -p build/report
 	$(call study_report,mc300.md,$(MC300_REPORT))
+
+# ------------------------------------------------------------- Verilog-A ----
+
+# the committed model of multa_ota, compiled with every warning of OpenVAF denied
+va-build: $(VA_OSDI)
+
+$(VA_OSDI): $(VA_MODEL)
+	mkdir -p build/va
+	$(OPENVAF) --deny warnings $(VA_MODEL) -o $@.part
+	$(call publish,$@)
+
+# the model and the extracted multa_ota side by side at tt, each record beginning with its command
+va-compare: va-build layouts
+	$(VA_EXTRACT_OTA)
+	mkdir -p $(VA_COMPARE)
+	{ echo '$$ $(VA_EXTRACTED)'; $(VA_EXTRACTED); } > $(VA_COMPARE)/extracted.txt || \
+	    { cat $(VA_COMPARE)/extracted.txt; exit 1; }
+	{ echo '$$ $(VA_BENCH)'; $(VA_BENCH); } > $(VA_COMPARE)/model.txt || { cat $(VA_COMPARE)/model.txt; exit 1; }
+	$(PYTHON) scripts/va_compare.py $(VA_COMPARE)/model.txt $(VA_COMPARE)/extracted.txt
+
+va-test: va-build
+	bash tests/test_va_model.sh
+
+# the model written again from runs of the extracted netlists at tt, outside make test
+va-model: layouts
+	$(VA_EXTRACT)
+	mkdir -p $(VA_RECORDS) build/va
+	{ echo '$$ git rev-parse --short HEAD'; git rev-parse --short HEAD; \
+	  echo '$$ git status --porcelain -- $(LAYOUT_SOURCES)'; git status --porcelain -- $(LAYOUT_SOURCES); \
+	} > $(VA_RECORDS)/commit.txt
+	{ echo '$$ $(VA_OTA)'; $(VA_OTA); } > $(VA_RECORDS)/ota.txt || { cat $(VA_RECORDS)/ota.txt; exit 1; }
+	{ echo '$$ $(VA_OFFSET)'; $(VA_OFFSET); } > $(VA_RECORDS)/offset.txt || { cat $(VA_RECORDS)/offset.txt; exit 1; }
+	{ echo '$$ $(VA_SIGMA)'; $(VA_SIGMA); } > $(VA_RECORDS)/sigma.txt || { cat $(VA_RECORDS)/sigma.txt; exit 1; }
+	cat $(VA_RECORDS)/ota.txt $(VA_RECORDS)/offset.txt $(VA_RECORDS)/sigma.txt
+	$(PYTHON) scripts/va_model.py $(VA_RECORDS)/commit.txt $(VA_RECORDS)/ota.txt $(VA_RECORDS)/offset.txt \
+	    $(VA_RECORDS)/sigma.txt > build/va/generated.va
+	$(OPENVAF) --deny warnings build/va/generated.va -o build/va/generated.osdi
+	cp build/va/generated.va $(VA_MODEL)
 
 pending:
 	@echo "---- signoff/pending: items not yet built or met ----"

@@ -70,9 +70,31 @@ if crossed = 0
   echo "ota_loop: the loop gain does not fall through 0 dB between 10 Hz and 1 GHz, so ugf and pm are given as 0"
 end
 
+* phase at twice the ugf, interpolated in log frequency, for the second pole
+* and zero of the Verilog-A model
+let phase_2ugf_deg = 0
+if crossed = 1
+  let log_target = log10(2e6 * ugf_mhz)
+  let found = 0
+  while index < points - 1
+    let next = index + 1
+    if log_frequency[next] >= log_target
+      let fraction = (log_target - log_frequency[index]) / (log_frequency[next] - log_frequency[index])
+      let phase_2ugf_deg = phase_deg[index] + fraction * (phase_deg[next] - phase_deg[index])
+      let found = 1
+      break
+    end
+    let index = index + 1
+  end
+  if found = 0
+    echo "ota_loop: twice the ugf lies beyond 1 GHz, so the phase there is given as 0"
+  end
+end
+
 print dc_gain_db
 print ugf_mhz
 print pm_deg
+print phase_2ugf_deg
 .endc
 
 .end

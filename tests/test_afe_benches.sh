@@ -12,6 +12,8 @@ offset=benches/offset.sp
 supply=benches/supply.sp
 startup=benches/startup.sp
 ota_loop=benches/ota_loop.sp
+ota_op=benches/ota_op.sp
+ota_range=benches/ota_range.sp
 
 # range.sp indents its print lines, inside an if block
 print_line='^[[:space:]]*print '
@@ -32,11 +34,15 @@ loop_below_unity.spice      -6.02   0.01    0       0.001   0       0.001
 ROWS
 
 # the same figures on the bare OTA, whose gain in the first case follows
-# the current into IBIAS
-expect_rows "$ota_loop" dc_gain_db ugf_mhz pm_deg <<'ROWS'
-#                           dc_gain_db      ugf_mhz         pm_deg
-ota_loop_one_pole.spice     60.00   0.01    10.00   0.01    90.06   0.05
-ota_loop_two_pole.spice     66.00   0.01    7.848   0.008   51.91   0.05
+# the current into IBIAS, and the phase at twice the ugf, -atan(2 ugf / p1)
+# - atan(2 ugf / p2)
+expect_rows "$ota_loop" dc_gain_db ugf_mhz pm_deg phase_2ugf_deg <<'ROWS'
+#                           dc_gain_db      ugf_mhz         pm_deg          phase_2ugf_deg
+ota_loop_one_pole.spice     60.00   0.01    10.00   0.01    90.06   0.05    -89.97  0.05
+ota_loop_two_pole.spice     66.00   0.01    7.848   0.008   51.91   0.05    -147.48 0.05
+# no crossing, and twice the ugf beyond the sweep
+ota_loop_below_unity.spice  -6.02   0.01    0       0.001   0       0.001   0       0.001
+ota_loop_ugf_600m.spice     60.00   0.01    600.0   0.6     90.06   0.05    0       0.001
 ROWS
 
 # ----------------------------------------------------------------------------
@@ -55,6 +61,11 @@ range_low_0p40.spice        0.400   0.005   3.25    0.0001
 range_flat.spice            0.05    0.0001  3.25    0.0001
 ROWS
 
+# the same edges on the bare OTA
+expect_rows "$ota_range" out_low_v out_high_v <<'ROWS'
+ota_range_0p30_3p00.spice   0.300   0.005   3.000   0.005
+ROWS
+
 # ----------------------------------------------------------------------------
 # Offset and supply
 # ----------------------------------------------------------------------------
@@ -68,6 +79,14 @@ ROWS
 
 expect_rows "$supply" idd_ua <<'ROWS'
 supply_161u.spice           161     0.01
+ROWS
+
+# the bare OTA: its VDD pin alone, the offset, IBIAS and the open-loop levels
+expect_rows "$ota_op" idd_ua vos_mv vbias_v out_max_v out_min_v <<'ROWS'
+#                           idd_ua          vos_mv          vbias_v         out_max_v       out_min_v
+ota_op_81u.spice            81      0.001   1.5     0.001   0.7     0.0001  3.1     0.0001  0.2     0.0001
+# the bench's 10 uA returned through VDD counts against the current inside
+ota_op_bias_from_vdd.spice  71      0.001   1.5     0.001   4.0     0.0001  3.1     0.0001  0.2     0.0001
 ROWS
 
 # ----------------------------------------------------------------------------
@@ -112,6 +131,8 @@ expect_no_figure "$ota_loop" "$cases/no_subcircuit.spice" dc_gain_db "ngspice"
 expect_no_figure "$range"    "$cases/no_subcircuit.spice" out_low_v  "ngspice"
 expect_no_figure "$offset"   "$cases/no_subcircuit.spice" vos_mv     "ngspice"
 expect_no_figure "$supply"   "$cases/no_subcircuit.spice" idd_ua     "ngspice"
+expect_no_figure "$ota_op"   "$cases/no_subcircuit.spice" idd_ua     "ngspice"
+expect_no_figure "$ota_range" "$cases/no_subcircuit.spice" out_low_v "ngspice"
 expect_no_figure "$startup"  "$cases/no_subcircuit.spice" iref_fast_ua "ngspice"
 expect_no_figure "$startup"  "$cases/startup_no_gate_lines.spice" iref_held_ua "ngspice"
 
@@ -121,6 +142,8 @@ expect_silent "$ota_loop" "$cases/ota_loop_one_pole.spice" pm_deg
 expect_silent "$range"    "$cases/range_0p30_3p00.spice"  out_high_v
 expect_silent "$offset"   "$cases/offset_plus_1p5m.spice" vos_mv
 expect_silent "$supply"   "$cases/supply_161u.spice"      idd_ua
+expect_silent "$ota_op"   "$cases/ota_op_81u.spice"       out_min_v
+expect_silent "$ota_range" "$cases/ota_range_0p30_3p00.spice" out_high_v
 expect_silent "$startup"  "$cases/startup_starts.spice"   iref_held_ua
 
 # garbled figure lines, read without ngspice

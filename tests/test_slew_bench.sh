@@ -7,6 +7,7 @@ set -eu
 source "$(dirname "$0")/bench_harness.sh"
 cases=tests/cases/afe_benches
 slew=benches/slew.sp
+ota_slew=benches/ota_slew.sp
 
 # ----------------------------------------------------------------------------
 # Rates
@@ -18,6 +19,11 @@ expect_rows "$slew" sr_rise_vus sr_fall_vus <<'ROWS'
 slew_rise_4p9_fall_5p1.spice    4.900   0.01    5.100   0.01
 slew_rise_5p1_fall_4p9.spice    5.100   0.01    4.900   0.01
 slew_rise_10_fall_3.spice       10.000  0.01    3.000   0.01
+ROWS
+
+# the same stage on the ports of the bare OTA
+expect_rows "$ota_slew" sr_rise_vus sr_fall_vus <<'ROWS'
+ota_slew_rise_10_fall_3.spice   10.000  0.01    3.000   0.01
 ROWS
 
 # Levels written for 3.3 V alone miss a crossing at 3.0 V and 3.6 V. The
@@ -41,6 +47,8 @@ expect_void "$slew" slew_fall_0p5.spice     "$reason" sr_rise_vus sr_fall_vus
 # ----------------------------------------------------------------------------
 
 expect_no_figure "$slew" "$cases/no_subcircuit.spice" sr_rise_vus "ngspice"
+expect_no_figure "$ota_slew" "$cases/no_subcircuit.spice" sr_rise_vus "ngspice"
+expect_silent    "$ota_slew" "$cases/ota_slew_rise_10_fall_3.spice" sr_fall_vus
 expect_silent    "$slew" "$cases/slew_rise_10_fall_3.spice" sr_rise_vus
 expect_silent    "$slew" "$cases/slew_rise_10_fall_3.spice" sr_fall_vus
 
