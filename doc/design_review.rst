@@ -426,9 +426,9 @@ phase, in the columns of section 2.
 ===============================================================
 
 The table below lists the findings R14 to R18 of the review of the steps
-after the first sign-off, in the columns of section 2. The fix of R14 is
-built, and each other row names the step of the order of work in section 8
-of the MULTA architecture that builds it.
+after the first sign-off, in the columns of section 2. The fixes of R14,
+R15, R16 and R18 are built. R17 is built in part, and its open part stands
+under the pending keys of its last column.
 
 .. list-table::
    :header-rows: 1
@@ -549,11 +549,26 @@ of the MULTA architecture that builds it.
        IBIAS, the nominal offset from a run without mismatch and the sigma
        as a parameter of its own, and the bench compares supply current and
        offset too.
-     - Step 11 writes the model from runs of multa_ota alone, compiles it
-       with OpenVAF and compares it with the extracted multa_afe. No model
-       exists yet.
-     - Not built
-     - ``multa:view:verilog_a``
+     - ``make va-model`` writes models/multa_ota.va from runs of the
+       extracted multa_ota alone at tt with 10 uA into IBIAS. Its supply
+       current is 81.04 uA, the current into the VDD pin of the OTA alone in
+       benches/ota_op.sp, in place of the 141.9 uA that the supply_current
+       row reads at tt in ``signoff run signoff/afe.toml``. Its offset is
+       0.500 mV from ``signoff sim signoff/afe.toml offset --corner tt
+       --samples 0``, and the sigma of 1.424 mV from the same command with
+       ``--samples 30`` is the parameter vos_sigma, which adds nothing unless
+       the parameter mismatch is set. ``make va-build`` in ``make test``
+       compiles the model
+       with OpenVAF and fails on an error or a warning. ``make va-compare``
+       in ``make test`` runs the model and the extracted multa_ota through
+       the same loop, slew, range and operating-point benches at tt. The
+       supply current agrees within 0.01 % against a tolerance of 3 %, the
+       offset within 0.0013 mV against 0.1 mV, and every other figure within
+       its tolerance (MULTA library document, section 18).
+       tests/test_va_model.sh fails a copy of the model whose supply current
+       lies 3.06 % high.
+     - Covered
+     -
 
 6. Upkeep of the table
 ======================

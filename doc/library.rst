@@ -1142,3 +1142,162 @@ the compacted floorplan with the counts of the first sign-off (commit
      - startup_held, 0.003 uA or less at every corner against at least 5
        (7.45 clean, 0.003 uA or less with the first counts and before
        compaction), with the hold kept at every corner
+
+18. Verilog-A model of multa_ota
+================================
+
+models/multa_ota.va is a behavioural model of multa_ota with the ports of the
+block, INP, INN, OUT, IBIAS, VDD and VSS. OpenVAF compiles it into an OSDI
+library, which ngspice 45 loads with the command ``osdi FILE`` in a
+.spiceinit file or a .control block. An instance is an N line whose model
+card names the module, such as ``nota INP INN OUT IBIAS VDD VSS ota_tt``
+with ``.model ota_tt multa_ota``. ``make va-build`` compiles the committed
+model into build/va/multa_ota.osdi and fails on an error or a warning of
+OpenVAF.
+
+The model holds the extracted multa_ota alone at tt, 3.3 V and 27 C, with
+10 uA into IBIAS and 2 pF on OUT. The input pair is a transconductance whose
+current follows a tanh of the input voltage and stops at the slew rate times
+an internal capacitance of 1 pF, with its own limit for each direction. It
+charges a level node, where a conductance sets the DC gain and the dominant
+pole. That conductance doubles at out_low and out_high and rises
+exponentially beyond them, so the gain falls 6 dB at those levels and OUT
+stops at the levels that the OTA reaches open loop. A second node follows
+the level node through the second pole, and OUT follows a mix of the two
+nodes that places the zero. OUT is driven through 1 ohm, sourced from VDD
+and sunk to VSS. The quiescent current flows from VDD to VSS, and IBIAS is a
+resistor to VSS that takes 10 uA at the pin voltage of the OTA. The input
+offset is vos plus mismatch times vos_sigma, and mismatch is 0 unless an
+instance sets it. out_high keeps its headroom below VDD at another supply,
+and no other figure follows the supply, the load, the temperature or the
+current into IBIAS.
+
+The table below lists the parameters and the runs they come from.
+``make va-model`` writes them into the model. The runs are ``signoff sim
+signoff/afe.toml ota_loop ota_op ota_slew ota_range --corner tt`` on the
+extracted multa_ota, and ``signoff sim signoff/afe.toml offset --corner tt``
+on the extracted multa_afe with ``--samples 0`` for the offset and
+``--samples 30`` for the sigma. The header of the model names the runs, the
+commit of the layout and the method of the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - gain_db
+     - DC gain
+     - dc_gain_db of ota_loop
+   * - f_pole1, f_pole2, f_zero
+     - poles and zero, a negative f_zero in the right half-plane
+     - fit of dc_gain_db, ugf_mhz, pm_deg and phase_2ugf_deg of ota_loop
+   * - sr_rise, sr_fall
+     - slew rates at full drive
+     - sr_rise_vus and sr_fall_vus of ota_slew, raised by the shortfall of
+       the tanh stage in that bench
+   * - out_low, out_high
+     - levels where the gain falls 6 dB
+     - out_low_v and out_high_v of ota_range
+   * - knee_low, knee_high
+     - widths of the conductance's rise beyond those levels
+     - out_min_v and out_max_v of ota_op, OUT open loop with 0.1 V between
+       the inputs
+   * - vos, vos_sigma, mismatch
+     - input offset, its mismatch sigma and the sigmas added
+     - vos_mv of offset without mismatch, offset_sigma of 30 samples, 0
+   * - idd
+     - current from VDD to VSS
+     - idd_ua of ota_op, the current into the VDD pin of the OTA alone
+   * - vbias, ibias
+     - voltage of IBIAS at the current into it
+     - vbias_v of ota_op at 10 uA
+
+The loop is fitted by A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)). The phases
+at the ugf and at twice the ugf, less the lag of the first pole, give the
+second pole and the zero in closed form, and the first pole then puts the
+gain at 1 at the ugf. Where the zero lies in the right half-plane the two
+phases cannot tell it from the pole, and the fit takes the lower frequency
+as the pole.
+
+``make va-compare`` runs the compiled model and the extracted multa_ota
+through benches/ota_loop.sp, benches/ota_op.sp, benches/ota_slew.sp and
+benches/ota_range.sp at tt. The extracted netlist runs in ``signoff sim``,
+and the model runs in ngspice through scripts/va_bench.py, which puts
+multa_ota on the model in place of the netlist. scripts/va_compare.py sets
+the figures side by side and fails when one lies beyond its tolerance. Each
+tolerance lies under the move that a process corner gives the figure of the
+OTA alone, where one does, and each fails a factor of 2. The table below
+gives the figures of ``make va-compare`` on the layout of commit 626cf9b,
+from which the committed model was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Extracted
+     - Tolerance
+     - Reason for the tolerance
+   * - dc_gain_db (dB)
+     - 85.589
+     - 85.59
+     - 1 dB
+     - the corners move it under 0.4 dB, and 6 dB is a factor of 2
+   * - ugf_mhz (MHz)
+     - 12.209
+     - 12.209
+     - 10 %
+     - ss_hot_low lowers it 27 % and ff_cold_high raises it 29 %
+   * - pm_deg (deg)
+     - 68.34
+     - 68.35
+     - 5 deg
+     - ff_hot_high lowers it 9.2 deg and ss_cold raises it 8.8 deg
+   * - sr_rise_vus (V/us)
+     - 10.94
+     - 10.785
+     - 5 %
+     - ss_hot_low lowers it 11.5 %
+   * - sr_fall_vus (V/us)
+     - 9.72
+     - 9.63
+     - 5 %
+     - ss_hot_low lowers it 10.8 %
+   * - out_low_v (V)
+     - 0.2323
+     - 0.2320
+     - 15 mV
+     - ss_cold lowers it 16 mV
+   * - out_high_v (V)
+     - 3.0593
+     - 3.0595
+     - 15 mV
+     - ss_cold raises it 31 mV
+   * - idd_ua (uA)
+     - 81.04
+     - 81.04
+     - 3 %
+     - ss_hot_low lowers it 3.6 %
+   * - vos_mv (mV)
+     - 0.4995
+     - 0.4982
+     - 0.1 mV
+     - a fourteenth of the sigma of 1.424 mV, and a fifth of the offset
+
+The model's offset comes from multa_afe, where multa_bias feeds IBIAS, and
+the extracted column from multa_ota alone with 10 uA from the bench, so the
+two differ by 0.0013 mV. The moves of the corners are those of ``signoff sim
+signoff/afe.toml ota_loop ota_op ota_slew ota_range`` at the seven corners
+of signoff/afe.limits.toml.
+
+tests/test_va_model.sh, run by ``make va-test`` in ``make test``, holds the
+fit to loops of known poles and zero, a right-half-plane zero above the
+second pole and a left-half-plane zero below and above it, within 0.1 %. It
+fails a model that does not compile or compiles with a warning, a missing
+or garbled record, a run at another corner or on the schematic, a missing
+OSDI file, a bench that prints a figure twice or no number, and each figure
+of the comparison 2 % of its tolerance past it on either side. A copy of the
+model whose idd lies 3.06 % high fails the comparison on idd_ua alone, and
+one 2.94 % high passes. The new benches have reference cases in
+tests/test_afe_benches.sh and tests/test_slew_bench.sh.

@@ -46,14 +46,26 @@ cat "$scratch/log"
 # Keys
 # ----------------------------------------------------------------------------
 
-copy "$document" 's/^     - ``multa:view:verilog_a``$/     - ``multa:view:verilog_a``, ``multa:study:unplanned``/' \
-    "$scratch/not_pending.rst"
-expect_failure "a key that is not pending" "$scratch/not_pending.rst" "$pending" \
-    "R18 names multa:study:unplanned, which is not in"
+# R3 made open in a copy, under a key of its own added to a copy of the
+# pending file, so the cases below hold whichever rows are still open
+copy "$document" '/^   \* - R3$/,/^   \* - R4$/{s/^     - Covered$/     - Not built/;s/^     -$/     - ``multa:test:open_row``/}' \
+    "$scratch/open.rst"
+cp "$pending" "$scratch/open_pending"
+echo "multa:test:open_row                  not built: the open row of the review-table test" >>"$scratch/open_pending"
+run "$scratch/open.rst" "$scratch/open_pending" || {
+    cat "$scratch/log" >&2
+    echo "FAIL: the copy with R3 open under its own pending key is refused" >&2
+    exit 1
+}
+echo "ok    an open row with its pending key"
 
-copy "$pending" '/^multa:view:verilog_a /d' "$scratch/pending_short"
-expect_failure "a pending file without a key of an open row" "$document" "$scratch/pending_short" \
-    "R18 names multa:view:verilog_a, which is not in"
+copy "$scratch/open.rst" 's/^     - ``multa:test:open_row``$/     - ``multa:test:open_row``, ``multa:study:unplanned``/' \
+    "$scratch/not_pending.rst"
+expect_failure "a key that is not pending" "$scratch/not_pending.rst" "$scratch/open_pending" \
+    "R3 names multa:study:unplanned, which is not in"
+
+expect_failure "a pending file without a key of an open row" "$scratch/open.rst" "$pending" \
+    "R3 names multa:test:open_row, which is not in"
 
 copy "$document" '/^   \* - R5$/,/^   \* - R6$/s/^     -$/     - ``multa:next:folded_cascode``/' "$scratch/covered_pending.rst"
 expect_failure "a covered row with a pending key" "$scratch/covered_pending.rst" "$pending" \
@@ -63,9 +75,9 @@ copy "$document" '/^   \* - R3$/,/^   \* - R4$/s/^     -$/     - ``multa:klvs:bl
 expect_failure "a covered row with a key no longer pending" "$scratch/covered_closed.rst" "$pending" \
     "R3 is Covered but names multa:klvs:blocks"
 
-copy "$document" 's/^     - ``multa:view:verilog_a``$/     -/' "$scratch/open_without_key.rst"
-expect_failure "an open row without a key" "$scratch/open_without_key.rst" "$pending" \
-    "R18 is Not built but names no pending key"
+copy "$scratch/open.rst" 's/^     - ``multa:test:open_row``$/     -/' "$scratch/open_without_key.rst"
+expect_failure "an open row without a key" "$scratch/open_without_key.rst" "$scratch/open_pending" \
+    "R3 is Not built but names no pending key"
 
 # ----------------------------------------------------------------------------
 # States and order
@@ -85,13 +97,13 @@ expect_failure "an Id twice" "$scratch/twice.rst" "$pending" "R11 stands twice"
 # Garbled and missing input
 # ----------------------------------------------------------------------------
 
-copy "$document" 's/^     - ``multa:view:verilog_a``$/     - None/' "$scratch/none.rst"
-expect_failure "a last column of words" "$scratch/none.rst" "$pending" \
-    "R18: last column is not a list of keys in double backquotes: 'None'"
+copy "$scratch/open.rst" 's/^     - ``multa:test:open_row``$/     - None/' "$scratch/none.rst"
+expect_failure "a last column of words" "$scratch/none.rst" "$scratch/open_pending" \
+    "R3: last column is not a list of keys in double backquotes: 'None'"
 
-copy "$document" 's/^     - ``multa:view:verilog_a``$/     - `multa:view:verilog_a`/' "$scratch/single.rst"
-expect_failure "a key in single backquotes" "$scratch/single.rst" "$pending" \
-    "R18: last column is not a list of keys in double backquotes"
+copy "$scratch/open.rst" 's/^     - ``multa:test:open_row``$/     - `multa:test:open_row`/' "$scratch/single.rst"
+expect_failure "a key in single backquotes" "$scratch/single.rst" "$scratch/open_pending" \
+    "R3: last column is not a list of keys in double backquotes"
 
 copy "$document" '/^   \* - R18$/,$s/^     - Medium$//' "$scratch/short_row.rst"
 expect_failure "a row short of a cell" "$scratch/short_row.rst" "$pending" "R18: 6 cells against 7"

@@ -35,6 +35,8 @@ The project has two commands.
 
 `make mc300` runs the offset bench on the extracted multa_afe with 300 mismatch samples drawn with `--seed 22` at tt, ss_hot_low and ff_cold_high, where CI draws 30 samples without a seed, and writes report/mc300.md. scripts/mc300_report.py computes the mean, the sigma with its 95% chi-square interval and the worst sample of each corner from the logs of the samples, and fails when its sigma differs from the one that signoff wrote or printed. A corner whose sigma misses the offset_sigma row must be listed in signoff/pending as multa:mc300:CORNER. Neither study is part of `make test`, which runs the tests of both report scripts.
 
+models/multa_ota.va is a Verilog-A model of multa_ota with the ports of the block. It holds the DC gain, two poles and a zero, the output range, the rising and falling slew rates, the input offset with its mismatch sigma as a parameter that adds nothing by default, and the supply current of the OTA alone, all from runs of the extracted multa_ota at tt with 10 uA into IBIAS. `make va-model` runs `signoff sim` of benches/ota_loop.sp, ota_op.sp, ota_slew.sp and ota_range.sp on multa_ota and of the offset bench without mismatch and with 30 samples, and scripts/va_model.py writes the model from those runs. `make va-model` is not part of `make test`. `make va-build` compiles the committed model with OpenVAF into build/va/multa_ota.osdi and fails on an error or a warning. ngspice loads it with `osdi build/va/multa_ota.osdi` in a .spiceinit file or a .control block. `make va-compare` runs the model and the extracted multa_ota through the same four benches at tt and fails when a figure lies beyond its tolerance, and `make va-test` runs the tests of the generator, the model runs and the comparison. `make test` runs all three. The MULTA library document, section 18, describes the model, its fit and the comparison.
+
 `.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and pip's cache in target/pip-cache, and takes the toolchain from RUSTUP_HOME (default /root/.rustup). It makes the klayout-pex venv before `make test`, and a failed install fails the run.
 
 ## 2. Tools
@@ -46,7 +48,8 @@ The tools below must be on PATH, but for Python 3.12. None of them but NumPy and
 | cargo, rustc | the library and the `multa` command |
 | klayout | the kit's PCells, through scripts/leaf.py, and the pictures of scripts/render.py |
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults |
-| magic, netgen, ngspice | run by signoff, and ngspice also by `make tables` and the fit and table tests |
+| magic, netgen, ngspice | run by signoff, and ngspice also by `make tables`, the fit and table tests and the runs of the Verilog-A model |
+| openvaf | the compiler of models/multa_ota.va into an OSDI library |
 | python3 | the tech generator, scripts/klvs.py and the tests |
 | NumPy for python3 (Debian's python3-numpy, which .ci/run installs) | the FFT of benches/thd.py |
 | $PYTHON_EXE (default /opt/eda/bin/python3) | the checks in checks/, the kit's run_lvs.py and the flat copies and hand calculation of the klayout-pex runs, which need the klayout module |
@@ -65,11 +68,12 @@ The folders are listed below.
 |---|---|
 | crates/multa | the library: tech, geom, leaf, cell, netlist, prim, tile (the tiler and router), floor (blocks side by side), blocks, sizing, cells, build, the build script build.rs, which writes the constants of tech from tech/sg13g2.json when the crate is compiled, and the program table_check of the device-table test |
 | crates/multa-cli | the `multa` command (`multa build CELL\|all [--sizes FILE] [--limits FILE]`, `multa list`, `multa size notes-example\|ota\|bias [--limits FILE]`, `multa size ota --csv`) |
-| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions), kpex_report.py (report/kpex.md), crossings_report.py (report/crossings.md), mc300_report.py (report/mc300.md) and study_records.py (the recorded commands of a study, read by the last two) |
+| scripts/ | leaf.py (the PCell bridge), gen_tech.py (the tech generator, which writes tech/sg13g2.json), klvs.py (the kit's KLayout LVS on every cell), render.py (a PNG of a layout), schematic_report.py (the corner tables of report/schematic.md), sizing_report.py (report/sizing.md), extraction_report.py (report/extraction.md), bench_report.py (report/benches.md), spec_values.py (the figures of a signoff run, read by the report scripts), wiring_cap.py (the wiring capacitance of named nets in an extracted netlist), ota_extraction_report.py (report/ota_extraction.md), pex_flatten.py (the flat copy of a cell for klayout-pex), pex_netlist.py (a klayout-pex netlist in the schematic's names), pex_compare.py (its wiring capacitance against Magic's), pex_hand.py (a Metal3 track by hand against both extractions), kpex_report.py (report/kpex.md), crossings_report.py (report/crossings.md), mc300_report.py (report/mc300.md), study_records.py (the recorded commands of a study, read by the last two), va_model.py (models/multa_ota.va from its runs), va_bench.py (the benches on the compiled model), va_compare.py (the model against the extracted multa_ota) and va_records.py (the recorded runs that the last three read) |
 | tech/ | sg13g2.json, the kit's layer numbers, rules, PCell limits and typical cap_cmim and rppd figures, generated by scripts/gen_tech.py and read by the library, the checks and the tests |
 | checks/ | centroid.py (centroid of a device pair), rings.py (closed tap rings around every MOS, resistor and MIM capacitor), rules.py (the latch-up rules LU.a and LU.b and the wide-line spacing rules) and vss_metal.py (every p-tap and VSS source joined to the VSS pin through metal), which share layout_common.py |
 | benches/ | ngspice decks that signoff runs on the extracted cells, thd.py (the FFT of the thd bench, run by signoff after each run of it), in benches/fit the Level 1 fit deck, its generator run_fit.sh and the kit sweeps that it writes and `multa size ota` reads, and in benches/tables the device-table deck hv_table.sp, its runner run_tables.sh with corners.py, which reads the corners of a limits file, and the .op deck hv_op.sp of the table test |
 | signoff/ | prim.toml, afe.toml, afe_kpex.toml (afe.toml on the klayout-pex netlists of multa_ota and multa_afe), crossings.toml (the crossings of `make crossings`), the locked limits copies and pending |
+| models/ | multa_ota.va, the Verilog-A model of multa_ota, written by `make va-model` |
 | netlist/, lef/, report/ | committed copies of the SPICE, CDL and LEF views and of the sizing report, made by `make views`, report/schematic.md, made by `make schematic-report`, report/sizing.md, made by `make sizing-report`, report/extraction.md, made by `make extraction-report`, report/benches.md, made by `make bench-report`, report/ota_extraction.md, made by `make ota-extraction`, report/kpex.md, made by `make kpex-report`, report/crossings.md, made by `make crossings`, and report/mc300.md, made by `make mc300` |
 | studies/ | the worked example of the notes' sizing method, and crossings.sh and mc300.sh, which run the studies of `make crossings` and `make mc300` and record each command with its time through record.sh |
 | doc/ | library.rst, design_review.rst, sizing.rst and worked_example.rst |
@@ -79,7 +83,7 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone of commit 821250f, which signed off the compacted floorplan, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 19 min 54 s in all, of which `make test` took 1191 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets. The klayout-pex venv came later and is given below, and the OpenVAF build of the budget does not exist yet.
+The CI run was measured on a clean clone of commit 821250f, which signed off the compacted floorplan, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 19 min 54 s in all, of which `make test` took 1191 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets. The klayout-pex venv and the OpenVAF build came later and are given below.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
@@ -107,3 +111,5 @@ In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the fault
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
 
 The klayout-pex steps came after that run as well. On 2026-12-26, pinned to two CPUs by `taskset -c 2,3` while other branches built on other CPUs, `make kpex-venv` took 21.9 s from an empty target/kpex-venv and pip cache, downloads included. `make kpex` took 69.6 s, of which klayout-pex took 17.6 s on multa_ota and 37.0 s on multa_afe and the check of the built layouts about 14 s. `make pex-test` took 6.5 s, `make pex-hand` 8.9 s with both extractions of its track, and `make pex-compare` 75.8 s with its own runs of klayout-pex. `make test` runs klayout-pex once on each cell, through `make pex-compare`, so the three targets add about 1.5 min to it.
+
+The Verilog-A model came after that run as well. On 2026-12-26, pinned to one CPU by `taskset -c 7`, OpenVAF compiled it in 0.23 s. `make va-test` took 11.8 s. `make va-compare` took 27.4 s, of which the layout build that it shares with the rest of `make test` took 13.9 s, `signoff sim` of the four benches on the extracted multa_ota about 12 s and the runs of the model 0.3 s, so the three targets add about 25 s to `make test`. `make va-model`, outside `make test`, took 79.8 s, of which the offset bench over 30 samples took about 50 s.
