@@ -1149,8 +1149,10 @@ the compacted floorplan with the counts of the first sign-off (commit
 models/multa_ota.va is a behavioural model of multa_ota with the ports of the
 block, INP, INN, OUT, IBIAS, VDD and VSS. OpenVAF compiles it into an OSDI
 library, which ngspice 45 loads with the command ``osdi FILE`` in a
-.spiceinit file or a .control block. An instance is an N line whose model
-card names the module, such as ``nota INP INN OUT IBIAS VDD VSS ota_tt``
+.spiceinit file, or with ``pre_osdi FILE`` in a .control block of the deck.
+ngspice 45 knows no ``pre_osdi`` in a .spiceinit file. An instance is an N
+line whose model card names the module, such as
+``nota INP INN OUT IBIAS VDD VSS ota_tt``
 with ``.model ota_tt multa_ota``. ``make va-build`` compiles the committed
 model into build/va/multa_ota.osdi and fails on an error or a warning of
 OpenVAF.
@@ -1299,5 +1301,7 @@ or garbled record, a run at another corner or on the schematic, a missing
 OSDI file, a bench that prints a figure twice or no number, and each figure
 of the comparison 2 % of its tolerance past it on either side. A copy of the
 model whose idd lies 3.06 % high fails the comparison on idd_ua alone, and
-one 2.94 % high passes. The new benches have reference cases in
-tests/test_afe_benches.sh and tests/test_slew_bench.sh.
+one 2.94 % high passes. The test also loads the model with ``pre_osdi`` in
+the .control block of a buffer, which must give the offset vos. The new
+benches have reference cases in tests/test_afe_benches.sh and
+tests/test_slew_bench.sh.

@@ -19,7 +19,10 @@ CAP = 1e-12
 SLEW_STEP = 2.0
 
 # the input drive of xhigh and xlow in benches/ota_op.sp
-FULL_DRIVE = 0.1
+OPEN_LOOP_DRIVE = 0.1
+
+# the supply of tt in signoff/afe.limits.toml
+VDD_RUN = 3.3
 
 TEMPLATE = """\
 // ----------------------------------------------------------------------------
@@ -135,7 +138,7 @@ def fail(message):
 # ----------------------------------------------------------------------------
 
 def read_commit(path):
-    commands, lines = read_record(path, fail)
+    _, lines = read_record(path, fail)
     if not lines or not re.fullmatch(r"[0-9a-f]{7,40}", lines[0]):
         fail(f"{path} gives no commit")
     return lines[0], lines[1:]
@@ -232,10 +235,11 @@ def knee(limit, reached, centre, current, g0):
     need = current / g0 - abs(reached - centre)
     if distance <= 0 or need <= distance * math.e:
         fail(f"no knee at {limit:.4g} V reaches {reached:.4g} V")
+    # width exp(distance / width) falls as the width grows to the distance, compared in logs
     low, high = 1e-6 * distance, distance
     for _ in range(200):
         width = (low + high) / 2
-        if width * math.exp(distance / width) > need:
+        if math.log(width) + distance / width > math.log(need):
             low = width
         else:
             high = width
@@ -306,11 +310,10 @@ def main():
     # slew and the levels that full drive reaches
     sr_rise = full_drive_rate(rise_vus * 1e6, gbw)
     sr_fall = full_drive_rate(fall_vus * 1e6, gbw)
-    vdd_run = 3.3
-    centre = vdd_run / 2
+    centre = VDD_RUN / 2
     gm = 2 * math.pi * gbw * CAP
-    push = sr_rise * CAP * math.tanh(gm * FULL_DRIVE / (sr_rise * CAP))
-    sink = sr_fall * CAP * math.tanh(gm * FULL_DRIVE / (sr_fall * CAP))
+    push = sr_rise * CAP * math.tanh(gm * OPEN_LOOP_DRIVE / (sr_rise * CAP))
+    sink = sr_fall * CAP * math.tanh(gm * OPEN_LOOP_DRIVE / (sr_fall * CAP))
     knee_high = knee(out_high_v, out_max_v, centre, push, g0)
     knee_low = knee(out_low_v, out_min_v, centre, sink, g0)
 
@@ -326,7 +329,7 @@ def main():
         ("out_high",  out_high_v,      "from (0:inf)", "V above VSS at vdd_run, ota_range out_high_v"),
         ("knee_low",  knee_low,        "from (0:inf)", f"V, from ota_op out_min_v {out_min_v:g}"),
         ("knee_high", knee_high,       "from (0:inf)", f"V, from ota_op out_max_v {out_max_v:g}"),
-        ("vdd_run",   vdd_run,         "from (0:inf)", "V, supply of the runs"),
+        ("vdd_run",   VDD_RUN,         "from (0:inf)", "V, supply of the runs"),
         ("vos",       vos_mv * 1e-3,   "",             "V, offset vos_mv without mismatch"),
         ("vos_sigma", sigma_mv * 1e-3, "from [0:inf)", f"V, offset_sigma, {sigma_where}"),
         ("mismatch",  0.0,             "",             "sigmas of vos_sigma added to vos"),
@@ -345,7 +348,7 @@ def main():
     runs.append("//\n" + layout)
 
     sys.stdout.write(TEMPLATE.format(runs="\n".join(runs), parameters=parameter_lines(rows), cap=engineering(CAP),
-                                     drive=f"{FULL_DRIVE:g}"))
+                                     drive=f"{OPEN_LOOP_DRIVE:g}"))
 
 
 if __name__ == "__main__":

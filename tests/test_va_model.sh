@@ -239,6 +239,33 @@ expect_failure "a deck that ngspice refuses" "ngspice failed on $scratch/ota_op.
 run_model "$osdi" committed >"$scratch/committed.txt" || { echo "FAIL: the committed model did not run" >&2; exit 1; }
 echo "ok    the committed model runs every bench"
 
+# a buffer that loads the model from its own .control block, with no .spiceinit
+cat >"$scratch/pre_osdi.sp" <<EOF
+multa_ota model loaded by pre_osdi
+.control
+pre_osdi $PWD/$osdi
+.endc
+.model ota_tt multa_ota
+nota   mid  out  out  bias  vdd  0  ota_tt
+vdd    vdd  0    3.3
+vmid   mid  0    1.65
+ibias  vdd  bias 10u
+.control
+op
+print v(out) - v(mid)
+.endc
+.end
+EOF
+(cd "$scratch" && SPICE_USERINIT_DIR="$scratch/absent" ngspice -b pre_osdi.sp) >"$scratch/pre_osdi.log" 2>&1 || true
+offset=$(sed -n 's/^v(out) - v(mid) = \([-+0-9.e]*\)$/\1/p' "$scratch/pre_osdi.log")
+vos=$(parameter vos <"$model")
+if [ -z "$offset" ] || ! awk -v offset="$offset" -v vos="$vos" 'BEGIN { exit !((offset - vos) ^ 2 < 1e-14) }'; then
+    echo "FAIL: the model loaded by pre_osdi gave the buffer an offset of '$offset' V, not $vos V" >&2
+    cat "$scratch/pre_osdi.log" >&2
+    exit 1
+fi
+echo "ok    pre_osdi in a .control block loads the model, offset $offset V"
+
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------

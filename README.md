@@ -35,7 +35,7 @@ The project has two commands.
 
 `make mc300` runs the offset bench on the extracted multa_afe with 300 mismatch samples drawn with `--seed 22` at tt, ss_hot_low and ff_cold_high, where CI draws 30 samples without a seed, and writes report/mc300.md. scripts/mc300_report.py computes the mean, the sigma with its 95% chi-square interval and the worst sample of each corner from the logs of the samples, and fails when its sigma differs from the one that signoff wrote or printed. A corner whose sigma misses the offset_sigma row must be listed in signoff/pending as multa:mc300:CORNER. Neither study is part of `make test`, which runs the tests of both report scripts.
 
-models/multa_ota.va is a Verilog-A model of multa_ota with the ports of the block. It holds the DC gain, two poles and a zero, the output range, the rising and falling slew rates, the input offset with its mismatch sigma as a parameter that adds nothing by default, and the supply current of the OTA alone, all from runs of the extracted multa_ota at tt with 10 uA into IBIAS. `make va-model` runs `signoff sim` of benches/ota_loop.sp, ota_op.sp, ota_slew.sp and ota_range.sp on multa_ota and of the offset bench without mismatch and with 30 samples, and scripts/va_model.py writes the model from those runs. `make va-model` is not part of `make test`. `make va-build` compiles the committed model with OpenVAF into build/va/multa_ota.osdi and fails on an error or a warning. ngspice loads it with `osdi build/va/multa_ota.osdi` in a .spiceinit file or a .control block. `make va-compare` runs the model and the extracted multa_ota through the same four benches at tt and fails when a figure lies beyond its tolerance, and `make va-test` runs the tests of the generator, the model runs and the comparison. `make test` runs all three. The MULTA library document, section 18, describes the model, its fit and the comparison.
+models/multa_ota.va is a Verilog-A model of multa_ota with the ports of the block. It holds the DC gain, two poles and a zero, the output range, the rising and falling slew rates, the input offset with its mismatch sigma as a parameter that adds nothing by default, and the supply current of the OTA alone, all from runs of the extracted multa_ota at tt with 10 uA into IBIAS. `make va-model` runs `signoff sim` of benches/ota_loop.sp, ota_op.sp, ota_slew.sp and ota_range.sp on multa_ota and of the offset bench without mismatch and with 30 samples, and scripts/va_model.py writes the model from those runs. `make va-model` is not part of `make test`. `make va-build` compiles the committed model with OpenVAF into build/va/multa_ota.osdi and fails on an error or a warning. ngspice 45 loads it with `osdi build/va/multa_ota.osdi` in a .spiceinit file, or with `pre_osdi` and the same file in a .control block of the deck, and knows no `pre_osdi` in a .spiceinit file. `make va-compare` runs the model and the extracted multa_ota through the same four benches at tt and fails when a figure lies beyond its tolerance, and `make va-test` runs the tests of the generator, the model runs and the comparison. `make test` runs all three. The MULTA library document, section 18, describes the model, its fit and the comparison.
 
 `.ci/run` calls `make test` on a clean clone. It needs no HOME of its own, because it keeps the crate cache in target/cargo-home and pip's cache in target/pip-cache, and takes the toolchain from RUSTUP_HOME (default /root/.rustup). It makes the klayout-pex venv before `make test`, and a failed install fails the run.
 
