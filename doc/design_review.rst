@@ -24,18 +24,19 @@ its 2.5D engine on small PCell layouts.
 The project's own schematic runs of multa_afe are given in report/schematic.md,
 made by ``make schematic-report``.
 
-The project holds steps 1 to 7 of the order of work in section 8 of the
+The project holds steps 1 to 11 of the order of work in section 8 of the
 MULTA architecture. These are the library base and the PCell bridge, the
 primitive cells signed off by ``signoff run signoff/prim.toml`` with the kit's
 KLayout LVS and the own checks, the sizing code with the worked-example study,
 the benches of every binding row and their reference tests, the tiler and
-router, and the layouts of multa_ota, multa_bias and multa_afe, whose
-extracted netlist ``signoff run signoff/afe.toml`` holds to every binding row
-at the seven corners (report/extraction.md), and the psrr, cmrr, noise, slew
-and thd benches with their reference tests. The covering runs that exist are
-named in their rows. Each other covering run is added by a later step of that
-order, named in the table by its number, and until then it stands in
-signoff/pending under the key given in the last column.
+router, the layouts of multa_ota, multa_bias and multa_afe, whose extracted
+netlist ``signoff run signoff/afe.toml`` holds to every binding row at the
+seven corners (report/extraction.md), the psrr, cmrr, noise, slew and thd
+benches, the compacted floorplan, the sizing from the specification, the
+second extraction by klayout-pex with the crossings and Monte Carlo studies,
+and the xschem symbol, the Verilog-A model and the datasheet. Each row names
+its covering run. A row whose covering run is not built or does not pass
+stands in signoff/pending under the key given in its last column.
 
 The State column says Covered where the whole fix is built and its covering
 run passes, and the row then names no pending key. It begins with Partly
@@ -432,9 +433,8 @@ phase, in the columns of section 2.
 ===============================================================
 
 The table below lists the findings R14 to R18 of the review of the steps
-after the first sign-off, in the columns of section 2. The fixes of R14,
-R15, R16 and R18 are built. R17 is built in part, and its open part stands
-under the pending keys of its last column.
+after the first sign-off, in the columns of section 2. The fixes of all five
+are built.
 
 .. list-table::
    :header-rows: 1
