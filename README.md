@@ -89,37 +89,30 @@ Every generated view is written under build/ (build/gds, build/spice, build/cdl,
 
 ## 4. Build time
 
-The CI run was measured on a clean clone of commit 821250f, which signed off the compacted floorplan, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 0,1` and an empty HOME. It took 19 min 54 s in all, of which `make test` took 1191 s. The table below gives the time of each step from a second clean clone of the same commit, pinned to two other CPUs by `taskset -c 2,3` and run at the same time, in which the make targets were run one group at a time in the order of `make test`. Builds of other branches ran on the remaining four CPUs during both runs, so the times may read longer than on an idle machine. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets. The klayout-pex venv and the OpenVAF build came later and are given below.
+The CI run was measured on a clean clone of commit 9ddd255, which holds the sized blocks, the second extraction, the studies, the symbol, the Verilog-A model and the datasheet, on 2026-12-26, with `.ci/run` pinned to two CPUs by `taskset -c 4,5` and an empty HOME. It took 32 min 46 s in all, of which the klayout-pex venv took 26 s and `make test` 1938 s. The table below gives the time of each step from a clean clone of commit 308e28c, the same project without the Verilog-A model, pinned to two other CPUs by `taskset -c 2,3`, in which the make targets were run one group at a time in the order of `make test`, and the steps of the model from a clean clone of commit 9ddd255 pinned by `taskset -c 6,7`. Other runs used the remaining CPUs at the same time, so the times may read longer than on an idle machine. A group that was run alone repeats a prerequisite that `make test` runs once, the layouts in the symbol test and klayout-pex in the comparison, and the table gives the time net of it. The budget is the two-core budget of the MULTA architecture, section 7, which has no line for the size sets, the tightened limits cases or the run of every row on the klayout-pex netlists.
 
 | step | measured, 2 CPUs (s) | budget, 2 cores (min) |
 |---|---|---|
-| crate fetch with an empty HOME | 1.5 | 4 |
-| make and review-table tests, cargo build and tests | 79.6 | 6 |
-| layout build with leaf generation | 32.2 | 1 |
-| bench reference tests, wiring capacitance test, report tests and tech generator test | 7.5 | |
-| reference tests of the noise, psrr, cmrr, thd and slew benches | 8.7 | |
-| own checks and their tests, KLayout LVS on every primitive and block | 208.5 | 5 |
-| the blocks rebuilt from the size set m3_32, both LVS decks | 26.6 | |
-| the ten size sets of `make size-sets`, each with signoff's DRC and LVS and the own checks | 207.3 | |
-| fit test and worked-example study with its test | 5.9 | 2 |
-| signoff prim, with faults | 84.7 | 6 |
-| signoff afe, the extracted multa_afe at seven corners with its five faults | 567.9 | 21 |
-| total | 1230.4 | 45 |
+| crate fetch with an empty HOME, klayout-pex venv | 1.3 + 21.0 | 4 |
+| device tables, make and review-table tests, cargo build and tests | 17.2 + 138.8 | 6 |
+| layout build with leaf generation, symbols | 43.8 | 1 |
+| symbol test with xschem and ngspice | about 5 | |
+| report, bench reference, tech, table and datasheet script tests | 38.0 | |
+| reference tests of the noise, psrr, cmrr, thd and slew benches | 15.8 | |
+| own checks and their tests, KLayout LVS on every primitive and block | 209.6 | 5 |
+| the blocks rebuilt from the size set m3_32, both LVS decks | 52.6 | |
+| the ten size sets of `make size-sets`, each with signoff's DRC and LVS and the own checks | 346.4 | |
+| fit test and worked-example study with its test, OpenVAF build, model tests and comparison | 5.9 + 11.4 + 22.8 | 2 |
+| klayout-pex on multa_ota and multa_afe, comparison with Magic and hand-held track | 67.1 + about 7 | 4 |
+| the three tightened limits cases of `make limits-cases` | 248.0 | |
+| signoff prim, with faults | 249.1 | 6 |
+| signoff afe, the extracted multa_afe at seven corners with its five faults | 524.3 | 21 |
+| datasheet tables against the sign-off run | 0.4 | |
+| every row of signoff afe on the klayout-pex netlists | about 181 | |
+| total | about 2210 | 45 |
 
-In the pinned CI run, signoff afe spent 319 s on the rows and 213 s on the faults. Three benches were shortened for it. The slew bench steps at a quarter of the edge, the range bench places its AC probes from the slope of its DC sweep, and the start-up bench steps at 50 ns or more, which cut a corner of it from about 65 s to 10 s on one CPU. The compacted floorplan also extracts to a smaller netlist. signoff afe is within its line of the budget, and so is the total.
+signoff afe is within its line of the budget, and so is the total. The own checks, the rebuilt size set, the size sets and the limits cases together take about 14 min, and signoff afe with the run on the klayout-pex netlists about 12 min. The run on the klayout-pex netlists spends its time on the rows, as its faults are held by signoff afe.
 
-`make tables` came after that run as well. On 2026-12-26, from an empty build/tables and pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, it took 20.9 s for its 21 ngspice runs, three for each corner, two at a time, and `make tables-test` took 3.4 s.
-
-`make limits-cases` came after that run as well. On 2026-12-26 it took 225 s for its three cases pinned to two CPUs by `taskset -c 1,7`, between 72 s and 80 s a case. Of each case, `signoff sim` of the loop, range and supply benches at the seven corners took 50 s to 57 s, `signoff run signoff/afe.toml --only drc,lvs` 17 s to 19 s, the own checks 3 s and the sizes and builds about 1 s. The same steps took 490 s pinned to one CPU by `taskset -c 7`. The test runs the loop, range and supply benches, which hold the rows that the cases tighten, leaves out the start-up bench, which sets the time of signoff afe, and builds all three cases in one copy of the project with the leaf cache of the build, so it adds about 4 min to the two-CPU CI run. `make sizing-report-test` takes about 3 s on one CPU.
-
-`make crossings` and `make mc300` came after that run as well, and neither is part of `make test`. On 2026-12-26, pinned to two CPUs by `taskset -c 4,5` while other branches built on other CPUs, `make crossings` took 195 s, of which each of the twelve crossings took 12 s to 23 s, and `make mc300` took 651 s, of which each corner's 300 samples took 196 s to 223 s.
-
-`make symbol-test` came after that run as well. On 2026-12-26, pinned to one CPU by `taskset -c 6` while other branches built on other CPUs, `bash tests/test_symbol.sh` took 4.6 s for its seven xschem netlists and four ngspice operating points, and `make symbol-test` took 19.2 s with the layouts target that it depends on, which `make test` runs once for every target. `multa symbol` reads no device table, so it adds well under a second to `make`.
-
-`make datasheet` and the datasheet's tests came after that run as well. On 2026-12-26, pinned to one CPU by `taskset -c 6`, which another build shared, `make datasheet` took 150 s from an empty build/signoff/datasheet, and 190 s in a second run while the other build was busier. Timed one at a time on the same CPU, the layouts step took about 31 s with its leaves cached, the curve benches at tt 81 s, the nominal offset at the seven corners 11 s, `signoff extract` 3 s, the layout picture 2 s and the curves 1.3 s. `make datasheet-spec-test` took 0.4 s, `make datasheet-tables-test` 5.9 s and `make datasheet-curves-test` 3.7 s, so the three add about 10 s to `make test`.
+Four targets stay outside `make test`. On 2026-12-26, pinned to two CPUs, `make crossings` took 195 s, of which each of the twelve crossings took 12 s to 23 s, and `make mc300` took 667 s, of which each corner's 300 samples took 202 s to 234 s. `make datasheet` took 150 s pinned to one CPU, of which the curve benches at tt took 81 s, and `make va-model` took 79.8 s pinned to one CPU, of which the offset bench over 30 samples took about 50 s. `make tables` took 20.9 s from an empty build/tables for its 21 ngspice runs, three for each corner, two at a time.
 
 The build of multa_ota alone, `multa build multa_ota` pinned to one CPU, which also draws multa_bias to take the height of multa_afe, took 2.28 s cold, with an empty leaf cache, and 0.14 s warm, with its leaves cached. `multa build multa_afe` took 0.34 s warm.
-
-The klayout-pex steps came after that run as well. On 2026-12-26, pinned to two CPUs by `taskset -c 2,3` while other branches built on other CPUs, `make kpex-venv` took 21.9 s from an empty target/kpex-venv and pip cache, downloads included. `make kpex` took 69.6 s, of which klayout-pex took 17.6 s on multa_ota and 37.0 s on multa_afe and the check of the built layouts about 14 s. `make pex-test` took 6.5 s, `make pex-hand` 8.9 s with both extractions of its track, and `make pex-compare` 75.8 s with its own runs of klayout-pex. `make test` runs klayout-pex once on each cell, through `make pex-compare`, so the three targets add about 1.5 min to it.
-
-The Verilog-A model came after that run as well. On 2026-12-26, pinned to one CPU by `taskset -c 7`, OpenVAF compiled it in 0.23 s. `make va-test` took 11.8 s. `make va-compare` took 27.4 s, of which the layout build that it shares with the rest of `make test` took 13.9 s, `signoff sim` of the four benches on the extracted multa_ota about 12 s and the runs of the model 0.3 s, so the three targets add about 25 s to `make test`. `make va-model`, outside `make test`, took 79.8 s, of which the offset bench over 30 samples took about 50 s.
