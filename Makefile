@@ -266,13 +266,16 @@ study-test: tool
 signoff-prim: layouts
 	signoff run signoff/prim.toml
 
+# each run's commit beside it, for the reports that name the layout they describe
 signoff-afe: layouts
 	signoff run signoff/afe.toml
+	git rev-parse --short HEAD > build/signoff/afe.commit
 
 # every row again on the klayout-pex netlists, whose faults signoff-afe holds, since a faulty copy is
 # extracted again by Magic only
 signoff-afe-kpex: kpex
 	signoff run signoff/afe_kpex.toml --only pex,spec
+	git rev-parse --short HEAD > build/signoff/afe_kpex.commit
 
 # ------------------------------------------------------------ extraction ----
 
@@ -373,9 +376,11 @@ sizing-report: layouts
 # afe_kpex.toml beside them
 extraction-report:
 	mkdir -p build/report
+	cmp -s build/signoff/afe.commit build/signoff/afe_kpex.commit || \
+	    { echo "extraction-report: the runs of afe.toml and afe_kpex.toml are not of one commit" >&2; exit 1; }
 	$(PYTHON) scripts/extraction_report.py signoff/afe.limits.toml build/signoff/afe/spec \
 	    build/signoff/schematic_corners/spec build/signoff/schematic_offset/spec \
-	    --second build/signoff/afe_kpex/spec > build/report/extraction.md.part
+	    --commit build/signoff/afe.commit --second build/signoff/afe_kpex/spec > build/report/extraction.md.part
 	$(call publish,build/report/extraction.md)
 	cp build/report/extraction.md report/extraction.md
 

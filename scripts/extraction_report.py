@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 import tomllib
 
@@ -140,17 +141,38 @@ def second_section(rows, magic, second, second_folder):
     return lines
 
 
+def option(arguments, name, what):
+    """The value of option NAME, taken out of ARGUMENTS, or None."""
+    if name not in arguments:
+        return None
+    at = arguments.index(name)
+    if at + 1 >= len(arguments):
+        fail(f"{name} needs {what}")
+    value = arguments[at + 1]
+    del arguments[at:at + 2]
+    return value
+
+
+def read_commit(path):
+    """The short hash that the sign-off target wrote beside its run."""
+    try:
+        with open(path) as handle:
+            text = handle.read().strip()
+    except OSError as error:
+        fail(f"no commit of the sign-off run in {path}: {error.strerror}")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", text):
+        fail(f"{path} holds '{text[:40]}', not the hash of a commit")
+    return text
+
+
 def main():
     arguments = sys.argv[1:]
-    second_folder = None
-    if "--second" in arguments:
-        at = arguments.index("--second")
-        if at + 1 >= len(arguments):
-            fail("--second needs the folder of a run")
-        second_folder = arguments[at + 1]
-        del arguments[at:at + 2]
-    if len(arguments) != 4:
-        fail("usage: extraction_report.py LIMITS EXTRACTED_RUN SCHEMATIC_RUN SCHEMATIC_OFFSET_RUN [--second RUN]")
+    second_folder = option(arguments, "--second", "the folder of a run")
+    commit_file = option(arguments, "--commit", "the file of the commit of the run")
+    if len(arguments) != 4 or commit_file is None:
+        fail("usage: extraction_report.py LIMITS EXTRACTED_RUN SCHEMATIC_RUN SCHEMATIC_OFFSET_RUN --commit FILE "
+             "[--second RUN]")
+    commit = read_commit(commit_file)
     limits, extracted_folder, schematic_folder, offset_folder = arguments
     rows = read_limits(limits)
     wanted = {row["name"] for row in rows}
@@ -162,7 +184,8 @@ def main():
         if any(netlist != "layout" for _, _, netlist in found):
             fail(f"the run in {extracted_folder} holds a figure of row {name} that is not from the extracted netlist")
 
-    lines = [HEADER, "## 1. Worst figure of each binding row\n",
+    lines = [HEADER, f"The runs were made on the layout of commit {commit}.\n",
+             "## 1. Worst figure of each binding row\n",
              "The table below sets the extracted worst figure of each binding row beside",
              "its schematic worst figure, each with the corner where it occurs.\n",
              "| Row | Limit | Unit | Schematic | Corner | Extracted | Corner | Change |",

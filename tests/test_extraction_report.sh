@@ -15,10 +15,12 @@ fresh() {
     rm -rf "$scratch/runs"
     mkdir -p "$scratch/runs"
     cp -r "$cases/extracted" "$cases/schematic" "$cases/offset" "$scratch/runs/"
+    echo 0123abc >"$scratch/runs/commit"
 }
 
 runs() {
-    echo "$cases/limits.toml" "$scratch/runs/extracted" "$scratch/runs/schematic" "$scratch/runs/offset"
+    echo "$cases/limits.toml" "$scratch/runs/extracted" "$scratch/runs/schematic" "$scratch/runs/offset" \
+        --commit "$scratch/runs/commit"
 }
 
 expect_table() {
@@ -161,8 +163,24 @@ for broken in missing schematic unnamed; do
     echo "ok    a second run $broken fails"
 done
 
+# the commit of the run, named in the report, and a missing or garbled one
+fresh
+python3 $report $(runs) | grep -qx "The runs were made on the layout of commit 0123abc." \
+    || { echo "FAIL: the report does not name the commit of the run" >&2; exit 1; }
+echo "ok    the commit of the run"
+
+fresh
+rm "$scratch/runs/commit"
+expect_failure "a missing commit" "no commit of the sign-off run"
+
+fresh
+echo "not a commit" >"$scratch/runs/commit"
+expect_failure "a garbled commit" "not the hash of a commit"
+
 printf '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 60\nmax = 90\n' >"$scratch/limits.toml"
-if python3 $report "$scratch/limits.toml" "$cases/extracted" "$cases/schematic" "$cases/offset" >/dev/null 2>"$scratch/log" \
+echo 0123abc >"$scratch/commit"
+if python3 $report "$scratch/limits.toml" "$cases/extracted" "$cases/schematic" "$cases/offset" --commit "$scratch/commit" \
+        >/dev/null 2>"$scratch/log" \
         || ! grep -q "has no single bound" "$scratch/log"; then
     echo "FAIL: a row with two bounds was not refused" >&2
     exit 1
