@@ -12,6 +12,8 @@ Most rows move by little, because the kit's device models add an estimate of
 the wiring around each schematic device (pre_layout = 1), where the extracted
 netlist sets pre_layout = 0 and gives the wiring as its own capacitances.
 
+The runs were made on the layout of commit e219dd8.
+
 ## 1. Worst figure of each binding row
 
 The table below sets the extracted worst figure of each binding row beside
