@@ -3,14 +3,13 @@
 # crossings_report.py    every row of multa_afe at every crossing
 # ----------------------------------------------------------------------------
 
-import csv
 import os
 import re
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from spec_values import load_toml, single_bound, value_lines
 from study_records import (commit_sentence, folder_of, layout_commit, read_output, read_pending, read_runs,
                            run_table)
 
@@ -46,17 +45,9 @@ def fail(message):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def load_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"cannot read {path}: {error}")
-
-
 def read_crossings(path):
     """The corners that the configuration adds, in its order."""
-    corners = load_toml(path).get("corner", [])
+    corners = load_toml(path, fail).get("corner", [])
     if not corners:
         fail(f"{path} adds no corner")
     return corners
@@ -65,14 +56,12 @@ def read_crossings(path):
 def read_limits(path):
     """Every binding row without samples, with its bench, bound, limit, unit and fixed conditions, and the
     corners of the specification."""
-    limits = load_toml(path)
+    limits = load_toml(path, fail)
     rows = []
     for spec in limits.get("spec", []):
         if spec.get("stretch") or "samples" in spec:
             continue
-        if ("min" in spec) == ("max" in spec):
-            fail(f"row {spec.get('name')} of {path} has no single bound")
-        bound = "min" if "min" in spec else "max"
+        bound = single_bound(spec, path, fail)
         rows.append({"name": spec["name"], "bench": spec["figure"].partition(".")[0], "bound": bound,
                      "limit": spec[bound], "unit": spec.get("unit", ""), "at": spec.get("at", {})})
     if not rows:
@@ -97,12 +86,7 @@ def benches_of(command):
 
 def read_values(folder, crossing):
     """The figures of a crossing's run by row name, each a list of (where, value, unit)."""
-    path = f"{folder}/spec/values.csv"
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.DictReader(handle))
-    except OSError as error:
-        fail(f"no values from the run in {folder}: {error.strerror}")
+    path, lines = value_lines(folder, fail, "spec/values.csv")
     values = {}
     for line in lines:
         if set(line) != {"row", "where", "value", "unit", "netlist"}:

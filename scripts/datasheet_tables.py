@@ -3,10 +3,13 @@
 # datasheet_tables.py    specification tables of the datasheet
 # ----------------------------------------------------------------------------
 
-import csv
 import math
+import os
 import sys
-import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from spec_values import load_toml, single_bound, value_lines
 
 HEADER = """\
 ..
@@ -31,19 +34,13 @@ def fail(message):
 
 def read_limits(path):
     """Corner names in their order and every row with its bound."""
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"cannot read {path}: {error}")
+    limits = load_toml(path, fail)
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if "tt" not in corners:
         fail(f"{path} has no corner tt")
     rows = []
     for spec in limits.get("spec", []):
-        if ("min" in spec) == ("max" in spec):
-            fail(f"row {spec.get('name')} of {path} has no single bound")
-        bound = "min" if "min" in spec else "max"
+        bound = single_bound(spec, path, fail)
         figure = spec.get("figure", "")
         if figure.endswith(LAYOUT_FIGURES):
             wanted = []
@@ -61,14 +58,7 @@ def read_limits(path):
 
 def read_values(folder, corners, rows):
     """Figures of every row by name, each a list of (corner, where, value)."""
-    path = f"{folder}/values.csv"
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.DictReader(handle))
-    except OSError as error:
-        fail(f"no values from the run in {folder}: {error.strerror}")
-    except csv.Error as error:
-        fail(f"{path} is no CSV: {error}")
+    path, lines = value_lines(folder, fail)
     by_name = {row["name"]: row for row in rows}
     figures = {}
     seen = set()

@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from wiring_cap import NetlistError, logical_lines, spice_value
+from wiring_cap import NetlistError, capacitor_farads, logical_lines, spice_value
 
 DESCRIPTION = """\
 Writes the netlist that klayout-pex extracted from a flattened copy of CELL
@@ -210,14 +210,7 @@ def read_kpex(path, cell):
         if not inside or keyword.startswith("."):
             continue
         if keyword[0] == "c":
-            if len(words) != 4:
-                raise NetlistError(f"{where}: unparsed capacitor line '{line}'")
-            try:
-                farads = spice_value(words[3])
-            except ValueError:
-                raise NetlistError(f"{where}: unparsed capacitor value '{words[3]}'")
-            if farads < 0:
-                raise NetlistError(f"{where}: negative capacitor value '{words[3]}'")
+            farads = capacitor_farads(words, line, where)
             extraction.capacitors.append((where, words[1], words[2], farads))
         elif keyword[0] in "xr":
             extraction.devices.append((where, words))

@@ -6,11 +6,11 @@
 import csv
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from spec_values import CORNERS, read_rows
+from spec_values import CORNERS, load_toml, read_rows
+from study_records import read_pending
 
 # rows held to an error in volts, every other row to a fraction of the simulated figure
 ABSOLUTE = {"out_low": 0.030, "out_high": 0.030}
@@ -45,12 +45,7 @@ def fail(message):
 
 def read_limits(path):
     """Names of the rows of a limits file, in its order."""
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"cannot read {path}: {error}")
-    names = [spec.get("name") for spec in limits.get("spec", [])]
+    names = [spec.get("name") for spec in load_toml(path, fail).get("spec", [])]
     if not names or None in names:
         fail(f"{path} holds no rows, or a row without a name")
     return names
@@ -96,21 +91,6 @@ def read_simulated(folder):
             fail(f"the run in {folder} holds two figures of row {row} at {corner}")
         simulated[(row, corner)] = (value, unit)
     return simulated
-
-
-def read_pending(path):
-    """Reason of every listed row of this report, by row name."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    listed = {}
-    for line in lines:
-        key, _, reason = line.partition(" ")
-        if key.startswith(PENDING):
-            listed[key[len(PENDING):]] = reason.strip()
-    return listed
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +163,7 @@ def main():
     names = read_limits(limits_path)
     predicted = read_predicted(predicted_path)
     simulated = read_simulated(folder)
-    listed = read_pending(pending_path)
+    listed = read_pending(pending_path, PENDING, fail)
     rows = compare(names, predicted, simulated)
 
     unlisted = [row for row, found in rows.items() if not found["met"] and row not in listed]

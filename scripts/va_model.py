@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from va_records import EXTRACTED, read_record, read_runs, figure
+from va_records import EXTRACTED, figure, read_commit, read_record, read_runs
 
 # internal scale of the model's integrating node, as in the template
 CAP = 1e-12
@@ -136,13 +136,6 @@ def fail(message):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-def read_commit(path):
-    _, lines = read_record(path, fail)
-    if not lines or not re.fullmatch(r"[0-9a-f]{7,40}", lines[0]):
-        fail(f"{path} gives no commit")
-    return lines[0], lines[1:]
-
 
 def read_sigma(path):
     """offset_sigma at tt from the values.csv of a recorded mismatch run, and the run's command."""
@@ -275,7 +268,7 @@ def main():
     parser.add_argument("sigma", help="record of signoff sim of offset at tt with mismatch")
     arguments = parser.parse_args()
 
-    commit, changes = read_commit(arguments.commit)
+    commit, changes = read_commit(arguments.commit, fail)
     ota = read_runs(arguments.ota, EXTRACTED, fail)
     offset = read_runs(arguments.offset, EXTRACTED, fail)
     sigma_commands, sigma_mv, sigma_where = read_sigma(arguments.sigma)

@@ -25,6 +25,22 @@ def read_record(path, fail):
     return commands, [line for line in lines if not line.startswith("$ ")]
 
 
+def read_commit(path, fail):
+    """The commit that a record names on its first line, and the lines after it."""
+    _, lines = read_record(path, fail)
+    if not lines or not re.fullmatch(r"[0-9a-f]{7,40}", lines[0]):
+        fail(f"{path} gives no commit")
+    return lines[0], lines[1:]
+
+
+def corner_figures(path, corner, text, fail):
+    """Figures as text by name from the 'name=value, name=value' of a corner's line."""
+    pairs = re.findall(rf"(\w+)=({NUMBER})(?:, |$)", text)
+    if ", ".join(f"{name}={value}" for name, value in pairs) != text:
+        fail(f"{path}: the run at {corner} gave no figures: '{text}'")
+    return dict(pairs)
+
+
 def figure_pairs(text):
     """Pairs of 'name=value, name=value', or None where the text is not only that."""
     pairs = re.findall(rf"(\w+)=({NUMBER})(?:, |$)", text)

@@ -66,6 +66,19 @@ def spice_value(text):
     return float(match.group(1)) * scale
 
 
+def capacitor_farads(words, line, where):
+    """Value of a capacitor line 'cname a b value', which must not be negative."""
+    if len(words) != 4:
+        raise NetlistError(f"{where}: unparsed capacitor line '{line}'")
+    try:
+        farads = spice_value(words[3])
+    except ValueError:
+        raise NetlistError(f"{where}: unparsed capacitor value '{words[3]}'")
+    if farads < 0:
+        raise NetlistError(f"{where}: negative capacitor value '{words[3]}'")
+    return farads
+
+
 def text_lines(data, path):
     """Lines of a netlist file, which must be text."""
     nul = data.find(b"\0")
@@ -137,14 +150,7 @@ def read_subcircuit(path, cell):
         positional = [word for word in words[1:] if "=" not in word]
         kind = keyword[0]
         if kind == "c":
-            if len(words) != 4:
-                raise NetlistError(f"{path}:{number}: unparsed capacitor line '{line}'")
-            try:
-                farads = spice_value(words[3])
-            except ValueError:
-                raise NetlistError(f"{path}:{number}: unparsed capacitor value '{words[3]}'")
-            if farads < 0:
-                raise NetlistError(f"{path}:{number}: negative capacitor value '{words[3]}'")
+            farads = capacitor_farads(words, line, f"{path}:{number}")
             capacitors.append((number, words[1].lower(), words[2].lower(), farads))
             nodes.update((words[1].lower(), words[2].lower()))
         elif kind == "x":
