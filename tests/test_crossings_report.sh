@@ -7,8 +7,7 @@ set -eu
 cd "$(dirname "$0")/.."
 root=$PWD
 cases=tests/cases/crossings_report
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
+source tests/report_harness.sh
 case=$scratch/case
 
 # a copy of the case with an empty pending list, for one changed file at a time
@@ -18,40 +17,9 @@ fresh() {
     : >"$case/pending"
 }
 
-# the report and its exit status, run where the recorded folders lie
-report() {
-    status=0
-    (cd "$case" && python3 "$root/scripts/crossings_report.py" crossings.toml limits.toml records pending) \
-        >"$scratch/report" 2>"$scratch/log" || status=$?
-}
-
-expect_lines() {
-    local name=$1 pattern=$2 want_status=$3 output
-    report
-    if [ "$status" != "$want_status" ]; then
-        echo "FAIL: $name exited $status, not $want_status" >&2
-        cat "$scratch/log" >&2
-        exit 1
-    fi
-    output=$(grep -- "$pattern" "$scratch/report" || true)
-    if [ "$output" != "$(cat)" ]; then
-        echo "FAIL: $name gave the lines" >&2
-        echo "$output" >&2
-        exit 1
-    fi
-    echo "ok    $name"
-}
-
-expect_failure() {
-    local name=$1 pattern=$2
-    report
-    if [ "$status" != 2 ]; then
-        echo "FAIL: $name exited $status, not 2" >&2
-        exit 1
-    fi
-    [ ! -s "$scratch/report" ] || { echo "FAIL: $name wrote a report" >&2; exit 1; }
-    grep -q -- "$pattern" "$scratch/log" || { echo "FAIL: $name did not say '$pattern'" >&2; cat "$scratch/log" >&2; exit 1; }
-    echo "ok    $name fails"
+# the report, run where the recorded folders lie
+report_command() {
+    (cd "$case" && python3 "$root/scripts/crossings_report.py" crossings.toml limits.toml records pending)
 }
 
 # ----------------------------------------------------------------------------
@@ -59,7 +27,7 @@ expect_failure() {
 # ----------------------------------------------------------------------------
 
 fresh
-expect_lines "figures at each crossing" '^| [a-z]* | \(cold\|hot\)' 0 <<'ROWS'
+expect_lines "figures at each crossing" 0 grep -- '^| [a-z]* | \(cold\|hot\)' <<'ROWS'
 | gain | cold | 61 | at least 60 | dB | met |
 | level | cold vdd=3.3 | 2.95 | at least 2.9 | V | met |
 | current | cold | 120 | at most 300 | uA | met |
@@ -76,12 +44,12 @@ grep -q 'layout of commit 5b951a7\.' "$scratch/report" || { echo "FAIL: the repo
 echo "ok    the report names its command and commit"
 
 # gain is worst at the first crossing, level and current at the second
-fresh
-expect_lines "worst figures" '^| [a-z]* | at ' 0 <<'ROWS'
-| gain | at least 60 | dB | 61 | cold | met |
+WORST='| gain | at least 60 | dB | 61 | cold | met |
 | level | at least 2.9 | V | 2.92 | hot vdd=3.3 | met |
-| current | at most 300 | uA | 250 | hot | met |
-ROWS
+| current | at most 300 | uA | 250 | hot | met |'
+
+fresh
+expect_lines "worst figures" 0 grep -- '^| [a-z]* | at ' <<<"$WORST"
 
 # the same with the crossings and every file's lines in the other order
 fresh
@@ -91,18 +59,11 @@ path = sys.argv[1]
 head, *blocks = open(path).read().split("[[corner]]")
 open(path, "w").write(head + "".join("[[corner]]" + block.rstrip() + "\n\n" for block in reversed(blocks)))
 EOF
-for file in "$case"/runs/*/spec/values.csv; do
-    { head -n 1 "$file"; tail -n +2 "$file" | tac; } >"$file.new"
-    mv "$file.new" "$file"
-done
-expect_lines "worst figures in the other order" '^| [a-z]* | at ' 0 <<'ROWS'
-| gain | at least 60 | dB | 61 | cold | met |
-| level | at least 2.9 | V | 2.92 | hot vdd=3.3 | met |
-| current | at most 300 | uA | 250 | hot | met |
-ROWS
+reverse_lines "$case"/runs/*/spec/values.csv
+expect_lines "worst figures in the other order" 0 grep -- '^| [a-z]* | at ' <<<"$WORST"
 
 fresh
-expect_lines "a row fixed at 3.3 V" '^Row level' 0 <<'ROWS'
+expect_lines "a row fixed at 3.3 V" 0 grep -- '^Row level' <<'ROWS'
 Row level is judged at 3.3 V, as the specification's at = {vdd = 3.3} asks, so at the crossing cold signoff runs it at 3.3 V with the other conditions of the crossing. Under those conditions a run can repeat a corner of the specification, where CI runs the same rows, and here cold repeats ss_cold.
 ROWS
 
@@ -113,7 +74,7 @@ ROWS
 fresh
 sed -i 's/^gain,cold,61,/gain,cold,60,/' "$case/runs/cold/spec/values.csv"
 sed -i 's/^current,hot,250,/current,hot,300,/' "$case/runs/hot/spec/values.csv"
-expect_lines "figures on their limits" '| met |$' 0 <<'ROWS'
+expect_lines "figures on their limits" 0 grep -- '| met |$' <<'ROWS'
 | gain | at least 60 | dB | 60 | cold | met |
 | level | at least 2.9 | V | 2.92 | hot vdd=3.3 | met |
 | current | at most 300 | uA | 300 | hot | met |
@@ -127,7 +88,7 @@ ROWS
 
 fresh
 sed -i 's/^gain,cold,61,/gain,cold,59.999,/' "$case/runs/cold/spec/values.csv"
-expect_lines "a least figure just under its limit" '| missed |$' 1 <<'ROWS'
+expect_lines "a least figure just under its limit" 1 grep -- '| missed |$' <<'ROWS'
 | gain | at least 60 | dB | 59.999 | cold | missed |
 | gain | cold | 59.999 | at least 60 | dB | missed |
 | gain | cold | 59.999 | at least 60 | dB | missed |
@@ -136,7 +97,7 @@ grep -q "rows gain miss and are not listed" "$scratch/log" || { echo "FAIL: the 
 
 fresh
 sed -i 's/^current,hot,250,/current,hot,300.001,/' "$case/runs/hot/spec/values.csv"
-expect_lines "a greatest figure just over its limit" '| missed |$' 1 <<'ROWS'
+expect_lines "a greatest figure just over its limit" 1 grep -- '| missed |$' <<'ROWS'
 | current | at most 300 | uA | 300.001 | hot | missed |
 | current | hot | 300.001 | at most 300 | uA | missed |
 | current | hot | 300.001 | at most 300 | uA | missed |
@@ -145,7 +106,7 @@ ROWS
 fresh
 sed -i 's/^level,cold vdd=3.3,2.95,/level,cold vdd=3.3,2.8999,/' "$case/runs/cold/spec/values.csv"
 echo "multa:crossings:level reason of the test" >"$case/pending"
-expect_lines "a listed miss" '| missed, listed |$' 0 <<'ROWS'
+expect_lines "a listed miss" 0 grep -- '| missed, listed |$' <<'ROWS'
 | level | at least 2.9 | V | 2.8999 | cold vdd=3.3 | missed, listed |
 | level | cold vdd=3.3 | 2.8999 | at least 2.9 | V | missed, listed |
 | level | cold vdd=3.3 | 2.8999 | at least 2.9 | V | missed, listed |
@@ -153,13 +114,13 @@ ROWS
 
 fresh
 echo "multa:crossings:gain reason of the test" >"$case/pending"
-expect_failure "a listed row that does not miss" "rows gain are listed in pending and do not miss"
+expect_refusal "a listed row that does not miss" "rows gain are listed in pending and do not miss"
 
 # a void run leaves the row out of values.csv, and signoff says why
 fresh
 sed -i '/^gain,hot,/d' "$case/runs/hot/spec/values.csv"
 echo "row gain, not measured: 1 of 1 runs gave no value: at hot, ngspice: no convergence" >>"$case/records/hot.txt"
-expect_lines "a row without a figure" 'not measured' 1 <<'ROWS'
+expect_lines "a row without a figure" 1 grep -- 'not measured' <<'ROWS'
 | gain | at least 60 | dB | none | hot | not measured |
 | gain | hot | none | at least 60 | dB | not measured |
 | gain | hot | none | at least 60 | dB | not measured |
@@ -173,70 +134,70 @@ grep -q '^Row gain has no figure at hot, and signoff said: 1 of 1 runs gave no v
 
 fresh
 sed -i '/^gain,hot,/d' "$case/runs/hot/spec/values.csv"
-expect_failure "a row left out without a reason" "has no figure of row gain and no reason"
+expect_refusal "a row left out without a reason" "has no figure of row gain and no reason"
 
 fresh
 rm -r "$case/runs/hot"
-expect_failure "a missing run folder" "the folder runs/hot of the run hot is missing"
+expect_refusal "a missing run folder" "the folder runs/hot of the run hot is missing"
 
 fresh
 rm "$case/runs/cold/spec/values.csv"
-expect_failure "a run folder without values" "no values from the run in runs/cold"
+expect_refusal "a run folder without values" "no values from the run in runs/cold"
 
 fresh
 sed -i 's/^current,cold,120,/current,cold,one hundred,/' "$case/runs/cold/spec/values.csv"
-expect_failure "a garbled figure" "holds the value 'one hundred' for current"
+expect_refusal "a garbled figure" "holds the value 'one hundred' for current"
 
 fresh
 sed -i 's/^current,cold,120,/current,cold,nan,/' "$case/runs/cold/spec/values.csv"
-expect_failure "a figure that is no number" "holds the value 'nan' for current"
+expect_refusal "a figure that is no number" "holds the value 'nan' for current"
 
 fresh
 sed -i '1s/.*/row,where,value,netlist/' "$case/runs/cold/spec/values.csv"
-expect_failure "a values file with other columns" "has columns"
+expect_refusal "a values file with other columns" "has columns"
 
 fresh
 sed -i 's/^current,cold,120,uA,layout/current,cold,120,uA,schematic/' "$case/runs/cold/spec/values.csv"
-expect_failure "a schematic figure" "not from the extracted netlist"
+expect_refusal "a schematic figure" "not from the extracted netlist"
 
 fresh
 sed -i 's/^current,cold,/current,hot,/' "$case/runs/cold/spec/values.csv"
-expect_failure "a figure of another crossing" "holds a figure at 'hot', not at cold"
+expect_refusal "a figure of another crossing" "holds a figure at 'hot', not at cold"
 
 fresh
 sed -i 's/^current,cold,120,uA,/current,cold,120,mA,/' "$case/runs/cold/spec/values.csv"
-expect_failure "a figure in another unit" "gives row current in 'mA'"
+expect_refusal "a figure in another unit" "gives row current in 'mA'"
 
 fresh
 echo "rate,cold,7,V/us,layout" >>"$case/runs/cold/spec/values.csv"
-expect_failure "a figure of no binding row" "holds figures of rate"
+expect_refusal "a figure of no binding row" "holds figures of rate"
 
 fresh
 sed -i '/^hot\t/d' "$case/records/runs.tsv"
-expect_failure "a crossing without a run" "no run of the crossing hot"
+expect_refusal "a crossing without a run" "no run of the crossing hot"
 
 fresh
 rm "$case/records/runs.tsv"
-expect_failure "no runs recorded" "no runs recorded in records"
+expect_refusal "no runs recorded" "no runs recorded in records"
 
 fresh
 sed -i '1s/.*/name\tfolder\tcommand/' "$case/records/runs.tsv"
-expect_failure "a garbled run list" "does not begin with the columns"
+expect_refusal "a garbled run list" "does not begin with the columns"
 
 fresh
 sed -i 's/^hot\truns\/hot\t0\t10.0\t/hot\truns\/hot\tzero\t10.0\t/' "$case/records/runs.tsv"
-expect_failure "a run without an exit status" "line 4 of records/runs.tsv has no number"
+expect_refusal "a run without an exit status" "line 4 of records/runs.tsv has no number"
 
 fresh
 sed -i 's/^extract\truns\/extract\t0\t/extract\truns\/extract\t1\t/' "$case/records/runs.tsv"
-expect_failure "an extraction that failed" "records no signoff extract that matched"
+expect_refusal "an extraction that failed" "records no signoff extract that matched"
 
 fresh
 rm "$case/records/cold.txt"
-expect_failure "a run without its output" "no output of the run cold"
+expect_refusal "a run without its output" "no output of the run cold"
 
 fresh
 : >"$case/records/commit"
-expect_failure "no commit" "holds no commit"
+expect_refusal "no commit" "holds no commit"
 
 echo "crossings report: all checks pass"

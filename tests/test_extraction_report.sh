@@ -6,15 +6,12 @@ set -eu
 
 cd "$(dirname "$0")/.."
 cases=tests/cases/extraction_report
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-report=scripts/extraction_report.py
+source tests/report_harness.sh
+script=scripts/extraction_report.py
 
 # a copy of the three runs, for one changed file at a time
 fresh() {
-    rm -rf "$scratch/runs"
-    mkdir -p "$scratch/runs"
-    cp -r "$cases/extracted" "$cases/schematic" "$cases/offset" "$scratch/runs/"
+    fresh_copy "$scratch/runs" "$cases/extracted" "$cases/schematic" "$cases/offset"
     echo 0123abc >"$scratch/runs/commit"
 }
 
@@ -23,25 +20,12 @@ runs() {
         --commit "$scratch/runs/commit"
 }
 
-expect_table() {
-    local name=$1 output
-    output=$(python3 $report $(runs) | grep '^| [a-z]')
-    if [ "$output" != "$(cat)" ]; then
-        echo "FAIL: $name gave the rows" >&2
-        echo "$output" >&2
-        exit 1
-    fi
-    echo "ok    $name"
+report_command() {
+    python3 $script $(runs) "$@"
 }
 
-expect_failure() {
-    local name=$1 pattern=$2 log=$scratch/log
-    if python3 $report $(runs) >"$log" 2>&1; then
-        echo "FAIL: $name passed" >&2
-        exit 1
-    fi
-    grep -q -- "$pattern" "$log" || { echo "FAIL: $name did not say '$pattern'" >&2; cat "$log" >&2; exit 1; }
-    echo "ok    $name fails"
+expect_table() {
+    expect_lines "$1" 0 grep '^| [a-z]'
 }
 
 # ----------------------------------------------------------------------------
@@ -49,39 +33,24 @@ expect_failure() {
 # ----------------------------------------------------------------------------
 
 # gain is a least row and current a greatest row, each worst in the middle of its lines
-fresh
-expect_table "worst figures" <<'ROWS'
-| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1.000 |
+WORST='| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1.000 |
 | current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2.000 |
-| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.100 |
-ROWS
+| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.100 |'
+
+fresh
+expect_table "worst figures" <<<"$WORST"
 
 # the same figures with every file's lines in the other order
 fresh
-for run in extracted schematic offset; do
-    file=$scratch/runs/$run/values.csv
-    { head -n 1 "$file"; tail -n +2 "$file" | tac; } >"$file.new"
-    mv "$file.new" "$file"
-done
-expect_table "worst figures in the other order" <<'ROWS'
-| gain | at least 60 | dB | 66 | ss_hot_low | 65 | ss_hot_low | -1.000 |
-| current | at most 300 | uA | 228 | ff_hot_high | 230 | ff_hot_high | +2.000 |
-| offset | at most 2 | mV | 1.2 | tt | 1.1 | tt | -0.100 |
-ROWS
+reverse_lines "$scratch"/runs/{extracted,schematic,offset}/values.csv
+expect_table "worst figures in the other order" <<<"$WORST"
 
 # ----------------------------------------------------------------------------
 # Margin sentence
 # ----------------------------------------------------------------------------
 
 expect_sentence() {
-    local name=$1 want=$2 output
-    output=$(python3 $report $(runs) | tail -n 1)
-    if [ "$output" != "$want" ]; then
-        echo "FAIL: $name gave the sentence" >&2
-        echo "$output" >&2
-        exit 1
-    fi
-    echo "ok    $name"
+    expect_lines "$1" 0 tail -n 1 <<<"$2"
 }
 
 # a least row and a greatest row losing margin, and a greatest row gaining it
@@ -128,11 +97,9 @@ sed -i -e 's/^gain,ss_hot_low,65,/gain,ss_hot_low,64.5,/' -e 's/^current,ff_hot_
     "$scratch/runs/second/values.csv"
 for order in as-written reversed; do
     if [ $order = reversed ]; then
-        file=$scratch/runs/second/values.csv
-        { head -n 1 "$file"; tail -n +2 "$file" | tac; } >"$file.new"
-        mv "$file.new" "$file"
+        reverse_lines "$scratch/runs/second/values.csv"
     fi
-    output=$(python3 $report $(runs) --second "$scratch/runs/second" | sed -n '/^## 2/,$p' | grep '^| [a-z]')
+    output=$(report_command --second "$scratch/runs/second" | sed -n '/^## 2/,$p' | grep '^| [a-z]')
     want='| gain | at least 60 | dB | 65 | ss_hot_low | 64.5 | ss_hot_low | -0.500 |
 | current | at most 300 | uA | 230 | ff_hot_high | 231 | ff_hot_high | +1.000 |
 | offset | at most 2 | mV | 1.1 | tt | 1.1 | tt | +0.000 |'
@@ -155,7 +122,7 @@ for broken in missing schematic unnamed; do
         unnamed) pattern="--second needs the folder of a run" ;;
     esac
     if [ $broken = unnamed ]; then set -- --second; else set -- --second "$scratch/runs/second"; fi
-    if python3 $report $(runs) "$@" >"$scratch/log" 2>&1 || ! grep -q -- "$pattern" "$scratch/log"; then
+    if report_command "$@" >"$scratch/log" 2>&1 || ! grep -q -- "$pattern" "$scratch/log"; then
         echo "FAIL: a second run $broken was not refused with '$pattern'" >&2
         cat "$scratch/log" >&2
         exit 1
@@ -165,7 +132,7 @@ done
 
 # the commit of the run, named in the report, and a missing or garbled one
 fresh
-python3 $report $(runs) | grep -qx "The runs were made on the layout of commit 0123abc." \
+report_command | grep -qx "The runs were made on the layout of commit 0123abc." \
     || { echo "FAIL: the report does not name the commit of the run" >&2; exit 1; }
 echo "ok    the commit of the run"
 
@@ -179,7 +146,7 @@ expect_failure "a garbled commit" "not the hash of a commit"
 
 printf '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 60\nmax = 90\n' >"$scratch/limits.toml"
 echo 0123abc >"$scratch/commit"
-if python3 $report "$scratch/limits.toml" "$cases/extracted" "$cases/schematic" "$cases/offset" --commit "$scratch/commit" \
+if python3 $script "$scratch/limits.toml" "$cases/extracted" "$cases/schematic" "$cases/offset" --commit "$scratch/commit" \
         >/dev/null 2>"$scratch/log" \
         || ! grep -q "has no single bound" "$scratch/log"; then
     echo "FAIL: a row with two bounds was not refused" >&2

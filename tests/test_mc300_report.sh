@@ -7,8 +7,7 @@ set -eu
 cd "$(dirname "$0")/.."
 root=$PWD
 cases=tests/cases/mc300_report
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
+source tests/report_harness.sh
 case=$scratch/case
 samples=$case/runs/tt/spec/offset
 
@@ -27,11 +26,9 @@ fresh() {
     done
 }
 
-# the report and its exit status, run where the recorded folders lie
-report() {
-    status=0
-    (cd "$case" && python3 "$root/scripts/mc300_report.py" limits.toml records pending) \
-        >"$scratch/report" 2>"$scratch/log" || status=$?
+# the report, run where the recorded folders lie
+report_command() {
+    (cd "$case" && python3 "$root/scripts/mc300_report.py" limits.toml records pending)
 }
 
 # the offsets of the four samples in the order of their seeds
@@ -44,32 +41,7 @@ offsets() {
 }
 
 expect_row() {
-    local name=$1 want_status=$2 want=$3 output
-    report
-    if [ "$status" != "$want_status" ]; then
-        echo "FAIL: $name exited $status, not $want_status" >&2
-        cat "$scratch/log" >&2
-        exit 1
-    fi
-    output=$(grep '^| tt | [-0-9]' "$scratch/report")
-    if [ "$output" != "$want" ]; then
-        echo "FAIL: $name gave the row" >&2
-        echo "$output" >&2
-        exit 1
-    fi
-    echo "ok    $name"
-}
-
-expect_failure() {
-    local name=$1 pattern=$2
-    report
-    if [ "$status" != 2 ]; then
-        echo "FAIL: $name exited $status, not 2" >&2
-        exit 1
-    fi
-    [ ! -s "$scratch/report" ] || { echo "FAIL: $name wrote a report" >&2; exit 1; }
-    grep -q -- "$pattern" "$scratch/log" || { echo "FAIL: $name did not say '$pattern'" >&2; cat "$scratch/log" >&2; exit 1; }
-    echo "ok    $name fails"
+    expect_lines "$1" "$2" grep '^| tt | [-0-9]' <<<"$3"
 }
 
 # ----------------------------------------------------------------------------
@@ -120,7 +92,7 @@ expect_row "a listed miss" 0 \
 
 fresh
 echo "multa:mc300:tt reason of the test" >"$case/pending"
-expect_failure "a listed corner that does not miss" "corners tt are listed in pending and do not miss"
+expect_refusal "a listed corner that does not miss" "corners tt are listed in pending and do not miss"
 
 # ----------------------------------------------------------------------------
 # Agreement with signoff
@@ -128,11 +100,11 @@ expect_failure "a listed corner that does not miss" "corners tt are listed in pe
 
 fresh
 sed -i 's/,2.0,mV,/,2.0001,mV,/' "$case/runs/tt/spec/values.csv"
-expect_failure "a sigma other than signoff's" "is 2 from the samples and 2.0001 in signoff's values.csv"
+expect_refusal "a sigma other than signoff's" "is 2 from the samples and 2.0001 in signoff's values.csv"
 
 fresh
 sed -i 's/(sigma 2)/(sigma 2.01)/' "$case/records/tt.txt"
-expect_failure "a sigma that does not round to the printed one" "does not round to the 2.01 that signoff printed"
+expect_refusal "a sigma that does not round to the printed one" "does not round to the 2.01 that signoff printed"
 
 fresh
 sed -i 's/(sigma 2)/(sigma 2.00)/' "$case/records/tt.txt"
@@ -141,7 +113,7 @@ expect_row "a sigma that rounds to the printed one" 0 \
 
 fresh
 sed -i '/(sigma 2)/d' "$case/records/tt.txt"
-expect_failure "no printed sigma" "printed the sigma at tt 0 times"
+expect_refusal "no printed sigma" "printed the sigma at tt 0 times"
 
 # ----------------------------------------------------------------------------
 # Broken input
@@ -149,58 +121,58 @@ expect_failure "no printed sigma" "printed the sigma at tt 0 times"
 
 fresh
 rm -r "$case/runs/tt"
-expect_failure "a missing run folder" "the folder runs/tt of the run tt is missing"
+expect_refusal "a missing run folder" "the folder runs/tt of the run tt is missing"
 
 fresh
 rm -r "$samples/tt_sample_220003"
-expect_failure "a missing sample" "holds 3 samples at tt, not 4"
+expect_refusal "a missing sample" "holds 3 samples at tt, not 4"
 
 fresh
 rm "$samples/tt_sample_220002/run.log"
-expect_failure "a sample without a log" "sample runs/tt/spec/offset/tt_sample_220002 is incomplete"
+expect_refusal "a sample without a log" "sample runs/tt/spec/offset/tt_sample_220002 is incomplete"
 
 fresh
 sed -i 's/^vos_mv = .*/vos_mv = 1.5 mV/' "$samples/tt_sample_220002/run.log"
-expect_failure "a garbled offset" "has the unreadable line 'vos_mv = 1.5 mV'"
+expect_refusal "a garbled offset" "has the unreadable line 'vos_mv = 1.5 mV'"
 
 fresh
 echo "vos_mv = 1.5" >>"$samples/tt_sample_220002/run.log"
-expect_failure "an offset printed twice" "prints vos_mv 2 times"
+expect_refusal "an offset printed twice" "prints vos_mv 2 times"
 
 fresh
 sed -i 's/^.option seed=220002/.option seed=220001/' "$samples/tt_sample_220002/run.sp"
-expect_failure "two samples with one seed" "two samples with one seed"
+expect_refusal "two samples with one seed" "two samples with one seed"
 
 fresh
 sed -i '/^.option seed/d' "$samples/tt_sample_220002/run.sp"
-expect_failure "a sample without a seed" "sets its seed 0 times"
+expect_refusal "a sample without a seed" "sets its seed 0 times"
 
 fresh
 rm "$case/runs/tt/spec/values.csv"
-expect_failure "a run folder without values" "no values from the run in runs/tt"
+expect_refusal "a run folder without values" "no values from the run in runs/tt"
 
 fresh
 sed -i 's/,2.0,mV,/,two,mV,/' "$case/runs/tt/spec/values.csv"
-expect_failure "a garbled sigma" "holds the value 'two' for spread"
+expect_refusal "a garbled sigma" "holds the value 'two' for spread"
 
 fresh
 sed -i 's/sigma of 4 samples/sigma of 30 samples/' "$case/runs/tt/spec/values.csv"
-expect_failure "a sigma of other samples" "not at tt over 4 samples"
+expect_refusal "a sigma of other samples" "not at tt over 4 samples"
 
 fresh
 sed -i 's/,mV,layout/,mV,schematic/' "$case/runs/tt/spec/values.csv"
-expect_failure "a schematic sigma" "not from the extracted netlist"
+expect_refusal "a schematic sigma" "not from the extracted netlist"
 
 fresh
 sed -i 's/ --seed 22 / /' "$case/records/runs.tsv"
-expect_failure "a run without a seed" "does not give --seed once"
+expect_refusal "a run without a seed" "does not give --seed once"
 
 fresh
 rm "$case/records/runs.tsv"
-expect_failure "no runs recorded" "no runs recorded in records"
+expect_refusal "no runs recorded" "no runs recorded in records"
 
 fresh
 rm "$case/records/commit"
-expect_failure "no commit" "no commit recorded"
+expect_refusal "no commit" "no commit recorded"
 
 echo "mc300 report: all checks pass"

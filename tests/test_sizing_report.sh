@@ -6,15 +6,12 @@ set -eu
 
 cd "$(dirname "$0")/.."
 cases=tests/cases/sizing_report
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-report=scripts/sizing_report.py
+source tests/report_harness.sh
+script=scripts/sizing_report.py
 
 # a copy of the inputs, for one changed file at a time
 fresh() {
-    rm -rf "$scratch/inputs"
-    mkdir -p "$scratch/inputs"
-    cp -r "$cases/limits.toml" "$cases/predicted.csv" "$cases/schematic" "$cases/pending" "$scratch/inputs/"
+    fresh_copy "$scratch/inputs" "$cases/limits.toml" "$cases/predicted.csv" "$cases/schematic" "$cases/pending"
 }
 
 inputs() {
@@ -22,38 +19,26 @@ inputs() {
         "$scratch/inputs/pending"
 }
 
+report_command() {
+    python3 $script $(inputs)
+}
+
 listed() {
     echo "multa:sizing_report:$1                 $2" >>"$scratch/inputs/pending"
 }
 
-expect_table() {
-    local name=$1 output
-    output=$(python3 $report $(inputs) | sed -n '/^## 1/,/^## 2/p' | grep '^| [a-z]')
-    if [ "$output" != "$(cat)" ]; then
-        echo "FAIL: $name gave the rows" >&2
-        echo "$output" >&2
-        exit 1
-    fi
-    echo "ok    $name"
+# the rows of the first table
+first_table() {
+    sed -n '/^## 1/,/^## 2/p' | grep '^| [a-z]'
 }
 
-expect_failure() {
-    local name=$1 pattern=$2 log=$scratch/log
-    if python3 $report $(inputs) >"$log" 2>&1; then
-        echo "FAIL: $name passed" >&2
-        exit 1
-    fi
-    grep -q -- "$pattern" "$log" || { echo "FAIL: $name did not say '$pattern'" >&2; cat "$log" >&2; exit 1; }
-    echo "ok    $name fails"
+expect_table() {
+    expect_lines "$1" 0 first_table
 }
 
 # the same files with every line after the header in the other order
 reverse() {
-    local file
-    for file in "$scratch/inputs/predicted.csv" "$scratch/inputs/schematic/values.csv"; do
-        { head -n 1 "$file"; tail -n +2 "$file" | tac; } >"$file.new"
-        mv "$file.new" "$file"
-    done
+    reverse_lines "$scratch/inputs/predicted.csv" "$scratch/inputs/schematic/values.csv"
 }
 
 # ----------------------------------------------------------------------------
@@ -62,20 +47,16 @@ reverse() {
 
 # ugf and supply_current worst at their first corner, out_high at its second,
 # each 0.1% or 0.5 mV inside its bound where it is worst
-fresh
-expect_table "worst corners" <<'ROWS'
-| ugf | MHz | tt | 11.49 | 10 | +14.9% | 15% | met |
+WORST='| ugf | MHz | tt | 11.49 | 10 | +14.9% | 15% | met |
 | out_high | V | ff_hot_high | 2.9705 | 3 | -29.5 mV | 30 mV | met |
-| supply_current | uA | tt | 152 | 160 | -5.0% | 15% | met |
-ROWS
+| supply_current | uA | tt | 152 | 160 | -5.0% | 15% | met |'
+
+fresh
+expect_table "worst corners" <<<"$WORST"
 
 fresh
 reverse
-expect_table "worst corners in the other order" <<'ROWS'
-| ugf | MHz | tt | 11.49 | 10 | +14.9% | 15% | met |
-| out_high | V | ff_hot_high | 2.9705 | 3 | -29.5 mV | 30 mV | met |
-| supply_current | uA | tt | 152 | 160 | -5.0% | 15% | met |
-ROWS
+expect_table "worst corners in the other order" <<<"$WORST"
 
 # ----------------------------------------------------------------------------
 # Bounds and the pending list
@@ -91,7 +72,7 @@ expect_table "ugf 15.1% over and listed" <<'ROWS'
 | out_high | V | ff_hot_high | 2.9705 | 3 | -29.5 mV | 30 mV | met |
 | supply_current | uA | tt | 152 | 160 | -5.0% | 15% | met |
 ROWS
-grep -q '^| ugf | missed: a reason given in the list |$' <(python3 $report $(inputs)) \
+grep -q '^| ugf | missed: a reason given in the list |$' <(report_command) \
     || { echo "FAIL: the listed miss of ugf gave no reason" >&2; exit 1; }
 echo "ok    the listed miss gives its reason"
 
