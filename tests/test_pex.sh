@@ -87,6 +87,14 @@ variant() {
     return 0
 }
 
+# A variant of a kpex case, compared with Magic's case of its cell, must fail.
+expect_variant_failure() {
+    local name=$1 variant=$2 case=$3 script=$4 reason=$5 cell=${3%.spice}
+    variant "$variant" "$case" "$script"
+    compare "$scratch/$variant.spice" "${cell}_magic.spice" --cell "multa_$cell"
+    expect_failure "$name" "$reason"
+}
+
 # ----------------------------------------------------------------------------
 # Known sums
 # ----------------------------------------------------------------------------
@@ -160,37 +168,30 @@ expect_failure "Miller capacitor as wiring" \
     "holds 0 cap_cmim units and the schematic of multa_ota 2, .* refused before any comparison"
 compare ota_one_cmim.spice ota_magic.spice --cell multa_ota
 expect_failure "one cap_cmim of two" "holds 1 cap_cmim units and the schematic of multa_ota 2"
-variant afe_one_cmim afe.spice '/^X\$17 /d'
-compare "$scratch/afe_one_cmim.spice" afe_magic.spice --cell multa_afe
-expect_failure "one cap_cmim of two in multa_afe" "holds 1 cap_cmim units and the schematic of multa_afe 2"
+expect_variant_failure "one cap_cmim of two in multa_afe" afe_one_cmim afe.spice '/^X\$17 /d' \
+    "holds 1 cap_cmim units and the schematic of multa_afe 2"
 
 # ----------------------------------------------------------------------------
 # Names
 # ----------------------------------------------------------------------------
 
-variant no_instance afe.spice 's/^Cext_1 XOTA.N1 /Cext_1 XFOO.N1 /'
-compare "$scratch/no_instance.spice" afe_magic.spice --cell multa_afe
-expect_failure "unmapped instance" "no_instance.spice:[0-9]+: hierarchical name XFOO.N1 maps to no instance of multa_afe"
+expect_variant_failure "unmapped instance" no_instance afe.spice 's/^Cext_1 XOTA.N1 /Cext_1 XFOO.N1 /' \
+    "no_instance.spice:[0-9]+: hierarchical name XFOO.N1 maps to no instance of multa_afe"
 
-variant no_net afe.spice 's/^Cext_3 XOTA.N1 XOTA.TAIL /Cext_3 XOTA.N1 XOTA.N9 /'
-compare "$scratch/no_net.spice" afe_magic.spice --cell multa_afe
-expect_failure "unmapped net" "no_net.spice:[0-9]+: hierarchical name XOTA.N9 maps to no net of multa_ota"
+expect_variant_failure "unmapped net" no_net afe.spice 's/^Cext_3 XOTA.N1 XOTA.TAIL /Cext_3 XOTA.N1 XOTA.N9 /' \
+    "no_net.spice:[0-9]+: hierarchical name XOTA.N9 maps to no net of multa_ota"
 
-variant two_nets afe.spice 's/^Cext_2 XOTA.N1 XOTA.N2 /Cext_2 XOTA.N1|XOTA.N2 VDD /'
-compare "$scratch/two_nets.spice" afe_magic.spice --cell multa_afe
-expect_failure "one net with two names" "carries the schematic's nets XOTA.N1, XOTA.N2"
+expect_variant_failure "one net with two names" two_nets afe.spice 's/^Cext_2 XOTA.N1 XOTA.N2 /Cext_2 XOTA.N1|XOTA.N2 VDD /' \
+    "carries the schematic's nets XOTA.N1, XOTA.N2"
 
-variant stray_label afe.spice 's/^Cext_14 INN INP /Cext_14 INN FOO /'
-compare "$scratch/stray_label.spice" afe_magic.spice --cell multa_afe
-expect_failure "label of no net" "label FOO names no net of multa_afe"
+expect_variant_failure "label of no net" stray_label afe.spice 's/^Cext_14 INN INP /Cext_14 INN FOO /' \
+    "label FOO names no net of multa_afe"
 
-variant hierarchical afe.spice 's/^Cext_1 /X$99 OUT INN IBIAS INP VDD VSS multa_ota\nCext_1 /'
-compare "$scratch/hierarchical.spice" afe_magic.spice --cell multa_afe
-expect_failure "netlist of a hierarchical layout" "calls subcircuit multa_ota, so the layout was not flattened"
+expect_variant_failure "netlist of a hierarchical layout" hierarchical afe.spice 's/^Cext_1 /X$99 OUT INN IBIAS INP VDD VSS multa_ota\nCext_1 /' \
+    "calls subcircuit multa_ota, so the layout was not flattened"
 
-variant no_cz ota.spice '/^Cext_[0-9]* .*CZ /d'
-compare "$scratch/no_cz.spice" ota_magic.spice --cell multa_ota
-expect_failure "net without capacitors" "holds no capacitor on net CZ"
+expect_variant_failure "net without capacitors" no_cz ota.spice '/^Cext_[0-9]* .*CZ /d' \
+    "holds no capacitor on net CZ"
 
 sed '/cz/d' "$cases/ota_magic.spice" >"$scratch/magic_no_cz.spice"
 run python3 scripts/pex_compare.py "$cases/ota.spice" "$scratch/magic_no_cz.spice" --cell multa_ota \
@@ -208,21 +209,17 @@ expect_failure "missing Magic netlist" "cannot read .*missing_magic.spice"
 run python3 scripts/pex_compare.py "$cases/ota.spice" "$cases/ota_magic.spice" --cell multa_ota --schematic "$scratch"
 expect_failure "missing schematic" "cannot read .*multa_ota.spice"
 
-variant garbled_value ota.spice 's/^Cext_4 N2 VDD 14f/Cext_4 N2 VDD 14.0.0f/'
-compare "$scratch/garbled_value.spice" ota_magic.spice --cell multa_ota
-expect_failure "garbled value" "garbled_value.spice:[0-9]+: unparsed capacitor value '14.0.0f'"
+expect_variant_failure "garbled value" garbled_value ota.spice 's/^Cext_4 N2 VDD 14f/Cext_4 N2 VDD 14.0.0f/' \
+    "garbled_value.spice:[0-9]+: unparsed capacitor value '14.0.0f'"
 
-variant garbled_line ota.spice 's/^Cext_4 N2 VDD 14f/Cext_4 N2 14f/'
-compare "$scratch/garbled_line.spice" ota_magic.spice --cell multa_ota
-expect_failure "garbled line" "garbled_line.spice:[0-9]+: unparsed capacitor line"
+expect_variant_failure "garbled line" garbled_line ota.spice 's/^Cext_4 N2 VDD 14f/Cext_4 N2 14f/' \
+    "garbled_line.spice:[0-9]+: unparsed capacitor line"
 
-variant stray_element ota.spice 's/^Cext_14 /L1 INN INP 1n\nCext_14 /'
-compare "$scratch/stray_element.spice" ota_magic.spice --cell multa_ota
-expect_failure "element of no known kind" "stray_element.spice:[0-9]+: unparsed line 'L1 INN INP 1n'"
+expect_variant_failure "element of no known kind" stray_element ota.spice 's/^Cext_14 /L1 INN INP 1n\nCext_14 /' \
+    "stray_element.spice:[0-9]+: unparsed line 'L1 INN INP 1n'"
 
-variant cut_short ota.spice '/^.ENDS/d'
-compare "$scratch/cut_short.spice" ota_magic.spice --cell multa_ota
-expect_failure "netlist cut short" "has no .ends, so the file is cut short"
+expect_variant_failure "netlist cut short" cut_short ota.spice '/^.ENDS/d' \
+    "has no .ends, so the file is cut short"
 
 compare ota.spice ota_magic.spice --cell multa_afe
 expect_failure "netlist of another cell" "ota.spice holds no .subckt multa_afe"
