@@ -8,31 +8,15 @@ cd "$(dirname "$0")/.."
 cases=tests/cases/pex
 schematic=$cases/schematic
 python_exe=${PYTHON_EXE:-/opt/eda/bin/python3}
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-failures=0
+source tests/pex_harness.sh
 
 for script in scripts/pex_compare.py scripts/pex_netlist.py scripts/pex_flatten.py; do
     [ -f "$script" ] || { echo "FAIL: $script is missing" >&2; exit 1; }
 done
 
-fail() {
-    echo "FAIL: $*" >&2
-    failures=$((failures + 1))
-}
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-# Run a command into the scratch logs and leave its exit code in status.
-run() {
-    if "$@" >"$scratch/out" 2>"$scratch/err"; then
-        status=0
-    else
-        status=$?
-    fi
-}
 
 # A kpex case, or a path, for the comparison with Magic's case MAGIC.
 compare() {
@@ -52,18 +36,6 @@ expect_lines() {
         cat "$scratch/diff" >&2
     else
         echo "ok    $name"
-    fi
-}
-
-# The command must exit 1 and say on stderr what matches REASON.
-expect_failure() {
-    local name=$1 reason=$2
-    if [ "$status" -ne 1 ]; then
-        fail "$name: exit $status, expected 1"
-    elif ! grep -qE -- "$reason" "$scratch/err"; then
-        fail "$name failed for another reason: $(cat "$scratch/err")"
-    else
-        echo "ok    $name fails: $(head -n 1 "$scratch/err")"
     fi
 }
 

@@ -9,25 +9,10 @@ cases=tests/cases/pex_hand
 python_exe=${PYTHON_EXE:-/opt/eda/bin/python3}
 kpex=${KPEX:-target/kpex-venv/bin/kpex}
 folder=build/pex/hand
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-failures=0
+source tests/pex_harness.sh
 
 [ -x "$kpex" ] || { echo "FAIL: no klayout-pex at $kpex, run make kpex-venv" >&2; exit 1; }
 [ -f scripts/pex_hand.py ] || { echo "FAIL: scripts/pex_hand.py is missing" >&2; exit 1; }
-
-fail() {
-    echo "FAIL: $*" >&2
-    failures=$((failures + 1))
-}
-
-run() {
-    if "$@" >"$scratch/out" 2>"$scratch/err"; then
-        status=0
-    else
-        status=$?
-    fi
-}
 
 # The hand calculation of the track in GDS against the two netlists.
 hand() {
@@ -42,17 +27,6 @@ expect_pass() {
         fail "$1: exit $status, $(cat "$scratch/err")"
     else
         echo "ok    $1: $(grep -h '/hand' "$scratch/out" | tr '\n' ' ')"
-    fi
-}
-
-expect_failure() {
-    local name=$1 reason=$2
-    if [ "$status" -ne 1 ]; then
-        fail "$name: exit $status, expected 1"
-    elif ! grep -qE -- "$reason" "$scratch/err"; then
-        fail "$name failed for another reason: $(cat "$scratch/err")"
-    else
-        echo "ok    $name fails: $(head -n 1 "$scratch/err")"
     fi
 }
 
