@@ -10,15 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from va_records import NUMBER, corner_figures, read_record
-
-CORNERS = ["tt", "ss_hot_low"]
-
-FIGURES = [
-    ("dc_gain_db", "DC loop gain",         "dB"),
-    ("ugf_mhz",    "unity-gain frequency", "MHz"),
-    ("pm_deg",     "phase margin",         "deg"),
-]
+from va_records import LOOP_CORNERS as CORNERS, LOOP_FIGURES as FIGURES, NUMBER, corner_figures, read_record
 
 NETS = ["n1", "n2", "cz", "out"]
 

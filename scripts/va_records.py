@@ -7,6 +7,15 @@ import re
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# corners and figures of the loop runs that the extraction reports compare
+LOOP_CORNERS = ["tt", "ss_hot_low"]
+
+LOOP_FIGURES = [
+    ("dc_gain_db", "DC loop gain",         "dB"),
+    ("ugf_mhz",    "unity-gain frequency", "MHz"),
+    ("pm_deg",     "phase margin",         "deg"),
+]
+
 # closing lines of signoff sim on the extracted netlists and of scripts/va_bench.py
 EXTRACTED = "Not a sign-off. Extracted netlists; runs in "
 MODEL     = "Verilog-A model "

@@ -18,10 +18,7 @@ copy=$scratch/copy
 base=$scratch/base.spice
 blocks="multa_ota multa_bias"
 
-fail() {
-    echo "FAIL: $*" >&2
-    exit 1
-}
+source tests/copy_harness.sh
 
 [ -x "$multa" ] || fail "no $multa; run make tool first"
 [ -d build/tables ] || fail "no build/tables; run make tables first"
@@ -36,11 +33,7 @@ set -- "$cases"/*.toml
 # Copy of the project, whose build folder each case empties
 # ----------------------------------------------------------------------------
 
-mkdir -p "$copy"
-git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
-mkdir -p "$copy/build"
-[ -d build/leaf ] && cp -r build/leaf "$copy/build/"
-ln -s "$root/build/tables" "$copy/build/tables"
+make_copy
 
 # the row that a case tightens, as "name bound limit", refused unless it is
 # the only change from the locked limits and a tighter one
@@ -106,7 +99,7 @@ run_case() {
     local failures=()
     read -r row bound limit < <(tightened "$case") || fail "$case is no copy of $locked with one row tightened"
     [ "$bound" = min ] && phrase="at least $limit" || phrase="at most $limit"
-    rm -rf "$copy/build/spice" "$copy/build/cdl" "$copy/build/gds" "$copy/build/lef" "$copy/build/signoff"
+    empty_build
     cp "$case" "$copy/signoff/limits_case.limits.toml"
     sed 's|^include = "signoff/afe.limits.toml"$|include = "signoff/limits_case.limits.toml"|' \
         "$copy/signoff/afe.toml" >"$copy/signoff/limits_case.toml"
@@ -137,14 +130,9 @@ run_case() {
     echo "      sizes and blocks ($((SECONDS - start)) s)"
 
     # the kit's DRC and LVS
-    local items check
+    local items
     start=$SECONDS
-    if ! (cd "$copy" && signoff run signoff/afe.toml --only drc,lvs >"$log" 2>&1); then
-        items=$(grep -E '^ +fail ' "$log" | sed -E 's/^ +fail ([^:]+):.*/\1/' | paste -sd ' ' - || true)
-        failures+=("signoff fails ${items:-$(tail -1 "$log")}")
-    elif ! grep -q '^PASS  drc' "$log" || ! grep -q '^PASS  lvs' "$log"; then
-        failures+=("signoff passes no drc and lvs")
-    fi
+    check_drc_lvs
     echo "      signoff drc and lvs ($((SECONDS - start)) s)"
 
     # the schematic rows at the seven corners under the tightened limits
@@ -163,20 +151,10 @@ run_case() {
 
     # the own checks that the kit's deck does not make
     start=$SECONDS
-    for check in rules rings vss_metal; do
-        if ! (cd "$copy" && "$python_exe" checks/$check.py build/gds/multa_afe.gds >"$log" 2>&1); then
-            failures+=("checks/$check.py: $(grep -m1 -E ' [1-9][0-9]* violations' "$log" || grep -m1 -v '^ok' "$log" || true)")
-        fi
-    done
-    if ! (cd "$copy" && "$python_exe" checks/centroid.py build/gds/multa_ota.gds --cell multa_ota_pair >"$log" 2>&1); then
-        failures+=("checks/centroid.py: $(head -1 "$log")")
-    fi
+    check_own
     echo "      own checks ($((SECONDS - start)) s)"
 
-    if [ ${#failures[@]} -gt 0 ]; then
-        reason=$(printf '%s; ' "${failures[@]}")
-        reason=${reason%; }
-    fi
+    join_failures
 }
 
 passed=0

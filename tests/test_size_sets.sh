@@ -15,10 +15,7 @@ trap 'rm -rf "$scratch"' EXIT
 copy=$scratch/copy
 tiles="PAIR LOAD M3 BIAS RZ CC CORE RS KICK IBN MIRROR STACK"
 
-fail() {
-    echo "FAIL: $*" >&2
-    exit 1
-}
+source tests/copy_harness.sh
 
 [ -x "$multa" ] || fail "no $multa; run make tool first"
 [ -d build/tables ] || fail "no build/tables; run make tables first"
@@ -29,11 +26,7 @@ set -- "$sets"/*.toml
 # Copy of the project, whose build folder each set empties
 # ----------------------------------------------------------------------------
 
-mkdir -p "$copy"
-git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
-mkdir -p "$copy/build"
-[ -d build/leaf ] && cp -r build/leaf "$copy/build/"
-ln -s "$root/build/tables" "$copy/build/tables"
+make_copy
 
 # unit counts that a set gives, as lines of a pattern for grep on the OTA's netlist, a tab and the count
 counts() {
@@ -61,7 +54,7 @@ run_set() {
     local set=$1 log=$scratch/log path
     path=$(realpath "$set")
     reason=""
-    rm -rf "$copy/build/spice" "$copy/build/cdl" "$copy/build/gds" "$copy/build/lef" "$copy/build/signoff"
+    empty_build
     for cell in multa_ota multa_bias multa_afe; do
         if ! (cd "$copy" && "$multa" build $cell --sizes "$path" >"$log" 2>&1); then
             reason="refused: $(grep -m1 'multa: ' "$log" || tail -1 "$log")"
@@ -81,25 +74,10 @@ run_set() {
     done < <(counts "$set")
 
     # the kit's DRC and LVS, then the own checks that the kit's deck does not make
-    local failures=() items check
-    if ! (cd "$copy" && signoff run signoff/afe.toml --only drc,lvs >"$log" 2>&1); then
-        items=$(grep -E '^ +fail ' "$log" | sed -E 's/^ +fail ([^:]+):.*/\1/' | paste -sd ' ' - || true)
-        failures+=("signoff fails ${items:-$(tail -1 "$log")}")
-    elif ! grep -q '^PASS  drc' "$log" || ! grep -q '^PASS  lvs' "$log"; then
-        failures+=("signoff passes no drc and lvs")
-    fi
-    for check in rules rings vss_metal; do
-        if ! (cd "$copy" && "$python_exe" checks/$check.py build/gds/multa_afe.gds >"$log" 2>&1); then
-            failures+=("checks/$check.py: $(grep -m1 -E ' [1-9][0-9]* violations' "$log" || grep -m1 -v '^ok' "$log" || true)")
-        fi
-    done
-    if ! (cd "$copy" && "$python_exe" checks/centroid.py build/gds/multa_ota.gds --cell multa_ota_pair >"$log" 2>&1); then
-        failures+=("checks/centroid.py: $(head -1 "$log")")
-    fi
-    if [ ${#failures[@]} -gt 0 ]; then
-        reason=$(printf '%s; ' "${failures[@]}")
-        reason=${reason%; }
-    fi
+    local failures=()
+    check_drc_lvs
+    check_own
+    join_failures
 }
 
 passed=0
