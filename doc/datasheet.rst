@@ -21,8 +21,11 @@ multa_bias is a beta-multiplier reference on rppd with a start-up circuit and
 a mirror tree. Its core is an NMOS pair of ratio 1 to 4 with the source
 resistor RS on the wide side and a PMOS mirror, and the start-up circuit
 pulls the PMOS gate line down until the core carries current. The tree feeds
-IBIAS of the OTA and the four bias outputs of section 2, each a copy of the
-reference current, which is sized to 10 uA at tt.
+IBIAS of the OTA and the four bias outputs of section 2. IBP1 and IBP2 source
+copies of the reference current, which is sized to 10 uA at tt. IBN1 and IBN2
+each sink a copy of it while their pins sit near the voltage of the NMOS diode
+of the tree, and more at VDD/2, through the output conductance of their 1 um
+devices.
 
 Every transistor is an sg13_hv_nmos or sg13_hv_pmos. The devices and
 their sizes are given in "MULTA OTA and reference sizing for SG13G2",
@@ -64,7 +67,7 @@ those of the circuit.
      - VDD/2
    * - IBN1, IBN2
      - output
-     - bias currents sunk to VSS by NMOS copies of the reference
+     - bias currents sunk to VSS by the NMOS mirror of the reference
      - VDD/2
    * - VDD
      - supply
